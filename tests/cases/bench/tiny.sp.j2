@@ -1,0 +1,6 @@
+* tiny: a bench with two figures, for the tests of withhold.bench (run by a fake ngspice)
+* figures: a_mv b_ms
+.include {{ header }}
+.include {{ netlist }}
+* corner {{ corner }} vdd {{ vdd }} temp {{ temp }} seed {{ seed }} cap {{ params.cap }}
+.end

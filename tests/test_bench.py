@@ -1,0 +1,249 @@
+"""Tests of withhold.bench: the runner's failure modes with a fake ngspice, the rendering of the
+dp template, and two checks of the dp bench itself with the real ngspice and the kit at tt."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from withhold import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "bench"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+# A stand-in for ngspice: records how it was called, prints a canned output, exits as told.
+FAKE_NGSPICE = """#!{python}
+import json, os, sys
+with open(os.environ["FAKE_NGSPICE_CALLS"], "a") as f:
+    f.write(json.dumps({{"argv": sys.argv[1:], "cwd": os.getcwd(),
+                        "omp": os.environ.get("OMP_NUM_THREADS"),
+                        "userinit": os.environ.get("SPICE_USERINIT_DIR")}}) + "\\n")
+sys.stdout.write(open(os.environ["FAKE_NGSPICE_OUT"]).read())
+sys.exit(int(os.environ.get("FAKE_NGSPICE_RC", "0")))
+"""
+
+
+def corner_env(tmp_path: Path, header: str = "* header\n", netlist: str = "* netlist\n",
+               **extra: str) -> dict[str, str]:
+    """The variables signoff sets for one run, with files in tmp_path."""
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    (run / "header.spice").write_text(header)
+    (run / "cells.spice").write_text(netlist)
+    env = {k: v for k, v in os.environ.items()
+           if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
+    env.update({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
+                "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_CORNER": "tt",
+                "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+                "SIGNOFF_SEED": "", "SIGNOFF_CAP": "typ", "PDK_ROOT": str(PDK_ROOT)})
+    env.update(extra)
+    return env
+
+
+@pytest.fixture
+def fake(tmp_path):
+    """Run the tiny bench through the fake ngspice with a canned output and exit code."""
+    exe = tmp_path / "fake_ngspice"
+    exe.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    exe.chmod(0o755)
+    calls = tmp_path / "calls.jsonl"
+
+    def run_case(out: str, rc: int = 0, template: str = "tiny", **extra: str):
+        env = corner_env(tmp_path, FAKE_NGSPICE_OUT=str(CASES / out),
+                         FAKE_NGSPICE_RC=str(rc), FAKE_NGSPICE_CALLS=str(calls), **extra)
+        proc = subprocess.run([sys.executable, "-m", "withhold.bench", template,
+                               "--benches", str(CASES), "--ngspice", str(exe)],
+                              cwd=ROOT, env=env, capture_output=True, text=True)
+        return proc, calls, Path(env["SIGNOFF_DIR"])
+
+    return run_case
+
+
+def test_ok_prints_declared_figures_in_order(fake):
+    proc, calls, run = fake("ok.out")
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout == "a_mv = 1.39213\nb_ms = 1.22146\n"
+    # batch mode on the rendered deck, one thread, and the log kept in the run's folder
+    import json
+    call = json.loads(calls.read_text().splitlines()[0])
+    assert call["argv"] == ["-b", "tiny.sp"]
+    assert Path(call["cwd"]) == run
+    assert call["omp"] == "1"
+    assert (run / "tiny.log").read_text() == (CASES / "ok.out").read_text()
+
+
+def test_spiceinit_written_outside_signoff_only(fake, tmp_path):
+    proc, calls, run = fake("ok.out")
+    assert proc.returncode == 0, proc.stderr
+    init = (run / ".spiceinit").read_text()
+    assert "set num_threads=1" in init
+    assert "psp103.osdi" in init
+    (run / ".spiceinit").unlink()
+    given = tmp_path / "signoff_init"
+    given.mkdir()
+    proc, calls, run = fake("ok.out", SPICE_USERINIT_DIR=str(given))
+    assert proc.returncode == 0, proc.stderr
+    assert not (run / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("out, says", [
+    ("missing.out", "figure b_ms missing"),
+    ("garbled.out", "figure b_ms is not a number: '1.2x146'"),
+    ("cut.out", "figure b_ms missing"),
+    ("empty_value.out", "figure b_ms is not a number: ''"),
+    ("nan.out", "figure a_mv is not finite"),
+    ("error.out", "ngspice: Error: measure  vbal_n  when(WHEN) : out of interval"),
+    ("twice.out", "figure a_mv printed 2 times"),
+    ("undeclared.out", "figure c_db printed but not declared"),
+])
+def test_bad_output_fails(fake, out, says):
+    proc, _, _ = fake(out)
+    assert proc.returncode == 1
+    assert proc.stdout == ""
+    assert says in proc.stderr
+
+
+def test_failed_measure_line_alone_fails():
+    with pytest.raises(bench.BenchError, match="failed!"):
+        bench.parse_output(" meas dc vbal_n when v(idiffn)=0 failed!\n"
+                           "figure: a_mv = 1\nfigure: b_ms = 2\n", ["a_mv", "b_ms"])
+
+
+def test_title_is_not_an_error_line():
+    out = "Circuit: * held: worst held error of the I output\nfigure: a_mv = 1\nfigure: b_ms = 2\n"
+    assert bench.parse_output(out, ["a_mv", "b_ms"]) == {"a_mv": 1.0, "b_ms": 2.0}
+
+
+def test_nonzero_exit_fails_with_all_figures(fake):
+    proc, _, _ = fake("ok.out", rc=1)
+    assert proc.returncode == 1
+    assert proc.stdout == ""
+    assert "ngspice exited with 1" in proc.stderr
+
+
+def test_missing_ngspice_fails(fake, tmp_path):
+    env = corner_env(tmp_path)
+    proc = subprocess.run([sys.executable, "-m", "withhold.bench", "tiny", "--benches",
+                           str(CASES), "--ngspice", str(tmp_path / "no_such_ngspice")],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    assert proc.returncode == 1
+    assert "ngspice not found" in proc.stderr
+
+
+def test_deck_without_netlist_is_refused(fake):
+    proc, calls, _ = fake("ok.out", template="no_netlist")
+    assert proc.returncode == 1
+    assert "does not include SIGNOFF_NETLIST" in proc.stderr
+    assert not calls.exists(), "ngspice must not run on a deck that skips the netlist"
+
+
+def test_deck_without_figures_is_refused(fake):
+    proc, calls, _ = fake("ok.out", template="no_figures")
+    assert proc.returncode == 1
+    assert "exactly one '* figures:' line" in proc.stderr
+    assert not calls.exists()
+
+
+def test_unknown_bench_and_missing_corner_fail(fake, tmp_path):
+    proc, _, _ = fake("ok.out", template="no_such_bench")
+    assert proc.returncode == 1
+    assert "no template no_such_bench.sp.j2" in proc.stderr
+    env = corner_env(tmp_path)
+    del env["SIGNOFF_NETLIST"]
+    with pytest.raises(bench.BenchError, match="not set: SIGNOFF_NETLIST"):
+        bench.run("tiny", env, CASES)
+    env = corner_env(tmp_path, SIGNOFF_VDD="3.3V")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.run("tiny", env, CASES)
+
+
+def test_declarations_are_checked():
+    assert bench.declared_figures("* t\n* figures: x_mv y\n") == ["x_mv", "y"]
+    for deck, says in [("* t\n", "exactly one"),
+                       ("* figures: a\n* figures: b\n", "exactly one"),
+                       ("* figures:\n", "names no figure"),
+                       ("* figures: a 2b\n", "not a figure name: 2b"),
+                       ("* figures: a a\n", "declared twice")]:
+        with pytest.raises(bench.BenchError, match=says):
+            bench.declared_figures(deck)
+
+
+def test_dp_renders_deterministically(tmp_path):
+    corner = bench.Corner.from_env(corner_env(tmp_path, SIGNOFF_SEED="7"))
+    first = bench.render("dp", corner)
+    second = bench.render("dp", corner)
+    assert first == second
+    assert first.splitlines()[1].startswith("* generated by withhold.bench from benches/dp.sp.j2")
+    assert f".include {corner.header}\n" in first
+    assert f".include {corner.netlist}\n" in first
+    assert bench.declared_figures(first) == ["gm_n_ms", "gm_p_ms", "offset_n_mv", "offset_p_mv"]
+    for name in bench.declared_figures(first):
+        assert f'echo "figure: {name} = $&{name}"' in first
+    other = bench.Corner.from_env(corner_env(tmp_path, SIGNOFF_SEED="8"))
+    assert bench.render("dp", other) != first  # the seed is named in the deck's header
+
+
+# With the real ngspice and the kit's models: the dp bench on the schematics at tt.
+
+def corners() -> dict[str, dict]:
+    """The locked corner table, by name."""
+    with open(ROOT / "signoff" / "corners.toml", "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def kit_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
+    """A run of the schematics at one corner of the table, as signoff would set it up."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the dp bench tests need it")
+    if not (MODELS / "cornerMOShv.lib").exists():
+        pytest.fail(f"the kit's models are not under {MODELS}")
+    c = corners()[corner]
+    header = (f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}\n"
+              f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
+    netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text()
+                      for cell in ("dp_n", "dp_p"))
+    return corner_env(tmp_path, header=header, netlist=netlist, SIGNOFF_CORNER=corner,
+                      SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
+                      SIGNOFF_TEMP=str(c["temp"]))
+
+
+def test_dp_gm_against_op_point(tmp_path):
+    """gm from the DC step against the op point's device gm (a factor of 2 or a sign shows)."""
+    figures = bench.run("dp_opgm", kit_env(tmp_path), CASES)
+    for pair in ("n", "p"):
+        step, op = figures[f"gm_{pair}_ms"], figures[f"op_gm_{pair}_ms"]
+        assert op > 0.3, f"{pair}: op-point gm {op} mS is not that of a 100 uA device"
+        assert abs(step - op) / op < 0.10, f"{pair}: DC-step gm {step} mS, op point {op} mS"
+        assert abs(figures[f"offset_{pair}_mv"]) < 0.01  # no mismatch: balanced at 0
+
+
+def test_dp_offset_sign_follows_inp_threshold(tmp_path):
+    """+5 mV on the INP device's |VTH|: dp_n needs +5 mV to balance, dp_p -5 mV."""
+    figures = bench.run("dp_vth", kit_env(tmp_path), CASES)
+    assert figures["offset_n_mv"] == pytest.approx(5.0, rel=0.10)
+    assert figures["offset_p_mv"] == pytest.approx(-5.0, rel=0.10)
+
+
+@pytest.mark.parametrize("corner", sorted(corners()))
+def test_dp_pairs_saturated_at_every_corner(tmp_path, corner):
+    """Where the bench holds the drains, each INP device keeps 0.2 V of VDS beyond VDSAT."""
+    figures = bench.run("dp_opgm", kit_env(tmp_path, corner), CASES)
+    for pair in ("n", "p"):
+        vds, vdsat = figures[f"vds_{pair}_v"], figures[f"vdsat_{pair}_v"]
+        assert vds > vdsat + 0.2, f"{corner} dp_{pair}: VDS {vds} V, VDSAT {vdsat} V"
+
+
+def test_dp_length_term_of_offset_hand_calc(tmp_path):
+    """The INP device 3 nm longer (the kit's dl sigma): the offsets that the hand calculation in
+    docs/dp-hand-calc.md takes as its length term, 1.39 mV (dp_n) and -1.49 mV (dp_p)."""
+    figures = bench.run("dp_dl", kit_env(tmp_path), CASES)
+    assert figures["offset_n_mv"] == pytest.approx(1.39, rel=0.10)
+    assert figures["offset_p_mv"] == pytest.approx(-1.49, rel=0.10)

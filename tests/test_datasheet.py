@@ -1,0 +1,47 @@
+"""withhold/datasheet.py on run folders written in signoff's form, in tests/cases/datasheet/."""
+
+from pathlib import Path
+
+import pytest
+
+from withhold import datasheet
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def test_every_figure_names_its_run():
+    text = datasheet.render(CASES / "open_run", log="build/logs/signoff-primitives.log", config=CASES / "signoff" / "primitives.toml",
+                            tree="commit 0123456789ab")
+    lines = text.splitlines()
+    runs = [line for line in lines if line.startswith("| `signoff run")]
+    assert len(runs) == 1
+    assert runs[0].startswith("| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 0123456789ab, ")
+    assert runs[0].endswith(" | OPEN | " + str(CASES / "open_run" / "report.json") + " (sha256 "
+                            + runs[0].split("(sha256 ")[1].split(")")[0] + ") | build/logs/signoff-primitives.log |")
+    assert "| cell | area (um2) | wiring capacitance (fF) |" in lines
+    assert "| dp_n | 212.5 | 3.25 |" in lines and "| dp_p | 260.12 | - |" in lines
+    assert "| row | limit | unit | netlist | tt | ss_hot |" in lines
+    assert "| offset | <= 0.8 | mV | layout | 0.42 | 0.61 |" in lines
+
+
+def test_a_measured_row_missing_from_the_configuration_is_refused(tmp_path):
+    config = tmp_path / "signoff" / "primitives.toml"
+    config.parent.mkdir()
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 1\n')
+    with pytest.raises(datasheet.DatasheetError, match="no \\[\\[spec\\]\\] row named offset"):
+        datasheet.render(CASES / "open_run", config=config, tree="commit 0123456789ab")
+
+
+def test_a_garbled_configuration_is_refused(tmp_path):
+    config = tmp_path / "signoff" / "primitives.toml"
+    config.parent.mkdir()
+    config.write_text("[[spec]\nname = ")
+    with pytest.raises(datasheet.DatasheetError, match="can't read the configuration"):
+        datasheet.render(CASES / "open_run", config=config, tree="commit 0123456789ab")
+
+
+@pytest.mark.parametrize("run", ["fail_run", "garbled_run", "empty_run", "bad_value_run", "no_such_run"])
+def test_refused_run_writes_nothing(run, tmp_path):
+    out = tmp_path / "primitives.md"
+    assert datasheet.main([str(CASES / run), "-o", str(out)]) == 1
+    assert not out.exists()

@@ -1,0 +1,170 @@
+"""The layout generators: parameter limits, the drawn finger pattern, rings, and repeatable output."""
+
+import re
+
+import pytest
+
+from withhold import layout
+from withhold.magic import Box
+from withhold.primitives.common import ParameterError
+from withhold.primitives.diff_pair import centroids, diff_pair, pattern
+from withhold.primitives.guard_ring import guard_ring
+
+
+# Each limit: a case just past it (refused, the message names the parameter) and one just inside.
+@pytest.mark.parametrize("device, l", [("sg13_hv_nmos", 0.445), ("sg13_hv_pmos", 0.395)])
+def test_length_under_kit_minimum_is_refused(device, l):
+    with pytest.raises(ParameterError, match=r"^l: .*kit minimum"):
+        diff_pair(device, w=5.0, l=l, fingers=8)
+
+
+@pytest.mark.parametrize("device, l", [("sg13_hv_nmos", 0.45), ("sg13_hv_pmos", 0.40)])
+def test_length_at_kit_minimum_is_drawn(device, l):
+    assert diff_pair(device, w=5.0, l=l, fingers=8).tcl
+
+
+def test_width_under_model_range_is_refused():
+    with pytest.raises(ParameterError, match=r"^w: .*model"):
+        diff_pair("sg13_hv_nmos", w=0.145, l=0.5, fingers=8)
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_width_at_model_minimum_is_drawn(device):
+    assert diff_pair(device, w=0.15, l=0.5, fingers=4).tcl
+
+
+@pytest.mark.parametrize("fingers", [2, 6, 7, 0, -4, 8.0, "8", True])
+def test_finger_count_the_pattern_cannot_use_is_refused(fingers):
+    with pytest.raises(ParameterError, match=r"^fingers: "):
+        diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers", [4, 8, 12])
+def test_finger_counts_the_pattern_uses(fingers):
+    assert diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers).tcl
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(ParameterError, match=r"^device: 'sg13_hv_xmos'"):
+        diff_pair("sg13_hv_xmos", w=5.0, l=0.5, fingers=8)
+
+
+def test_wrong_kit_is_refused():
+    with pytest.raises(ParameterError, match=r"^kit: 'nokit'"):
+        diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=8, kit="nokit")
+
+
+def test_off_grid_length_is_refused():
+    with pytest.raises(ParameterError, match=r"^l: .*grid"):
+        diff_pair("sg13_hv_nmos", w=5.0, l=0.5012, fingers=8)
+
+
+def test_ring_width_limit():
+    with pytest.raises(ParameterError, match=r"^width: "):
+        guard_ring("ptap", Box(0, 0, 5, 5), width=0.295)
+    assert guard_ring("ptap", Box(0, 0, 5, 5), width=0.30).tcl
+
+
+def test_unknown_ring_kind_is_refused():
+    with pytest.raises(ParameterError, match=r"^kind: 'pwell'"):
+        guard_ring("pwell", Box(0, 0, 5, 5))
+
+
+def test_bad_parameter_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setitem(layout.CELLS, "bad_dp", lambda: diff_pair("sg13_hv_nmos", w=5.0, l=0.4, fingers=8, name="bad_dp"))
+    with pytest.raises(ParameterError, match=r"^l: "):
+        layout.build("bad_dp", tmp_path)
+    assert list(tmp_path.rglob("*")) == []
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    assert layout.main(["no_such_cell", "--out", str(tmp_path), "--tcl-only"]) == 2
+    assert list(tmp_path.rglob("*")) == []
+
+
+# The pattern and the drawn row.
+@pytest.mark.parametrize("fingers", [4, 8, 12, 16])
+def test_pattern_centroids_are_equal(fingers):
+    roles = pattern(fingers)
+    assert roles[0] == roles[-1] == "D"
+    assert roles.count("A") == roles.count("B") == fingers
+    found = centroids(roles)
+    assert found["A"] == pytest.approx(found["B"])
+    assert found["A"] == pytest.approx((len(roles) - 1) / 2)
+
+
+def test_centroids_tell_a_lopsided_pattern():
+    assert centroids(["D", "A", "A", "B", "B", "D"])["A"] != pytest.approx(centroids(["D", "A", "A", "B", "B", "D"])["B"])
+
+
+def _boxes(tcl, layer):
+    found = []
+    lines = tcl.splitlines()
+    for before, line in zip(lines, lines[1:]):
+        if line == f"paint {layer}":
+            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
+            found.append(Box(x1, y1, x2, y2))
+    return found
+
+
+def _labels(tcl):
+    found = {}
+    lines = tcl.splitlines()
+    for before, line in zip(lines, lines[1:]):
+        if line.startswith("label "):
+            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
+            found[line.split()[1]] = (line.split()[3], Box(x1, y1, x2, y2))
+    return found
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_drawn_gate_vias_share_one_centroid(device):
+    """Read the gates back from the Tcl: each via on the INP or INN bus marks one finger of that side."""
+    placed = diff_pair(device, w=5.0, l=0.5, fingers=8)
+    buses = {box.cy: box for box in _boxes(placed.tcl, "metal2")}
+    labels = _labels(placed.tcl)
+    rows = {net: next(bus for bus in buses.values() if bus.y1 <= labels[net][1].cy <= bus.y2) for net in ("INP", "INN")}
+    vias = _boxes(placed.tcl, "via1")
+    xs = {net: [via.cx for via in vias if row.y1 <= via.cy <= row.y2] for net, row in rows.items()}
+    assert len(xs["INP"]) == len(xs["INN"]) == 8
+    diffusion = _boxes(placed.tcl, "hvndiff" if device.endswith("nmos") else "hvpdiff")[0]
+    for net in ("INP", "INN"):
+        assert sum(xs[net]) / 8 == pytest.approx(diffusion.cx, abs=0.003)
+
+
+def test_every_port_is_labelled_on_metal():
+    for cell, ports in (("dp_n", "INP INN DP DN TAIL VSS"), ("dp_p", "INP INN DP DN TAIL VDD VSS")):
+        placed = layout.CELLS[cell]()
+        labels = _labels(placed.tcl)
+        assert list(labels) == ports.split()
+        assert all(layer.startswith("metal") for layer, _ in labels.values())
+
+
+def test_rings_close_and_nest():
+    placed = layout.CELLS["dp_p"]()
+    wells = _boxes(placed.tcl, "nwell")
+    assert len(wells) == 1
+    ntap = _boxes(placed.tcl, "hvntap")
+    ptap = _boxes(placed.tcl, "hvptap")
+    assert len(ntap) == len(ptap) == 4
+    for ring in (ntap, ptap):
+        bottom, top, left, right = ring
+        assert left.y1 == bottom.y2 and left.y2 == top.y1 and right.y1 == bottom.y2 and right.y2 == top.y1
+        assert left.x1 == bottom.x1 and right.x2 == bottom.x2
+    well = wells[0]
+    assert all(well.x1 < box.x1 and box.x2 < well.x2 and well.y1 < box.y1 and box.y2 < well.y2 for box in ntap)
+    assert all(not (well.x1 < box.cx < well.x2 and well.y1 < box.cy < well.y2) for box in ptap)
+
+
+# Repeatable output.
+def test_tcl_is_byte_identical(tmp_path):
+    one = layout.build("dp_n", tmp_path / "one", run_magic=False).read_bytes()
+    two = layout.build("dp_n", tmp_path / "two", run_magic=False).read_bytes()
+    assert one == two
+
+
+def test_mag_is_byte_identical(tmp_path):
+    first = layout.build("dp_p", tmp_path / "one").read_bytes()
+    second = layout.build("dp_p", tmp_path / "two").read_bytes()
+    assert first == second
+    assert re.search(rb"(?m)^timestamp 1$", first)

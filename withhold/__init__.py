@@ -1,0 +1,1 @@
+"""withhold-primitives: layout primitives and analog blocks on IHP SG13G2."""

@@ -1,0 +1,260 @@
+"""Render a Jinja2 ngspice bench, run batch ngspice, print its figures as "name = value".
+
+    python3 -m withhold.bench BENCH [--benches DIR] [--ngspice PATH] [--minutes N]
+
+signoff runs this in `command` mode, once for each corner and mismatch sample, from the
+project's root. It gives the corner through the environment:
+
+    SIGNOFF_DIR       the run's folder: the rendered deck, the log and .spiceinit go here
+    SIGNOFF_HEADER    models and corner (.lib lines, .option seed, .temp, .param vdd)
+    SIGNOFF_NETLIST   the cells under test (schematic or extracted)
+    SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED, SIGNOFF_<PARAM>
+
+The template benches/BENCH.sp.j2 declares the figures it must print in one line of its own,
+
+    * figures: gm_n_ms gm_p_ms offset_n_mv
+
+and prints each from its .control section as a line "figure: NAME = VALUE" (echo). The run
+fails (exit 1, nothing on stdout) when ngspice exits non-zero, when its output holds an error
+line, when a declared figure is missing, printed twice or not a finite number, or when an
+undeclared figure is printed. A deck that does not include the header and the netlist is
+refused before ngspice runs.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+FIGURES_DECL = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
+FIGURE_LINE = re.compile(r"^\s*figure:\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>.*?)\s*$")
+NAME = re.compile(r"^[A-Za-z_]\w*$")
+
+# ngspice often exits 0 after a failed analysis or measure; these lines in its output void
+# the run. Each is a message ngspice prints on a real failure (an "Error:" line, a failed
+# .meas, a vector that print or let could not find, an aborted analysis, a missing model).
+ERROR_PATTERNS = [
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"\bfailed!", re.IGNORECASE),
+    re.compile(r"\baborted\b", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"\bunknown (subckt|device|model)\b", re.IGNORECASE),
+]
+
+# The variables signoff sets that are not corner parameters.
+_RUN_VARS = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED"}
+
+
+class BenchError(Exception):
+    """A bench that can't be rendered or run, or whose run gave no valid figures."""
+
+
+@dataclass
+class Corner:
+    """What signoff says about one run: corner, seed, and the files to include."""
+
+    directory: Path
+    header: Path
+    netlist: Path
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    params: dict[str, str] = field(default_factory=dict)
+
+    @classmethod
+    def from_env(cls, env: dict[str, str]) -> "Corner":
+        missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                               "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not env.get(k)]
+        if missing:
+            raise BenchError("not set: " + ", ".join(missing)
+                             + " (run under signoff, or set them as signoff does)")
+        try:
+            vdd = float(env["SIGNOFF_VDD"])
+            temp = float(env["SIGNOFF_TEMP"])
+        except ValueError as exc:
+            raise BenchError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {exc}") from None
+        params = {k[len("SIGNOFF_"):].lower(): v for k, v in env.items()
+                  if k.startswith("SIGNOFF_") and k[len("SIGNOFF_"):] not in _RUN_VARS}
+        return cls(directory=Path(env["SIGNOFF_DIR"]), header=Path(env["SIGNOFF_HEADER"]),
+                   netlist=Path(env["SIGNOFF_NETLIST"]), name=env["SIGNOFF_CORNER"],
+                   process=env.get("SIGNOFF_PROCESS", ""), vdd=vdd, temp=temp,
+                   seed=env.get("SIGNOFF_SEED", ""), params=params)
+
+
+def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
+    """The deck of BENCH for this corner. The same bench and corner give the same text."""
+    search = [str(benches)] + ([str(BENCHES)] if benches.resolve() != BENCHES else [])
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(search),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             autoescape=False)
+    try:
+        template = env.get_template(f"{bench}.sp.j2")
+    except jinja2.TemplateNotFound:
+        raise BenchError(f"no template {bench}.sp.j2 in {benches}") from None
+    try:
+        deck = template.render(bench=bench, header=str(corner.header),
+                               netlist=str(corner.netlist), corner=corner.name,
+                               process=corner.process, vdd=corner.vdd, temp=corner.temp,
+                               seed=corner.seed, params=corner.params)
+    except jinja2.TemplateError as exc:
+        raise BenchError(f"{bench}.sp.j2: {exc}") from None
+    for what, path in (("SIGNOFF_HEADER", corner.header), ("SIGNOFF_NETLIST", corner.netlist)):
+        if not re.search(rf"^\.include\s+([\"']?){re.escape(str(path))}\1\s*$", deck,
+                         re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"{bench}.sp.j2 does not include {what} ({path})")
+    return deck
+
+
+def declared_figures(deck: str) -> list[str]:
+    """The names in the deck's one '* figures:' line, in order."""
+    lines = FIGURES_DECL.findall(deck)
+    if len(lines) != 1:
+        raise BenchError(f"the deck needs exactly one '* figures:' line, found {len(lines)}")
+    names = lines[0].split()
+    if not names:
+        raise BenchError("the '* figures:' line names no figure")
+    bad = [n for n in names if not NAME.match(n)]
+    if bad:
+        raise BenchError("not a figure name: " + " ".join(bad))
+    if len(set(names)) != len(names):
+        raise BenchError("a figure is declared twice: " + " ".join(names))
+    return names
+
+
+def parse_output(output: str, declared: list[str]) -> dict[str, float]:
+    """The declared figures from ngspice's output; BenchError lists every problem found."""
+    problems: list[str] = []
+    found: dict[str, list[str]] = {}
+    for line in output.splitlines():
+        m = FIGURE_LINE.match(line)
+        if m:
+            found.setdefault(m["name"], []).append(m["value"])
+            continue
+        if line.startswith("Circuit: "):  # the deck's title, which a bench words freely
+            continue
+        if any(p.search(line) for p in ERROR_PATTERNS):
+            problems.append(f"ngspice: {line.strip()}")
+    figures: dict[str, float] = {}
+    for name in declared:
+        values = found.get(name)
+        if not values:
+            problems.append(f"figure {name} missing")
+            continue
+        if len(values) > 1:
+            problems.append(f"figure {name} printed {len(values)} times")
+            continue
+        try:
+            value = float(values[0])
+        except ValueError:
+            problems.append(f"figure {name} is not a number: {values[0]!r}")
+            continue
+        if not math.isfinite(value):
+            problems.append(f"figure {name} is not finite: {values[0]!r}")
+            continue
+        figures[name] = value
+    for name in found:
+        if name not in declared:
+            problems.append(f"figure {name} printed but not declared")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return figures
+
+
+def spiceinit_text(pdk_root: Path) -> str:
+    """A .spiceinit that loads the kit's compiled models (for runs outside signoff).
+
+    The kit's own .spiceinit finds them through $PDK, which on this machine's login shell names
+    another kit; signoff gives its own through SPICE_USERINIT_DIR."""
+    osdi = sorted((pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no compiled models (*.osdi) under {pdk_root}/ihp-sg13g2")
+    lines = ["* generated by withhold.bench: the kit's compiled models, one thread",
+             "set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {p}" for p in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str = "ngspice",
+        minutes: float = 30.0) -> dict[str, float]:
+    """Render, run and read one bench at the corner that env describes."""
+    corner = Corner.from_env(env)
+    deck = render(bench, corner, benches)
+    declared = declared_figures(deck)
+    corner.directory.mkdir(parents=True, exist_ok=True)
+    deck_path = corner.directory / f"{bench}.sp"
+    deck_path.write_text(deck)
+    run_env = dict(env)
+    run_env["OMP_NUM_THREADS"] = "1"
+    if not run_env.get("SPICE_USERINIT_DIR"):
+        pdk_root = env.get("PDK_ROOT")
+        if not pdk_root:
+            raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set: "
+                             "ngspice would not load the kit's compiled models")
+        (corner.directory / ".spiceinit").write_text(spiceinit_text(Path(pdk_root)))
+        run_env["SPICE_USERINIT_DIR"] = str(corner.directory)
+    log_path = corner.directory / f"{bench}.log"
+    try:
+        proc = subprocess.run([ngspice, "-b", deck_path.name], cwd=corner.directory,
+                              env=run_env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace",
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise BenchError(f"ngspice not found: {ngspice}") from None
+    except subprocess.TimeoutExpired as exc:
+        out = exc.stdout if isinstance(exc.stdout, str) else (exc.stdout or b"").decode(errors="replace")
+        log_path.write_text(out)
+        raise BenchError(f"ngspice ran past {minutes:g} minutes; log in {log_path}") from None
+    log_path.write_text(proc.stdout)
+    problems = []
+    if proc.returncode != 0:
+        problems.append(f"ngspice exited with {proc.returncode}")
+    try:
+        figures = parse_output(proc.stdout, declared)
+    except BenchError as exc:
+        problems.append(str(exc))
+    if problems:
+        raise BenchError("; ".join(problems) + f"; log in {log_path}")
+    return figures
+
+
+def format_figures(figures: dict[str, float]) -> str:
+    return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m withhold.bench", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", help="the template benches/BENCH.sp.j2")
+    parser.add_argument("--benches", type=Path, default=BENCHES,
+                        help="folder of the templates (default: the project's benches/)")
+    parser.add_argument("--ngspice", default="ngspice", help="the ngspice to run")
+    parser.add_argument("--minutes", type=float, default=30.0,
+                        help="time-out of one ngspice run (default 30)")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.bench, dict(os.environ), args.benches, args.ngspice, args.minutes)
+    except BenchError as exc:
+        print(f"withhold.bench {args.bench}: {exc}", file=sys.stderr)
+        return 1
+    sys.stdout.write(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+"""Datasheet tables from one sign-off run, each figure named with the run that made it.
+
+    python3 -m withhold.datasheet RUN_DIR [--log LOG] [--title TITLE] [--config signoff/NAME.toml] [-o docs/NAME.md]
+
+RUN_DIR is the folder that `signoff run` leaves (build/signoff/NAME): report.json holds the
+verdict and the figures of each check (CELL.area_um2 from lvs, CELL.wiring_fF from pex),
+spec/values.csv every measured value of the specification's rows. Only a run that the gate
+accepts (SIGNOFF PASS or OPEN) makes a datasheet; a missing or garbled report, a run with no
+figure at all, or an unreadable value stops it with an error, and nothing is written.
+"""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def load_run(folder):
+    """(report, report sha256, [values.csv rows]) of one run folder."""
+    folder = Path(folder)
+    path = folder / "report.json"
+    try:
+        raw = path.read_bytes()
+        report = json.loads(raw)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no report; run `make signoff` first") from None
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: can't read the report ({error.__class__.__name__})") from None
+    if not isinstance(report, dict) or not all(key in report for key in ("version", "name", "verdict", "checks")):
+        raise DatasheetError(f"{path}: not a signoff report (version, name, verdict, checks)")
+    if report["verdict"] not in ("PASS", "OPEN"):
+        raise DatasheetError(f"{path}: verdict {report['verdict']}: a datasheet is made only from a run that is PASS or OPEN")
+    values = []
+    table = folder / "spec" / "values.csv"
+    if table.exists():
+        try:
+            with open(table, newline="", encoding="utf-8") as stream:
+                rows = list(csv.reader(stream))
+        except (OSError, UnicodeDecodeError, csv.Error) as error:
+            raise DatasheetError(f"{table}: can't read ({error.__class__.__name__})") from None
+        if not rows or rows[0] != VALUES_HEADER:
+            raise DatasheetError(f"{table}: header is not {','.join(VALUES_HEADER)}")
+        for number, row in enumerate(rows[1:], 2):
+            if len(row) != len(VALUES_HEADER) or not _is_number(row[2]):
+                raise DatasheetError(f"{table}:{number}: garbled row {row!r}")
+            values.append(dict(zip(VALUES_HEADER, row)))
+    return report, hashlib.sha256(raw).hexdigest(), values
+
+
+def drawn_figures(report):
+    """{cell: {figure: value}} of the drawn checks' figures (CELL.area_um2, CELL.wiring_fF)."""
+    found = {}
+    for check, result in sorted(report["checks"].items()):
+        figures = result.get("figures", {}) if isinstance(result, dict) else None
+        if not isinstance(figures, dict):
+            raise DatasheetError(f"check {check}: garbled figures")
+        for name, figure in sorted(figures.items()):
+            value = figure.get("value") if isinstance(figure, dict) else None
+            if not _is_number(value):
+                raise DatasheetError(f"figure {name} of {check}: not a number ({value!r})")
+            cell, _, what = name.partition(".")
+            if check in ("lvs", "pex") and what in DRAWN:
+                found.setdefault(cell, {})[what] = float(value)
+    return found
+
+
+# The drawn figures a datasheet shows, with their headings.
+DRAWN = {"area_um2": "area (um2)", "width_um": "width (um)", "height_um": "height (um)", "wiring_fF": "wiring capacitance (fF)"}
+
+
+def spec_rows(config):
+    """{row name: (limit text, unit)} of the configuration's [[spec]] rows, its includes followed."""
+    rows, seen = {}, set()
+
+    def read(path):
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text(encoding="utf-8"))
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: can't read the configuration ({error.__class__.__name__})") from None
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            read(ROOT_OF[path] / include)
+        for row in data.get("spec", []):
+            bounds = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+            limit = " and ".join(bound for bound in bounds if bound) or "none"
+            if row.get("stretch"):
+                limit += " (stretch)"
+            if row.get("samples"):
+                limit += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
+            rows[row["name"]] = (limit, row.get("unit", ""))
+
+    root = Path(config).resolve().parent.parent
+    ROOT_OF = _Root(root)
+    read(Path(config).resolve())
+    return rows
+
+
+class _Root(dict):
+    """Every configuration's includes are relative to the project's root."""
+
+    def __init__(self, root):
+        super().__init__()
+        self.root = root
+
+    def __missing__(self, key):
+        return self.root
+
+
+def run_name(report, folder, tree):
+    """How the datasheet names the run: its configuration, signoff's version, the tree and the day."""
+    made = datetime.datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, datetime.timezone.utc)
+    return f"`signoff run signoff/{report['name']}.toml` (signoff {report['version']}) on {tree}, {made:%Y-%m-%d}"
+
+
+def git_tree(root="."):
+    """The commit the run's tree came from, with '+ changes' where files differed from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {commit}" + (" + uncommitted changes" if dirty else "")
+
+
+def render(folder, title=None, log=None, config=None, tree=None):
+    report, digest, values = load_run(folder)
+    figures = drawn_figures(report)
+    if not figures and not values:
+        raise DatasheetError(f"{folder}: the run measured no figure; nothing to show")
+    rows = spec_rows(config) if config else {}
+    missing = sorted({row["row"] for row in values} - rows.keys()) if config else []
+    if missing:
+        raise DatasheetError(f"{config}: no [[spec]] row named {', '.join(missing)}, which the run measured")
+    name = report["name"]
+    lines = [
+        f"# {title or name}: datasheet",
+        "",
+        "Generated by `make datasheet` (withhold/datasheet.py) from one sign-off run: every figure below",
+        "is that run's. Limits are the configuration's, shown as the run read them.",
+        "",
+        "| run | verdict | report | log |",
+        "|---|---|---|---|",
+        f"| {run_name(report, folder, tree or git_tree())} | {report['verdict']} | {Path(folder) / 'report.json'} (sha256 {digest[:12]}) | {log or '-'} |",
+    ]
+    if figures:
+        shown = [key for key in DRAWN if any(key in cell for cell in figures.values())]
+        lines += ["", "| cell | " + " | ".join(DRAWN[key] for key in shown) + " |", "|---" * (len(shown) + 1) + "|"]
+        for cell, found in sorted(figures.items()):
+            lines.append(f"| {cell} | " + " | ".join(f"{found[key]:.5g}" if key in found else "-" for key in shown) + " |")
+    if values:
+        # One line a row, one column a corner (or a mismatch run), in the run's order.
+        wheres = list(dict.fromkeys(row["where"] for row in values))
+        table = {}
+        for row in values:
+            table.setdefault((row["row"], row["netlist"]), {})[row["where"]] = row
+        lines += ["", "| row | limit | unit | netlist | " + " | ".join(wheres) + " |", "|---" * (len(wheres) + 4) + "|"]
+        for (name, netlist), found in table.items():
+            limit, unit = rows.get(name, ("-", ""))
+            unit = next(iter(found.values()))["unit"] or unit
+            cells = " | ".join(f"{float(found[where]['value']):.4g}" if where in found else "-" for where in wheres)
+            lines.append(f"| {name} | {limit} | {unit} | {netlist} | {cells} |")
+    return "\n".join(lines) + "\n"
+
+
+def _is_number(value):
+    try:
+        return not isinstance(value, bool) and math.isfinite(float(value))
+    except (TypeError, ValueError):
+        return False
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m withhold.datasheet", description=__doc__.split("\n")[0])
+    parser.add_argument("run", help="the run's folder, build/signoff/NAME")
+    parser.add_argument("--log", help="the run's log, named in the datasheet")
+    parser.add_argument("--title")
+    parser.add_argument("--config", help="the run's configuration, for the rows' limits (signoff/NAME.toml)")
+    parser.add_argument("-o", "--output", help="file to write (default: standard output)")
+    args = parser.parse_args(argv)
+    try:
+        text = render(args.run, args.title, args.log, args.config)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    if args.output:
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text, encoding="utf-8")
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+"""Interdigitated differential pair of two matched sg13_hv devices, with a dummy finger at each end,
+a common source, inside its guard ring(s).
+
+Fingers lie side by side on one Activ strip, so neighbours share source or drain. Two fingers of the
+same device share each drain strip (a "unit"); units follow A B B A, A B B A ... so that both devices
+have their centroid at the middle of the row. That needs a finger count per side that is a multiple
+of 4. Sources, the outer strips and both dummies are on TAIL; the dummies' gates go to the inner
+ring (VSS for NMOS, VDD for PMOS), which turns them off.
+
+Wiring: Metal1 runs vertically, Metal2 horizontally. Source and drain strips rise on Metal1 to three
+Metal2 buses above the row (DP, TAIL, DN: TAIL between the drains, so
+that each drain sees the same coupling to it); gates take a poly contact below the row and drop on Metal1
+to two Metal2 buses below it (INP, INN).
+"""
+
+from __future__ import annotations
+
+from withhold.magic import Box, Placed, Port, Tcl
+from withhold.primitives.common import ParameterError, check_kit, check_mos
+from withhold.primitives.guard_ring import guard_ring
+from withhold.rules import KIT, rule, snap, snap_up
+
+CW = rule("Cnt.a")                       # contact square
+M1W = CW + 2 * rule("M1.c1")             # Metal1 over a line of contacts, endcaps included
+VIA = 0.20                               # Magic's via1 area: a 0.19 um cut (V1.a) and its 5 nm border
+BUS = 0.50                               # Metal2 bus width
+BUS_SPACE = 0.30                         # over Mn.e (0.24) for buses wider than 0.39 um
+CLEAR = 0.50                             # any shape to the ring: over pSD.j1/pSD.i1 plus the implant's enclosure
+
+
+def pattern(fingers: int) -> list[str]:
+    """Gate roles along the row: 'D' dummy, 'A' (INP), 'B' (INN)."""
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
+        raise ParameterError(f"fingers: {fingers!r} per side; the A B B A pattern needs a multiple of 4, at least 4")
+    units = ["A", "B", "B", "A"] * (fingers // 4)
+    return ["D"] + [unit for unit in units for _ in (0, 1)] + ["D"]
+
+
+def centroids(roles: list[str], pitch: float = 1.0) -> dict[str, float]:
+    """Centroid of each device's gates along the row, in units of the gate pitch."""
+    found = {}
+    for role in ("A", "B"):
+        places = [index * pitch for index, each in enumerate(roles) if each == role]
+        found[role] = sum(places) / len(places)
+    return found
+
+
+def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = None, kit: str = KIT) -> Placed:
+    """The cell: ports INP INN DP DN TAIL VSS (NMOS) or INP INN DP DN TAIL VDD VSS (PMOS)."""
+    check_kit(kit)
+    limits = check_mos(device, w, l)
+    roles = pattern(fingers)
+    nmos = limits["polarity"] == "n"
+    name = name or f"diff_pair_{device}"
+    diff, dcont = ("hvndiff", "hvndc") if nmos else ("hvpdiff", "hvpdc")
+
+    # Along x: strip k (source/drain, k = 0..G) then gate k (k = 0..G-1).
+    gates = len(roles)
+    contact_height = CW + 2 * rule("Cnt.c")
+    narrow = w < contact_height - 1e-9
+    # A narrow finger gets wider strips (a dog bone) so that the contact has its Activ enclosure and
+    # the widened Activ keeps Gat.d from the gate.
+    strip = snap_up(CW + 2 * (rule("Cnt.f") if not narrow else rule("Gat.d") + rule("Cnt.c")))
+    pitch = snap(l + strip)
+
+    def strip_x(k: int) -> float:
+        return snap(k * pitch)
+
+    def gate_x(k: int) -> float:
+        return snap(k * pitch + strip)
+
+    length = snap(gates * pitch + strip)
+    # Along y: the channel is 0..w; contacts in the strips span `cont`.
+    if narrow:
+        mid = snap(w / 2)
+        band = Box(0, snap(mid - contact_height / 2), 0, snap(mid + contact_height / 2))
+        cont_y = (snap(mid - CW / 2), snap(mid + CW / 2))
+    else:
+        band = Box(0, 0, 0, w)
+        cont_y = (rule("Cnt.c"), snap(w - rule("Cnt.c")))
+    low = min(0.0, band.y1)
+    high = max(w, band.y2)
+
+    strip_net = {}
+    for k in range(gates + 1):
+        if k % 2 == 1 or k in (0, gates):
+            strip_net[k] = "TAIL"
+        else:
+            strip_net[k] = {"A": "DP", "B": "DN"}[roles[k - 1]]
+    gate_net = {k: {"A": "INP", "B": "INN", "D": None}[role] for k, role in enumerate(roles)}
+
+    tcl = Tcl()
+    tcl.comment(f"{name}: {device} w={w} l={l}, {fingers} fingers a side, pattern {''.join(roles)}")
+    # Activ row and strips.
+    tcl.paint(diff, Box(0, 0, length, w))
+    if narrow:
+        for k in range(gates + 1):
+            x1 = strip_x(k) + (rule("Gat.d") if k > 0 else 0)
+            x2 = strip_x(k) + strip - (rule("Gat.d") if k < gates else 0)
+            tcl.paint(diff, Box(x1, band.y1, x2, band.y2))
+
+    # Buses: gates below the row, sources and drains above it.
+    m1_low = snap(cont_y[0] - rule("M1.c1"))
+    # The gate pad stays M1.b below the strips' Metal1, and its contact Cnt.e off the Activ.
+    pc_top = snap(min(m1_low - rule("M1.b") - rule("M1.c1"), low - rule("Cnt.e")))
+    pc = (snap(pc_top - CW), pc_top)
+    poly_low = snap(pc[0] - rule("Cnt.d"))
+    poly_high = snap(w + rule("Gat.c"))
+    gate_bus_top = snap(pc[0] - rule("M1.c1") - 0.40)
+    gate_buses = {"INP": Box(0, gate_bus_top - BUS, length, gate_bus_top)}
+    gate_buses["INN"] = gate_buses["INP"].moved(0, -(BUS + BUS_SPACE))
+    drain_bus_low = snap(max(high, poly_high) + 0.40)
+    drain_buses = {}
+    for index, net in enumerate(("DP", "TAIL", "DN")):
+        y1 = snap(drain_bus_low + index * (BUS + BUS_SPACE))
+        drain_buses[net] = Box(0, y1, length, y1 + BUS)
+
+    def via_in(bus: Box, x: float) -> Box:
+        return Box(snap(x - VIA / 2), snap(bus.cy - VIA / 2), snap(x - VIA / 2) + VIA, snap(bus.cy - VIA / 2) + VIA)
+
+    # Source and drain strips: contacts, Metal1 up to their bus, one via.
+    for k in range(gates + 1):
+        cx = snap(strip_x(k) + strip / 2)
+        bus = drain_buses[strip_net[k]]
+        via = via_in(bus, cx)
+        tcl.paint("metal1", Box(snap(cx - M1W / 2), m1_low, snap(cx - M1W / 2) + M1W, snap(via.y2 + rule("V1.c1"))))
+        tcl.contact(dcont, Box(snap(cx - CW / 2), cont_y[0], snap(cx - CW / 2) + CW, cont_y[1]))
+        tcl.via("metal1", via)
+
+    # Gates: poly, a contact below the row, Metal1 down to the gate's bus (dummies: to the ring).
+    stubs = {}
+    for k in range(gates):
+        x1 = gate_x(k)
+        tcl.paint("poly", Box(x1, poly_low, snap(x1 + l), poly_high))
+        cx = snap(x1 + l / 2)
+        pad = Box(snap(cx - M1W / 2), snap(pc[0] - rule("M1.c1")), snap(cx - M1W / 2) + M1W, snap(pc[1] + rule("M1.c1")))
+        stubs[k] = pad
+        net = gate_net[k]
+        if net is not None:
+            via = via_in(gate_buses[net], cx)
+            tcl.paint("metal1", Box(pad.x1, snap(via.y1 - rule("V1.c1")), pad.x2, pad.y2))
+            tcl.via("metal1", via)
+        tcl.contact("polycont", Box(snap(cx - CW / 2), pc[0], snap(cx - CW / 2) + CW, pc[1]))
+
+    for bus in (*gate_buses.values(), *drain_buses.values()):
+        tcl.paint("metal2", bus)
+
+    core = Box(0, gate_buses["INN"].y1, length, max(bus.y2 for bus in drain_buses.values()))
+    inner = guard_ring("ptap" if nmos else "nwell", core.grow(snap_up(CLEAR)))
+    tcl_text = tcl.text() + inner.tcl
+    # Dummy gates drop on Metal1 into the inner ring's bottom side.
+    ring_low = inner.anchors["bottom"]
+    tie = Tcl()
+    for k, net in gate_net.items():
+        if net is None:
+            pad = stubs[k]
+            tie.paint("metal1", Box(pad.x1, ring_low.y1, pad.x2, pad.y2))
+    tcl_text += tie.text()
+    outline = inner.outline
+    ring_ports = list(inner.ports)
+    if not nmos:
+        # The PMOS pair's n-well sits inside a p+ ring that keeps its substrate at VSS: NW.f1 from the well.
+        outer = guard_ring("ptap", inner.outline.grow(snap_up(rule("NW.f1"))))
+        tcl_text += outer.tcl
+        outline = outer.outline
+        ring_ports += outer.ports
+
+    ports = [Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + BUS), bus.y2)) for net, bus in
+             (("INP", gate_buses["INP"]), ("INN", gate_buses["INN"]), ("DP", drain_buses["DP"]),
+              ("DN", drain_buses["DN"]), ("TAIL", drain_buses["TAIL"]))]
+    ports += sorted(ring_ports, key=lambda port: port.name)
+    labels = Tcl()
+    for index, port in enumerate(ports, start=1):
+        labels.label(port, index)
+    return Placed(name, tcl_text + labels.text(), ports, outline, {"core": core})

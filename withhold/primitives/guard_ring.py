@@ -1,0 +1,76 @@
+"""Guard rings: a p+ ring (substrate tie, VSS) or an n-well ring (n+ tie inside NWell, VDD).
+
+The ring is drawn with its inner edge on the given box, which the caller has already spaced from
+what it guards. Every tap is the thick-oxide (hv) kind, so that the ThickGateOx that Magic grows over
+the sg13_hv devices and over the ring merges (TGO.e) instead of leaving slivers between them.
+"""
+
+from __future__ import annotations
+
+from withhold.magic import Box, Placed, Port, Tcl
+from withhold.primitives.common import ParameterError
+from withhold.rules import rule, snap, snap_up
+
+KINDS = {
+    # kind: (tap diffusion, tap contact, default net)
+    "ptap": ("hvptap", "hvptapc", "VSS"),
+    "nwell": ("hvntap", "hvntapc", "VDD"),
+}
+
+# Tap width: one column of contacts (Cnt.a) with the Activ enclosure (Cnt.c) on both sides and a
+# margin, so that the ring's Metal1 is wider than its contacts on both sides.
+TAP_WIDTH = 0.36
+
+
+def _frame(inner: Box, width: float) -> list[Box]:
+    """Four rectangles of a closed ring of the given width outside `inner`."""
+    outer = inner.grow(width)
+    return [
+        Box(outer.x1, outer.y1, outer.x2, inner.y1),  # bottom
+        Box(outer.x1, inner.y2, outer.x2, outer.y2),  # top
+        Box(outer.x1, inner.y1, inner.x1, inner.y2),  # left
+        Box(inner.x2, inner.y1, outer.x2, inner.y2),  # right
+    ]
+
+
+def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TAP_WIDTH) -> Placed:
+    """A closed tap ring whose inner edge lies on `around`.
+
+    kind "ptap": hv p+ substrate tie, net VSS by default.
+    kind "nwell": hv n+ tie in an NWell that covers the ring and everything inside it, with the
+    NWell reaching NW.e1 beyond the tie; net VDD by default.
+    """
+    if kind not in KINDS:
+        raise ParameterError(f"kind: {kind!r} is not a guard ring kind ({', '.join(KINDS)})")
+    least = rule("Cnt.a") + 2 * rule("Cnt.c")
+    if width < least - 1e-9:
+        raise ParameterError(f"width: {width} um is under one contact with its Activ enclosure ({least:.2f} um)")
+    if around.width <= 0 or around.height <= 0:
+        raise ParameterError("around: the box to surround is empty")
+    diffusion, contact, default_net = KINDS[kind]
+    net = net or default_net
+    width = snap_up(width)
+    inner = Box(snap(around.x1), snap(around.y1), snap(around.x2), snap(around.y2))
+    tap = _frame(inner, width)
+    # The contact strip runs down the middle of the tap; its ends meet at the corners.
+    margin = snap((width - rule("Cnt.a")) / 2)
+    cuts = _frame(inner.grow(margin), rule("Cnt.a"))
+
+    tcl = Tcl()
+    tcl.comment(f"guard ring {kind} on {net}: inner {inner}")
+    outer = inner.grow(width)
+    outline = outer
+    if kind == "nwell":
+        outline = outer.grow(snap_up(rule("NW.e1")))
+        tcl.paint("nwell", outline)
+    for piece in tap:
+        tcl.paint(diffusion, piece)
+        tcl.paint("metal1", piece)
+    for piece in cuts:
+        tcl.contact(contact, piece)
+    # The label sits on the middle of the bottom side, on the ring's Metal1.
+    mid = snap(inner.cx)
+    label = Box(mid - width / 2, outer.y1, mid + width / 2, inner.y1)
+    ports = [Port(net, "metal1", label)]
+    anchors = {"inner": inner, "outer": outer, "bottom": tap[0], "top": tap[1], "left": tap[2], "right": tap[3]}
+    return Placed(f"guard_ring_{kind}", tcl.text(), ports, outline, anchors)
