@@ -35,6 +35,8 @@ layout:
 signoff: layout
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH; it is a tool of the machine, not of this repository (see README.md)"; exit 1; }
 	@mkdir -p build/logs && rm -f $(LOGS)
+	@# The tree the runs are made on, for the datasheets to name (a checkout without git fails here).
+	echo "$$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- || echo -dirty)" > build/logs/tree.txt
 	@for config in $(CONFIGS); do \
 	  echo "signoff run -v signoff/$$config.toml > build/logs/signoff-$$config.log"; \
 	  signoff run -v signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1; \
@@ -44,7 +46,8 @@ signoff: layout
 
 datasheet:
 	$(PYTHON) -m withhold.datasheet build/signoff/primitives --log build/logs/signoff-primitives.log \
-	  --title Primitives --config signoff/primitives.toml -o docs/primitives.md
+	  --title Primitives --config signoff/primitives.toml \
+	  --tree build/logs/tree.txt -o docs/primitives.md
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -45,3 +45,22 @@ def test_refused_run_writes_nothing(run, tmp_path):
     out = tmp_path / "primitives.md"
     assert datasheet.main([str(CASES / run), "-o", str(out)]) == 1
     assert not out.exists()
+
+
+@pytest.mark.parametrize("text, says", [("0123456789ab\n", "commit 0123456789ab"),
+                                        ("0123456789ab-dirty\n", "commit 0123456789ab + uncommitted changes")])
+def test_the_recorded_tree_is_named(tmp_path, text, says):
+    (tmp_path / "tree.txt").write_text(text)
+    assert datasheet.read_tree(tmp_path / "tree.txt") == says
+
+
+@pytest.mark.parametrize("text", ["", "fatal: not a git repository\n", "0123456789ab extra\n", "v1.0-3-g0123456\n"])
+def test_a_garbled_tree_is_refused(tmp_path, text):
+    (tmp_path / "tree.txt").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="not a commit"):
+        datasheet.read_tree(tmp_path / "tree.txt")
+
+
+def test_a_missing_tree_is_refused(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="can't read the tree"):
+        datasheet.read_tree(tmp_path / "tree.txt")

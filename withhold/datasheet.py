@@ -1,6 +1,6 @@
 """Datasheet tables from one sign-off run, each figure named with the run that made it.
 
-    python3 -m withhold.datasheet RUN_DIR [--log LOG] [--title TITLE] [--config signoff/NAME.toml] [-o docs/NAME.md]
+    python3 -m withhold.datasheet RUN_DIR [--log LOG] [--title TITLE] [--config signoff/NAME.toml] [--tree build/logs/tree.txt] [-o docs/NAME.md]
 
 RUN_DIR is the folder that `signoff run` leaves (build/signoff/NAME): report.json holds the
 verdict and the figures of each check (CELL.area_um2 from lvs, CELL.wiring_fF from pex),
@@ -15,7 +15,7 @@ import datetime
 import hashlib
 import json
 import math
-import subprocess
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -127,14 +127,16 @@ def run_name(report, folder, tree):
     return f"`signoff run signoff/{report['name']}.toml` (signoff {report['version']}) on {tree}, {made:%Y-%m-%d}"
 
 
-def git_tree(root="."):
-    """The commit the run's tree came from, with '+ changes' where files differed from it."""
+def read_tree(path):
+    """The tree a run was made on, as `make signoff` recorded it: the commit, and -dirty if files differed."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    return f"commit {commit}" + (" + uncommitted changes" if dirty else "")
+        words = Path(path).read_text(encoding="utf-8").split()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: can't read the tree of the run ({error.__class__.__name__})") from None
+    if len(words) != 1 or not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", words[0]):
+        raise DatasheetError(f"{path}: not a commit with an optional -dirty, as `make signoff` writes it")
+    commit = words[0].removesuffix("-dirty")
+    return f"commit {commit}" + (" + uncommitted changes" if words[0].endswith("-dirty") else "")
 
 
 def render(folder, title=None, log=None, config=None, tree=None):
@@ -155,7 +157,7 @@ def render(folder, title=None, log=None, config=None, tree=None):
         "",
         "| run | verdict | report | log |",
         "|---|---|---|---|",
-        f"| {run_name(report, folder, tree or git_tree())} | {report['verdict']} | {Path(folder) / 'report.json'} (sha256 {digest[:12]}) | {log or '-'} |",
+        f"| {run_name(report, folder, tree or 'a tree not recorded')} | {report['verdict']} | {Path(folder) / 'report.json'} (sha256 {digest[:12]}) | {log or '-'} |",
     ]
     if figures:
         shown = [key for key in DRAWN if any(key in cell for cell in figures.values())]
@@ -190,10 +192,11 @@ def main(argv=None):
     parser.add_argument("--log", help="the run's log, named in the datasheet")
     parser.add_argument("--title")
     parser.add_argument("--config", help="the run's configuration, for the rows' limits (signoff/NAME.toml)")
+    parser.add_argument("--tree", help="file in which `make signoff` recorded the run's commit")
     parser.add_argument("-o", "--output", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
     try:
-        text = render(args.run, args.title, args.log, args.config)
+        text = render(args.run, args.title, args.log, args.config, read_tree(args.tree) if args.tree else None)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
