@@ -81,8 +81,11 @@ DRAWN = {"area_um2": "area (um2)", "width_um": "width (um)", "height_um": "heigh
 
 
 def spec_rows(config):
-    """{row name: (limit text, unit)} of the configuration's [[spec]] rows, its includes followed."""
+    """{row name: (limit text, unit)} of the configuration's [[spec]] rows, its includes followed.
+
+    Includes are relative to the project's root, the folder above signoff/."""
     rows, seen = {}, set()
+    root = Path(config).resolve().parent.parent
 
     def read(path):
         if path in seen:
@@ -94,7 +97,7 @@ def spec_rows(config):
             raise DatasheetError(f"{path}: can't read the configuration ({error.__class__.__name__})") from None
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
-            read(ROOT_OF[path] / include)
+            read(root / include)
         for row in data.get("spec", []):
             bounds = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
             limit = " and ".join(bound for bound in bounds if bound) or "none"
@@ -104,21 +107,8 @@ def spec_rows(config):
                 limit += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
             rows[row["name"]] = (limit, row.get("unit", ""))
 
-    root = Path(config).resolve().parent.parent
-    ROOT_OF = _Root(root)
     read(Path(config).resolve())
     return rows
-
-
-class _Root(dict):
-    """Every configuration's includes are relative to the project's root."""
-
-    def __init__(self, root):
-        super().__init__()
-        self.root = root
-
-    def __missing__(self, key):
-        return self.root
 
 
 def run_name(report, folder, tree):

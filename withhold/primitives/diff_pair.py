@@ -26,6 +26,7 @@ VIA = 0.20                               # Magic's via1 area: a 0.19 um cut (V1.
 BUS = 0.50                               # Metal2 bus width
 BUS_SPACE = 0.30                         # over Mn.e (0.24) for buses wider than 0.39 um
 CLEAR = 0.50                             # any shape to the ring: over pSD.j1/pSD.i1 plus the implant's enclosure
+BUS_GAP = 0.40                           # row (gate pads, poly ends) to the nearest bus: keeps its vias off them
 
 
 def pattern(fingers: int) -> list[str]:
@@ -70,7 +71,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
         return snap(k * pitch + strip)
 
     length = snap(gates * pitch + strip)
-    # Along y: the channel is 0..w; contacts in the strips span `cont`.
+    # Along y: the channel is 0..w; contacts in the strips span cont_y.
     if narrow:
         mid = snap(w / 2)
         band = Box(0, snap(mid - contact_height / 2), 0, snap(mid + contact_height / 2))
@@ -106,10 +107,10 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     pc = (snap(pc_top - CW), pc_top)
     poly_low = snap(pc[0] - rule("Cnt.d"))
     poly_high = snap(w + rule("Gat.c"))
-    gate_bus_top = snap(pc[0] - rule("M1.c1") - 0.40)
+    gate_bus_top = snap(pc[0] - rule("M1.c1") - BUS_GAP)
     gate_buses = {"INP": Box(0, gate_bus_top - BUS, length, gate_bus_top)}
     gate_buses["INN"] = gate_buses["INP"].moved(0, -(BUS + BUS_SPACE))
-    drain_bus_low = snap(max(high, poly_high) + 0.40)
+    drain_bus_low = snap(max(high, poly_high) + BUS_GAP)
     drain_buses = {}
     for index, net in enumerate(("DP", "TAIL", "DN")):
         y1 = snap(drain_bus_low + index * (BUS + BUS_SPACE))
