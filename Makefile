@@ -36,7 +36,8 @@ signoff: layout
 	@command -v signoff >/dev/null || { echo "make: signoff is not on PATH; it is a tool of the machine, not of this repository (see README.md)"; exit 1; }
 	@mkdir -p build/logs && rm -f $(LOGS)
 	@# The tree the runs are made on, for the datasheets to name (a checkout without git fails here).
-	echo "$$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- || echo -dirty)" > build/logs/tree.txt
+	commit=$$(git rev-parse --short=12 HEAD) && dirty=$$(git diff --quiet HEAD -- || echo -dirty) && \
+	  echo "$$commit$$dirty" > build/logs/tree.txt
 	@for config in $(CONFIGS); do \
 	  echo "signoff run -v signoff/$$config.toml > build/logs/signoff-$$config.log"; \
 	  signoff run -v signoff/$$config.toml > build/logs/signoff-$$config.log 2>&1; \
