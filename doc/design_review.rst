@@ -1,44 +1,184 @@
-Second review of the plan: cases that held
-==========================================
+Design review of the I/Q sample-and-hold pair
+=============================================
 
-Cases of issue 7 ("Cases from a second review of the plan"), each checked against the plan
-(architecture sections 2.1, 2.3, 5.2, 6) and, where a built cell bears on it, a simulation. The
-first review's findings and the tests that cover them are in ``docs/review.md``.
+Every finding against the plan of ``sh_pair`` and its OTA is in the table below. Findings 1-8
+come from the plan's first review and findings 9-11 from the review of the S/H change, both in
+design-review.md beside the architecture. Cases 1 and 2 come from a second review of the plan
+(issue 7). The S/H change reworked the fixes of findings 1 and 4, and the table gives each fix
+as the plan now stands.
+
+No OTA or S/H circuit, bench or layout exists yet, so the numbers in the failing cases are the
+reviews' hand estimates. The only cells signed off so far are the input pairs dp_n and dp_p
+(``signoff/primitives.toml``). The coverage column names the test or run that covers a finding
+today. Where there is none, it names the step of the architecture's order of work (section 8)
+that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
+``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
+only while every failing item is listed in ``signoff/pending``.
+
+Severity is graded on three levels. A high finding lets a specification row pass on a block
+that does not meet it, or makes a row impossible to meet as planned. A medium finding breaks
+the flow (CI past its time limit) or leaves a check that the specification names unrun, while
+the rows themselves stay sound. A low finding is an estimate of the plan that is off without
+putting a row at risk.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 30 7 27 22
 
-   * - case
-     - held for the plan?
-     - what shows it
-     - status
-     - own row (signoff/sh_pair.toml)
-   * - 1: OTA offset in the held values; held runs without mismatch
-     - yes
-     - dp_n as drawn has an offset sigma of 2.25 mV (300 samples, run D of
-       docs/dp-hand-calc.md), so the input pair alone gives about 7 mV at 3 sigma against a
-       3 mV row; the OTA and the held bench are not built, so the held error itself is not
-       simulated yet
-     - still open, listed
-     - held_error_i_mismatch, held_error_q_mismatch
-   * - 2: FRAME marks I sample 0 but the Q value of the previous frame
-     - yes
-     - read from the plan's read instants: y_Q(0) is read at the end of phi1 of period 1, when
-       FRAME (high in period 0) is low; no circuit exists to simulate
-     - not built yet, listed
-     - frame_slip
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 1. Flip-around I S/H moves the OTA's input common mode
+     - With the inputs at VCMI (about 1.25 V) and VOCM about 1.7 V, the I OTA's inputs sit about
+       0.45 V high in phi2 and the input pair leaves saturation. The OTA passes its own rows,
+       but held_error_i, the spectrum rows and thd fail.
+     - high
+     - The input signals and every idle plate sit at VOCM, so the OTAs' inputs stay at VOCM in
+       every phase. The first fix kept VCMI as a bottom-plate reference, and the S/H change
+       removed it.
+     - None yet. At step 7 ``held`` and ``spectrum`` drive the inputs at VOCM, and an own
+       figure shows the held values with the input common mode off by +-100 mV. Open as
+       sh_pair:spec:held_error_i, sh_pair:spec:spectrum_match, sh_pair:spec:image_cancel and
+       plan/ota:gain_cm_offset. At tt, the dp_n and dp_p gm moves under 1 % with the gates at
+       1.65 V in place of 1.25 V (run E of ``docs/dp-hand-calc.md``).
+   * - 2. Identical I and Q stimuli hide an I/Q swap or a wrong decode
+     - With xI = xQ, a decoder in which each S/H samples only its own input, or one with I and Q
+       exchanged, gives 0.00 dB line error and images at numerical zero. Every row passes on a
+       block that does no A-DQS.
+     - high
+     - ``held`` drives +500 mV on I and -500 mV on Q and counts sign errors (own row, max 0).
+       ``spectrum`` adds a quadrature tone at tt.
+     - None yet. adqs.py and its tests against wrong selector tables come at step 3, the
+       benches at step 7. The sign_errors row is in ``signoff/sh_pair.toml``. Open as
+       sh_pair:spec:sign_errors, sh_pair:spec:spectrum_match and sh_pair:spec:image_cancel.
+   * - 3. OTA ``ac`` bench froze the SC-CMFB node
+     - The output common mode is then open-loop at DC with a gain of about 3,000-40,000 from the
+       tail gate. An error of 0.1 mV in the frozen value puts the outputs 0.3-4 V off with
+       devices in triode, and gain, UGF and phase margin are read at a meaningless point.
+     - high
+     - The ``ac`` bench closes the common-mode loop at DC with an ideal replica into CMFB_TP
+       through 1 GH. A clocked ``cmfb`` transient shows that the real SC CMFB reaches the same
+       point.
+     - None yet. Step 4 brings ``ac``'s vocm_err_mv, which fails past a few mV, and the
+       ``cmfb`` own rows. Open as ota:spec:dc_gain, ota:spec:ugf, ota:spec:phase_margin and
+       plan/ota:cmfb.
+   * - 4. Full-delay Q stage undefined (no Ch reset, no read instant, not ratio-free)
+     - Without a Ch reset the stage integrates, y(n) = y(n-1) + (Cs/Ch) x(n), and 500 mV DC
+       rails in two samples. Reading y_Q(n+1) as y_Q(n) raises the cancelled lines to about
+       -1 dBc.
+     - high
+     - y_I(n) is read at the end of phi2 of period n and y_Q(n) at the end of phi1 of period
+       n+1. The first fix was a Cs-to-Ch charge transfer with a reset phase. The S/H change
+       replaced it by the reference's ratio-free Q stage, which needs no reset, so the
+       extra_cap_unit fault is now expected to stay uncaught (a few microvolts by hand for one
+       more unit).
+     - None yet. The ``held`` bench of step 7 reads at those instants, open as
+       sh_pair:spec:held_error_q, sh_pair:spec:spectrum_match and sh_pair:spec:image_cancel.
+       extra_cap_unit is built and its held-value shift measured with the layout at step 8,
+       open as sh_pair:faults:extra_cap_unit.
+   * - 5. Verification time did not fit
+     - As first written (12-frame reads, 64-sample THD, 4-frame settling), the extracted pair
+       needed about 465 simulated us, about 2.4 h on 2 cores.
+     - medium
+     - Records are cut to the coherent minimum and every run starts from a stored settled
+       state. The current is read inside the spectrum run, and the budget is kept as us times
+       runs.
+     - None yet. docs/budget.md is measured on the schematic pair at step 7 and on the
+       extracted pair at step 8, with the run named. No pending row, because a budget is not a
+       row.
+   * - 6. Supply current could read zero
+     - The mean current from all supply pins, VSS among them, sums to about zero by KCL, so
+       0.00x mA passes 1.5 mA. IREF from an ideal source is never counted.
+     - high
+     - idd_ma is the current into VDDA plus VDDD, with IREF fed from VDDA.
+     - None yet. A test of the idd_ma code, in which a known 1.2 mA load reads +1.2 mA, comes
+       with the ``current`` bench at step 7. Open as sh_pair:spec:supply_current.
+   * - 7. Phase margin could pass an unstable OTA
+     - With a wrapped vp(), -190 deg at the UGF reads +170 deg and gives a margin of 350 deg. An
+       inverted output label reads about 240 deg at every corner.
+     - high
+     - The margin is 180 deg plus the unwrapped phase at the UGF minus the phase at 10 Hz, and
+       ``ac`` fails on more than one 0 dB crossing.
+     - None yet. Step 4 brings tests of the extraction with a wrapped and an inverted case, and
+       the closed-loop step cross-check at tt. Open as ota:spec:phase_margin.
+   * - 8. KLayout's LVS deck, named by the specification, never gated
+     - signoff does LVS with Magic and netgen only, so a GDS that the kit's KLayout deck rejects
+       (hv MOS or cap_cmim recognition) would be signed off.
+     - medium
+     - ``make lvs-klayout`` runs the kit's deck on each block's GDS against its schematic in
+       ``make test``. A mismatch caused by the deck itself becomes a pending row whose reason
+       starts with 'tool:'.
+     - None yet, because ``make lvs-klayout`` is not written. It comes with issue 3 at step 2 for the
+       primitives, then at step 5 (ota) and step 8 (sh_pair). Open as
+       review/lvs_klayout:build.
+   * - Case 1 (issue 7). OTA offset in the held values, held rows not run under mismatch
+     - dp_n as drawn has an offset sigma of 2.25 mV (run D), about 7 mV at 3 sigma for the
+       input pair alone against the 3 mV held rows. The locked held rows run at the corners
+       without mismatch, where the offset is zero, so they cannot see it.
+     - high
+     - The ratio-free S/Hs cancel the offset. The I OTA is a unity-gain buffer in phi1, so Cs
+       stores Vin - Vos and the offset cancels within 1/(A beta). Q holds Vos Cin (1/Ch - 1/Cs),
+       zero to first order with Cs = Ch. The own rows held_error_i_mismatch and
+       held_error_q_mismatch hold both outputs to 3 mV over 30 fixed-seed samples.
+     - The dp_n figure only. The two rows are in ``signoff/sh_pair.toml`` and run with the
+       ``held`` bench of step 7. Open as sh_pair:spec:held_error_i_mismatch and
+       sh_pair:spec:held_error_q_mismatch.
+   * - Case 2 (issue 7). FRAME marks I sample 0 but the previous frame's Q value
+     - FRAME is high in period 0, when y_I(0) is read. y_Q(0) is read at the end of phi1 of
+       period 1 with FRAME low, and the Q value read inside period 0 is y_Q(3) of the previous
+       frame. A decimator that aligns both streams on FRAME takes Q one sample late.
+     - high
+     - The controller's description names the CLK edge that reads each output and the I and Q
+       samples that FRAME marks there. The spectrum bench takes its alignment from FRAME alone,
+       and the own row frame_slip (max 0 samples) counts the slip.
+     - None yet. frame_slip is in ``signoff/sh_pair.toml`` and needs the controller (step 6)
+       and the spectrum bench (step 7). Open as sh_pair:spec:frame_slip.
+   * - 9. Q's hold exchanged Ch's plates
+     - Baseband, -500 mV on Q. Plate b sits at VOCM + 250 mV in phi2 with 20 fF of switch
+       diffusion, via and route, then lands on the virtual ground in phi1 and puts 5 fC into
+       Ch. The held value is -510 mV, 10 mV over the 3 mV row, before the charge of the last
+       switch to open.
+     - high
+     - Ch keeps its plates. Plate a samples at VOCM and goes to the OTA input, plate b samples
+       the output, and the inversion comes from crossing the halves. phi2e then gives true
+       bottom-plate sampling.
+     - None yet. The parasitics exist only after extraction, so the extracted ``held`` bench of
+       step 8 covers it. Open as sh_pair:spec:held_error_q and
+       sh_pair:spec:held_error_q_mismatch.
+   * - 10. Held runs under mismatch not budgeted, CI past 60 minutes
+     - The 30-sample held runs added 108 us and took the pair's benches to 271 us. At 36 s per
+       simulated us that is about 81 min on 2 cores before layout, DRC, LVS and extraction,
+       against the 60 minutes that CI allows.
+     - medium
+     - Each mode starts from its own stored state, the held mismatch runs are in forward mode
+       only and the quadrature stimulus runs at tt only. The planned total is about 126 us, or
+       38 min on 2 cores.
+     - None yet. docs/budget.md is measured at steps 7 and 8, with the run named. No pending
+       row, because a budget is not a row.
+   * - 11 (minor). Slew rate set into the lighter load
+     - Q also steps from phi1 to phi2 into 2.3 pF. An OTA that just meets 50 V/us into 1.3 pF
+       slews at 28 V/us there, 18-26 ns of slewing where the budget assumed 5 ns.
+     - low
+     - At least 50 V/us a side into 2.3 pF at ss_hot, a tail of at least 0.23 mA. The settling
+       budget now has 7-10 ns of slewing and about 17 tau.
+     - None yet. The own row slew in ``signoff/ota.toml`` holds the figure of the OTA
+       ``step`` bench at every corner, which comes with step 4. Open as ota:spec:slew.
 
-Case 1. The flip-around I stage passes the OTA's input offset to its output once; the Q
-charge-transfer stage passes Vos (1 + Cs/Ch), twice that with Cs = Ch. The locked held rows run
-at the six corners without mismatch, where the offset is near zero, so they cannot see it. The
-project adds the same 3 mV rows over 30 fixed-seed mismatch samples. Rule for ota_core and
-sh_pair: store the offset at the OTA's inputs (I refreshed in phi1, Q in phi2r), or size the
-input pair and loads to a 3-sigma offset under 1.5 mV, which would take about 20 times dp_n's
-gate area.
+What the second review rests on
+-------------------------------
 
-Case 2. With FRAME high during period 0, the I output read at the end of phi2 of period 0 is
-y_I(0), but the Q output read at that edge is y_Q(3) of the previous frame; a decimator aligning
-both on FRAME pairs Q one sample late. Rule for the controller and the benches: the controller's
-description names the CLK edge that reads each output and the I and Q samples that FRAME marks
-there, and the spectrum bench aligns its samples on FRAME alone. The own row frame_slip counts
-the samples between that alignment and y_Q(n) of the architecture's table; it must be zero.
+Case 1 rests on one simulated figure. dp_n, the NMOS pair that ``ota_core`` is planned to use
+as its input pair, has an offset sigma of 2.25 mV extracted at tt over 300 fixed-seed samples
+(dp_p has 1.68 mV), from run D of ``docs/dp-hand-calc.md``. Three sigma of dp_n is about 7 mV,
+and the OTA's load devices will add to it. The held error itself is not simulated, because
+neither the OTA nor the ``held`` bench exists. Once they do, the two mismatch rows show whether
+the S/Hs cancel the offset as the plan expects. If you change the input pair, run D gives you
+the new figure.
+
+Case 2 rests on the plan's read instants, not on a simulation. y_I(n) is read at the end of
+phi2 of period n and y_Q(n) at the end of phi1 of period n+1, so Q's sample n comes out in the
+period after I's. If you align both outputs on FRAME, take the controller's description for
+which samples FRAME marks at each read instant. frame_slip holds the spectrum bench, aligned on
+FRAME alone, to zero slip.

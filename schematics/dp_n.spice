@@ -1,17 +1,13 @@
-* dp_n: NMOS input differential pair of the OTA (sg13_hv_nmos, 3.3 V).
-* Hand-written reference netlist for LVS and simulation; written from the circuit, apart from
-* the layout code.
-*   INP, INN  gates (INP is the non-inverting input: a rise on INP pulls DP down)
+* dp_n: NMOS input pair
+* Ports
+*   INP, INN  gates (a rise on INP pulls DP down)
 *   DP, DN    drains of the INP and the INN device
-*   TAIL      common source, fed by the tail current source outside this cell
-*   VSS       body, p+ guard ring
-* Each side: 8 fingers of W = 5 um, L = 0.5 um, interdigitated about one centroid. Written as
-* m = 8 because signoff's LVS merges parallel devices and only m multiplies. The kit's mismatch
-* model scales delvto and factuo with 1/sqrt(m*w*l), as eight fingers average; its 3 nm of dl
-* is one draw per instance, so m = 8 gives the pessimistic offset (docs/dp-hand-calc.md).
-* Dummies: one finger at each end of the row, drain = source = TAIL, held off with gate and
-* body at VSS. They are drawn, so they are written: LVS merges the two and matches them
-* against the layout's, and simulation keeps their capacitance on TAIL.
+*   TAIL      common source
+*   VSS       body and p+ guard ring
+* Each side's 8 fingers are written as m = 8, because signoff's LVS merges parallel devices
+* and only m multiplies.
+* The dummies at the row's ends are held off at VSS. They are written because they are drawn,
+* so LVS matches them and simulation keeps their capacitance on TAIL.
 .subckt dp_n INP INN DP DN TAIL VSS
 XMP    DP   INP TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8
 XMN    DN   INN TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8

@@ -1,8 +1,8 @@
-"""Tests of withhold.bench: the runner's failure modes with a fake ngspice, the rendering of the
-dp template, and two checks of the dp bench itself with the real ngspice and the kit at tt."""
+"""withhold.bench tests."""
 
 from __future__ import annotations
 
+import json
 import os
 import shutil
 import subprocess
@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "bench"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
-# A stand-in for ngspice: records how it was called, prints a canned output, exits as told.
+# Fake ngspice: records its call, prints a canned output, exits as told
 FAKE_NGSPICE = """#!{python}
 import json, os, sys
 with open(os.environ["FAKE_NGSPICE_CALLS"], "a") as f:
@@ -33,7 +33,6 @@ sys.exit(int(os.environ.get("FAKE_NGSPICE_RC", "0")))
 
 def corner_env(tmp_path: Path, header: str = "* header\n", netlist: str = "* netlist\n",
                **extra: str) -> dict[str, str]:
-    """The variables signoff sets for one run, with files in tmp_path."""
     run = tmp_path / "run"
     run.mkdir(exist_ok=True)
     (run / "header.spice").write_text(header)
@@ -50,7 +49,6 @@ def corner_env(tmp_path: Path, header: str = "* header\n", netlist: str = "* net
 
 @pytest.fixture
 def fake(tmp_path):
-    """Run the tiny bench through the fake ngspice with a canned output and exit code."""
     exe = tmp_path / "fake_ngspice"
     exe.write_text(FAKE_NGSPICE.format(python=sys.executable))
     exe.chmod(0o755)
@@ -71,8 +69,9 @@ def test_ok_prints_declared_figures_in_order(fake):
     proc, calls, run = fake("ok.out")
     assert proc.returncode == 0, proc.stderr
     assert proc.stdout == "a_mv = 1.39213\nb_ms = 1.22146\n"
-    # batch mode on the rendered deck, one thread, and the log kept in the run's folder
-    import json
+    assert "bench tiny: 2 figures" in proc.stderr
+
+    # Batch mode, one thread, log in the run's folder
     call = json.loads(calls.read_text().splitlines()[0])
     assert call["argv"] == ["-b", "tiny.sp"]
     assert Path(call["cwd"]) == run
@@ -86,6 +85,8 @@ def test_spiceinit_written_outside_signoff_only(fake, tmp_path):
     init = (run / ".spiceinit").read_text()
     assert "set num_threads=1" in init
     assert "psp103.osdi" in init
+
+    # Rerun with signoff's own .spiceinit folder
     (run / ".spiceinit").unlink()
     given = tmp_path / "signoff_init"
     given.mkdir()
@@ -156,6 +157,8 @@ def test_unknown_bench_and_missing_corner_fail(fake, tmp_path):
     proc, _, _ = fake("ok.out", template="no_such_bench")
     assert proc.returncode == 1
     assert "no template no_such_bench.sp.j2" in proc.stderr
+
+    # Drop a required variable, then garble one
     env = corner_env(tmp_path)
     del env["SIGNOFF_NETLIST"]
     with pytest.raises(bench.BenchError, match="not set: SIGNOFF_NETLIST"):
@@ -191,16 +194,15 @@ def test_dp_renders_deterministically(tmp_path):
     assert bench.render("dp", other) != first  # the seed is named in the deck's header
 
 
-# With the real ngspice and the kit's models: the dp bench on the schematics at tt.
+# Real ngspice and the kit's models
 
 def corners() -> dict[str, dict]:
-    """The locked corner table, by name."""
     with open(ROOT / "signoff" / "corners.toml", "rb") as f:
         return {c["name"]: c for c in tomllib.load(f)["corner"]}
 
 
 def kit_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
-    """A run of the schematics at one corner of the table, as signoff would set it up."""
+    """The schematics at one corner of the table, as signoff sets up a run."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the dp bench tests need it")
     if not (MODELS / "cornerMOShv.lib").exists():
@@ -216,7 +218,6 @@ def kit_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
 
 
 def test_dp_gm_against_op_point(tmp_path):
-    """gm from the DC step against the op point's device gm (a factor of 2 or a sign shows)."""
     figures = bench.run("dp_opgm", kit_env(tmp_path), CASES)
     for pair in ("n", "p"):
         step, op = figures[f"gm_{pair}_ms"], figures[f"op_gm_{pair}_ms"]
@@ -226,7 +227,6 @@ def test_dp_gm_against_op_point(tmp_path):
 
 
 def test_dp_offset_sign_follows_inp_threshold(tmp_path):
-    """+5 mV on the INP device's |VTH|: dp_n needs +5 mV to balance, dp_p -5 mV."""
     figures = bench.run("dp_vth", kit_env(tmp_path), CASES)
     assert figures["offset_n_mv"] == pytest.approx(5.0, rel=0.10)
     assert figures["offset_p_mv"] == pytest.approx(-5.0, rel=0.10)
@@ -234,7 +234,6 @@ def test_dp_offset_sign_follows_inp_threshold(tmp_path):
 
 @pytest.mark.parametrize("corner", sorted(corners()))
 def test_dp_pairs_saturated_at_every_corner(tmp_path, corner):
-    """Where the bench holds the drains, each INP device keeps 0.2 V of VDS beyond VDSAT."""
     figures = bench.run("dp_opgm", kit_env(tmp_path, corner), CASES)
     for pair in ("n", "p"):
         vds, vdsat = figures[f"vds_{pair}_v"], figures[f"vdsat_{pair}_v"]
@@ -242,8 +241,19 @@ def test_dp_pairs_saturated_at_every_corner(tmp_path, corner):
 
 
 def test_dp_length_term_of_offset_hand_calc(tmp_path):
-    """The INP device 3 nm longer (the kit's dl sigma): the offsets that the hand calculation in
-    docs/dp-hand-calc.md takes as its length term, 1.39 mV (dp_n) and -1.49 mV (dp_p)."""
     figures = bench.run("dp_dl", kit_env(tmp_path), CASES)
     assert figures["offset_n_mv"] == pytest.approx(1.39, rel=0.10)
     assert figures["offset_p_mv"] == pytest.approx(-1.49, rel=0.10)
+
+
+def test_dp_gm_holds_at_an_ota_input_common_mode(tmp_path):
+    (tmp_path / "base").mkdir()
+    (tmp_path / "moved").mkdir()
+    base = bench.run("dp_opgm", kit_env(tmp_path / "base"), CASES)
+    moved = bench.run("dp_vocm", kit_env(tmp_path / "moved"), CASES)
+    # the tails follow the gates up by about 0.4 V, so the point did move
+    assert 0.6 < moved["tail_n_v"] < 0.9
+    assert 0.4 < moved["tail_p_v"] < 0.7
+    for pair in ("n", "p"):
+        step, base_gm = moved[f"gm_{pair}_ms"], base[f"gm_{pair}_ms"]
+        assert abs(step - base_gm) / base_gm < 0.02, f"dp_{pair}: {step} mS at 1.65 V, {base_gm} mS at 1.25 V"

@@ -1,4 +1,4 @@
-"""withhold/datasheet.py on run folders written in signoff's form, in tests/cases/datasheet/."""
+"""withhold.datasheet tests."""
 
 from pathlib import Path
 
@@ -45,6 +45,13 @@ def test_refused_run_writes_nothing(run, tmp_path):
     out = tmp_path / "primitives.md"
     assert datasheet.main([str(CASES / run), "-o", str(out)]) == 1
     assert not out.exists()
+
+
+def test_written_datasheet_is_reported(tmp_path, capsys):
+    out = tmp_path / "primitives.md"
+    assert datasheet.main([str(CASES / "open_run"), "-o", str(out)]) == 0
+    assert out.read_text().startswith("# primitives: datasheet\n")
+    assert f"datasheet: wrote {out}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, says", [("0123456789ab\n", "commit 0123456789ab"),

@@ -1,6 +1,8 @@
-"""The layout generators: parameter limits, the drawn finger pattern, rings, and repeatable output."""
+"""Layout generator tests."""
 
 import re
+import struct
+import time
 
 import pytest
 
@@ -156,15 +158,76 @@ def test_rings_close_and_nest():
     assert all(not (well.x1 < box.cx < well.x2 and well.y1 < box.cy < well.y2) for box in ptap)
 
 
-# Repeatable output.
+# Repeatable output
 def test_tcl_is_byte_identical(tmp_path):
     one = layout.build("dp_n", tmp_path / "one", run_magic=False).read_bytes()
     two = layout.build("dp_n", tmp_path / "two", run_magic=False).read_bytes()
     assert one == two
 
 
-def test_mag_is_byte_identical(tmp_path):
+def test_mag_and_gds_are_byte_identical(tmp_path):
     first = layout.build("dp_p", tmp_path / "one").read_bytes()
+    # Magic's own access date would move with the clock: make sure the second build is a later second
+    time.sleep(1.1)
     second = layout.build("dp_p", tmp_path / "two").read_bytes()
     assert first == second
     assert re.search(rb"(?m)^timestamp 1$", first)
+    gds = [(tmp_path / run / "gds" / "dp_p.gds").read_bytes() for run in ("one", "two")]
+    assert gds[0] == gds[1]
+    dates = _dates(gds[0])
+    assert [kind for kind, _ in dates] == [0x0102, 0x0502]
+    for _, shorts in dates:
+        assert shorts == (70, 1, 1, 0, 0, 1) * 2
+
+
+def _dates(data):
+    found, offset = [], 0
+    while offset < len(data):
+        length, kind = struct.unpack_from(">HH", data, offset)
+        if kind in (0x0102, 0x0502):
+            found.append((kind, struct.unpack_from(">12H", data, offset + 4)))
+        if kind == 0x0400:
+            break
+        offset += length
+    return found
+
+
+def _record(kind, payload=b""):
+    return struct.pack(">HH", 4 + len(payload), kind) + payload
+
+
+def _library(first, second, end=True):
+    dates = struct.pack(">12H", *first, *second)
+    body = _record(0x0002, b"\x02\x58") + _record(0x0102, dates) + _record(0x0502, dates) + _record(0x0700)
+    return body + (_record(0x0400) + b"\0" * 6 if end else b"")
+
+
+@pytest.mark.parametrize("first, second", [((70, 1, 1, 0, 0, 1), (126, 12, 22, 22, 9, 38)),
+                                           ((126, 12, 22, 22, 9, 38), (70, 1, 1, 0, 0, 1))])
+def test_second_date_takes_the_first(tmp_path, first, second):
+    path = tmp_path / "cell.gds"
+    path.write_bytes(_library(first, second))
+    assert layout.fix_gds_dates(path) == 2
+    assert _dates(path.read_bytes()) == [(0x0102, first * 2), (0x0502, first * 2)]
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda data: data[:-10], "no ENDLIB"),
+    (lambda data: data[:40], "does not fit"),
+    (lambda data: data[:7], "cut short|does not fit"),
+    (lambda data: b"", "no ENDLIB"),
+    (lambda data: data[:6] + struct.pack(">HH", 26, 0x0102) + data[10:], "not 28"),
+    (lambda data: data[:6] + struct.pack(">HH", 2, 0x0102) + data[10:], "does not fit"),
+])
+def test_garbled_gds_is_refused(tmp_path, damage, says):
+    path = tmp_path / "cell.gds"
+    path.write_bytes(damage(_library((70, 1, 1, 0, 0, 1), (126, 1, 1, 0, 0, 0))))
+    with pytest.raises(layout.GdsError, match=says):
+        layout.fix_gds_dates(path)
+
+
+def test_gds_without_dated_records_is_refused(tmp_path):
+    path = tmp_path / "cell.gds"
+    path.write_bytes(_record(0x0002, b"\x02\x58") + _record(0x0400))
+    with pytest.raises(layout.GdsError, match="no BGNLIB"):
+        layout.fix_gds_dates(path)

@@ -1,1 +1,1 @@
-"""withhold-primitives: layout primitives and analog blocks on IHP SG13G2."""
+"""Layout primitives and analog blocks on IHP SG13G2."""

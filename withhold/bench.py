@@ -1,25 +1,4 @@
-"""Render a Jinja2 ngspice bench, run batch ngspice, print its figures as "name = value".
-
-    python3 -m withhold.bench BENCH [--benches DIR] [--ngspice PATH] [--minutes N]
-
-signoff runs this in `command` mode, once for each corner and mismatch sample, from the
-project's root. It gives the corner through the environment:
-
-    SIGNOFF_DIR       the run's folder: the rendered deck, the log and .spiceinit go here
-    SIGNOFF_HEADER    models and corner (.lib lines, .option seed, .temp, .param vdd)
-    SIGNOFF_NETLIST   the cells under test (schematic or extracted)
-    SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED, SIGNOFF_<PARAM>
-
-The template benches/BENCH.sp.j2 declares the figures it must print in one line of its own,
-
-    * figures: gm_n_ms gm_p_ms offset_n_mv
-
-and prints each from its .control section as a line "figure: NAME = VALUE" (echo). The run
-fails (exit 1, nothing on stdout) when ngspice exits non-zero, when its output holds an error
-line, when a declared figure is missing, printed twice or not a finite number, or when an
-undeclared figure is printed. A deck that does not include the header and the netlist is
-refused before ngspice runs.
-"""
+"""ngspice bench runner."""
 
 from __future__ import annotations
 
@@ -37,13 +16,14 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
+# Deck and output patterns
 FIGURES_DECL = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
 FIGURE_LINE = re.compile(r"^\s*figure:\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>.*?)\s*$")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
-# ngspice often exits 0 after a failed analysis or measure; these lines in its output void
-# the run. Each is a message ngspice prints on a real failure (an "Error:" line, a failed
-# .meas, a vector that print or let could not find, an aborted analysis, a missing model).
+# Treat these lines as a failed run, because ngspice often exits 0 after a failed analysis or
+# measure. Each is a message it prints on a real failure (an "Error:" line, a failed .meas, a
+# vector that print or let could not find, an aborted analysis, a missing model).
 ERROR_PATTERNS = [
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"\bfailed!", re.IGNORECASE),
@@ -54,8 +34,16 @@ ERROR_PATTERNS = [
     re.compile(r"\bunknown (subckt|device|model)\b", re.IGNORECASE),
 ]
 
-# The variables signoff sets that are not corner parameters.
+# Run variables; every other SIGNOFF_* is a corner parameter
 _RUN_VARS = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED"}
+
+
+# Help text
+EPILOG = """\
+The corner comes from SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD
+and SIGNOFF_TEMP (all required), SIGNOFF_PROCESS, SIGNOFF_SEED and SIGNOFF_<PARAM>.
+The template declares its figures in one line '* figures: NAME ...' and prints each as
+'figure: NAME = VALUE'. stdout gets 'NAME = VALUE' lines, or nothing when the run fails."""
 
 
 class BenchError(Exception):
@@ -64,8 +52,6 @@ class BenchError(Exception):
 
 @dataclass
 class Corner:
-    """What signoff says about one run: corner, seed, and the files to include."""
-
     directory: Path
     header: Path
     netlist: Path
@@ -78,6 +64,7 @@ class Corner:
 
     @classmethod
     def from_env(cls, env: dict[str, str]) -> "Corner":
+        # Required variables
         missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not env.get(k)]
@@ -89,6 +76,8 @@ class Corner:
             temp = float(env["SIGNOFF_TEMP"])
         except ValueError as exc:
             raise BenchError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {exc}") from None
+
+        # Corner parameters
         params = {k[len("SIGNOFF_"):].lower(): v for k, v in env.items()
                   if k.startswith("SIGNOFF_") and k[len("SIGNOFF_"):] not in _RUN_VARS}
         return cls(directory=Path(env["SIGNOFF_DIR"]), header=Path(env["SIGNOFF_HEADER"]),
@@ -98,7 +87,8 @@ class Corner:
 
 
 def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
-    """The deck of BENCH for this corner. The same bench and corner give the same text."""
+    """The same bench and corner give the same text."""
+    # Search the project's benches/ too, so that a test deck can extend dp.sp.j2.
     search = [str(benches)] + ([str(BENCHES)] if benches.resolve() != BENCHES else [])
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(search),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -114,6 +104,8 @@ def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
                                seed=corner.seed, params=corner.params)
     except jinja2.TemplateError as exc:
         raise BenchError(f"{bench}.sp.j2: {exc}") from None
+
+    # Refuse a deck without the header or the netlist
     for what, path in (("SIGNOFF_HEADER", corner.header), ("SIGNOFF_NETLIST", corner.netlist)):
         if not re.search(rf"^\.include\s+([\"']?){re.escape(str(path))}\1\s*$", deck,
                          re.MULTILINE | re.IGNORECASE):
@@ -122,7 +114,7 @@ def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
 
 
 def declared_figures(deck: str) -> list[str]:
-    """The names in the deck's one '* figures:' line, in order."""
+    """Names in the deck's one '* figures:' line, in order."""
     lines = FIGURES_DECL.findall(deck)
     if len(lines) != 1:
         raise BenchError(f"the deck needs exactly one '* figures:' line, found {len(lines)}")
@@ -138,7 +130,8 @@ def declared_figures(deck: str) -> list[str]:
 
 
 def parse_output(output: str, declared: list[str]) -> dict[str, float]:
-    """The declared figures from ngspice's output; BenchError lists every problem found."""
+    """BenchError lists every problem found, not only the first."""
+    # Collect figure lines and error lines
     problems: list[str] = []
     found: dict[str, list[str]] = {}
     for line in output.splitlines():
@@ -150,6 +143,8 @@ def parse_output(output: str, declared: list[str]) -> dict[str, float]:
             continue
         if any(p.search(line) for p in ERROR_PATTERNS):
             problems.append(f"ngspice: {line.strip()}")
+
+    # Check each declared figure
     figures: dict[str, float] = {}
     for name in declared:
         values = found.get(name)
@@ -168,6 +163,8 @@ def parse_output(output: str, declared: list[str]) -> dict[str, float]:
             problems.append(f"figure {name} is not finite: {values[0]!r}")
             continue
         figures[name] = value
+
+    # Refuse undeclared figures
     for name in found:
         if name not in declared:
             problems.append(f"figure {name} printed but not declared")
@@ -177,10 +174,10 @@ def parse_output(output: str, declared: list[str]) -> dict[str, float]:
 
 
 def spiceinit_text(pdk_root: Path) -> str:
-    """A .spiceinit that loads the kit's compiled models (for runs outside signoff).
+    """A .spiceinit with the kit's compiled models, for runs outside signoff.
 
-    The kit's own .spiceinit finds them through $PDK, which on this machine's login shell names
-    another kit; signoff gives its own through SPICE_USERINIT_DIR."""
+    The kit's own .spiceinit finds the models through $PDK, which on this machine's login shell
+    names another kit. signoff gives its own through SPICE_USERINIT_DIR."""
     osdi = sorted((pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:
         raise BenchError(f"no compiled models (*.osdi) under {pdk_root}/ihp-sg13g2")
@@ -192,13 +189,18 @@ def spiceinit_text(pdk_root: Path) -> str:
 
 def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str = "ngspice",
         minutes: float = 30.0) -> dict[str, float]:
-    """Render, run and read one bench at the corner that env describes."""
+    # Render and check the deck
     corner = Corner.from_env(env)
+    progress(bench, f"rendering at {corner.name}")
     deck = render(bench, corner, benches)
     declared = declared_figures(deck)
+
+    # Write the deck into the run's folder
     corner.directory.mkdir(parents=True, exist_ok=True)
     deck_path = corner.directory / f"{bench}.sp"
     deck_path.write_text(deck)
+
+    # Run one thread, with the kit's models unless signoff gives a .spiceinit
     run_env = dict(env)
     run_env["OMP_NUM_THREADS"] = "1"
     if not run_env.get("SPICE_USERINIT_DIR"):
@@ -208,7 +210,10 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
                              "ngspice would not load the kit's compiled models")
         (corner.directory / ".spiceinit").write_text(spiceinit_text(Path(pdk_root)))
         run_env["SPICE_USERINIT_DIR"] = str(corner.directory)
+
+    # Run ngspice and keep its log
     log_path = corner.directory / f"{bench}.log"
+    progress(bench, f"ngspice -b {deck_path.name} in {corner.directory}")
     try:
         proc = subprocess.run([ngspice, "-b", deck_path.name], cwd=corner.directory,
                               env=run_env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -221,6 +226,8 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
         log_path.write_text(out)
         raise BenchError(f"ngspice ran past {minutes:g} minutes; log in {log_path}") from None
     log_path.write_text(proc.stdout)
+
+    # Read the figures
     problems = []
     if proc.returncode != 0:
         problems.append(f"ngspice exited with {proc.returncode}")
@@ -230,7 +237,13 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
         problems.append(str(exc))
     if problems:
         raise BenchError("; ".join(problems) + f"; log in {log_path}")
+    progress(bench, f"{len(figures)} figures")
     return figures
+
+
+def progress(bench: str, text: str) -> None:
+    """Progress goes to stderr, because signoff reads stdout as figures."""
+    print(f"bench {bench}: {text}", file=sys.stderr, flush=True)
 
 
 def format_figures(figures: dict[str, float]) -> str:
@@ -239,6 +252,7 @@ def format_figures(figures: dict[str, float]) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m withhold.bench", description=__doc__,
+                                     epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("bench", help="the template benches/BENCH.sp.j2")
     parser.add_argument("--benches", type=Path, default=BENCHES,

@@ -1,13 +1,4 @@
-"""Datasheet tables from one sign-off run, each figure named with the run that made it.
-
-    python3 -m withhold.datasheet RUN_DIR [--log LOG] [--title TITLE] [--config signoff/NAME.toml] [--tree build/logs/tree.txt] [-o docs/NAME.md]
-
-RUN_DIR is the folder that `signoff run` leaves (build/signoff/NAME): report.json holds the
-verdict and the figures of each check (CELL.area_um2 from lvs, CELL.wiring_fF from pex),
-spec/values.csv every measured value of the specification's rows. Only a run that the gate
-accepts (SIGNOFF PASS or OPEN) makes a datasheet; a missing or garbled report, a run with no
-figure at all, or an unreadable value stops it with an error, and nothing is written.
-"""
+"""Datasheet tables from a sign-off run."""
 
 import argparse
 import csv
@@ -29,6 +20,7 @@ class DatasheetError(Exception):
 
 def load_run(folder):
     """(report, report sha256, [values.csv rows]) of one run folder."""
+    # Read the report
     folder = Path(folder)
     path = folder / "report.json"
     try:
@@ -40,8 +32,12 @@ def load_run(folder):
         raise DatasheetError(f"{path}: can't read the report ({error.__class__.__name__})") from None
     if not isinstance(report, dict) or not all(key in report for key in ("version", "name", "verdict", "checks")):
         raise DatasheetError(f"{path}: not a signoff report (version, name, verdict, checks)")
+
+    # Accept only a run the gate accepts
     if report["verdict"] not in ("PASS", "OPEN"):
         raise DatasheetError(f"{path}: verdict {report['verdict']}: a datasheet is made only from a run that is PASS or OPEN")
+
+    # Measured values, if the run has any
     values = []
     table = folder / "spec" / "values.csv"
     if table.exists():
@@ -60,7 +56,7 @@ def load_run(folder):
 
 
 def drawn_figures(report):
-    """{cell: {figure: value}} of the drawn checks' figures (CELL.area_um2, CELL.wiring_fF)."""
+    """{cell: {figure: value}} from lvs and pex (CELL.area_um2, CELL.wiring_fF)."""
     found = {}
     for check, result in sorted(report["checks"].items()):
         figures = result.get("figures", {}) if isinstance(result, dict) else None
@@ -76,14 +72,12 @@ def drawn_figures(report):
     return found
 
 
-# The drawn figures a datasheet shows, with their headings.
+# Drawn figures and their headings
 DRAWN = {"area_um2": "area (um2)", "width_um": "width (um)", "height_um": "height (um)", "wiring_fF": "wiring capacitance (fF)"}
 
 
 def spec_rows(config):
-    """{row name: (limit text, unit)} of the configuration's [[spec]] rows, its includes followed.
-
-    Includes are relative to the project's root, the folder above signoff/."""
+    """{row name: (limit, unit)}, with includes read from the project's root above signoff/."""
     rows, seen = {}, set()
     root = Path(config).resolve().parent.parent
 
@@ -98,6 +92,8 @@ def spec_rows(config):
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
             read(root / include)
+
+        # Limit text of each [[spec]] row
         for row in data.get("spec", []):
             bounds = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
             limit = " and ".join(bound for bound in bounds if bound) or "none"
@@ -112,13 +108,13 @@ def spec_rows(config):
 
 
 def run_name(report, folder, tree):
-    """How the datasheet names the run: its configuration, signoff's version, the tree and the day."""
+    """Configuration, signoff's version, the tree and the day of the report."""
     made = datetime.datetime.fromtimestamp((Path(folder) / "report.json").stat().st_mtime, datetime.timezone.utc)
     return f"`signoff run signoff/{report['name']}.toml` (signoff {report['version']}) on {tree}, {made:%Y-%m-%d}"
 
 
 def read_tree(path):
-    """The tree a run was made on, as `make signoff` recorded it: the commit, and -dirty if files differed."""
+    """The commit `make signoff` recorded, with -dirty if files differed."""
     try:
         words = Path(path).read_text(encoding="utf-8").split()
     except (OSError, UnicodeDecodeError) as error:
@@ -130,6 +126,7 @@ def read_tree(path):
 
 
 def render(folder, title=None, log=None, config=None, tree=None):
+    # Read and cross-check the run
     report, digest, values = load_run(folder)
     figures = drawn_figures(report)
     if not figures and not values:
@@ -138,6 +135,8 @@ def render(folder, title=None, log=None, config=None, tree=None):
     missing = sorted({row["row"] for row in values} - rows.keys()) if config else []
     if missing:
         raise DatasheetError(f"{config}: no [[spec]] row named {', '.join(missing)}, which the run measured")
+
+    # Run table
     name = report["name"]
     lines = [
         f"# {title or name}: datasheet",
@@ -149,13 +148,16 @@ def render(folder, title=None, log=None, config=None, tree=None):
         "|---|---|---|---|",
         f"| {run_name(report, folder, tree or 'a tree not recorded')} | {report['verdict']} | {Path(folder) / 'report.json'} (sha256 {digest[:12]}) | {log or '-'} |",
     ]
+
+    # Drawn figures, one line a cell
     if figures:
         shown = [key for key in DRAWN if any(key in cell for cell in figures.values())]
         lines += ["", "| cell | " + " | ".join(DRAWN[key] for key in shown) + " |", "|---" * (len(shown) + 1) + "|"]
         for cell, found in sorted(figures.items()):
             lines.append(f"| {cell} | " + " | ".join(f"{found[key]:.5g}" if key in found else "-" for key in shown) + " |")
+
+    # Measured rows, one column a corner (or a mismatch run) in the run's order
     if values:
-        # One line a row, one column a corner (or a mismatch run), in the run's order.
         wheres = list(dict.fromkeys(row["where"] for row in values))
         table = {}
         for row in values:
@@ -185,14 +187,20 @@ def main(argv=None):
     parser.add_argument("--tree", help="file in which `make signoff` recorded the run's commit")
     parser.add_argument("-o", "--output", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
+
+    # Render the tables
+    print(f"datasheet: reading {args.run}", file=sys.stderr)
     try:
         text = render(args.run, args.title, args.log, args.config, read_tree(args.tree) if args.tree else None)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
+
+    # Write the file or stdout
     if args.output:
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
         Path(args.output).write_text(text, encoding="utf-8")
+        print(f"datasheet: wrote {args.output}", file=sys.stderr)
     else:
         sys.stdout.write(text)
     return 0

@@ -1,8 +1,4 @@
-"""A small writer of Magic Tcl. It writes text only: Magic does the drawing, extraction and GDS.
-
-Coordinates are micrometres, rounded to Magic's 5 nm grid and printed with three decimals and an
-explicit `um`, so that the same calls always give the same bytes whatever Magic's units setting is.
-"""
+"""Magic Tcl writer."""
 
 from __future__ import annotations
 
@@ -10,10 +6,10 @@ from dataclasses import dataclass, field
 
 from withhold.rules import snap
 
-# Magic layer names (ihp-sg13g2.tech) that a port label may sit on: signoff wants every port on metal.
+# Port label layers
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7")
 
-# The via that joins metal N to metal N+1, by the lower metal's name.
+# Via above each metal
 VIA_ABOVE = {"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4", "metal5": "via5"}
 
 
@@ -64,23 +60,21 @@ class Port:
 
 @dataclass
 class Placed:
-    """A primitive's result: the Tcl that draws it, its ports and its outline."""
-
     name: str
     tcl: str
     ports: list[Port]
     outline: Box
-    # Shapes that a caller may need to join to (a ring's inner metal, say), by role.
+    # Shapes to join to, by role
     anchors: dict[str, Box] = field(default_factory=dict)
 
 
+# Print snapped micrometres with an explicit unit, so the same calls give the same bytes
+# whatever Magic's units setting is.
 def _um(value: float) -> str:
     return f"{snap(value):.3f}um"
 
 
 class Tcl:
-    """Collects Magic commands for one cell."""
-
     def __init__(self) -> None:
         self.lines: list[str] = []
 
@@ -98,11 +92,11 @@ class Tcl:
         self.lines.append(f"paint {layer}")
 
     def contact(self, layer: str, box: Box) -> None:
-        """A contact area (e.g. hvndc, hvptapc, pc): Magic cuts it into squares at GDS output."""
+        """Magic cuts a contact area into squares at GDS output."""
         self.paint(layer, box)
 
     def via(self, lower_metal: str, box: Box) -> None:
-        """A via area from lower_metal to the metal above it; the caller paints both metals around it."""
+        """The caller paints both metals around the via."""
         try:
             layer = VIA_ABOVE[lower_metal]
         except KeyError:
@@ -110,7 +104,6 @@ class Tcl:
         self.paint(layer, box)
 
     def label(self, port: Port, index: int) -> None:
-        """A port label on metal, in this cell: the name LVS and signoff match."""
         if port.layer not in METALS:
             raise ValueError(f"port {port.name} is on {port.layer}; a port label must be on metal")
         self.box(port.box)
@@ -118,12 +111,12 @@ class Tcl:
         self.lines.append(f"port make {index}")
 
     def device(self, generator: str, instance: str, params: dict[str, float | int | str]) -> None:
-        """A device from the kit's Magic generators (sg13g2::NAME), placed at the current box."""
+        """A kit generator cell (sg13g2::NAME), placed at the current box."""
         words = " ".join(f"{key} {value}" for key, value in params.items())
         self.lines.append(f"magic::gencell sg13g2::{generator} {instance} {words}".rstrip())
 
     def instance(self, cell: str, name: str, at: tuple[float, float], orientation: str = "0") -> None:
-        """A subcell placed with its lower-left corner at `at`."""
+        """Place a subcell with its lower-left corner at `at`."""
         x, y = at
         self.lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
         self.lines.append(f"getcell {cell} {orientation}")

@@ -1,14 +1,10 @@
-"""The SG13G2 numbers the layout generators use, each under its name in IHP's "SG13G2 Layout Rules"
-(Rev. 0.4, $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf), in micrometres.
-
-Only rules a generator draws to are here; the kit's KLayout deck (run by signoff) checks them all.
-"""
+"""SG13G2 layout rules."""
 
 from dataclasses import dataclass
 
 KIT = "ihp-sg13g2"
 
-# Magic's internal grid for this kit: `scalegrid 1 2` in ihp-sg13g2.magicrc makes it 5 nm.
+# Magic grid, 5 nm (`scalegrid 1 2` in ihp-sg13g2.magicrc)
 GRID = 0.005
 
 
@@ -18,6 +14,9 @@ class Rule:
     says: str
 
 
+# Rules the generators draw to, in um, under their names in IHP's "SG13G2 Layout Rules" (Rev. 0.4,
+# $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf). The kit's KLayout deck, run by
+# signoff, checks every rule.
 RULES = {
     # 5.1 NWell
     "NW.a": Rule(0.62, "Min. NWell width"),
@@ -69,15 +68,14 @@ RULES = {
 
 
 def rule(name: str) -> float:
-    """The value of one layout rule; an unknown name is an error, never a default."""
     try:
         return RULES[name].value
     except KeyError:
         raise KeyError(f"no layout rule {name!r} in withhold.rules") from None
 
 
-# Device limits. The kit's minimum drawn lengths are the layout rules Gat.a3 / Gat.a4; the least
-# finger width is the model's (wmin in sg13_hv_nmos / sg13_hv_pmos of sg13g2_moshv_mod.lib).
+# Device limits
+# The least finger width is the model's wmin (sg13g2_moshv_mod.lib), not a layout rule.
 DEVICES = {
     "sg13_hv_nmos": {"polarity": "n", "lmin": rule("Gat.a3"), "wmin": 0.15},
     "sg13_hv_pmos": {"polarity": "p", "lmin": rule("Gat.a4"), "wmin": 0.15},
@@ -85,12 +83,11 @@ DEVICES = {
 
 
 def snap(value: float) -> float:
-    """Round to Magic's 5 nm grid, so that equal inputs give equal text."""
     return round(round(value / GRID) * GRID, 3)
 
 
 def snap_up(value: float) -> float:
-    """Round up to the grid: for a clearance, rounding down would break the rule it comes from."""
+    """Round up, because a clearance rounded down would break its rule."""
     steps = value / GRID
     whole = round(steps)
     return round((whole if abs(steps - whole) < 1e-6 else int(steps) + 1) * GRID, 3)

@@ -1,4 +1,4 @@
-"""What every generator checks before it writes anything."""
+"""Generator parameter checks."""
 
 from __future__ import annotations
 
@@ -6,7 +6,7 @@ from withhold.rules import DEVICES, GRID, KIT
 
 
 class ParameterError(ValueError):
-    """A bad generator parameter. The message starts with the parameter's name."""
+    """The message starts with the parameter's name."""
 
 
 def check_kit(kit: str) -> None:
@@ -28,11 +28,14 @@ def check_on_grid(name: str, value: float) -> None:
 
 
 def check_mos(device: str, w: float, l: float) -> dict:
-    """Length at least the kit minimum (layout rules Gat.a3/Gat.a4), width in the model's range."""
     limits = check_device(device)
+
+    # Reject bools and NaN as well as non-numbers
     for name, value in (("w", w), ("l", l)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
             raise ParameterError(f"{name}: {value!r} is not a length in um")
+
+    # Check the limits, then the grid
     if l < limits["lmin"] - 1e-9:
         raise ParameterError(f"l: {l} um is under the kit minimum {limits['lmin']} um for {device}")
     if w < limits["wmin"] - 1e-9:

@@ -1,17 +1,4 @@
-"""Interdigitated differential pair of two matched sg13_hv devices, with a dummy finger at each end,
-a common source, inside its guard ring(s).
-
-Fingers lie side by side on one Activ strip, so neighbours share source or drain. Two fingers of the
-same device share each drain strip (a "unit"); units follow A B B A, A B B A ... so that both devices
-have their centroid at the middle of the row. That needs a finger count per side that is a multiple
-of 4. Sources, the outer strips and both dummies are on TAIL; the dummies' gates go to the inner
-ring (VSS for NMOS, VDD for PMOS), which turns them off.
-
-Wiring: Metal1 runs vertically, Metal2 horizontally. Source and drain strips rise on Metal1 to three
-Metal2 buses above the row (DP, TAIL, DN: TAIL between the drains, so
-that each drain sees the same coupling to it); gates take a poly contact below the row and drop on Metal1
-to two Metal2 buses below it (INP, INN).
-"""
+"""Interdigitated differential pair."""
 
 from __future__ import annotations
 
@@ -33,12 +20,15 @@ def pattern(fingers: int) -> list[str]:
     """Gate roles along the row: 'D' dummy, 'A' (INP), 'B' (INN)."""
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
         raise ParameterError(f"fingers: {fingers!r} per side; the A B B A pattern needs a multiple of 4, at least 4")
+
+    # Give each drain strip two fingers of one device and order these units A B B A, so that both
+    # devices have their centroid at the middle of the row.
     units = ["A", "B", "B", "A"] * (fingers // 4)
     return ["D"] + [unit for unit in units for _ in (0, 1)] + ["D"]
 
 
 def centroids(roles: list[str], pitch: float = 1.0) -> dict[str, float]:
-    """Centroid of each device's gates along the row, in units of the gate pitch."""
+    """Centroids in units of the gate pitch."""
     found = {}
     for role in ("A", "B"):
         places = [index * pitch for index, each in enumerate(roles) if each == role]
@@ -47,7 +37,6 @@ def centroids(roles: list[str], pitch: float = 1.0) -> dict[str, float]:
 
 
 def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = None, kit: str = KIT) -> Placed:
-    """The cell: ports INP INN DP DN TAIL VSS (NMOS) or INP INN DP DN TAIL VDD VSS (PMOS)."""
     check_kit(kit)
     limits = check_mos(device, w, l)
     roles = pattern(fingers)
@@ -55,7 +44,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     name = name or f"diff_pair_{device}"
     diff, dcont = ("hvndiff", "hvndc") if nmos else ("hvpdiff", "hvpdc")
 
-    # Along x: strip k (source/drain, k = 0..G) then gate k (k = 0..G-1).
+    # Pitch along x, strip k left of gate k
     gates = len(roles)
     contact_height = CW + 2 * rule("Cnt.c")
     narrow = w < contact_height - 1e-9
@@ -71,7 +60,8 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
         return snap(k * pitch + strip)
 
     length = snap(gates * pitch + strip)
-    # Along y: the channel is 0..w; contacts in the strips span cont_y.
+
+    # Contact band along y
     if narrow:
         mid = snap(w / 2)
         band = Box(0, snap(mid - contact_height / 2), 0, snap(mid + contact_height / 2))
@@ -82,6 +72,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     low = min(0.0, band.y1)
     high = max(w, band.y2)
 
+    # Strip and gate nets
     strip_net = {}
     for k in range(gates + 1):
         if k % 2 == 1 or k in (0, gates):
@@ -92,7 +83,8 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
 
     tcl = Tcl()
     tcl.comment(f"{name}: {device} w={w} l={l}, {fingers} fingers a side, pattern {''.join(roles)}")
-    # Activ row and strips.
+
+    # Activ row and strips
     tcl.paint(diff, Box(0, 0, length, w))
     if narrow:
         for k in range(gates + 1):
@@ -100,7 +92,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             x2 = strip_x(k) + strip - (rule("Gat.d") if k < gates else 0)
             tcl.paint(diff, Box(x1, band.y1, x2, band.y2))
 
-    # Buses: gates below the row, sources and drains above it.
+    # Place gate buses below the row
     m1_low = snap(cont_y[0] - rule("M1.c1"))
     # The gate pad stays M1.b below the strips' Metal1, and its contact Cnt.e off the Activ.
     pc_top = snap(min(m1_low - rule("M1.b") - rule("M1.c1"), low - rule("Cnt.e")))
@@ -110,6 +102,9 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     gate_bus_top = snap(pc[0] - rule("M1.c1") - BUS_GAP)
     gate_buses = {"INP": Box(0, gate_bus_top - BUS, length, gate_bus_top)}
     gate_buses["INN"] = gate_buses["INP"].moved(0, -(BUS + BUS_SPACE))
+
+    # Place drain buses above the row, with TAIL between the drains so each drain sees the same
+    # coupling to it
     drain_bus_low = snap(max(high, poly_high) + BUS_GAP)
     drain_buses = {}
     for index, net in enumerate(("DP", "TAIL", "DN")):
@@ -119,7 +114,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     def via_in(bus: Box, x: float) -> Box:
         return Box(snap(x - VIA / 2), snap(bus.cy - VIA / 2), snap(x - VIA / 2) + VIA, snap(bus.cy - VIA / 2) + VIA)
 
-    # Source and drain strips: contacts, Metal1 up to their bus, one via.
+    # Source and drain strips
     for k in range(gates + 1):
         cx = snap(strip_x(k) + strip / 2)
         bus = drain_buses[strip_net[k]]
@@ -128,7 +123,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
         tcl.contact(dcont, Box(snap(cx - CW / 2), cont_y[0], snap(cx - CW / 2) + CW, cont_y[1]))
         tcl.via("metal1", via)
 
-    # Gates: poly, a contact below the row, Metal1 down to the gate's bus (dummies: to the ring).
+    # Gates
     stubs = {}
     for k in range(gates):
         x1 = gate_x(k)
@@ -143,6 +138,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             tcl.via("metal1", via)
         tcl.contact("polycont", Box(snap(cx - CW / 2), pc[0], snap(cx - CW / 2) + CW, pc[1]))
 
+    # Metal2 buses
     for bus in (*gate_buses.values(), *drain_buses.values()):
         tcl.paint("metal2", bus)
 
@@ -157,15 +153,18 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             pad = stubs[k]
             tie.paint("metal1", Box(pad.x1, ring_low.y1, pad.x2, pad.y2))
     tcl_text += tie.text()
+
+    # Outer ring (PMOS only)
     outline = inner.outline
     ring_ports = list(inner.ports)
     if not nmos:
-        # The PMOS pair's n-well sits inside a p+ ring that keeps its substrate at VSS: NW.f1 from the well.
+        # Tie the substrate around the PMOS pair's n-well to VSS with a p+ ring, NW.f1 from the well.
         outer = guard_ring("ptap", inner.outline.grow(snap_up(rule("NW.f1"))))
         tcl_text += outer.tcl
         outline = outer.outline
         ring_ports += outer.ports
 
+    # Label ports, buses first
     ports = [Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + BUS), bus.y2)) for net, bus in
              (("INP", gate_buses["INP"]), ("INN", gate_buses["INN"]), ("DP", drain_buses["DP"]),
               ("DN", drain_buses["DN"]), ("TAIL", drain_buses["TAIL"]))]

@@ -1,9 +1,4 @@
-"""Guard rings: a p+ ring (substrate tie, VSS) or an n-well ring (n+ tie inside NWell, VDD).
-
-The ring is drawn with its inner edge on the given box, which the caller has already spaced from
-what it guards. Every tap is the thick-oxide (hv) kind, so that the ThickGateOx that Magic grows over
-the sg13_hv devices and over the ring merges (TGO.e) instead of leaving slivers between them.
-"""
+"""Guard rings."""
 
 from __future__ import annotations
 
@@ -11,19 +6,20 @@ from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError
 from withhold.rules import rule, snap, snap_up
 
+# Use the thick-oxide (hv) taps, so that the ThickGateOx that Magic grows over the sg13_hv devices
+# and over the ring merges (TGO.e) instead of leaving slivers between them.
 KINDS = {
     # kind: (tap diffusion, tap contact, default net)
     "ptap": ("hvptap", "hvptapc", "VSS"),
     "nwell": ("hvntap", "hvntapc", "VDD"),
 }
 
-# Tap width: one column of contacts (Cnt.a) with the Activ enclosure (Cnt.c) on both sides and a
-# margin, so that the ring's Metal1 is wider than its contacts on both sides.
+# Tap width: one contact column with its Activ enclosure and a margin, so the ring's Metal1 is
+# wider than its contacts on both sides
 TAP_WIDTH = 0.36
 
 
 def _frame(inner: Box, width: float) -> list[Box]:
-    """Four rectangles of a closed ring of the given width outside `inner`."""
     outer = inner.grow(width)
     return [
         Box(outer.x1, outer.y1, outer.x2, inner.y1),  # bottom
@@ -34,12 +30,7 @@ def _frame(inner: Box, width: float) -> list[Box]:
 
 
 def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TAP_WIDTH) -> Placed:
-    """A closed tap ring whose inner edge lies on `around`.
-
-    kind "ptap": hv p+ substrate tie, net VSS by default.
-    kind "nwell": hv n+ tie in an NWell that covers the ring and everything inside it, with the
-    NWell reaching NW.e1 beyond the tie; net VDD by default.
-    """
+    """The inner edge lies on `around`, which the caller has already spaced from what it guards."""
     if kind not in KINDS:
         raise ParameterError(f"kind: {kind!r} is not a guard ring kind ({', '.join(KINDS)})")
     least = rule("Cnt.a") + 2 * rule("Cnt.c")
@@ -47,6 +38,8 @@ def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TA
         raise ParameterError(f"width: {width} um is under one contact with its Activ enclosure ({least:.2f} um)")
     if around.width <= 0 or around.height <= 0:
         raise ParameterError("around: the box to surround is empty")
+
+    # Ring and contact frames
     diffusion, contact, default_net = KINDS[kind]
     net = net or default_net
     width = snap_up(width)
@@ -58,17 +51,22 @@ def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TA
 
     tcl = Tcl()
     tcl.comment(f"guard ring {kind} on {net}: inner {inner}")
+
+    # Cover an nwell ring and all inside it with NWell, NW.e1 beyond the tie
     outer = inner.grow(width)
     outline = outer
     if kind == "nwell":
         outline = outer.grow(snap_up(rule("NW.e1")))
         tcl.paint("nwell", outline)
+
+    # Tap, Metal1 and contacts
     for piece in tap:
         tcl.paint(diffusion, piece)
         tcl.paint("metal1", piece)
     for piece in cuts:
         tcl.contact(contact, piece)
-    # The label sits on the middle of the bottom side, on the ring's Metal1.
+
+    # Label the middle of the bottom side
     mid = snap(inner.cx)
     label = Box(mid - width / 2, outer.y1, mid + width / 2, inner.y1)
     ports = [Port(net, "metal1", label)]

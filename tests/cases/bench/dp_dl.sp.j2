@@ -1,6 +1,4 @@
-{#- The dp bench with each pair's INP device 3 nm longer (the kit's sigma of dl per instance):
-    the offsets it gives are the length sensitivity used by the offset hand calculation
-    (docs/dp-hand-calc.md). #}
+{#- dp bench, each INP device 3 nm longer (the kit's dl sigma) #}
 {% extends "dp.sp.j2" %}
 {% block setup %}
 alter @n.xdutn.xmp.nsg13_hv_nmos[l] = 0.503u

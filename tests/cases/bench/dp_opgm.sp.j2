@@ -1,7 +1,4 @@
-{#- The dp bench with the op point beside its own figures, read at vid = 0 (the balance point
-    when there is no mismatch): the device gm, a second simulation of gm for the tests, and
-    each INP device's VDS and VDSAT, to show the pairs stay saturated where the bench holds
-    their drains. PMOS VDS and VDSAT print as magnitudes. #}
+{#- dp bench with op-point gm, VDS and VDSAT #}
 {% extends "dp.sp.j2" %}
 {% set extra = ["op_gm_n_ms", "op_gm_p_ms", "vds_n_v", "vdsat_n_v", "vds_p_v", "vdsat_p_v"] %}
 {% block figures %}* figures: gm_n_ms gm_p_ms offset_n_mv offset_p_mv {{ extra | join(" ") }}

@@ -1,5 +1,4 @@
-{#- The dp bench with the threshold of each pair's INP device raised by 5 mV (PSP's delvto;
-    for the PMOS, |VTH| rises): offset_n_mv must read about +5 and offset_p_mv about -5. #}
+{#- dp bench, each INP device's |VTH| 5 mV higher #}
 {% extends "dp.sp.j2" %}
 {% block setup %}
 alter @n.xdutn.xmp.nsg13_hv_nmos[delvto] = 5m

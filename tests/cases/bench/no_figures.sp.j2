@@ -1,4 +1,4 @@
-* no_figures: a bench that declares no figure; withhold.bench must refuse it
+* no_figures: no figure declared
 .include {{ header }}
 .include {{ netlist }}
 .end

@@ -1,4 +1,4 @@
-* no_netlist: a bench that never reads SIGNOFF_NETLIST; withhold.bench must refuse it
+* no_netlist: netlist not included
 * figures: a_mv b_ms
 .include {{ header }}
 .end

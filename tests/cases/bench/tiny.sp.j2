@@ -1,4 +1,4 @@
-* tiny: a bench with two figures, for the tests of withhold.bench (run by a fake ngspice)
+* tiny: two figures for a fake ngspice
 * figures: a_mv b_ms
 .include {{ header }}
 .include {{ netlist }}

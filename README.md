@@ -5,47 +5,102 @@ receiver, on IHP SG13G2 with sg13_hv devices at 3.3 V and cap_cmim capacitors, a
 layout primitives it is drawn from. The pair samples the complex IF signal at 10 MHz and,
 under a 2-bit mode word, shifts it by fs/4 forward or backward (analog double-quadrature
 sampling) or samples it plainly (baseband). It is a half-delay (I) and a full-delay (Q) S/H,
-each around a gain-boosted telescopic OTA (`ota_core`) with switched-capacitor CMFB, a shared
-wide-swing bias (`bias_ws`), a 3.3 V controller, and one common-centroid capacitor array,
-guarded by rings from the decimation filter beside it.
+both ratio-free flip-around stages, each around a gain-boosted telescopic OTA (`ota_core`)
+with switched-capacitor CMFB. A shared wide-swing bias (`bias_ws`), a 3.3 V controller and
+one common-centroid capacitor array complete it, guarded by rings from the decimation filter
+beside it.
 
-The specification (rows, corners, faults) is locked: `signoff/corners.toml`,
-`signoff/ota.limits.toml` and `signoff/sh_pair.limits.toml` are unchanged copies, included by
-the project's configurations, never edited.
+Today the interdigitated differential pairs `dp_n` and `dp_p` are drawn and signed off. Every
+other cell, row and fault of the specification is open in `signoff/pending`.
+
+The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
+`signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
 
 ## Running it
 
 | command | what it does |
 |---|---|
-| `make` | installs the packages the project imports (jinja2, numpy, pytest: `make setup`), draws the layouts, runs `signoff` on every configuration, writes `docs/primitives.md` |
-| `make test` | installs the same packages, runs pytest, draws the layouts, runs `signoff` on every configuration and gates on the verdicts |
+| `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md` |
+| `make test` | installs the same packages, runs pytest, draws the layouts and runs `signoff` on every configuration |
+| `make signoff` | draws the layouts and runs `signoff run -v signoff/NAME.toml` for each configuration |
 
-These two commands set up and run everything on a fresh machine that has the tools below.
-`.ci/run` is what CI runs: it checks the tools, installs what it can, and runs `make test`
-with an empty HOME.
+`make signoff` runs every configuration even after one has failed and keeps each log in
+`build/logs/signoff-NAME.log`. It prints each run's last line and then `signoff/pending`, and
+fails when any run exited non-zero. signoff exits 0 on SIGNOFF PASS, and on SIGNOFF OPEN only
+while every failing item is listed in `signoff/pending`, the one list of what is not met or
+not built yet. **Only a last line `SIGNOFF PASS` is signed off.**
 
-Needed on the machine, not in this repository: `signoff` (the sign-off tool), Magic,
-ngspice, KLayout, netgen, GNU make, patch, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`;
-Python 3.11 or later (jinja2, numpy; pytest for the tests, installed by `make`).
+`.ci/run` is what CI runs. It installs what it can, checks for the tools below and runs
+`make test` with an empty HOME.
 
-**Only a last line `SIGNOFF PASS` is signed off.** `make test` fails on SIGNOFF FAIL, SIGNOFF
-ERROR, SIGNOFF PARTIAL or a log with no readable verdict line, and accepts SIGNOFF OPEN only
-when every open item that signoff printed is covered by a row of `signoff/pending`, which it
-prints on every run: that file is the one list of what is not met or not built yet.
+You need these on the machine, outside this repository: `signoff` (the sign-off tool, which
+runs the KLayout DRC deck, Magic and netgen LVS, extraction and the benches), Magic, ngspice,
+KLayout, netgen, GNU make, patch, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Python
+3.11 or later. `make setup` installs jinja2 and pytest with
+`python3 -m pip install -r requirements.txt`.
+
+## Layout primitives
+
+`python3 -m withhold.layout CELL ...` writes `build/tcl/CELL.tcl`, runs Magic on it with the
+kit's start-up file and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`. Two builds of a
+cell give the same bytes in all three. The Magic DRC count it prints is for information, since
+KLayout's deck in signoff judges.
+
+`diff_pair(device, w, l, fingers)` draws two matched sg13_hv devices on one Activ row,
+interdigitated A B B A about a common centroid, with a dummy finger at each end. `fingers` is
+counted per side and must be a multiple of 4. Sources, the outer strips and the dummies are on
+TAIL, and the dummy gates are tied to the inner ring, which holds them off. The DP, TAIL and
+DN buses run on Metal2 above the row, and INP and INN below it. A bad parameter raises an
+error that names it, and nothing is written.
+
+| port | dp_n (NMOS) | dp_p (PMOS) |
+|---|---|---|
+| INP, INN | gates, Metal2 | gates, Metal2 |
+| DP, DN | drains of the INP and the INN device, Metal2 | same |
+| TAIL | common source, Metal2 | same |
+| VDD | none | n-well and its n+ ring, Metal1 |
+| VSS | p+ ring (body), Metal1 | outer p+ ring, Metal1 |
+
+## Benches
+
+`python3 -m withhold.bench BENCH` renders `benches/BENCH.sp.j2`, runs `ngspice -b` on it and
+prints each figure on stdout as `name = value`. signoff runs it once for each corner and
+mismatch sample, from the project's root, and passes the corner in the environment:
+
+| variable | holds |
+|---|---|
+| `SIGNOFF_DIR` | the run's folder, which receives the rendered deck, the log and a `.spiceinit` |
+| `SIGNOFF_HEADER` | models and corner (`.lib` lines, `.option seed`, `.temp`, `.param vdd`) |
+| `SIGNOFF_NETLIST` | the cells under test, schematic or extracted |
+| `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` | required, with the three above |
+| `SIGNOFF_PROCESS`, `SIGNOFF_SEED`, `SIGNOFF_<PARAM>` | optional, and other names reach the template as `params` |
+
+A template must `.include` both `{{ header }}` and `{{ netlist }}`, declare its figures in one
+line `* figures: NAME ...` and print each from its `.control` section as
+`echo "figure: NAME = $&NAME"`. The run fails, with nothing on stdout, when ngspice exits
+non-zero or prints an error line, or when a declared figure is missing, printed twice or not a
+finite number, or an undeclared one is printed. Progress goes to stderr, because signoff reads
+stdout as figures. Outside signoff, set `PDK_ROOT` and the runner writes a `.spiceinit` that
+loads the kit's compiled models.
+
+While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
+prints at every corner.
+
+## Datasheets
+
+`make datasheet` writes `docs/primitives.md` from the last run's `build/signoff/primitives/report.json`
+and `spec/values.csv`, naming the commit that `make signoff` recorded. Only a PASS or OPEN run
+makes a datasheet, and a missing or garbled report stops it with nothing written.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner |
-| `withhold/verdict.py` | the gate: reads each `signoff run -v` log's verdict and its open items |
-| `withhold/datasheet.py` | datasheet tables from a sign-off run's report.json and spec/values.csv |
-| `schematics/` | reference SPICE subcircuits, one per cell, written apart from the layouts |
+| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner, datasheet writer |
+| `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`), the locked `*.limits.toml` and `corners.toml`, `pending` |
-| `tests/` | pytest; `cases/` inputs the project writes, `fixtures/` files from elsewhere, `faults/` planted-fault patches |
-| `docs/` | datasheets, hand calculations, the review table (`review.md`) |
-| `doc/design_review.rst` | the cases of the plan's second review that held, with their own rows |
-| `Makefile` | `layout`, `signoff`, `datasheet`, `test` |
-| `.ci/run` | CI: tool check, installs, `make test` |
-| `build/` | everything built (.mag, .gds, sign-off runs, logs); never committed |
+| `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted-fault patches) |
+| `docs/` | datasheets and hand calculations |
+| `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
+| `build/` | everything built (.mag, .gds, sign-off runs, logs), never committed |

@@ -1,8 +1,17 @@
 # dp_n and dp_p: hand calculations behind their rows
 
-The rows are in `signoff/primitives.toml`, each with a short form of its calculation. The
-cells are in `schematics/dp_n.spice` and `schematics/dp_p.spice`. The bench is
-`benches/dp.sp.j2`, run by `withhold/bench.py`.
+dp_n and dp_p are the interdigitated input pairs of the OTA and of its PMOS-input booster, 8
+fingers of 5 um by 0.5 um a side (sg13_hv, 3.3 V). Their rows are in `signoff/primitives.toml`,
+the cells in `schematics/dp_n.spice` and `schematics/dp_p.spice`, and the bench is
+`benches/dp.sp.j2`, run by `withhold/bench.py`. The rows are the project's own. They hold each
+pair to what the OTA and its boosters need from it.
+
+The bench prints two figures for each pair:
+
+| figure | meaning |
+|---|---|
+| gm_n_ms, gm_p_ms | gm of one side: the slope of the drain-current difference over a DC differential step of +-2 mV about balance. With a current-source tail this difference is gm times the differential input. |
+| offset_n_mv, offset_p_mv | the differential input V(INP) - V(INN) that balances the two drain currents. A higher threshold on dp_n's INP device reads positive, and a higher \|VTH\| on dp_p's INP device reads negative. |
 
 | row | figure | limit | hand value | schematic value | run |
 |---|---|---|---|---|---|
@@ -18,13 +27,21 @@ Runs, from the project's root:
   length term; cases in tests/cases/bench/)
 - D: `make layout && signoff sim signoff/primitives.toml dp --corner tt --samples 300` (the
   extracted layouts of this commit, tt, 300 fixed-seed samples)
+- E: `python3 -m pytest tests/test_bench.py -k common_mode` (the case `dp_vocm`, gates at
+  1.65 V and drains at 1.3 V, tt)
 
 ## Operating point
 
-100 uA per side from an ideal 200 uA tail (only in the bench), VCMI = 1.25 V on the dp_n
-gates, drains held at 1.0 V; dp_p mirrored from the corner's VDD. Why these voltages: the
-comment at the top of `benches/dp.sp.j2`. Each side is m x W / L = 8 x 5 um / 0.5 um, so
-Id/W = 2.5 uA/um.
+Each side carries 100 uA from an ideal 200 uA tail, which exists in the bench only. The dp_n
+gates sit at 1.25 V and its drains are held at 1.0 V, so the pair keeps about 0.6 V of VDS.
+dp_p is mirrored from the corner's VDD, so both pairs are measured at the same voltages from
+their rails. Each side is m x W / L = 8 x 5 um / 0.5 um, so Id/W = 2.5 uA/um.
+
+In the OTA the inputs sit at VOCM, which the OTA's design chooses in the range 1.5 to 1.9 V.
+The pair's gm hardly depends on where it sits while it stays saturated. With the gates at
+1.65 V and the drains at 1.3 V, dp_n's tail rises to 0.74 V and its body effect grows, yet at
+tt gm_n reads 1.231 mS against 1.224 mS and gm_p 0.6645 mS against 0.6668 mS (run E, which
+fails on a move over 2 %). The OTA measures its own pair in place.
 
 | corner | gm_n (mS) | gm_p (mS) | dp_n VDS / VDSAT (V) | dp_p VDS / VDSAT (V) |
 |---|---|---|---|---|
@@ -114,6 +131,6 @@ rounded down:
   a side) would sit at 3.3 mV and fail.
 - offset_p <= 1.62 x 1.31 = 2.12, written 2.1 mV.
 
-What the offset means for the S/H pair: with dp_n as the OTA's input pair, its 3 sigma is about
-7 mV, against the specification's 3 mV held-value rows; doc/design_review.rst (case 1) takes
-that up.
+With dp_n as the OTA's input pair, its offset is about 7 mV at 3 sigma, more than twice the
+specification's 3 mV held-value rows. The S/H stages must therefore cancel it, which is case 1
+of `doc/design_review.rst`.
