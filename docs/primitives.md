@@ -5,7 +5,7 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 74a95c173fad, 2026-12-22 | PASS | build/signoff/primitives/report.json (sha256 91b42c03452b) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 99bc5d4c72c3, 2026-12-22 | PASS | build/signoff/primitives/report.json (sha256 442840cdf396) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
