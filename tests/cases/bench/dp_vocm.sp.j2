@@ -1,4 +1,4 @@
-{#- dp bench with the gates at 1.65 V and the drains at 1.3 V #}
+{#- dp bench with the gates 1.65 V and the drains 1.3 V from their rails #}
 {% extends "dp.sp.j2" %}
 {% block figures %}* figures: gm_n_ms gm_p_ms offset_n_mv offset_p_mv tail_n_v tail_p_v
 {% endblock %}
