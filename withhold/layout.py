@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from withhold.magic import Placed
+from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
 
@@ -19,6 +20,12 @@ CELLS = {
     "dp_n": lambda: diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=8, name="dp_n"),
     # PMOS-input booster pair
     "dp_p": lambda: diff_pair("sg13_hv_pmos", w=5.0, l=0.5, fingers=8, name="dp_p"),
+    # Tail source and its bias reference, 1:8 for 340 uA
+    "cm_n": lambda: cascode_mirror("sg13_hv_nmos", w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2,
+                                   out_fingers=16, name="cm_n"),
+    # PMOS load stack and its bias reference, 1:8 for 170 uA
+    "cm_p": lambda: cascode_mirror("sg13_hv_pmos", w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2,
+                                   out_fingers=16, name="cm_p"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

@@ -10,7 +10,8 @@ with switched-capacitor CMFB. A shared wide-swing bias (`bias_ws`), a 3.3 V cont
 one common-centroid capacitor array complete it, guarded by rings from the decimation filter
 beside it.
 
-Today the interdigitated differential pairs `dp_n` and `dp_p` are drawn and signed off. Every
+Today the interdigitated differential pairs `dp_n` and `dp_p` and the cascode mirrors `cm_n`
+and `cm_p` are drawn and signed off. Every
 other cell, row and fault of the specification is open in `signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
@@ -60,6 +61,23 @@ error that names it, and nothing is written.
 | TAIL | common source, Metal2 | same |
 | VDD | none | n-well and its n+ ring, Metal1 |
 | VSS | p+ ring (body), Metal1 | outer p+ ring, Metal1 |
+
+`cascode_mirror(device, w, l_mirror, l_cascode, ref_fingers, out_fingers)` draws a
+wide-swing cascode mirror on one Activ row. Each finger is a mirror device and its cascode in
+series, two fingers share a drain, and the reference and output pairs are placed
+symmetrically about the middle of the row, with a dummy gate at each end held off on the rail.
+Finger counts must be even, and at least one of the two devices must have an even number of
+pairs, so that both centroids can sit at the middle. The reference drains are strapped to the
+mirror gates on Metal3, and the sources drop onto the inner ring. `docs/cm-hand-calc.md`
+gives the sizes of `cm_n` and `cm_p` and their hand calculations.
+
+| port | cm_n (NMOS, 1:8) | cm_p (PMOS, 1:8) |
+|---|---|---|
+| IN | reference current, mirror gates, Metal2 | same |
+| OUT | output current, Metal2 | same |
+| CASC | cascode gates, Metal2 | same |
+| VDD | none | sources, n-well and its n+ ring, Metal1 |
+| VSS | sources, p+ ring (body), Metal1 | outer p+ ring, Metal1 |
 
 ## Benches
 
