@@ -11,14 +11,22 @@ import sys
 from pathlib import Path
 
 from withhold.magic import Placed
+from withhold.primitives.cap_array import cap_array, unit_for
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+
+# S/H capacitors: 1 pF each from SH_UNITS units
+SH_UNITS = 8
+SH_UNIT = unit_for(1000.0, SH_UNITS)
 
 CELLS = {
     # OTA input pair, about 1 mS a side at 100 uA
     "dp_n": lambda: diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=8, name="dp_n"),
     # PMOS-input booster pair
     "dp_p": lambda: diff_pair("sg13_hv_pmos", w=5.0, l=0.5, fingers=8, name="dp_p"),
+    # S/H pair's capacitors: I Cs+/Cs-, Q Cs+/Cs-, Q Ch+/Ch-
+    "cap_array_sh": lambda: cap_array({"CSIP": SH_UNITS, "CSIN": SH_UNITS, "CSQP": SH_UNITS, "CSQN": SH_UNITS,
+                                       "CHQP": SH_UNITS, "CHQN": SH_UNITS}, unit=SH_UNIT, name="cap_array_sh"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

@@ -57,10 +57,23 @@ RULES = {
     "Mn.c1": Rule(0.05, "Min. Metal(n) endcap enclosure of Via(n-1)"),
     "Mn.d": Rule(0.144, "Min. Metal(n) area (um2)"),
     "Mn.e": Rule(0.24, "Min. space of Metal(n) lines if at least one is wider than 0.39 um over 1.0 um"),
+    "Mn.f": Rule(0.60, "Min. space of Metal(n) lines if at least one is wider than 10 um over 10 um"),
     # 5.19 Via1
     "V1.a": Rule(0.19, "Min. and max. Via1 width"),
     "V1.b": Rule(0.22, "Min. Via1 space"),
     "V1.c1": Rule(0.05, "Min. Metal1 endcap enclosure of Via1"),
+    # 5.21 TopVia1, 5.22 TopMetal1
+    "TV1.a": Rule(0.42, "Min. and max. TopVia1 width"),
+    "TV1.c": Rule(0.10, "Min. Metal5 enclosure of TopVia1"),
+    "TV1.d": Rule(0.42, "Min. TopMetal1 enclosure of TopVia1"),
+    "TM1.a": Rule(1.64, "Min. TopMetal1 width"),
+    "TM1.b": Rule(1.64, "Min. TopMetal1 space or notch"),
+    # 6.11 MIM
+    "MIM.a": Rule(1.14, "Min. MIM width"),
+    "MIM.b": Rule(0.60, "Min. MIM space"),
+    "MIM.c": Rule(0.60, "Min. Metal5 enclosure of MIM"),
+    "MIM.d": Rule(0.36, "Min. MIM enclosure of TopVia1 (Vmim)"),
+    "MIM.e": Rule(0.60, "Min. MIM space to unrelated TopMetal1"),
     # 7.1 Latch-up
     "LU.a": Rule(20.0, "Max. space from any portion of P+Activ inside NWell to an NWell tie"),
     "LU.b": Rule(20.0, "Max. space from any portion of N+Activ inside PWell to a substrate tie"),

@@ -10,7 +10,8 @@ with switched-capacitor CMFB. A shared wide-swing bias (`bias_ws`), a 3.3 V cont
 one common-centroid capacitor array complete it, guarded by rings from the decimation filter
 beside it.
 
-Today the interdigitated differential pairs `dp_n` and `dp_p` are drawn and signed off. Every
+Today the interdigitated differential pairs `dp_n` and `dp_p` and the S/H capacitor array
+`cap_array_sh` are drawn and signed off. Every
 other cell, row and fault of the specification is open in `signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
@@ -60,6 +61,21 @@ error that names it, and nothing is written.
 | TAIL | common source, Metal2 | same |
 | VDD | none | n-well and its n+ ring, Metal1 |
 | VSS | p+ ring (body), Metal1 | outer p+ ring, Metal1 |
+
+`cap_array(capacitors, unit, pattern=None)` draws named capacitors of cap_cmim units of one
+size in a common-centroid core, inside a ring of dummies whose plates are tied to VSS. Without
+a pattern, the core is the smallest odd square that holds every unit, filled with pairs of
+places mirrored through its centre, so every centroid is exactly at the centre. At most one
+capacitor may have an odd count, and it takes the centre place. A given pattern (rows of names,
+`.` for a dummy) is refused unless every centroid is at the centre. Top plates are routed up
+and bottom plates down their own Metal4 tracks, between VSS shield tracks, to one Metal3 trunk
+per plate. `cap_array_sh` holds the S/H pair's six 1 pF capacitors, and
+`docs/cap-hand-calc.md` describes it.
+
+| port | cap_array_sh |
+|---|---|
+| NAME_T, NAME_B | top plate (TopMetal1 side) and bottom plate (Metal5) of CSIP, CSIN, CSQP, CSQN, CHQP and CHQN, Metal3 |
+| VSS | dummies, Metal5 |
 
 ## Benches
 

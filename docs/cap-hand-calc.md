@@ -1,0 +1,168 @@
+# cap_array_sh: the S/H capacitors and their hand calculation
+
+cap_array_sh holds the six 1 pF capacitors of the S/H pair: Cs+ and Cs- of the I stage, and
+Cs+, Cs-, Ch+ and Ch- of the Q stage. Each is 8 cap_cmim units of 9.075 um by 9.075 um, placed
+in one common-centroid array of 9 x 9 units, a 7 x 7 core inside a ring of dummies. The cell
+is drawn by `cap_array()` in `withhold/primitives/cap_array.py`, its schematic is
+`schematics/cap_array_sh.spice` and its bench is `benches/cap.sp.j2`, run by
+`withhold/bench.py`. The rows in `signoff/primitives.toml` are the project's own.
+
+## Ports
+
+| port | what |
+|---|---|
+| CSIP_T, CSIP_B | I stage Cs+, top plate (TopMetal1) and bottom plate (Metal5) |
+| CSIN_T, CSIN_B | I stage Cs- |
+| CSQP_T, CSQP_B | Q stage Cs+ |
+| CSQN_T, CSQN_B | Q stage Cs- |
+| CHQP_T, CHQP_B | Q stage Ch+ |
+| CHQN_T, CHQN_B | Q stage Ch- |
+| VSS | both plates of every dummy, to ground |
+
+The top plates are the ones to put on the OTA inputs (Ch's plate a), because the bottom plates
+carry the array's Metal5 and Metal4 parasitics to the substrate. Every port is labelled on
+Metal3 at the left end of its trunk, except VSS, which is labelled on the Metal5 of the
+lower-left dummy.
+
+## Array
+
+The core is the smallest odd square that holds every unit, so that a capacitor with one unit
+more can take the centre place. Places mirrored through the centre are dealt out in pairs,
+innermost first, to the capacitors in turn, forwards and then backwards, so every capacitor has
+inner and outer pairs. Each capacitor's centroid is therefore exactly at the centre, and the
+generator checks it in whole half pitches. The centre itself is a dummy while every count is
+even. The core as drawn (top row first):
+
+```
+CSIN CHQP CSQN CSIP CHQP CSQN CSIP
+CHQN CSIN CHQP CHQP CSQN CSIP CSQP
+CSQP CHQN CSQP CSIP CSQN CSQP CHQN
+CSIN CHQN CSIN  .   CSIN CHQN CSIN
+CHQN CSQP CSQN CSIP CSQP CHQN CSQP
+CSQP CSIP CSQN CHQP CHQP CSIN CHQN
+CSIP CSQN CHQP CSIP CSQN CHQP CSIN
+```
+
+The 33 dummies (the ring and the centre) have both plates on VSS. A floating plate would
+charge up and couple noise, and with both plates tied no field stands across the dielectric.
+VSS is the quiet ground that the S/H's rings already use. VOCM would also serve, but it
+feeds the sampling plates, and the dummies' coupling to their neighbours would load it for
+nothing. LVS drops the dummies as shorted devices.
+
+The array has no guard ring. It holds no device in the substrate, and its lowest metal
+(Metal3) is several micrometres above it. The S/H's rings guard the devices that the
+decimation filter can disturb, so the array has no ring fault either.
+
+## Routing
+
+Every unit is drawn alike: a Metal5 bottom plate 0.6 um beyond the MIM, Vmim 0.2 um inside it
+as the kit's Magic generator draws it, a TopMetal1 top plate over the Vmim and a TopMetal1 tab
+of one length into the channel on its right. Each channel holds, from left to right:
+
+1. the bottom-plate tracks, one per core row, on Metal4,
+2. a VSS shield track,
+3. the top-plate tracks, one per core row,
+4. a second VSS shield track.
+
+The unit in core row i takes its top plate up track i of the top group, through a TopVia1 and
+a via4, to the top trunks, and its bottom plate down track i of the bottom group to the bottom
+trunks. The trunks are Metal3, one per capacitor, and every one spans the whole array. Every
+track runs on to the outermost trunk, so each one crosses every other capacitor's trunk. A
+top-plate track has only top-plate tracks and shields beside it, and never passes a bottom
+plate closer than the bottom group.
+
+A unit in row i has a top track of i rows to the top and a bottom track of 8 - i rows to the
+bottom, and its partner through the centre has the opposite. Each mirrored pair therefore has
+the same track lengths as any other pair, so all six capacitors have the same length of
+top-plate and of bottom-plate wiring. What still differs is which nets lie beside each track
+and each plate, as the extracted couplings show:
+
+| capacitor | own top to bottom wiring (fF) | top plate to every other net (fF) | top plate to other capacitors' bottom plates (fF) |
+|---|---|---|---|
+| CSIP | 6.73 | 195.7 | 2.55 |
+| CSIN | 6.50 | 232.0 | 2.75 |
+| CSQP | 6.52 | 232.6 | 3.04 |
+| CSQN | 7.13 | 191.5 | 2.45 |
+| CHQP | 6.75 | 230.5 | 2.80 |
+| CHQN | 6.93 | 173.4 | 2.57 |
+
+Most of a top plate's parasitic is to its neighbouring top tracks and to the shields. The
+couplings to other capacitors' bottom plates come mostly from the top plates' fringe to the
+neighbouring units' plates. They leave a differential coupling of up to 0.75 fF from one
+stage's bottom-plate pair into another's top-plate pair, which is 0.75 mV held error for each
+volt of differential swing on the aggressor. The sh_pair layout must be checked for it in the
+extracted `held` bench.
+
+The couplings were summed from `build/signoff/primitives/netlists/cap_array_sh.spice`, which
+`signoff run signoff/primitives.toml` writes, by a one-off script that is not kept.
+
+## Unit size
+
+The kit's cap_cmim model (`capacitors_mod.lib`, model `cmim_core`) has an area term
+CJ = cap_carea and a perimeter term CJSW = 40 aF/um. `cornerCAP.lib` sets cap_carea to
+1.5 fF/um2 at cap_typ, 0.9 times that at cap_bcs and 1.1 times that at cap_wcs, and leaves the
+perimeter term alone. A square unit of side a gives
+
+C = cap_carea x a^2 + 0.04 fF/um x 4a.
+
+1 pF in N = 8 units needs 125 fF a unit, so a = 9.0755 um, drawn 9.075 um on the 5 nm grid.
+With N = 8 the array fits a 7 x 7 core with a spare centre place, and each unit stays large
+enough for the kit's mismatch term to be small. The unit count is a parameter of the cell
+(`SH_UNITS` in `withhold/layout.py`), and each capacitor's count is given on its own, so one
+more unit on one capacitor is a one-line change that takes the centre place.
+
+| corner | cap library | hand value (pF) | schematic (pF) | extracted, six capacitors (pF) |
+|---|---|---|---|---|
+| tt, sf, fs | cap_typ | 0.99988 | 0.99988 | 1.0064 to 1.0070 |
+| ss_hot | cap_wcs | 1.0990 | 1.0990 | 1.1055 to 1.1061 |
+| ss_cold | cap_wcs | 1.0985 | 1.0985 | 1.1050 to 1.1056 |
+| ff_cold | cap_bcs | 0.90085 | 0.90085 | 0.90735 to 0.90797 |
+
+The hand values at 85 C and -40 C include the model's TC1 of 3.6 ppm/K, which moves them by
+0.02 %. The extracted values are higher by the 6.5 to 7.1 fF of wiring between each
+capacitor's own plates. Runs:
+
+- A: `make layout && signoff sim signoff/primitives.toml cap` (the extracted layout, six
+  corners, 30 samples at tt)
+- B: `signoff sim signoff/primitives.toml cap --schematic`
+- C: `python3 -m pytest tests/test_cap_array.py` (the bench on the schematic at cap_typ,
+  cap_bcs and cap_wcs, each value within 5 % of the hand value, and 30 mismatch samples)
+
+The bench drives one capacitor's top plate in each of six copies of the array with 1 V AC at
+1 MHz and holds every other port at 0 V. The AC current into the bottom plate's source is then
+j w C, the capacitance between the two plates alone. The model's 55 mOhm series resistance
+changes it by less than 1 ppm.
+
+## Mismatch
+
+The kit's cap_cmim does have mismatch. `cap_typ_mismatch` reads `capacitors_mod_mismatch.lib`,
+which draws a factor agauss(1, 0.01, 1) for each instance and scales it by
+1 / sqrt(area in um2). One unit of 82.36 um2 therefore has a sigma of 1 % / 9.075 = 0.110 %.
+
+| netlist | capacitor sigma | Cs/Ch sigma, hand | Cs+/Ch+ and Cs-/Ch- sigma, 30 samples | run |
+|---|---|---|---|---|
+| extracted, one instance per unit | 0.110 % / sqrt(8) = 0.039 % | sqrt(2) x 0.039 % = 0.055 % | 0.053 % and 0.057 % | A |
+| schematic, m = 8 (one draw for all eight units) | 0.110 % | 0.156 % | 0.129 % and 0.152 % | B, C |
+
+## Rows
+
+The S/H's budgets are set for 1 pF: kT/C noise of 64 uV, and the 2.3 pF load of the Q OTA in
+phi2 that sets its slew rate. The kit's corners move the area term by 10 %, so the rows
+c_csip to c_chqn hold every capacitor within 0.88 to 1.12 pF, the corner band and 2 % for
+wiring, at every corner. One unit more or less (12.5 %) falls outside them at tt.
+
+Both stages are ratio-free, so Cs/Ch enters the held value only through the Q stage's offset
+term, Vos x Cin x (1/Ch - 1/Cs), which for a ratio error d is Vos x (Cin/Cs) x d. With the
+OTA's offset at 3 sigma (7 mV, from dp_n's 2.32 mV in `docs/dp-hand-calc.md`), Cin about 0.1 pF
+(the input pair's gates and wiring) and a tenth of the 3 mV held_error_q row for this term,
+d may be 0.3 mV / (7 mV x 0.1) = 43 % at 3 sigma. The rows ratio_qp and ratio_qn therefore
+allow a sigma of 0.14 over 30 samples. The limit is loose because the stages need no ratio,
+and the array meets it 250 times over.
+
+## Extra unit
+
+The plan's extra_cap_unit fault puts one more unit on I's Cs+, Q's Cs+ or Q's Ch+ in layout and
+schematic alike. In `withhold/layout.py` it is the change of that capacitor's count from
+`SH_UNITS` to `SH_UNITS + 1`, with `m=9` on its schematic line. The ninth unit takes the centre
+place, so the centroid stays exact. By hand the capacitor is then 9 x 124.985 fF = 1.125 pF
+and its wiring at tt, which fails its row here.
