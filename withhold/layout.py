@@ -12,8 +12,13 @@ from pathlib import Path
 
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
+from withhold.primitives.cap_array import cap_array, unit_for
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+
+# S/H capacitors: 1 pF each from SH_UNITS units
+SH_UNITS = 8
+SH_UNIT = unit_for(1000.0, SH_UNITS)
 
 CELLS = {
     # OTA input pair, about 1 mS a side at 100 uA
@@ -26,6 +31,9 @@ CELLS = {
     # PMOS load stack and its bias reference, 1:8 for 170 uA
     "cm_p": lambda: cascode_mirror("sg13_hv_pmos", w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2,
                                    out_fingers=16, name="cm_p"),
+    # S/H pair's capacitors: I Cs+/Cs-, Q Cs+/Cs-, Q Ch+/Ch-
+    "cap_array_sh": lambda: cap_array({"CSIP": SH_UNITS, "CSIN": SH_UNITS, "CSQP": SH_UNITS, "CSQN": SH_UNITS,
+                                       "CHQP": SH_UNITS, "CHQN": SH_UNITS}, unit=SH_UNIT, name="cap_array_sh"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970
