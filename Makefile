@@ -1,7 +1,7 @@
 # withhold-primitives
 
 PYTHON  ?= python3
-CELLS   := dp_n dp_p
+CELLS   := dp_n dp_p tg
 CONFIGS := primitives ota sh_pair
 
 # signoff spreads each run over the cores itself

@@ -13,12 +13,15 @@ from pathlib import Path
 from withhold.magic import Placed
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+from withhold.primitives.tgate import tgate
 
 CELLS = {
     # OTA input pair, about 1 mS a side at 100 uA
     "dp_n": lambda: diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=8, name="dp_n"),
     # PMOS-input booster pair
     "dp_p": lambda: diff_pair("sg13_hv_pmos", w=5.0, l=0.5, fingers=8, name="dp_p"),
+    # S/H sampling switch, sized in docs/tg-hand-calc.md
+    "tg": lambda: tgate(w_n=1.6, l_n=0.45, fingers_n=1, w_p=4.0, l_p=0.4, fingers_p=1, name="tg"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

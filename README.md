@@ -10,8 +10,9 @@ with switched-capacitor CMFB. A shared wide-swing bias (`bias_ws`), a 3.3 V cont
 one common-centroid capacitor array complete it, guarded by rings from the decimation filter
 beside it.
 
-Today the interdigitated differential pairs `dp_n` and `dp_p` are drawn and signed off. Every
-other cell, row and fault of the specification is open in `signoff/pending`.
+Today the interdigitated differential pairs `dp_n` and `dp_p` and the sampling switch `tg` are
+drawn and signed off. Every other cell, row and fault of the specification is open in
+`signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
 `signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
@@ -60,6 +61,20 @@ error that names it, and nothing is written.
 | TAIL | common source, Metal2 | same |
 | VDD | none | n-well and its n+ ring, Metal1 |
 | VSS | p+ ring (body), Metal1 | outer p+ ring, Metal1 |
+
+`tgate(w_n, l_n, fingers_n, w_p, l_p, fingers_p)` draws a transmission gate: an sg13_hv_nmos
+in its p+ ring and an sg13_hv_pmos in an n-well ring with an outer p+ ring, side by side, the
+NMOS ring sharing its right side with the outer ring. Each finger count must be odd, so that A
+and B get the same diffusion and the two ends of the switch mirror each other. The cell `tg`
+is the S/H's sampling switch, sized in `docs/tg-hand-calc.md`.
+
+| port | tg |
+|---|---|
+| A, B | switch terminals, Metal2 buses above both rows |
+| CLK | NMOS gate, Metal2; high closes the switch |
+| CLKB | PMOS gate, Metal2; the complement of CLK |
+| VDD | n-well and its n+ ring, Metal1 |
+| VSS | NMOS p+ ring, joined to the outer p+ ring, Metal1 |
 
 ## Benches
 
