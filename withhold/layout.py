@@ -15,6 +15,7 @@ from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+from withhold.primitives.tgate import tgate
 
 # S/H capacitors: 1 pF each from SH_UNITS units
 SH_UNITS = 8
@@ -34,6 +35,8 @@ CELLS = {
     # S/H pair's capacitors: I Cs+/Cs-, Q Cs+/Cs-, Q Ch+/Ch-
     "cap_array_sh": lambda: cap_array({"CSIP": SH_UNITS, "CSIN": SH_UNITS, "CSQP": SH_UNITS, "CSQN": SH_UNITS,
                                        "CHQP": SH_UNITS, "CHQN": SH_UNITS}, unit=SH_UNIT, name="cap_array_sh"),
+    # S/H sampling switch, sized in docs/tg-hand-calc.md
+    "tg": lambda: tgate(w_n=1.6, l_n=0.45, fingers_n=1, w_p=4.0, l_p=0.4, fingers_p=1, name="tg"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

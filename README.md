@@ -11,7 +11,9 @@ one common-centroid capacitor array complete it, guarded by rings from the decim
 beside it.
 
 Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirrors `cm_n` and
-`cm_p` and the S/H capacitor array `cap_array_sh` are drawn and signed off. Every other cell, row and fault of the specification is open in `signoff/pending`.
+`cm_p`, the S/H capacitor array `cap_array_sh` and the sampling switch `tg` are drawn and
+signed off. Every other cell, row and fault of the specification is open in
+`signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
 `signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
@@ -92,6 +94,20 @@ per plate. `cap_array_sh` holds the S/H pair's six 1 pF capacitors, and
 |---|---|
 | NAME_T, NAME_B | top plate (TopMetal1 side) and bottom plate (Metal5) of CSIP, CSIN, CSQP, CSQN, CHQP and CHQN, Metal3 |
 | VSS | dummies, Metal5 |
+
+`tgate(w_n, l_n, fingers_n, w_p, l_p, fingers_p)` draws a transmission gate: an sg13_hv_nmos
+in its p+ ring and an sg13_hv_pmos in an n-well ring with an outer p+ ring, side by side, the
+NMOS ring sharing its right side with the outer ring. Each finger count must be odd, so that A
+and B get the same diffusion and the two ends of the switch mirror each other. The cell `tg`
+is the S/H's sampling switch, sized in `docs/tg-hand-calc.md`.
+
+| port | tg |
+|---|---|
+| A, B | switch terminals, Metal2 buses above both rows |
+| CLK | NMOS gate, Metal2; high closes the switch |
+| CLKB | PMOS gate, Metal2; the complement of CLK |
+| VDD | n-well and its n+ ring, Metal1 |
+| VSS | NMOS p+ ring, joined to the outer p+ ring, Metal1 |
 
 ## Benches
 
