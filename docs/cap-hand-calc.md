@@ -165,4 +165,9 @@ The plan's extra_cap_unit fault puts one more unit on I's Cs+, Q's Cs+ or Q's Ch
 schematic alike. In `withhold/layout.py` it is the change of that capacitor's count from
 `SH_UNITS` to `SH_UNITS + 1`, with `m=9` on its schematic line. The ninth unit takes the centre
 place, so the centroid stays exact. By hand the capacitor is then 9 x 124.985 fF = 1.125 pF
-and its wiring at tt, which fails its row here.
+and its wiring at tt, which fails its row here. The fault `cap_array_sh_extra_unit` of
+`signoff/primitives.toml` plants the ninth unit on Q's Cs+ (`tests/faults/cap_array_sh_extra_unit.patch`),
+and `spec:c_csqp` catches it at five of the six corners, with 1.244 pF at ss_hot
+(`signoff run -v signoff/primitives.toml --only faults`). At ff_cold it reads 1.021 pF, inside
+the row, because bcs takes 10 % off. This catch is the array's own: in sh_pair the
+ratio-free stages hardly move with one more unit.
