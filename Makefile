@@ -6,7 +6,7 @@ CONFIGS := primitives ota sh_pair
 
 # signoff spreads each run over the cores itself
 .NOTPARALLEL:
-.PHONY: all setup layout signoff datasheet pytest test clean
+.PHONY: all setup layout signoff lvs-klayout datasheet pytest test clean
 
 all: setup layout signoff datasheet
 
@@ -35,6 +35,10 @@ signoff: layout
 	echo; echo "signoff/pending:"; cat signoff/pending; echo; \
 	if [ -n "$$failed" ]; then echo "make: signoff exited non-zero for:$$failed"; exit 1; fi
 
+# The kit's KLayout LVS deck on every cell, beside signoff's Magic and netgen LVS
+lvs-klayout: layout
+	$(PYTHON) -m withhold.lvs_klayout $(CELLS)
+
 datasheet:
 	$(PYTHON) -m withhold.datasheet build/signoff/primitives --log build/logs/signoff-primitives.log \
 	  --title Primitives --config signoff/primitives.toml \
@@ -43,7 +47,8 @@ datasheet:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: setup pytest signoff
+# lvs-klayout comes last, so that its failure fails the target after every signoff run is done
+test: setup pytest signoff lvs-klayout
 
 clean:
 	rm -rf build

@@ -21,8 +21,9 @@ The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` a
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md` |
-| `make test` | installs the same packages, runs pytest, draws the layouts and runs `signoff` on every configuration |
+| `make test` | installs the same packages, runs pytest, draws the layouts, runs `signoff` on every configuration and then `make lvs-klayout` |
 | `make signoff` | draws the layouts and runs `signoff run -v signoff/NAME.toml` for each configuration |
+| `make lvs-klayout` | draws the layouts and runs the kit's KLayout LVS deck on every cell against its schematic |
 
 `make signoff` runs every configuration even after one has failed and keeps each log in
 `build/logs/signoff-NAME.log`. It prints each run's last line and then `signoff/pending`, and
@@ -36,7 +37,7 @@ not built yet. **Only a last line `SIGNOFF PASS` is signed off.**
 You need these on the machine, outside this repository: `signoff` (the sign-off tool, which
 runs the KLayout DRC deck, Magic and netgen LVS, extraction and the benches), Magic, ngspice,
 KLayout, netgen, GNU make, patch, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Python
-3.11 or later. `make setup` installs jinja2 and pytest with
+3.11 or later with the klayout module (the machine's `$PYTHON_EXE` has it). `make setup` installs jinja2 and pytest with
 `python3 -m pip install -r requirements.txt`.
 
 ## Layout primitives
@@ -60,6 +61,38 @@ error that names it, and nothing is written.
 | TAIL | common source, Metal2 | same |
 | VDD | none | n-well and its n+ ring, Metal1 |
 | VSS | p+ ring (body), Metal1 | outer p+ ring, Metal1 |
+
+## KLayout LVS
+
+`make lvs-klayout` runs the kit's KLayout LVS deck
+(`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py`) on `build/gds/CELL.gds` against
+`schematics/CELL.spice` for every cell, with the deck's own defaults (flat, simplified, strict
+top-level ports). It is a second LVS beside the Magic and netgen one in signoff and is not part of
+the sign-off. A mismatch fails `make lvs-klayout` and `make test`.
+
+The deck's reader builds no reference circuit from X calls of the kit's devices, so
+`python3 -m withhold.lvs_klayout CELL ...` first writes a netlist view of the schematic,
+`build/lvs_klayout/CELL/CELL_reference.cir`. In it each sg13_hv_nmos and sg13_hv_pmos call
+becomes an M element and each cap_cmim call a C element with the top plate first, while
+subcircuits, their ports and comments are kept. Any other device, an unknown parameter or a line
+that does not parse stops the run. The deck writes its report (`CELL.lvsdb`), its log and the
+extracted netlist into the same folder, and its console output goes to `run_lvs.log` there.
+
+The result is read from the report, because the deck's summary can print PASS for a run that
+compared nothing. A cell matches when every circuit, device, net, pin and subcircuit of the
+cross-reference is matched, the comparer logged no error, both sides of the cell hold a device
+and the deck's log agrees. Note that a swapped pair of ports, such as a cap_cmim with its plates
+exchanged, is matched by topology and reported only in the comparer's log. Warnings, such as
+nets matched from an ambiguous group, are printed and do not fail. Each cell gives one line:
+
+| line | result |
+|---|---|
+| `CELL: match, devices 3/3, nets 6/6, pins 6/6 (layout/schematic); report ...` | passes; counts after the deck merged parallel devices |
+| `CELL: mismatch, devices ...; FIRST DIFFERENCES; report ...` | fails |
+| `CELL: error: ...` | fails: a missing GDS, schematic, tool or report, a garbled report, a crash of the deck, or a run past the time-out (10 minutes, `--minutes`) |
+
+The report cases of the tests in `tests/cases/lvs_klayout/` are written by `generate.py` there,
+which runs the deck on small netlists.
 
 ## Benches
 
@@ -96,7 +129,7 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 
 | path | holds |
 |---|---|
-| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner, datasheet writer |
+| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`), the locked `*.limits.toml` and `corners.toml`, `pending` |
