@@ -87,9 +87,9 @@ nets matched from an ambiguous group, are printed and do not fail. Each cell giv
 
 | line | result |
 |---|---|
-| `CELL: match, devices 3/3, nets 6/6, pins 6/6 (layout/schematic); report ...` | passes; counts after the deck merged parallel devices |
+| `CELL: match, devices 3/3, nets 6/6, pins 6/6 (layout/schematic); report ...` | passes (counts are taken after the deck merged parallel devices) |
 | `CELL: mismatch, devices ...; FIRST DIFFERENCES; report ...` | fails |
-| `CELL: error: ...` | fails: a missing GDS, schematic, tool or report, a garbled report, a crash of the deck, or a run past the time-out (10 minutes, `--minutes`) |
+| `CELL: error: ...` | fails, for a missing GDS, schematic, tool or report, a garbled report, a crash of the deck, or a run past the time-out (10 minutes, `--minutes`) |
 
 The report cases of the tests in `tests/cases/lvs_klayout/` are written by `generate.py` there,
 which runs the deck on small netlists.
