@@ -72,6 +72,22 @@ def test_optional_counts_and_subcircuit_calls():
     assert lines.count("XU1 A B unit") == 1 and "XU2 A B unit" in lines
 
 
+def test_fully_shorted_dummies_are_left_out():
+    text = (".subckt row TAIL VSS TOP BOT\n"
+            "XMD1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1\n"
+            "XMD2 TAIL VSS TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1\n"
+            "XCD vss VSS cap_cmim w=9u l=9u m=33\n"
+            "XC1 TOP BOT cap_cmim w=9u l=9u m=8\n"
+            ".ends row\n")
+    lines = netlist_view(text, "row.spice").splitlines()
+    print("\n".join(lines))
+    assert lines[2].startswith("* XMD1: every terminal on VSS")
+    # Source and drain shorted with the gate elsewhere stays, as the deck keeps it in the layout
+    assert lines[3] == "MXMD2 TAIL VSS TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1"
+    assert lines[4].startswith("* XCD: every terminal on vss")
+    assert lines[5] == "CXC1 TOP BOT cap_cmim w=9u l=9u m=8"
+
+
 def test_view_is_byte_identical():
     assert netlist_view(PAIR, "pair.spice") == netlist_view(PAIR, "pair.spice")
 
@@ -83,7 +99,8 @@ def test_every_project_schematic_translates(cell):
     calls = [line for line in text.splitlines() if line[:1] in "Xx"]
     elements = [line for line in lines if line[:1] in "MC"]
     kept = [line for line in lines if line[:1] in "Xx"]
-    assert elements and len(elements) + len(kept) == len(calls)
+    left_out = [line for line in lines if "left out as the deck leaves it out" in line]
+    assert elements and len(elements) + len(kept) + len(left_out) == len(calls)
     assert f".subckt {cell}" in "\n".join(lines).lower()
 
 

@@ -112,6 +112,12 @@ def translate_instance(words: list[str], subcircuits: set[str]) -> str:
     if missing:
         raise ViewError(f"{name}: {model} without {', '.join(missing)}")
 
+    # Leave out a device with every terminal on one net. The deck purges such devices from the
+    # extracted layout only (purge_devices in rule_decks/rfmos_model_mapping.lvs), so a drawn
+    # and written dummy would otherwise read as a schematic-only device.
+    if len({node.lower() for node in nodes}) == 1:
+        return f"* {name}: every terminal on {nodes[0]}, left out as the deck leaves it out of the layout"
+
     written = " ".join(f"{key}={value}" for key, value in seen.items())
     return f"{device.element}{name} {' '.join(nodes)} {model.lower()} {written}"
 

@@ -131,7 +131,15 @@ compared nothing. A cell matches when every circuit, device, net, pin and subcir
 cross-reference is matched, the comparer logged no error, both sides of the cell hold a device
 and the deck's log agrees. Note that a swapped pair of ports, such as a cap_cmim with its plates
 exchanged, is matched by topology and reported only in the comparer's log. Warnings, such as
-nets matched from an ambiguous group, are printed and do not fail. Each cell gives one line:
+nets matched from an ambiguous group, are printed and do not fail.
+
+The deck purges a device whose terminals all sit on one net from the extracted layout, but not
+from the reference, so the view leaves such devices out as well (the dummies of `cm_n`, `cm_p`
+and `cap_array_sh`, with a comment line in their place). A dummy with its source and drain
+shorted and its gate elsewhere, as in `dp_n`, stays on both sides. A port that reaches no device,
+such as the outer VSS ring of `dp_p` and `cm_p` or the dummies' VSS of `cap_array_sh`, is
+purged on both sides and so is not compared by this deck. signoff's LVS compares it. Each cell
+gives one line:
 
 | line | result |
 |---|---|
