@@ -6,16 +6,9 @@ from dataclasses import dataclass
 
 from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError, check_kit, check_mos
+from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import TAP_WIDTH, guard_ring
 from withhold.rules import KIT, rule, snap, snap_up
-
-CW = rule("Cnt.a")                       # contact square
-M1W = CW + 2 * rule("M1.c1")             # Metal1 over a line of contacts, endcaps included
-VIA = 0.20                               # Magic's via1 area: a 0.19 um cut (V1.a) and its 5 nm border
-BUS = 0.50                               # Metal2 bus width
-BUS_SPACE = 0.30                         # over Mn.e (0.24) for buses wider than 0.39 um
-CLEAR = 0.50                             # any shape to the ring: over pSD.j1/pSD.i1 plus the implant's enclosure
-BUS_GAP = 0.40                           # row (gate pads, poly ends) to the nearest bus: keeps its vias off them
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
