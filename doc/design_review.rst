@@ -7,9 +7,11 @@ design-review.md beside the architecture. Cases 1 and 2 come from a second revie
 (issue 7). The S/H change reworked the fixes of findings 1 and 4, and the table gives each fix
 as the plan now stands.
 
-No OTA or S/H circuit, bench or layout exists yet, so the numbers in the failing cases are the
-reviews' hand estimates. The only cells signed off so far are the input pairs dp_n and dp_p
-(``signoff/primitives.toml``). The coverage column names the test or run that covers a finding
+No OTA or S/H circuit, bench or layout exists yet, so the numbers in the failing cases of
+findings 1-11 are the reviews' hand estimates. The cells signed off so far are the primitives
+in ``signoff/primitives.toml``: the input pairs dp_n and dp_p, the cascode mirrors cm_n and
+cm_p, the capacitor array cap_array_sh and the sampling switch tg. Cases 3-8 were found while
+these were built and characterised (issue 3), and their numbers are simulated. The coverage column names the test or run that covers a finding
 today. Where there is none, it names the step of the architecture's order of work (section 8)
 that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
 ``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
@@ -110,9 +112,11 @@ putting a row at risk.
      - ``make lvs-klayout`` runs the kit's deck on each block's GDS against its schematic in
        ``make test``. A mismatch caused by the deck itself becomes a pending row whose reason
        starts with 'tool:'.
-     - None yet, because ``make lvs-klayout`` is not written. It comes with issue 3 at step 2 for the
-       primitives, then at step 5 (ota) and step 8 (sh_pair). Open as
-       review/lvs_klayout:build.
+     - ``make lvs-klayout`` in ``make test``: all six primitives match. The deck purges devices
+       whose terminals all sit on one net from the layout only, so the netlist view leaves them
+       out too, and it drops ports that reach no device on both sides. Those dummies and ports
+       are compared by signoff's LVS alone. The ota and sh_pair layouts get the same run at
+       steps 5 and 8, open as review/lvs_klayout:blocks.
    * - Case 1 (issue 7). OTA offset in the held values, held rows not run under mismatch
      - dp_n as drawn has an offset sigma of 2.25 mV (run D), about 7 mV at 3 sigma for the
        input pair alone against the 3 mV held rows. The locked held rows run at the corners
@@ -165,6 +169,62 @@ putting a row at risk.
        budget now has 7-10 ns of slewing and about 17 tau.
      - None yet. The own row slew in ``signoff/ota.toml`` holds the figure of the OTA
        ``step`` bench at every corner, which comes with step 4. Open as ota:spec:slew.
+   * - Case 3 (issue 3). Coupling between the stages' capacitors in the array
+     - In the extracted cap_array_sh, each top plate couples 2.5 to 3 fF to other capacitors'
+       bottom plates, with a differential part of up to 0.75 fF from one stage's bottom-plate
+       pair into another's top-plate pair. That is about 0.75 mV of held error per volt of
+       differential swing on the aggressor, against the 3 mV held rows.
+     - medium
+     - None in the array yet. Every track runs between VSS shields and every capacitor has the
+       same wiring length, but the fringe from a top plate to its neighbouring units remains.
+       If the extracted held bench shows the error, the units of one stage are grouped or a
+       shield ring is drawn between units.
+     - The couplings in ``docs/cap-hand-calc.md``. The extracted ``held`` bench of step 8, open
+       as sh_pair:spec:held_error_i and sh_pair:spec:held_error_q.
+   * - Case 4 (issue 3). Coupling across the open sampling switch
+     - The extracted tg holds 1.34 fF between A and B. With B on an OTA input and A on a node
+       that moves by 1 V, 1.34 fF against 1 pF puts about 1.3 mV onto the held value.
+     - medium
+     - None in the switch, whose size is set by its on-resistance and charge. The coupling is
+       part of the extracted S/H, and the held bench measures what it does to the held values.
+     - ``docs/tg-hand-calc.md`` gives the coupling. The extracted ``held`` bench of step 8,
+       open as sh_pair:spec:held_error_i and sh_pair:spec:held_error_q.
+   * - Case 5 (issue 3). tg's charge injection passes extracted and fails on the schematic
+     - At ss_hot the schematic gives 1.508 fC on 1 pF at the turn-off edge, over the own 1.5 fC
+       row, while the extracted tg gives 0.58 fC. The kit's schematic devices carry
+       ``pre_layout=1``, which adds overlap and fringe capacitance that the extracted devices
+       do not carry.
+     - low
+     - None. The rows judge the extracted netlist. A schematic-level S/H (step 7) will read
+       switch charge pessimistically, which errs on the safe side.
+     - Runs A and B of ``docs/tg-hand-calc.md``.
+   * - Case 6 (issue 3). Mirror headroom rests on a bias that does not exist yet
+     - The cm bench holds the cascode gates 0.4 V beyond the mirror gates with a behavioural
+       source. At ss_hot the mirror devices then have 0.40 V of VDS against 0.28 V of VDSAT
+       (cm_n) and 0.39 V against 0.30 V (cm_p). A bias_ws that gives 0.1 V less would take
+       cm_p's mirror devices to the edge of saturation, and the ratio and output resistance
+       would fall.
+     - medium
+     - bias_ws (step 4) must give at least the bench's 0.4 V, and its design is checked with
+       cm_n and cm_p in place.
+     - ``test_every_device_saturated_at_every_corner`` in ``tests/test_cascode_mirror.py`` at
+       the bench's bias. bias_ws at step 4, open as cell/bias_ws:build.
+   * - Case 7 (issue 3). Short-channel NMOS cascode has a low intrinsic gain
+     - In cm_n the 0.5 um sg13_hv NMOS cascode has (gm + gmb) ro of only 46, so the stack
+       gives 0.55 MOhm at ss_hot. An unboosted NMOS cascode of that length in the OTA's signal
+       path would hold the gain far under 70 dB.
+     - low
+     - The OTA's NMOS cascodes are gain-boosted as planned. For the tail, whose output
+       resistance sets only the common-mode gain, 0.55 MOhm is enough.
+     - The rout_n row in ``signoff/primitives.toml``. The OTA's ``ac`` bench at step 4, open as
+       ota:spec:dc_gain.
+   * - Case 8 (issue 3). Capacitor array larger than planned
+     - cap_array_sh covers 19,345 um2 against the plan's estimate of about 10,000 um2 for the
+       capacitors, which takes more of the 0.05 mm2 goal of sh_pair.
+     - low
+     - None yet. The routing channels and the dummy ring take the difference. The goal is not a
+       specification row, and the floorplan of step 8 shows whether the pair still fits.
+     - The area figure in ``docs/primitives.md``. The sh_pair layout at step 8.
 
 What the second review rests on
 -------------------------------

@@ -5,12 +5,16 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 99bc5d4c72c3, 2026-12-22 | PASS | build/signoff/primitives/report.json (sha256 442840cdf396) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit bb9bbe5afa7f, 2026-12-22 | PASS | build/signoff/primitives/report.json (sha256 5579b56b4026) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
+| cap_array_sh | 19345 | 1668.1 |
+| cm_n | 640.38 | 90.741 |
+| cm_p | 844.35 | 92.518 |
 | dp_n | 222.87 | 29.82 |
 | dp_p | 330.84 | 32.217 |
+| tg | 116.35 | 5.6347 |
 
 | row | limit | unit | netlist | tt | ss_hot | ss_cold | ff_cold | sf | fs | tt, sigma of 30 samples |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -18,3 +22,20 @@ is that run's. Limits are the configuration's, shown as the run read them.
 | gm_p | >= 0.51 | mS | layout | 0.6668 | 0.5942 | 0.7234 | 0.7578 | 0.6744 | 0.659 | - |
 | offset_n | <= 3, sigma of 30 samples | mV | layout | - | - | - | - | - | - | 1.746 |
 | offset_p | <= 2.1, sigma of 30 samples | mV | layout | - | - | - | - | - | - | 1.868 |
+| ratio_n | >= -1 and <= 1 | % | layout | 0.03841 | 0.02862 | 0.007882 | 0.04694 | 0.02771 | 0.04944 | - |
+| ratio_p | >= -1 and <= 1 | % | layout | -0.001235 | -0.006294 | -0.005588 | 0.001118 | 0.001235 | -0.003824 | - |
+| rout_n | >= 0.3 | MOhm | layout | 0.7128 | 0.5507 | 0.7698 | 0.8396 | 0.6887 | 0.7358 | - |
+| rout_p | >= 2 | MOhm | layout | 7.092 | 4.202 | 9.709 | 12.2 | 7.519 | 6.667 | - |
+| ratio_sigma_n | <= 2, sigma of 30 samples | % | layout | - | - | - | - | - | - | 1.535 |
+| ratio_sigma_p | <= 2, sigma of 30 samples | % | layout | - | - | - | - | - | - | 0.6839 |
+| c_csip | >= 0.88 and <= 1.12 | pF | layout | 1.007 | 1.106 | 1.105 | 0.9076 | 1.007 | 1.007 | - |
+| c_csin | >= 0.88 and <= 1.12 | pF | layout | 1.006 | 1.105 | 1.105 | 0.9073 | 1.006 | 1.006 | - |
+| c_csqp | >= 0.88 and <= 1.12 | pF | layout | 1.006 | 1.105 | 1.105 | 0.9074 | 1.006 | 1.006 | - |
+| c_csqn | >= 0.88 and <= 1.12 | pF | layout | 1.007 | 1.106 | 1.106 | 0.908 | 1.007 | 1.007 | - |
+| c_chqp | >= 0.88 and <= 1.12 | pF | layout | 1.007 | 1.106 | 1.105 | 0.9076 | 1.007 | 1.007 | - |
+| c_chqn | >= 0.88 and <= 1.12 | pF | layout | 1.007 | 1.106 | 1.105 | 0.9078 | 1.007 | 1.007 | - |
+| ratio_qp | <= 0.14, sigma of 30 samples |  | layout | - | - | - | - | - | - | 0.0005335 |
+| ratio_qn | <= 0.14, sigma of 30 samples |  | layout | - | - | - | - | - | - | 0.0005733 |
+| ron_max | <= 5 | kOhm | layout | 1.899 | 2.976 | 2.573 | 1.209 | 1.804 | 2.005 | - |
+| qoff_b | >= -1.5 and <= 1.5 | fC | layout | 0.026 | 0.58 | 0.478 | -0.578 | 0.236 | -0.182 | - |
+| qoff_a | >= -1.5 and <= 1.5 | fC | layout | 0.004 | 0.561 | 0.458 | -0.602 | 0.214 | -0.204 | - |
