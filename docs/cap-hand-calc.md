@@ -133,6 +133,14 @@ The bench drives one capacitor's top plate in each of six copies of the array wi
 j w C, the capacitance between the two plates alone. The model's 55 mOhm series resistance
 changes it by less than 1 ppm.
 
+The corner table pairs the slow transistors with wcs capacitors and the fast ones with bcs.
+`signoff/crossings.toml` adds the crossings. The array holds no transistor, so its values
+follow only the capacitor library and, through TC1, the temperature (run D). ss_bcs (ss, 85 C, 3.0 V) and ff_hot_low (ff, 85 C, 3.0 V) read 0.9078 to 0.9084 pF,
+and ff_wcs (ff, -40 C, 3.6 V) and ss_cold_high (ss, -40 C, 3.6 V) read 1.1050 to 1.1056 pF,
+every one inside its row.
+
+- D: `signoff sim signoff/crossings.toml cap --corner NAME --samples 0`, for each crossing
+
 ## Mismatch
 
 The kit's cap_cmim does have mismatch. `cap_typ_mismatch` reads `capacitors_mod_mismatch.lib`,

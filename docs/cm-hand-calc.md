@@ -100,7 +100,8 @@ figure by 1.00 +- 0.05 points, and 1 MOhm in parallel must read as the parallel 
 The corner table leaves out two crossings, which were run once outside CI: slow and cold at
 the high supply (ss_cold at 3.6 V, run D) and fast and hot at the low supply (ff_cold moved
 to 85 C and 3.0 V, run E). Every row holds at both. The mirrors hold no capacitor, so the
-capacitor crossings do not bear on them.
+capacitor crossings of `signoff/crossings.toml` (ss_bcs and ff_wcs) repeat ss_hot and ff_cold
+exactly.
 
 | crossing | ratio_n (%) | ratio_p (%) | rout_n (MOhm) | rout_p (MOhm) | run |
 |---|---|---|---|---|---|

@@ -140,6 +140,20 @@ of a tap. The ring collects carriers around the well, which neither LVS nor the 
 see. Its fault entry therefore runs the unit test `test_rings_close_nest_and_share_the_vss_side`
 in `tests/test_tgate.py`, which reads the rings from the drawing and fails on the patch.
 
+## Crossings
+
+The corner table leaves out four crossings, which `signoff/crossings.toml` adds as corners of
+its own. Each was run once outside CI on the extracted tg (run D), and every row holds. The
+bench's 1 pF loads are ideal, so the capacitor corner does not move tg's figures, and ss_bcs
+and ff_wcs repeat ss_hot and ff_cold.
+
+| crossing | ron_max (kOhm) | at input (V) | qoff_b (fC) | qoff_a (fC) |
+|---|---|---|---|---|
+| ss_cold_high (ss, -40 C, 3.6 V) | 1.918 | 2.51 | -0.706 | -0.730 |
+| ff_hot_low (ff, 85 C, 3.0 V) | 1.946 | 2.05 | 0.805 | 0.785 |
+| ss_bcs (ss, 85 C, 3.0 V, bcs) | 2.976 | 1.95 | 0.580 | 0.561 |
+| ff_wcs (ff, -40 C, 3.6 V, wcs) | 1.209 | 2.63 | -0.578 | -0.602 |
+
 ## Runs
 
 From the project's root:
@@ -149,3 +163,4 @@ From the project's root:
 - B: `signoff sim signoff/primitives.toml tg --schematic` (schematic, every corner)
 - C: `python3 -m pytest -q -s tests/test_tg_bench.py` (the hand calculation at tt and the
   stand-in switches; cases in `tests/cases/bench/`)
+- D: `signoff sim signoff/crossings.toml tg --corner NAME --samples 0`, for each crossing
