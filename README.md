@@ -188,7 +188,7 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 | `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
-| `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`), the locked `*.limits.toml` and `corners.toml`, `pending` |
+| `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted-fault patches) |
 | `docs/` | datasheets and hand calculations |
 | `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
