@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from test_layout import _boxes as drawn_boxes, _labels as drawn_labels
 from withhold import bench, layout
 from withhold.primitives.cap_array import (UNIT_MAX, UNIT_MIN, cap_array, offsets, place, unit_capacitance,
                                            unit_for)
@@ -159,21 +160,11 @@ def test_eight_units_make_one_picofarad():
 
 # The drawn array
 def _boxes(tcl, layer):
-    found = []
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line == f"paint {layer}":
-            found.append(tuple(float(word[:-2]) for word in before.split()[1:]))
-    return found
+    return [(box.x1, box.y1, box.x2, box.y2) for box in drawn_boxes(tcl, layer)]
 
 
 def _labels(tcl):
-    found = {}
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line.startswith("label "):
-            found[line.split()[1]] = tuple(float(word[:-2]) for word in before.split()[1:])
-    return found
+    return {name: (box.x1, box.y1, box.x2, box.y2) for name, (_, box) in drawn_labels(tcl).items()}
 
 
 def test_drawn_units_of_each_capacitor_share_the_centre():

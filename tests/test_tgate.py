@@ -2,6 +2,7 @@
 
 import pytest
 
+from test_layout import _boxes, _labels
 from withhold import layout
 from withhold.magic import Box
 from withhold.primitives.common import ParameterError
@@ -59,26 +60,6 @@ def test_wrong_kit_is_refused():
 
 
 # Read the drawing back from the Tcl
-def _boxes(tcl, layer):
-    found = []
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line == f"paint {layer}":
-            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
-            found.append(Box(x1, y1, x2, y2))
-    return found
-
-
-def _labels(tcl):
-    found = {}
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line.startswith("label "):
-            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
-            found[line.split()[1]] = (line.split()[3], Box(x1, y1, x2, y2))
-    return found
-
-
 def _overlaps(one, other):
     return one.x1 < other.x2 and other.x1 < one.x2 and one.y1 < other.y2 and other.y1 < one.y2
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
-from withhold.primitives.guard_ring import guard_ring
+from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.rules import KIT, rule, snap, snap_up
 
 STRAP = 0.30                             # Metal3 strap from the IN bus to the mirror-gate bus
@@ -166,14 +166,8 @@ def cascode_mirror(device: str, w: float, l_mirror: float, l_cascode: float, ref
     tcl_text += tie.text()
 
     # Outer ring (PMOS only)
-    outline = inner.outline
-    ring_ports = list(inner.ports)
-    if not nmos:
-        # Tie the substrate around the n-well to VSS with a p+ ring, NW.f1 from the well.
-        outer = guard_ring("ptap", inner.outline.grow(snap_up(rule("NW.f1"))))
-        tcl_text += outer.tcl
-        outline = outer.outline
-        ring_ports += outer.ports
+    outer_tcl, outline, ring_ports = outer_ring(inner, nmos)
+    tcl_text += outer_tcl
 
     # Label ports, buses first
     ports = [Port(port, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + BUS), bus.y2)) for port, bus in

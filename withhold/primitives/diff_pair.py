@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError, check_kit, check_mos
-from withhold.primitives.guard_ring import guard_ring
+from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.rules import KIT, rule, snap, snap_up
 
 CW = rule("Cnt.a")                       # contact square
@@ -155,14 +155,8 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     tcl_text += tie.text()
 
     # Outer ring (PMOS only)
-    outline = inner.outline
-    ring_ports = list(inner.ports)
-    if not nmos:
-        # Tie the substrate around the PMOS pair's n-well to VSS with a p+ ring, NW.f1 from the well.
-        outer = guard_ring("ptap", inner.outline.grow(snap_up(rule("NW.f1"))))
-        tcl_text += outer.tcl
-        outline = outer.outline
-        ring_ports += outer.ports
+    outer_tcl, outline, ring_ports = outer_ring(inner, nmos)
+    tcl_text += outer_tcl
 
     # Label ports, buses first
     ports = [Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + BUS), bus.y2)) for net, bus in

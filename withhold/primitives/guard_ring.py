@@ -72,3 +72,14 @@ def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TA
     ports = [Port(net, "metal1", label)]
     anchors = {"inner": inner, "outer": outer, "bottom": tap[0], "top": tap[1], "left": tap[2], "right": tap[3]}
     return Placed(f"guard_ring_{kind}", tcl.text(), ports, outline, anchors)
+
+
+def outer_ring(inner: Placed, nmos: bool) -> tuple[str, Box, list[Port]]:
+    """Tcl, outline and ports of the rings about a device row, given its inner ring.
+
+    A PMOS row's n-well ring gets a p+ ring on VSS around it, NW.f1 from the well, so that the
+    substrate beside the well is tied."""
+    if nmos:
+        return "", inner.outline, list(inner.ports)
+    outer = guard_ring("ptap", inner.outline.grow(snap_up(rule("NW.f1"))))
+    return outer.tcl, outer.outline, list(inner.ports) + outer.ports
