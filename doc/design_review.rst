@@ -52,9 +52,12 @@ putting a row at risk.
      - high
      - ``held`` drives +500 mV on I and -500 mV on Q and counts sign errors (own row, max 0).
        ``spectrum`` adds a quadrature tone at tt.
-     - None yet. adqs.py and its tests against wrong selector tables come at step 3, the
-       benches at step 7. The sign_errors row is in ``signoff/sh_pair.toml``. Open as
-       sh_pair:spec:sign_errors, sh_pair:spec:spectrum_match and sh_pair:spec:image_cancel.
+     - ``tests/test_adqs.py``: with the quadrature tone the comparison fails I and Q swapped
+       (331 dB, +331 dBc), each S/H on its own input (6.02 dB, +1.5 dBc) and a sign flipped at
+       n = 1, and a test keeps the real-tone case that cannot tell the own-input decoder
+       (``docs/adqs-study.md``). The circuit's benches come at step 7; the sign_errors row is in
+       ``signoff/sh_pair.toml``. Open as sh_pair:spec:sign_errors, sh_pair:spec:spectrum_match
+       and sh_pair:spec:image_cancel.
    * - 3. OTA ``ac`` bench froze the SC-CMFB node
      - The output common mode is then open-loop at DC with a gain of about 3,000-40,000 from the
        tail gate. An error of 0.1 mV in the frozen value puts the outputs 0.3-4 V off with
@@ -76,7 +79,10 @@ putting a row at risk.
        replaced it by the reference's ratio-free Q stage, which needs no reset, so the
        extra_cap_unit fault is now expected to stay uncaught (a few microvolts by hand for one
        more unit).
-     - None yet. The ``held`` bench of step 7 reads at those instants, open as
+     - The reader ``adqs.read_held`` takes y_I(n) at the end of phi2 of period n and y_Q(n) at
+       the end of phi1 of period n+1, and a staircase test fails a read at any other edge
+       (``tests/test_adqs.py``). The ideal S/H pair, read the same way, matches the model
+       within 2e-6 dB. The ``held`` bench of step 7 uses the reader, open as
        sh_pair:spec:held_error_q, sh_pair:spec:spectrum_match and sh_pair:spec:image_cancel.
        extra_cap_unit is built and its held-value shift measured with the layout at step 8,
        open as sh_pair:faults:extra_cap_unit.

@@ -39,8 +39,8 @@ not built yet. **Only a last line `SIGNOFF PASS` is signed off.**
 You need these on the machine, outside this repository: `signoff` (the sign-off tool, which
 runs the KLayout DRC deck, Magic and netgen LVS, extraction and the benches), Magic, ngspice,
 KLayout, netgen, GNU make, patch, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Python
-3.11 or later with the klayout module (the machine's `$PYTHON_EXE` has it). `make setup` installs jinja2 and pytest with
-`python3 -m pip install -r requirements.txt`.
+3.11 or later with the klayout module (the machine's `$PYTHON_EXE` has it). `make setup`
+installs jinja2, numpy, matplotlib and pytest with `python3 -m pip install -r requirements.txt`.
 
 ## Layout primitives
 
@@ -174,6 +174,21 @@ loads the kit's compiled models.
 
 While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
 prints at every corner.
+
+## A-DQS model
+
+`withhold/adqs.py` is the numpy model of eq. 7 that the S/H pair's spectrum is judged against.
+It derives the sampling sequence of each mode, applies it to x_I and x_Q sampled at nT, holds
+y_I(n) and y_Q(n) for one period on a common time base and gives the line table of the complex
+spectrum, the comparison of measured held sequences with the model (max_dev_db, image_dbc) and
+the reader of held values from an ngspice transient. `docs/adqs-study.md` gives the line
+tables, the plots and the reading of the papers.
+
+| command | what it does |
+|---|---|
+| `python3 -m withhold.adqs tables` | prints the model's line tables for every mode and stimulus |
+| `python3 -m withhold.adqs ideal` | runs the ideal S/H pair of `benches/adqs_ideal.sp.j2` in ngspice and compares its held values with the model |
+| `python3 -m withhold.adqs plots docs/img` | writes the spectrum plots of `docs/adqs-study.md` |
 
 ## Datasheets
 
