@@ -11,7 +11,8 @@ No OTA or S/H circuit, bench or layout exists yet, so the numbers in the failing
 findings 1-11 are the reviews' hand estimates. The cells signed off so far are the primitives
 in ``signoff/primitives.toml``: the input pairs dp_n and dp_p, the cascode mirrors cm_n and
 cm_p, the capacitor array cap_array_sh and the sampling switch tg. Cases 3-8 were found while
-these were built and characterised (issue 3), and their numbers are simulated. The coverage column names the test or run that covers a finding
+these were built and characterised (issue 3), and case 9 with the A-DQS model (issue 4); their
+numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
 today. Where there is none, it names the step of the architecture's order of work (section 8)
 that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
 ``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
@@ -231,6 +232,17 @@ putting a row at risk.
      - None yet. The routing channels and the dummy ring take the difference. The goal is not a
        specification row, and the floorplan of step 8 shows whether the pair still fits.
      - The area figure in ``docs/primitives.md``. The sh_pair layout at step 8.
+   * - Case 9 (issue 4). An I/Q skew that grows at a slow corner goes unseen
+     - The real tone puts nothing on the cancelled lines for any gain or timing error between
+       the I and Q inputs (5 % gain: 0.22 dB; Q sampled 30 ns late: 0.90 dB, both passing). Only
+       the quadrature tone shows them (-30.8 and -19.0 dBc), and the plan runs it at tt only. A
+       3 ns skew in backward mode gives -42.0 dBc and passes even there.
+     - medium
+     - None yet. With the spectrum bench (step 7), either the quadrature tone also runs at a
+       slow corner or the skew between the I and Q sampling edges becomes a figure of its own.
+     - ``test_input_side_iq_errors_need_the_quadrature_tone`` and
+       ``test_smallest_skew_the_quadrature_tone_sees`` in ``tests/test_adqs.py``. Open as
+       plan/sh_pair:iq_skew.
 
 What the second review rests on
 -------------------------------

@@ -141,7 +141,32 @@ def test_real_tone_alone_cannot_tell_own_input_only(mode):
 def test_model_passes_itself(mode, kind):
     result = compare(*model(*stimulus(kind), mode), mode, kind)
     assert result.max_dev_db < 1e-9
-    assert result.image_dbc < -200
+    if (mode, kind) == ("baseband", "real"):
+        assert result.image_dbc is None and not result.images
+    else:
+        assert result.image_dbc < -200
+
+
+@pytest.mark.parametrize("mode, y_i, y_q", [
+    ("forward", [0.5, 0.5, -0.5, -0.5], [-0.5, 0.5, 0.5, -0.5]),
+    ("backward", [0.5, -0.5, -0.5, 0.5], [-0.5, -0.5, 0.5, 0.5]),
+    ("baseband", [0.5] * 4, [-0.5] * 4),
+])
+def test_model_sample_by_sample(mode, y_i, y_q):
+    """+500 mV on I and -500 mV on Q, as the held bench drives them."""
+    found = model([0.5] * 4, [-0.5] * 4, mode)
+    assert list(found[0]) == y_i and list(found[1]) == y_q
+
+
+@pytest.mark.parametrize("kind", adqs.STIMULI)
+def test_comparison_cannot_see_a_rotation(kind):
+    """Line magnitudes only: these wiring and framing errors are the held bench's sign_errors and
+    frame_slip rows to catch, never the spectrum comparison's."""
+    y_i, y_q = model(*stimulus(kind), "forward")
+    x_i, x_q = stimulus(kind, adqs.SAMPLES + 1)
+    late = model(x_i, x_q, "forward")
+    for wrong in ((-y_i, -y_q), (-y_q, y_i), (late[0][1:], late[1][1:])):
+        assert not compare(*wrong, "forward", kind).misses()
 
 
 # Limits: a case just past each one, and one just inside
@@ -258,6 +283,34 @@ def test_reader_takes_the_end_of_phi2_for_i_and_of_the_next_phi1_for_q(tmp_path,
     assert list(np.round(y_q, 6)) == [-(n + 1 + 0.1) for n in range(6)]
 
 
+def test_record_starting_late_fails(tmp_path):
+    timing = Timing(start=-100e-9)
+    path = tmp_path / "late.txt"
+    staircase(path, Timing(), 8)
+    with pytest.raises(AdqsError, match="must cover"):
+        read_held(path, timing, 4)
+
+
+def test_coarse_record_fails(tmp_path):
+    """Points 12 ns apart would blend values across phase edges."""
+    timing = Timing()
+    fine = tmp_path / "fine.txt"
+    staircase(fine, timing, 8)
+    rows = fine.read_text().splitlines()
+    coarse = tmp_path / "coarse.txt"
+    coarse.write_text("\n".join([rows[0]] + rows[1::24]) + "\n")
+    with pytest.raises(AdqsError, match="blend across a phase edge"):
+        read_held(coarse, timing, 4)
+
+
+def test_cut_last_line_fails(tmp_path):
+    path = tmp_path / "cut.txt"
+    staircase(path, Timing(), 8)
+    path.write_text(path.read_text()[:-5])
+    with pytest.raises(AdqsError, match="ends inside a line"):
+        read_held(path, Timing(), 4)
+
+
 def test_truncated_record_fails(tmp_path):
     timing = Timing()
     path = tmp_path / "short.txt"
@@ -281,6 +334,7 @@ def test_truncated_record_fails(tmp_path):
     ("binary.raw", "binary raw"),
     ("cut.raw", "values for"),
     ("no_values.raw", "no Variables and Values"),
+    ("skipped_point.raw", "point 1 is numbered '2'"),
 ])
 def test_bad_transient_fails(case, says):
     with pytest.raises(AdqsError, match=says):
@@ -295,9 +349,30 @@ def test_ideal_sh_matches_the_model(tmp_path, mode, kind):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the ideal S/H cross-check needs it")
     result = compare(*adqs.simulate_ideal(mode, kind, tmp_path), mode, kind)
-    print(f"ideal {mode} {kind}: max_dev_db {result.max_dev_db:.2e}, image_dbc {result.image_dbc:.1f}")
-    assert result.max_dev_db <= 0.1
-    assert result.image_dbc <= -80.0
+    print(f"ideal {mode} {kind}: max_dev_db {result.max_dev_db:.2e}, image_dbc {result.image_dbc}")
+    assert not result.misses(max_dev_db=0.1, image_dbc=-80.0)
+    assert (result.image_dbc is None) == ((mode, kind) == ("baseband", "real"))
+
+
+@pytest.mark.parametrize("kind", adqs.STIMULI)
+def test_ideal_sh_read_at_the_wrong_phase_fails(tmp_path, kind):
+    """Q read at the end of phi2 of period n, or I at the end of phi1, must miss the model,
+    because the deck's outputs change with the phase as the stages' do."""
+    timing = Timing()
+    adqs.simulate_ideal("forward", kind, tmp_path)
+    vectors = adqs.read_transient(tmp_path / f"held_forward_{kind}.txt")
+    time = vectors["time"]
+
+    def read(positive, negative, instants):
+        return np.interp(instants, time, vectors[positive]) - np.interp(instants, time, vectors[negative])
+
+    n = np.arange(adqs.SAMPLES)
+    right_i = read("v(outip)", "v(outin)", [timing.read_i(k) for k in n])
+    right_q = read("v(outqp)", "v(outqn)", [timing.read_q(k) for k in n])
+    q_in_phi2 = read("v(outqp)", "v(outqn)", [timing.read_i(k) for k in n])
+    i_in_phi1 = read("v(outip)", "v(outin)", [timing.read_q(k) - timing.period for k in n])
+    assert compare(right_i, q_in_phi2, "forward", kind).misses()
+    assert compare(i_in_phi1, right_q, "forward", kind).misses()
 
 
 def test_ideal_sh_through_a_raw_file(tmp_path):
@@ -325,3 +400,34 @@ def test_plots_are_written(tmp_path):
     assert [path.name for path in written] == [f"adqs_{mode}_{kind}.png" for mode in ("forward", "backward", "baseband")
                                               for kind in adqs.STIMULI]
     assert all(path.read_bytes().startswith(b"\x89PNG") for path in written)
+
+
+def skewed(kind, mode, gain_q=1.0, delay_q=0.0):
+    """The model fed with x_Q through a path of another gain or sampled later than x_I."""
+    n = np.arange(adqs.SAMPLES)
+    phase = 2 * math.pi * adqs.F0 * (n * adqs.T + delay_q)
+    x_i = stimulus(kind)[0]
+    x_q = gain_q * A * (np.cos(phase) if kind == "real" else np.sin(phase))
+    return model(x_i, x_q, mode)
+
+
+@pytest.mark.parametrize("mode", ["forward", "backward"])
+def test_input_side_iq_errors_need_the_quadrature_tone(mode):
+    """A 5 % gain error or a sampling skew on the Q input moves only the common level of the
+    real tone, never its cancelled lines; the quadrature tone shows both as images."""
+    for gain, delay in ((1.05, 0.0), (1.0, 30e-9)):
+        real = compare(*skewed("real", mode, gain, delay), mode, "real")
+        quadrature = compare(*skewed("quadrature", mode, gain, delay), mode, "quadrature")
+        print(f"{mode}, Q gain {gain}, Q delay {delay * 1e9:g} ns: real {real.max_dev_db:.2f} dB "
+              f"{real.image_dbc:.0f} dBc, quadrature {quadrature.max_dev_db:.2f} dB {quadrature.image_dbc:.1f} dBc")
+        assert not real.misses()
+        assert quadrature.misses()
+
+
+@pytest.mark.parametrize("mode, delay, image", [("forward", 3e-9, -39.0), ("backward", 3e-9, -42.0),
+                                                ("backward", 10e-9, -31.6)])
+def test_smallest_skew_the_quadrature_tone_sees(mode, delay, image):
+    """Where the -40 dBc limit falls for a skew between the I and Q sampling edges."""
+    result = compare(*skewed("quadrature", mode, 1.0, delay), mode, "quadrature")
+    print(f"{mode}, Q {delay * 1e9:g} ns late: {result.image_dbc:.1f} dBc")
+    assert result.image_dbc == pytest.approx(image, abs=0.1)

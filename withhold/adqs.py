@@ -174,8 +174,10 @@ def line_table(mode: str, kind: str, samples: int = SAMPLES, amplitude: float = 
 
 @dataclass
 class Comparison:
+    """Line magnitudes only: a constant rotation of y_I + j y_Q, such as both outputs inverted or
+    a record that starts at another n mod 4, moves no level and so passes."""
     max_dev_db: float
-    image_dbc: float
+    image_dbc: float | None               # None where the model cancels no line
     deviations: dict[float, float] = field(default_factory=dict)
     images: dict[float, float] = field(default_factory=dict)
 
@@ -183,7 +185,7 @@ class Comparison:
         found = []
         if not self.max_dev_db <= max_dev_db:
             found.append(f"max_dev_db {self.max_dev_db:.3f} dB is over {max_dev_db} dB")
-        if not self.image_dbc <= image_dbc:
+        if self.image_dbc is not None and not self.image_dbc <= image_dbc:
             found.append(f"image_dbc {self.image_dbc:.2f} dBc is over {image_dbc} dBc")
         return found
 
@@ -198,9 +200,9 @@ def compare(y_i: np.ndarray, y_q: np.ndarray, mode: str, kind: str, amplitude: f
     deviations = {place: measured[place] - table.levels[place] for place in table.kept}
     worst = max(abs(value) for value in deviations.values())
     strongest_kept = max(measured[place] for place in table.kept)
-    # Baseband cancels no line, so it has no image figure to give
+    # Baseband with the real tone cancels no line, so it has no image figure to give
     images = {place: measured[place] - strongest_kept for place in table.cancelled}
-    image = max(images.values()) if images else -math.inf
+    image = max(images.values()) if images else None
     return Comparison(worst, image, deviations, images)
 
 
@@ -228,9 +230,12 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     if not path.is_file():
         raise AdqsError(f"no transient {path}")
-    rows = path.read_text(errors="replace").splitlines()
-    if not rows:
+    text = path.read_text(errors="replace")
+    if not text:
         raise AdqsError(f"{path} is empty")
+    if not text.endswith("\n"):
+        raise AdqsError(f"{path} ends inside a line, so its last row may be cut")
+    rows = text.splitlines()
     names = rows[0].split()
     if not names or names[0].lower() != "time":
         raise AdqsError(f"{path}: no header naming time first; write it with 'set wr_vecnames'")
@@ -259,6 +264,8 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     if b"Binary:" in data:
         raise AdqsError(f"{path} is a binary raw file; write it with 'set filetype=ascii'")
     text = data.decode(errors="replace")
+    if not text.endswith("\n"):
+        raise AdqsError(f"{path} ends inside a line, so its last value may be cut")
     header = {}
     for key in ("No. Variables", "No. Points"):
         match = re.search(rf"^{re.escape(key)}:\s*(\d+)\s*$", text, re.MULTILINE)
@@ -317,6 +324,14 @@ def read_held(path: Path, timing: Timing, samples: int,
     p, n, qp, qn = (vectors[name.lower()] for name in outputs)
     at_i = [timing.read_i(k) for k in range(samples)]
     at_q = [timing.read_q(k) for k in range(samples)]
+
+    # Interpolate only between points inside the phase being read, which ends one guard later
+    for instant in at_i + at_q:
+        after = int(np.searchsorted(time, instant))
+        before = after if time[min(after, len(time) - 1)] == instant else after - 1
+        if time[before] < instant - timing.guard or time[min(after, len(time) - 1)] > instant + timing.guard:
+            raise AdqsError(f"{path}: no point within {timing.guard:.3g} s of the read at {instant:.6g} s, "
+                            "so the value would blend across a phase edge; limit the time step")
     y_i = np.interp(at_i, time, p) - np.interp(at_i, time, n)
     y_q = np.interp(at_q, time, qp) - np.interp(at_q, time, qn)
     return y_i, y_q
@@ -393,7 +408,8 @@ def main(argv: list[str] | None = None) -> int:
                 for kind in STIMULI:
                     print(f"adqs: ideal S/H, {mode}, {kind} tone", file=sys.stderr, flush=True)
                     result = compare(*simulate_ideal(mode, kind, args.out / mode), mode, kind)
-                    print(f"{mode} {kind}: max_dev_db = {result.max_dev_db:.4g}, image_dbc = {result.image_dbc:.4g}")
+                    image = "none cancelled" if result.image_dbc is None else f"{result.image_dbc:.4g}"
+                    print(f"{mode} {kind}: max_dev_db = {result.max_dev_db:.4g}, image_dbc = {image}")
                     failed |= bool(result.misses(max_dev_db=0.1, image_dbc=-80.0))
             return 1 if failed else 0
         else:

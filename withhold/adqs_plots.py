@@ -23,10 +23,10 @@ def _axes_for(axes, mode: str, kind: str, ideal: tuple[np.ndarray, np.ndarray]) 
     axes.vlines(frequencies[shown] / 1e6, FLOOR_DB, levels[shown], color="tab:blue", linewidth=1.2)
     axes.plot(frequencies[shown] / 1e6, levels[shown], "o", color="tab:blue", markersize=3, label="eq. 7 model")
 
-    # Ideal S/H pair from ngspice, read back like a circuit
+    # Ideal S/H pair from ngspice, read back like a circuit, every line clipped at the floor
     table = adqs.line_table(mode, kind)
     measured = adqs.line_levels(*ideal, adqs.lines(mode))
-    axes.plot([place / 1e6 for place in table.kept], [measured[place] for place in table.kept], "x",
+    axes.plot([place / 1e6 for place in measured], [max(level, FLOOR_DB) for level in measured.values()], "x",
               color="tab:red", markersize=8, label="ideal S/H (ngspice)")
     for place in table.cancelled:
         axes.annotate("cancelled", (place / 1e6, FLOOR_DB), xytext=(0, 12), textcoords="offset points",
@@ -62,6 +62,9 @@ def write_plots(folder: Path) -> list[Path]:
         for mode in ("forward", "backward", "baseband"):
             for kind in adqs.STIMULI:
                 ideal = adqs.simulate_ideal(mode, kind, Path(runs) / mode)
+                misses = adqs.compare(*ideal, mode, kind).misses(max_dev_db=0.1, image_dbc=-80.0)
+                if misses:
+                    raise adqs.AdqsError(f"the ideal S/H pair misses the model in {mode}, {kind} tone: {misses}")
                 figure, axes = plt.subplots(figsize=(8, 4.2), dpi=100)
                 _axes_for(axes, mode, kind, ideal)
                 axes.legend(loc="upper right", fontsize=7)

@@ -65,8 +65,8 @@ unheld line, which is the hold attenuation of sinc(0.85).
 ![baseband, quadrature tone](img/adqs_baseband_quadrature.png)
 
 Each plot is made by `python3 -m withhold.adqs plots docs/img` (withhold/adqs_plots.py), which
-draws the model's lines, the sinc envelope of the hold and the kept lines of the ideal S/H pair
-below.
+draws the model's lines, the sinc envelope of the hold and every line of the ideal S/H pair
+below, clipped at -120 dBV. The command stops with an error if the ideal pair misses the model.
 
 ## What the papers say, and how the model reads it
 
@@ -100,7 +100,13 @@ kept line.
 | figure | meaning |
 |---|---|
 | max_dev_db | the worst deviation, in dB, of a kept line from the model |
-| image_dbc | the strongest cancelled line against the strongest kept line, in dBc (minus infinity in baseband with the real tone, which cancels nothing) |
+| image_dbc | the strongest cancelled line against the strongest kept line, in dBc (none in baseband with the real tone, which cancels nothing) |
+
+Both figures compare line magnitudes, as the rows define them. A constant rotation of
+y_I + j y_Q moves no magnitude, so both outputs inverted, I and Q wired as -y_Q and +y_I, or a
+record that starts at another n mod 4 pass the comparison
+(`test_comparison_cannot_see_a_rotation`). An offset puts no line on the table either. The
+held bench's own rows sign_errors and frame_slip and the held-value rows catch those errors.
 
 Deliberately wrong selector tables must fail it, at the limits of the rows (run B):
 
@@ -115,7 +121,24 @@ Deliberately wrong selector tables must fail it, at the limits of the rows (run 
 
 The wrong decoder in which each S/H samples only its own input passes with the real tone,
 because x_I = x_Q hides it (design review, finding 2). This is why stimulus (b) is run, and the
-test `test_real_tone_alone_cannot_tell_own_input_only` keeps the case. Further tests put a
+test `test_real_tone_alone_cannot_tell_own_input_only` keeps the case.
+
+The real tone is also blind to errors on the input side between I and Q, because any x_I and
+x_Q made of +-1 MHz alone put nothing on the cancelled lines. Only the quadrature tone shows
+them as images (run C):
+
+| error on the Q input | mode | real tone | quadrature tone |
+|---|---|---|---|
+| 5 % more gain | forward | 0.22 dB, passes | -30.8 dBc, fails |
+| 5 % more gain | backward | 0.22 dB, passes | -33.8 dBc, fails |
+| sampled 30 ns late | forward | 0.90 dB, passes | -19.0 dBc, fails |
+| sampled 3 ns late | forward | passes | -39.0 dBc, fails |
+| sampled 3 ns late | backward | passes | -42.0 dBc, passes |
+| sampled 10 ns late | backward | passes | -31.6 dBc, fails |
+
+The plan runs the quadrature tone at tt only, so a skew between the I and Q sampling edges that
+grows at a slow corner would not be seen. This is open in `signoff/pending` as
+plan/sh_pair:iq_skew and in the design review. Further tests put a
 record just past each limit (1.01 dB and -39.9 dBc fail, 0.99 dB and -40.1 dBc pass) and
 unequal deviations and images in both orders.
 
@@ -126,15 +149,20 @@ written with `wr_vecnames` and `wr_singlescale` or an ASCII raw file, and return
 y_I(n) = V(OUTIP) - V(OUTIN) at the end of phi2 of period n and y_Q(n) = V(OUTQP) - V(OUTQN) at
 the end of phi1 of period n + 1, each read 1 ns before the phase ends. The default timing has
 phi1 in the first half of each period and phi2 in the second, each ending 1 ns before its
-half. A missing, empty, truncated or garbled transient, a vector that is missing or not finite,
-time that does not rise and a binary raw file each stop the reader with an error.
+half. A missing, empty, truncated or garbled transient, a last line cut short, a vector that is
+missing or not finite, time that does not rise and a binary raw file each stop the reader with
+an error. So does a record without a point within 1 ns of each read instant, because the value
+would then be interpolated across a phase edge.
 
 ## Ideal S/H pair
 
 `benches/adqs_ideal.sp.j2` is a second implementation in ngspice: behavioural sources compute
-eq. 7 from the period count, ideal switches sample onto 1 pF in phi1, and the Q path passes its
-sample to a second hold in phi2 and inverts it, as the full-delay stage does. Its held values
-go through the reader above and the comparison (run A):
+eq. 7 from the period count and ideal switches sample onto 1 pF in phi1. The outputs change with
+the phase as the stages' outputs do. I shows its sample in phi2 and rests at zero in phi1. Q
+takes the opposite polarity, shows the flipped sample -y_Q(n) in phi2 and holds +y_Q(n) through
+the next phi1, as the full-delay stage does. A read at the wrong phase therefore misses the
+model (`test_ideal_sh_read_at_the_wrong_phase_fails`). The held values go through the reader
+above and the comparison (run A):
 
 | mode | stimulus | max_dev_db | image_dbc |
 |---|---|---|---|
@@ -142,7 +170,7 @@ go through the reader above and the comparison (run A):
 | forward | (b) | 1.7e-6 | -163.3 |
 | backward | (a) | 1.7e-6 | -388.7 |
 | backward | (b) | 1.7e-6 | -166.3 |
-| baseband | (a) | 1.7e-6 | none cancelled |
+| baseband | (a) | 1.7e-6 | none (nothing cancelled) |
 | baseband | (b) | 1.7e-6 | -164.8 |
 
 The test `test_ideal_sh_matches_the_model` requires at most 0.1 dB and at most -80 dBc for each
@@ -154,3 +182,4 @@ Runs, from the project's root:
 
 - A: `python3 -m withhold.adqs ideal` (the six cases, run folders in build/adqs)
 - B: `python3 -m pytest -q -s tests/test_adqs.py -k "wrong_tables or cannot_tell"`
+- C: `python3 -m pytest -q -s tests/test_adqs.py -k "input_side or smallest_skew"`
