@@ -4,28 +4,33 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from withhold import bench
+from withhold import bench, ota_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
-# Fake ngspice: records its call, prints a canned output, exits as told
+# Fake ngspice: records its call, writes the files it is given, prints a canned output, exits
+# as told
 FAKE_NGSPICE = """#!{python}
-import json, os, sys
+import json, os, shutil, sys
 with open(os.environ["FAKE_NGSPICE_CALLS"], "a") as f:
     f.write(json.dumps({{"argv": sys.argv[1:], "cwd": os.getcwd(),
                         "omp": os.environ.get("OMP_NUM_THREADS"),
                         "userinit": os.environ.get("SPICE_USERINIT_DIR")}}) + "\\n")
+for name, source in json.loads(os.environ.get("FAKE_NGSPICE_FILES", "{{}}")).items():
+    shutil.copy(source, name)
 sys.stdout.write(open(os.environ["FAKE_NGSPICE_OUT"]).read())
 sys.exit(int(os.environ.get("FAKE_NGSPICE_RC", "0")))
 """
@@ -257,3 +262,80 @@ def test_dp_gm_holds_at_an_ota_input_common_mode(tmp_path):
     for pair in ("n", "p"):
         step, base_gm = moved[f"gm_{pair}_ms"], base[f"gm_{pair}_ms"]
         assert abs(step - base_gm) / base_gm < 0.02, f"dp_{pair}: {step} mS at 1.65 V, {base_gm} mS at 1.25 V"
+
+
+# Post functions, with a fake ngspice that writes ac.txt
+
+def two_pole_ac(path: Path, garble: bool = False) -> Path:
+    """ac.txt of an 80 dB gain with poles at 10 kHz and 250 MHz, as wrdata writes it."""
+    frequency = np.logspace(1, 10, 181)
+    h = 1e4 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 2.5e8))
+    rows = [" frequency         hre               him              "]
+    rows += [f"{f: .10e} {z.real: .10e} {z.imag: .10e} " for f, z in zip(frequency, h)]
+    if garble:
+        rows[90] = rows[90].replace("e", "#", 1)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_post_figures_are_merged_in_declared_order(fake, tmp_path):
+    source = two_pole_ac(tmp_path / "source_ac.txt")
+    proc, _, run = fake("post_ok.out", template="post_ac",
+                        FAKE_NGSPICE_FILES=json.dumps({"ac.txt": str(source)}))
+    assert proc.returncode == 0, proc.stderr
+    assert "bench post_ac: post ac on" in proc.stderr
+    expected = ota_figures.ac_figures(run)
+    assert list(expected) == ["gain_db", "ugf_mhz", "pm_deg"]
+    assert proc.stdout == bench.format_figures({**expected, "vocm_err_mv": 0.42})
+    assert expected["ugf_mhz"] == pytest.approx(93.6, abs=0.1)
+
+
+@pytest.mark.parametrize("template, out, garble, says", [
+    ("post_ac", "post_twice.out", False, "figure pm_deg printed by ngspice and given by post ac"),
+    ("post_ac", "post_ok.out", True, "post ac: .*ac.txt:91: .* is not a row of numbers"),
+    ("post_ac", "error.out", False, "post ac not run, because ngspice failed"),
+    ("post_undeclared", "post_ok.out", False, "figure gain_db given by post ac but not declared"),
+])
+def test_post_problems_fail_the_run(fake, tmp_path, template, out, garble, says):
+    source = two_pole_ac(tmp_path / "source_ac.txt", garble)
+    proc, _, _ = fake(out, template=template,
+                      FAKE_NGSPICE_FILES=json.dumps({"ac.txt": str(source)}))
+    assert proc.returncode == 1
+    assert proc.stdout == ""
+    assert re.search(says, proc.stderr), proc.stderr
+
+
+def test_post_never_reads_an_earlier_runs_file(fake, tmp_path):
+    (tmp_path / "run").mkdir()
+    two_pole_ac(tmp_path / "run" / "ac.txt")
+    proc, _, run = fake("post_ok.out", template="post_ac")
+    assert proc.returncode == 1
+    assert proc.stdout == ""
+    assert "post ac: no file" in proc.stderr
+    assert not (run / "ac.txt").exists()
+
+
+def test_post_declarations_are_checked(fake):
+    assert bench.declared_post("* figures: a\n") is None
+    assert bench.declared_post("* figures: a\n* post: swing\n") == "swing"
+    for deck, says in [("* post: ac\n* post: step\n", "one '\\* post:' line, found 2"),
+                       ("* post: noise\n", "names no post function"),
+                       ("* post:\n", "names no post function")]:
+        with pytest.raises(bench.BenchError, match=says):
+            bench.declared_post(deck)
+
+    # An unknown post function stops the run before ngspice
+    proc, calls, _ = fake("post_ok.out", template="post_unknown")
+    assert proc.returncode == 1
+    assert "'* post: noise' names no post function" in proc.stderr
+    assert not calls.exists()
+
+
+def test_post_figures_checked_with_the_printed_ones():
+    out = "figure: b = 2\n"
+    assert bench.parse_output(out, ["a", "b"], {"a": 1.0}, "ac") == {"a": 1.0, "b": 2.0}
+    for given, says in [({"a": 1.0}, "figure c missing"),
+                        ({"a": float("nan"), "c": 3.0}, "figure a from post ac is not finite"),
+                        ({"a": 1.0, "b": 2.0, "c": 3.0}, "figure b printed by ngspice and given")]:
+        with pytest.raises(bench.BenchError, match=says):
+            bench.parse_output(out, ["a", "b", "c"], given, "ac")

@@ -13,11 +13,14 @@ from pathlib import Path
 
 import jinja2
 
+from withhold import ota_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # Deck and output patterns
 FIGURES_DECL = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
+POST_DECL = re.compile(r"^\*\s*post:(.*)$", re.MULTILINE)
 FIGURE_LINE = re.compile(r"^\s*figure:\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>.*?)\s*$")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
@@ -43,7 +46,9 @@ EPILOG = """\
 The corner comes from SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD
 and SIGNOFF_TEMP (all required), SIGNOFF_PROCESS, SIGNOFF_SEED and SIGNOFF_<PARAM>.
 The template declares its figures in one line '* figures: NAME ...' and prints each as
-'figure: NAME = VALUE'. stdout gets 'NAME = VALUE' lines, or nothing when the run fails."""
+'figure: NAME = VALUE'. A line '* post: ac|step|swing' has withhold.ota_figures give some of
+them from the files the run wrote. stdout gets 'NAME = VALUE' lines, or nothing when the run
+fails."""
 
 
 class BenchError(Exception):
@@ -129,27 +134,64 @@ def declared_figures(deck: str) -> list[str]:
     return names
 
 
-def parse_output(output: str, declared: list[str]) -> dict[str, float]:
-    """BenchError lists every problem found, not only the first."""
-    # Collect figure lines and error lines
-    problems: list[str] = []
+def declared_post(deck: str) -> str | None:
+    """The post function named in the deck's '* post:' line, or None without one."""
+    lines = POST_DECL.findall(deck)
+    if not lines:
+        return None
+    if len(lines) > 1:
+        raise BenchError(f"the deck may have one '* post:' line, found {len(lines)}")
+    name = lines[0].strip()
+    if name not in ota_figures.POSTS:
+        raise BenchError(f"'* post: {name}' names no post function "
+                         f"(one of {', '.join(ota_figures.POSTS)})")
+    return name
+
+
+def error_lines(output: str) -> list[str]:
+    """ngspice's error lines, each as a problem."""
+    problems = []
+    for line in output.splitlines():
+        # Skip figures and the deck's title, which a bench words freely
+        if FIGURE_LINE.match(line) or line.startswith("Circuit: "):
+            continue
+        if any(p.search(line) for p in ERROR_PATTERNS):
+            problems.append(f"ngspice: {line.strip()}")
+    return problems
+
+
+def parse_output(output: str, declared: list[str], given: dict[str, float] | None = None,
+                 post: str | None = None) -> dict[str, float]:
+    """BenchError lists every problem found, not only the first.
+
+    given holds the post function's figures, and each declared figure must be printed or
+    given, never both. With a post function named but nothing given (it did not run or
+    failed), no figure is reported missing, because its own error says why."""
+    # Collect error lines and figure lines
+    problems = error_lines(output)
     found: dict[str, list[str]] = {}
     for line in output.splitlines():
         m = FIGURE_LINE.match(line)
         if m:
             found.setdefault(m["name"], []).append(m["value"])
-            continue
-        if line.startswith("Circuit: "):  # the deck's title, which a bench words freely
-            continue
-        if any(p.search(line) for p in ERROR_PATTERNS):
-            problems.append(f"ngspice: {line.strip()}")
+    post_failed = post is not None and given is None
+    given = given or {}
 
     # Check each declared figure
     figures: dict[str, float] = {}
     for name in declared:
         values = found.get(name)
+        if name in given:
+            if values:
+                problems.append(f"figure {name} printed by ngspice and given by post {post}")
+            elif not math.isfinite(given[name]):
+                problems.append(f"figure {name} from post {post} is not finite: {given[name]!r}")
+            else:
+                figures[name] = float(given[name])
+            continue
         if not values:
-            problems.append(f"figure {name} missing")
+            if not post_failed:
+                problems.append(f"figure {name} missing")
             continue
         if len(values) > 1:
             problems.append(f"figure {name} printed {len(values)} times")
@@ -168,6 +210,9 @@ def parse_output(output: str, declared: list[str]) -> dict[str, float]:
     for name in found:
         if name not in declared:
             problems.append(f"figure {name} printed but not declared")
+    for name in given:
+        if name not in declared:
+            problems.append(f"figure {name} given by post {post} but not declared")
     if problems:
         raise BenchError("; ".join(problems))
     return figures
@@ -194,9 +239,13 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
     progress(bench, f"rendering at {corner.name}")
     deck = render(bench, corner, benches)
     declared = declared_figures(deck)
+    post = declared_post(deck)
 
     # Write the deck into the run's folder
     corner.directory.mkdir(parents=True, exist_ok=True)
+    # Remove the post function's files of an earlier run, so that they are never read as this one's
+    for name in ota_figures.FILES.get(post, ()):
+        (corner.directory / name).unlink(missing_ok=True)
     deck_path = corner.directory / f"{bench}.sp"
     deck_path.write_text(deck)
 
@@ -231,8 +280,17 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
     problems = []
     if proc.returncode != 0:
         problems.append(f"ngspice exited with {proc.returncode}")
+    given = None
+    if post and not problems and not error_lines(proc.stdout):
+        progress(bench, f"post {post} on {corner.directory}")
+        try:
+            given = ota_figures.post(post, corner.directory)
+        except ota_figures.FigureError as exc:
+            problems.append(f"post {post}: {exc}")
+    elif post:
+        problems.append(f"post {post} not run, because ngspice failed")
     try:
-        figures = parse_output(proc.stdout, declared)
+        figures = parse_output(proc.stdout, declared, given, post)
     except BenchError as exc:
         problems.append(str(exc))
     if problems:

@@ -1,0 +1,590 @@
+"""OTA figure extraction tests."""
+
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from withhold import bench
+from withhold import ota_figures as of
+from withhold.ota_figures import FigureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "bench"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# The templates' sweep: 20 points a decade, 10 Hz to 10 GHz
+SWEEP = np.logspace(1, 10, 181)
+
+
+# Two-pole open-loop gain
+
+def two_pole(frequency, gain, pole1, pole2, sign=1.0, delay=0.0, turn_deg=0.0):
+    """sign * A0 / ((1 + jf/f1)(1 + jf/f2)), with an optional delay and constant phase turn."""
+    f = np.asarray(frequency, dtype=float)
+    return (sign * gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
+            * np.exp(-2j * np.pi * f * delay + 1j * math.radians(turn_deg)))
+
+
+def two_pole_ugf(gain, pole1, pole2):
+    """Root of (1 + x/f1^2)(1 + x/f2^2) = A0^2 in x = f^2."""
+    a, b = pole1 ** 2, pole2 ** 2
+    linear = 1 / a + 1 / b
+    x = (-linear + math.sqrt(linear ** 2 - 4 * (1 - gain ** 2) / (a * b))) * a * b / 2
+    return math.sqrt(x)
+
+
+def two_pole_phase_deg(f, pole1, pole2, delay=0.0):
+    return -math.degrees(math.atan(f / pole1) + math.atan(f / pole2)) - 360 * f * delay
+
+
+def analytic(gain, pole1, pole2, delay=0.0):
+    """gain_db, ugf_mhz and pm_deg by the bench's definition, from the formulas."""
+    ugf = two_pole_ugf(gain, pole1, pole2)
+    gain_10 = gain / math.sqrt((1 + (10 / pole1) ** 2) * (1 + (10 / pole2) ** 2))
+    pm = 180 + two_pole_phase_deg(ugf, pole1, pole2, delay) - two_pole_phase_deg(10, pole1, pole2)
+    return {"gain_db": 20 * math.log10(gain_10), "ugf_mhz": ugf / 1e6, "pm_deg": pm}
+
+
+def design(gain_db, ugf, pm):
+    """Poles that give a two-pole gain these figures, found by fixed-point iteration."""
+    gain = 10 ** (gain_db / 20)
+    pole1, pole2 = ugf / gain, ugf
+    for _ in range(200):
+        lag10 = math.degrees(math.atan(10 / pole1) + math.atan(10 / pole2))
+        second = 180 - pm - math.degrees(math.atan(ugf / pole1)) + lag10
+        pole2 = ugf / math.tan(math.radians(second))
+        pole1 = ugf / math.sqrt(gain ** 2 / (1 + (ugf / pole2) ** 2) - 1)
+    return gain, pole1, pole2
+
+
+def check_close(figures, expected, ugf_rel=1e-3, pm_deg=0.05, gain_db=1e-6):
+    assert figures["gain_db"] == pytest.approx(expected["gain_db"], abs=gain_db)
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=ugf_rel)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=pm_deg)
+
+
+def write_wrdata(path: Path, columns: dict[str, np.ndarray]) -> Path:
+    """A file as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
+    names = list(columns)
+    rows = [" " + "".join(f"{name:<18}" for name in names)]
+    for values in zip(*columns.values()):
+        rows.append("".join(f"{value: .10e} " for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def write_ac(folder: Path, frequency=SWEEP, h=None) -> Path:
+    if h is None:
+        h = two_pole(frequency, *design(80, 130e6, 62))
+    return write_wrdata(folder / "ac.txt", {"frequency": frequency, "hre": h.real, "him": h.imag})
+
+
+# ac: figures against the formulas
+
+@pytest.mark.parametrize("gain_db, ugf, pm", [(80, 130e6, 62), (70, 100e6, 55), (95, 200e6, 75),
+                                               (60, 30e6, 40)])
+def test_ac_two_pole_against_formulas(gain_db, ugf, pm):
+    print(f"ac: two poles for {gain_db} dB, {ugf / 1e6:g} MHz, {pm} deg")
+    gain, pole1, pole2 = design(gain_db, ugf, pm)
+    figures = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
+    check_close(figures, analytic(gain, pole1, pole2))
+    check_close(figures, {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm}, gain_db=1e-3)
+
+
+def test_ac_wrapped_phase_reads_negative_margin():
+    # A delay takes the phase at the UGF to -190 deg, which np.angle gives as +170
+    gain, pole1, pole2 = 1e4, 1e4, 2.5e8
+    ugf = two_pole_ugf(gain, pole1, pole2)
+    delay = (190 + two_pole_phase_deg(ugf, pole1, pole2)) / (360 * ugf)
+    h = two_pole(SWEEP, gain, pole1, pole2, delay=delay)
+    assert math.degrees(np.angle(h[np.searchsorted(SWEEP, ugf)])) > 0
+    figures = of.ac_response(SWEEP, h)
+    expected = analytic(gain, pole1, pole2, delay)
+    assert expected["pm_deg"] == pytest.approx(-10, abs=0.1)
+    # the delay's phase is linear in f, not log f, so interpolating it costs about 0.1 deg
+    check_close(figures, expected, pm_deg=0.2)
+
+
+@pytest.mark.parametrize("turn_deg", [0.0, 1.0, -1.0])
+def test_ac_inverted_output_reads_the_same_margin(turn_deg):
+    # A turn of +1 deg puts the first point at -179 deg, so the phase wraps on the way down
+    gain, pole1, pole2 = design(80, 130e6, 62)
+    true = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
+    inverted = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2, sign=-1,
+                                              turn_deg=turn_deg))
+    for name in true:
+        assert inverted[name] == pytest.approx(true[name], abs=1e-9), name
+
+
+def test_ac_two_crossings_fail():
+    h = two_pole(SWEEP, *design(80, 130e6, 62))
+    h[-1] *= 1e5
+    with pytest.raises(FigureError, match="crosses 0 dB 2 times"):
+        of.ac_response(SWEEP, h)
+
+    # A resonance above the UGF lifts the gain over 0 dB and back
+    resonance = 1 / (1 - (SWEEP / 1e9) ** 2 + 1j * SWEEP / (1e9 * 300))
+    with pytest.raises(FigureError, match="crosses 0 dB 3 times"):
+        of.ac_response(SWEEP, two_pole(SWEEP, *design(80, 130e6, 62)) * resonance)
+
+
+def test_ac_gain_that_never_crosses_fails():
+    frequency = np.logspace(1, 6, 101)
+    with pytest.raises(FigureError, match="never crosses 0 dB up to 1e\\+06 Hz"):
+        of.ac_response(frequency, two_pole(frequency, *design(80, 130e6, 62)))
+    with pytest.raises(FigureError, match="under 0 dB"):
+        of.ac_response(SWEEP, two_pole(SWEEP, 0.5, 1e6, 1e8))
+
+
+@pytest.mark.parametrize("first, ok", [(10.0, True), (10.09, True), (9.91, True), (10.2, False),
+                                       (9.8, False), (1.0, False)])
+def test_ac_first_point_must_be_10_hz(first, ok):
+    frequency = np.logspace(math.log10(first), 10, 181)
+    h = two_pole(frequency, *design(80, 130e6, 62))
+    if ok:
+        assert of.ac_response(frequency, h)["ugf_mhz"] == pytest.approx(130, rel=1e-3)
+    else:
+        with pytest.raises(FigureError, match="the sweep starts at"):
+            of.ac_response(frequency, h)
+
+
+def test_ac_sparse_sweep_fails_instead_of_guessing():
+    # One point a decade over a double pole at 3.16 MHz: 1 and 10 MHz are 110 deg apart
+    frequency = np.logspace(1, 10, 10)
+    h = 1e4 / (1 + 1j * frequency / 10 ** 6.5) ** 2
+    with pytest.raises(FigureError, match="too far to unwrap"):
+        of.ac_response(frequency, h)
+
+
+@pytest.mark.parametrize("case, figure, value, over", [
+    ("gain over", "gain_db", (70.05, 130e6, 62), True),
+    ("gain under", "gain_db", (69.95, 130e6, 62), False),
+    ("ugf over", "ugf_mhz", (80, 100.3e6, 62), True),
+    ("ugf under", "ugf_mhz", (80, 99.7e6, 62), False),
+    ("pm over", "pm_deg", (80, 130e6, 55.2), True),
+    ("pm under", "pm_deg", (80, 130e6, 54.8), False),
+])
+def test_ac_just_past_each_limit(case, figure, value, over):
+    limit = {"gain_db": 70, "ugf_mhz": 100, "pm_deg": 55}[figure]
+    gain, pole1, pole2 = design(*value)
+    figures = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
+    print(f"ac {case}: {figure} = {figures[figure]:.4f} against {limit}")
+    check_close(figures, analytic(gain, pole1, pole2))
+    assert (figures[figure] >= limit) == over
+
+
+# ac: the file
+
+def test_ac_file_reads_like_the_response(tmp_path):
+    gain, pole1, pole2 = design(80, 130e6, 62)
+    write_ac(tmp_path, h=two_pole(SWEEP, gain, pole1, pole2))
+    check_close(of.ac_figures(tmp_path), analytic(gain, pole1, pole2), gain_db=1e-6)
+
+
+def bad_ac(tmp_path: Path, case: str) -> None:
+    text = write_ac(tmp_path).read_text()
+    lines = text.splitlines(keepends=True)
+    path = tmp_path / "ac.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "empty":
+        path.write_text("")
+    elif case == "header only":
+        path.write_text(lines[0])
+    elif case == "cut inside a line":
+        path.write_text(text[:len(text) // 2])
+    elif case == "short row":
+        lines[40] = " ".join(lines[40].split()[:2]) + "\n"
+        path.write_text("".join(lines))
+    elif case == "garbled value":
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("".join(lines))
+    elif case == "nan":
+        words = lines[40].split()
+        lines[40] = f"{words[0]} nan {words[2]}\n"
+        path.write_text("".join(lines))
+    elif case == "non-monotonic":
+        lines[40], lines[41] = lines[41], lines[40]
+        path.write_text("".join(lines))
+    elif case == "no header":
+        path.write_text("".join(lines[1:]))
+    elif case == "complex written whole":
+        path.write_text("".join([" frequency h h\n"] + lines[1:]))
+    elif case == "no him":
+        path.write_text("".join([lines[0].replace("him", "vim")] + lines[1:]))
+    elif case == "time scale":
+        path.write_text("".join([lines[0].replace("frequency", "time")] + lines[1:]))
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing", "no file"),
+    ("empty", "is empty"),
+    ("header only", "holds 0 rows"),
+    ("cut inside a line", "ends inside a line"),
+    ("short row", ":41: 2 values for 3 columns"),
+    ("garbled value", ":41: .* is not a row of numbers"),
+    ("nan", "not finite"),
+    ("non-monotonic", ":42: frequency does not rise"),
+    ("no header", "does not begin with frequency"),
+    ("complex written whole", "a column name repeats"),
+    ("no him", "no column him"),
+    ("time scale", "does not begin with frequency"),
+])
+def test_ac_bad_file_fails(tmp_path, case, says):
+    print(f"ac file: {case}")
+    bad_ac(tmp_path, case)
+    with pytest.raises(FigureError, match=says):
+        of.ac_figures(tmp_path)
+
+
+# Step: overshoot and phase margin
+
+def second_order(time, start, before, size, zeta, natural_hz):
+    """Unity-gain step response of a second-order loop."""
+    t = np.clip(time - start, 0, None)
+    wn = 2 * math.pi * natural_hz
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta ** 2)
+        shape = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t)
+                                              + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    else:
+        low, high = wn * (zeta - math.sqrt(zeta ** 2 - 1)), wn * (zeta + math.sqrt(zeta ** 2 - 1))
+        shape = 1 - (high * np.exp(-low * t) - low * np.exp(-high * t)) / (high - low)
+    return before + size * shape
+
+
+@pytest.mark.parametrize("zeta, pm", [(0.5, 51.8), (0.6, 59.2), (0.7, 65.2)])
+def test_pm_from_overshoot_textbook_values(zeta, pm):
+    assert of.pm_from_overshoot(of.overshoot_from_damping(zeta)) == pytest.approx(pm, abs=0.1)
+    assert of.damping_from_overshoot(of.overshoot_from_damping(zeta)) == pytest.approx(zeta)
+    assert of.overshoot_from_damping(0.5) == pytest.approx(16.3, abs=0.05)
+
+
+@pytest.mark.parametrize("overshoot", [0.0, -1.0, 100.0, float("nan")])
+def test_pm_from_impossible_overshoot_fails(overshoot):
+    with pytest.raises(FigureError):
+        of.pm_from_overshoot(overshoot)
+
+
+@pytest.mark.parametrize("zeta, edge", [(0.45, 1), (0.6, 1), (0.6, -1), (0.8, -1)])
+def test_small_step_against_formulas(zeta, edge):
+    time = np.linspace(0, 100e-9, 20001)
+    vdiff = second_order(time, 10e-9, -0.01 * edge, 0.02 * edge, zeta, 100e6)
+    figures = of.small_step(time, vdiff, 10e-9, 0.02, edge)
+    print(f"small step zeta {zeta}, edge {edge}: {figures}")
+    assert figures["overshoot_pct"] == pytest.approx(of.overshoot_from_damping(zeta), rel=1e-3)
+    assert figures["pm_est_deg"] == pytest.approx(of.pm_from_damping(zeta), abs=0.05)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("overdamped", "no overshoot"),
+    ("too short", "still moves"),
+    ("wrong edge", "for a falling"),
+    ("half the step", "moves 10 mV"),
+    ("step after record", "outside the record"),
+    ("time back", "time does not rise"),
+    ("nan", "not finite"),
+])
+def test_small_step_bad_record_fails(case, says):
+    time = np.linspace(0, 100e-9, 20001)
+    start, edge = 10e-9, 1
+    vdiff = second_order(time, start, 0, 0.02, 1.5 if case == "overdamped" else 0.6, 100e6)
+    if case == "too short":
+        keep = time <= 20e-9
+        time, vdiff = time[keep], vdiff[keep]
+    elif case == "wrong edge":
+        edge = -1
+    elif case == "half the step":
+        vdiff = vdiff / 2
+    elif case == "step after record":
+        start = 200e-9
+    elif case == "time back":
+        time[500] = time[499]
+    elif case == "nan":
+        vdiff[700] = np.nan
+    with pytest.raises(FigureError, match=says):
+        of.small_step(time, vdiff, start, 0.02, edge)
+
+
+# Step: slew rate
+
+def slewing(time, start, before, swing, slew, tau=0.0):
+    """A ramp at slew V/s that hands over to an exponential of time constant tau, where the
+    two have the same slope."""
+    t = np.clip(time - start, 0, None)
+    handover = slew * tau
+    ramp_end = (abs(swing) - handover) / slew
+    error = np.where(t < ramp_end, abs(swing) - slew * t,
+                     handover * np.exp(-(t - ramp_end) / tau) if tau > 0 else 0.0)
+    return before + np.sign(swing) * (abs(swing) - error)
+
+
+def slewing_10_90(swing, slew, tau):
+    handover = slew * tau
+    t10 = 0.1 * swing / slew
+    if handover >= 0.1 * swing:
+        t90 = (swing - handover) / slew + tau * math.log(handover / (0.1 * swing))
+    else:
+        t90 = 0.9 * swing / slew
+    return 0.8 * swing / (t90 - t10) / 1e6
+
+
+@pytest.mark.parametrize("slew_p, slew_n, slower", [(60e6, 80e6, 60), (80e6, 60e6, 60),
+                                                    (50.5e6, 70e6, 50.5), (70e6, 49.5e6, 49.5)])
+@pytest.mark.parametrize("edge", [1, -1])
+def test_large_step_takes_the_slower_output(slew_p, slew_n, slower, edge):
+    time = np.linspace(0, 100e-9, 10001)
+    voutp = slewing(time, 10e-9, 1.65 - 0.25 * edge, 0.5 * edge, slew_p)
+    voutn = slewing(time, 10e-9, 1.65 + 0.25 * edge, -0.5 * edge, slew_n)
+    figures = of.large_step(time, voutp, voutn, 10e-9, 1.0, edge)
+    print(f"large step {slew_p / 1e6:g} and {slew_n / 1e6:g} V/us, edge {edge}: {figures}")
+    assert figures["slew_v_per_us"] == pytest.approx(slower, rel=1e-6)
+    assert (figures["slew_v_per_us"] >= 50) == (slower >= 50)
+
+
+def test_large_step_with_linear_settling_reads_a_little_low():
+    time = np.linspace(0, 100e-9, 20001)
+    tau = 1.2e-9
+    voutp = slewing(time, 10e-9, 1.4, 0.5, 50e6, tau)
+    voutn = slewing(time, 10e-9, 1.9, -0.5, 50e6, tau)
+    slew = of.large_step(time, voutp, voutn, 10e-9, 1.0, 1)["slew_v_per_us"]
+    assert slew == pytest.approx(slewing_10_90(0.5, 50e6, tau), rel=1e-3)
+    assert 45 < slew < 50
+
+
+@pytest.mark.parametrize("case, says", [
+    ("one output stuck", "voutn moves .* mV for a rising"),
+    ("common mode moves", "differential output moves"),
+    ("wrong edge", "voutp moves 500 mV for a falling"),
+    ("not settled", "still moves"),
+])
+def test_large_step_bad_record_fails(case, says):
+    time = np.linspace(0, 100e-9, 10001)
+    voutp = slewing(time, 10e-9, 1.4, 0.5, 60e6)
+    voutn = slewing(time, 10e-9, 1.9, -0.5, 60e6)
+    edge = 1
+    if case == "one output stuck":
+        voutn = np.full_like(time, 1.9)
+    elif case == "common mode moves":
+        voutn = slewing(time, 10e-9, 1.9, -0.3, 60e6)
+    elif case == "wrong edge":
+        edge = -1
+    elif case == "not settled":
+        voutp = slewing(time, 10e-9, 1.4, 0.5, 5e6)
+    with pytest.raises(FigureError, match=says):
+        of.large_step(time, voutp, voutn, 10e-9, 1.0, edge)
+
+
+# Step: the files
+
+STEP_TXT = """small_time_s = 1e-08
+small_size_v = 0.02
+small_edge = rise
+large_time_s = 1e-08
+large_size_v = 1
+large_edge = fall
+"""
+
+
+def write_step(folder: Path, params: str = STEP_TXT) -> None:
+    time = np.linspace(0, 100e-9, 4001)
+    (folder / "step.txt").write_text(params)
+    write_wrdata(folder / "step_small.txt",
+                 {"time": time, "vdiff": second_order(time, 10e-9, 0, 0.02, 0.6, 100e6)})
+    write_wrdata(folder / "step_large.txt",
+                 {"time": time, "voutp": slewing(time, 10e-9, 1.9, -0.5, 55e6),
+                  "voutn": slewing(time, 10e-9, 1.4, 0.5, 65e6)})
+
+
+def test_step_files_read_like_the_records(tmp_path):
+    write_step(tmp_path)
+    figures = of.step_figures(tmp_path)
+    assert set(figures) == {"overshoot_pct", "pm_est_deg", "slew_v_per_us"}
+    assert figures["overshoot_pct"] == pytest.approx(of.overshoot_from_damping(0.6), rel=1e-3)
+    assert figures["pm_est_deg"] == pytest.approx(59.2, abs=0.1)
+    assert figures["slew_v_per_us"] == pytest.approx(55, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("no step.txt", "no file .*step.txt"),
+    ("no small record", "no file .*step_small.txt"),
+    ("no large record", "no file .*step_large.txt"),
+    ("edge up", "small_edge = 'up' is neither rise nor fall"),
+    ("suffix", "small_time_s = '10n' is not a number"),
+    ("negative size", "large_size_v = '-1' must be above zero"),
+    ("unknown key", "'large_rate = 3' is not one of"),
+    ("key twice", "small_size_v given twice"),
+    ("key missing", "no large_edge"),
+    ("garbled record", "is not a row of numbers"),
+])
+def test_step_bad_files_fail(tmp_path, case, says):
+    print(f"step files: {case}")
+    params = STEP_TXT
+    if case == "edge up":
+        params = params.replace("small_edge = rise", "small_edge = up")
+    elif case == "suffix":
+        params = params.replace("small_time_s = 1e-08", "small_time_s = 10n")
+    elif case == "negative size":
+        params = params.replace("large_size_v = 1", "large_size_v = -1")
+    elif case == "unknown key":
+        params += "large_rate = 3\n"
+    elif case == "key twice":
+        params += "small_size_v = 0.02\n"
+    elif case == "key missing":
+        params = params.replace("large_edge = fall\n", "")
+    write_step(tmp_path, params)
+    if case == "no step.txt":
+        (tmp_path / "step.txt").unlink()
+    elif case == "no small record":
+        (tmp_path / "step_small.txt").unlink()
+    elif case == "no large record":
+        (tmp_path / "step_large.txt").unlink()
+    elif case == "garbled record":
+        lines = (tmp_path / "step_large.txt").read_text().splitlines(keepends=True)
+        lines[300] = lines[300][:20] + "#" + lines[300][21:]
+        (tmp_path / "step_large.txt").write_text("".join(lines))
+    with pytest.raises(FigureError, match=says):
+        of.step_figures(tmp_path)
+
+
+# Swing
+
+def tanh_sweep(gain=1e4, limit=1.2, offset=0.0, sign=1.0, points=2001, span=400e-6):
+    vin = np.linspace(-span, span, points)
+    return vin, sign * limit * np.tanh(gain * (vin - offset) / limit)
+
+
+def tanh_swing(gain, limit):
+    """Range where gain sech^2 >= 3162: 2 limit sqrt(1 - 3162 / gain)."""
+    return 2 * limit * math.sqrt(1 - of.SWING_GAIN / gain)
+
+
+@pytest.mark.parametrize("gain, limit, offset, sign", [(1e4, 1.2, 0, 1), (1e4, 1.2, 20e-6, 1),
+                                                       (1e4, 1.2, -20e-6, -1), (3e4, 0.9, 0, 1)])
+def test_swing_against_formula(gain, limit, offset, sign):
+    vin, vdiff = tanh_sweep(gain, limit, offset, sign)
+    figures = of.swing_range(vin, vdiff)
+    print(f"swing {gain:g} V/V, {limit} V, offset {offset * 1e6:g} uV: {figures}")
+    assert figures["vdiff_pp_v"] == pytest.approx(tanh_swing(gain, limit), rel=2e-3)
+
+
+@pytest.mark.parametrize("pp, over", [(1.47, True), (1.45, False)])
+def test_swing_just_past_the_limit(pp, over):
+    limit = pp / (2 * math.sqrt(1 - of.SWING_GAIN / 1e4))
+    figures = of.swing_range(*tanh_sweep(1e4, limit, points=4001))
+    assert figures["vdiff_pp_v"] == pytest.approx(pp, rel=1e-3)
+    assert (figures["vdiff_pp_v"] >= 1.46) == over
+
+
+@pytest.mark.parametrize("case, says", [
+    ("low gain", "gain at balance is 69.54 dB"),
+    ("narrow sweep", "at an end of the sweep"),
+    ("second region", "not one interval"),
+    ("never balanced", "never crosses zero"),
+    ("balanced twice", "crosses zero 3 times"),
+    ("coarse", "only 8 sweep steps"),
+    ("falling vin", "vin does not rise"),
+])
+def test_swing_bad_sweep_fails(case, says):
+    vin, vdiff = tanh_sweep()
+    if case == "low gain":
+        vin, vdiff = tanh_sweep(gain=3000)
+    elif case == "narrow sweep":
+        vin, vdiff = tanh_sweep(span=50e-6)
+    elif case == "second region":
+        vdiff = vdiff + 0.01 * np.tanh((vin - 300e-6) / 1e-7)
+    elif case == "never balanced":
+        vdiff = vdiff + 1.5
+    elif case == "balanced twice":
+        vdiff = vdiff - 3 * (vin / 400e-6) ** 3
+    elif case == "coarse":
+        vin, vdiff = tanh_sweep(points=21)
+    elif case == "falling vin":
+        vin, vdiff = vin[::-1], vdiff[::-1]
+    with pytest.raises(FigureError, match=says):
+        of.swing_range(vin, vdiff)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing", "no file"),
+    ("no vin", "no column vin"),
+    ("garbled", "is not a row of numbers"),
+    ("cut", "ends inside a line"),
+])
+def test_swing_bad_file_fails(tmp_path, case, says):
+    vin, vdiff = tanh_sweep()
+    path = write_wrdata(tmp_path / "swing.txt", {"v-sweep": vin, "vin": vin, "vdiff": vdiff})
+    assert of.swing_figures(tmp_path)["vdiff_pp_v"] == pytest.approx(tanh_swing(1e4, 1.2), rel=2e-3)
+    text = path.read_text()
+    if case == "missing":
+        path.unlink()
+    elif case == "no vin":
+        path.write_text(text.replace("vin", "vid", 1))
+    elif case == "garbled":
+        path.write_text(text.replace("e-04", "e-O4", 1))
+    elif case == "cut":
+        path.write_text(text[:-30])
+    with pytest.raises(FigureError, match=says):
+        of.swing_figures(tmp_path)
+
+
+# Cross-check helpers
+
+def test_cross_check_helpers():
+    assert of.ugf_from_gm_mhz(1e-3, 1e-12) == pytest.approx(159.155, rel=1e-5)
+    assert of.slew_from_tail_v_per_us(0.23e-3, 2.3e-12) == pytest.approx(50.0)
+    assert of.pm_from_overshoot(of.overshoot_from_damping(0.6)) == pytest.approx(59.2, abs=0.1)
+
+
+def test_post_dispatch():
+    assert set(of.POSTS) == set(of.FILES) == {"ac", "step", "swing"}
+    with pytest.raises(FigureError, match="no post function 'noise'"):
+        of.post("noise", Path("."))
+
+
+# Real ngspice runs of behavioural decks, written by the templates' own wrdata lines
+
+def real_env(tmp_path: Path, **params: str) -> dict[str, str]:
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text("* netlist\n")
+    env = {k: v for k, v in os.environ.items()
+           if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
+    env.update({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
+                "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_CORNER": "tt",
+                "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(PDK_ROOT)})
+    env.update({f"SIGNOFF_{k.upper()}": v for k, v in params.items()})
+    return env
+
+
+@pytest.mark.parametrize("sign", ["1", "-1"])
+def test_ngspice_ac_file_against_formulas(tmp_path, sign):
+    figures = bench.run("ota_ac_twopole", real_env(tmp_path, sign=sign), CASES)
+    print(f"ngspice ac, sign {sign}: {figures}")
+    header = (tmp_path / "run" / "ac.txt").read_text().splitlines()[0].split()
+    assert header == ["frequency", "hre", "him"]
+    check_close(figures, analytic(1e4, 1e4, 2.5e8), gain_db=1e-4, ugf_rel=1e-3, pm_deg=0.05)
+
+
+def test_ngspice_step_files_against_formulas(tmp_path):
+    figures = bench.run("ota_step_model", real_env(tmp_path), CASES)
+    print(f"ngspice step: {figures}")
+    assert figures["overshoot_pct"] == pytest.approx(of.overshoot_from_damping(0.6), rel=2e-3)
+    assert figures["pm_est_deg"] == pytest.approx(of.pm_from_damping(0.6), abs=0.1)
+    # OUTN is the slower side: 100 uA into 2.3 pF against 115 uA
+    assert figures["slew_v_per_us"] == pytest.approx(slewing_10_90(0.5, 100e-6 / 2.3e-12,
+                                                                   2.3e-12 / 2e-3), rel=2e-3)
+
+
+def test_ngspice_swing_file_against_formula(tmp_path):
+    figures = bench.run("ota_swing_tanh", real_env(tmp_path), CASES)
+    print(f"ngspice swing: {figures}")
+    header = (tmp_path / "run" / "swing.txt").read_text().splitlines()[0].split()
+    assert header == ["v-sweep", "vin", "vdiff"]
+    assert figures["vdiff_pp_v"] == pytest.approx(tanh_swing(1e4, 1.2), rel=2e-3)

@@ -1,0 +1,448 @@
+"""OTA bench figures."""
+
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FIRST_HZ = 10.0                           # the ac sweep starts here, within 1 %
+MAX_PHASE_STEP_DEG = 90.0                 # between neighbouring ac points
+SWING_GAIN = 10 ** (70 / 20)              # 70 dB, 3162 V/V
+SWING_MIN_SEGMENTS = 10                   # sweep steps inside the swing range
+STEP_SETTLED = 0.01                       # of the step, over the record's last fifth
+STEP_SIZE_ERROR = 0.10                    # a buffer's output step against its input step
+EDGES = {"rise": +1, "fall": -1}
+
+# Files each post function reads from the run's folder
+FILES = {
+    "ac": ("ac.txt",),
+    "step": ("step.txt", "step_small.txt", "step_large.txt"),
+    "swing": ("swing.txt",),
+}
+STEP_KEYS = ("small_time_s", "small_size_v", "small_edge",
+             "large_time_s", "large_size_v", "large_edge")
+STEP_LINE = re.compile(r"^\s*(?P<key>\w+)\s*=\s*(?P<value>\S+)\s*$")
+
+
+class FigureError(Exception):
+    """An OTA bench output that gives no valid figure."""
+
+
+# Reading ngspice output
+
+def read_wrdata(path: Path, columns: tuple[str, ...], scale: str | None = None
+                ) -> dict[str, np.ndarray]:
+    """Columns of a file written by wrdata with wr_vecnames and wr_singlescale.
+
+    The first column is the analysis scale (frequency, time or v-sweep), and a real vector is
+    one column. A complex vector is written as two columns under the same name, so a repeated
+    name is refused: write its real and imaginary parts as real vectors instead."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no file {path}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FigureError(f"{path} is empty")
+    if not text.endswith("\n"):
+        raise FigureError(f"{path} ends inside a line, so its last row may be cut")
+
+    # Check the header
+    rows = text.splitlines()
+    names = [name.lower() for name in rows[0].split()]
+    if scale is not None and (not names or names[0] != scale):
+        raise FigureError(f"{path}: the header does not begin with {scale} "
+                          "(write it with 'set wr_vecnames')")
+    if len(set(names)) != len(names):
+        raise FigureError(f"{path}: a column name repeats ({' '.join(names)}); write real "
+                          "vectors only, under 'set wr_singlescale'")
+    missing = [c for c in columns if c not in names[1:]]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)} in ({' '.join(names)})")
+
+    # Read the rows
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        words = row.split()
+        if len(words) != len(names):
+            raise FigureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values.append([float(word) for word in words])
+        except ValueError:
+            raise FigureError(f"{path}:{number}: {row.strip()!r} is not a row of numbers") from None
+    if len(values) < 3:
+        raise FigureError(f"{path} holds {len(values)} rows, too few to read a figure")
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        row = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 3
+        raise FigureError(f"{path}:{row}: {names[0]} does not rise from the row before")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_step_params(path: Path) -> dict[str, float | int]:
+    """The step bench's constants: 'key = value' lines that its control section echoes."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no file {path}")
+    found: dict[str, str] = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = STEP_LINE.match(line)
+        if not match or match["key"] not in STEP_KEYS:
+            raise FigureError(f"{path}:{number}: {line.strip()!r} is not one of "
+                              f"'KEY = VALUE' with KEY in {', '.join(STEP_KEYS)}")
+        if match["key"] in found:
+            raise FigureError(f"{path}:{number}: {match['key']} given twice")
+        found[match["key"]] = match["value"]
+    missing = [k for k in STEP_KEYS if k not in found]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+
+    # Convert and check the values
+    params: dict[str, float | int] = {}
+    for key, value in found.items():
+        if key.endswith("_edge"):
+            if value.lower() not in EDGES:
+                raise FigureError(f"{path}: {key} = {value!r} is neither rise nor fall")
+            params[key] = EDGES[value.lower()]
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise FigureError(f"{path}: {key} = {value!r} is not a number") from None
+        if not math.isfinite(number) or number <= 0:
+            raise FigureError(f"{path}: {key} = {value!r} must be above zero")
+        params[key] = number
+    return params
+
+
+# Open-loop gain
+
+def ac_response(frequency: np.ndarray, h: np.ndarray) -> dict[str, float]:
+    """gain_db, ugf_mhz and pm_deg of a differential open-loop gain H from 10 Hz up.
+
+    gain_db is |H| at the first point, which must be 10 Hz within 1 %. ugf_mhz is the one
+    frequency where |H| falls through 0 dB, interpolated linearly in dB against log f. Never
+    crossing, a gain under 0 dB at 10 Hz, or a second crossing fails.
+
+    pm_deg = 180 + (phase at the UGF - phase at 10 Hz), with the phase unwrapped point to point
+    from 10 Hz up, so that an inverted output (about +-180 deg at 10 Hz) reads the same margin
+    and a phase of -190 deg reads -190, not +170. The phase at the UGF is interpolated like the
+    frequency. Unwrapping assumes that the phase moves less than 90 deg between neighbouring
+    points up to the UGF (a pole moves it about 3.3 deg at 20 points a decade), and a larger
+    step fails rather than guessing its sign. Note that a dominant pole near 10 Hz makes
+    pm_deg read high by its phase at 10 Hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if frequency.shape != h.shape or frequency.ndim != 1 or len(frequency) < 3:
+        raise FigureError(f"ac: {len(frequency)} frequencies and {len(h)} gains, "
+                          "need at least 3 of each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(h))):
+        raise FigureError("ac: a value is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FigureError("ac: frequencies must be positive and rise from point to point")
+    if abs(frequency[0] - FIRST_HZ) > 0.01 * FIRST_HZ:
+        raise FigureError(f"ac: the sweep starts at {frequency[0]:.6g} Hz, not {FIRST_HZ:g} Hz")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise FigureError(f"ac: |H| is zero at {frequency[np.argmin(magnitude)]:.6g} Hz")
+    db = 20 * np.log10(magnitude)
+
+    # Find the one 0 dB crossing
+    if db[0] < 0:
+        raise FigureError(f"ac: the gain at {frequency[0]:.6g} Hz is {db[0]:.2f} dB, under 0 dB")
+    above = db >= 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise FigureError(f"ac: the gain never crosses 0 dB up to {frequency[-1]:.6g} Hz")
+    if len(crossings) > 1:
+        where = ", ".join(f"{frequency[i]:.4g}-{frequency[i + 1]:.4g} Hz" for i in crossings)
+        raise FigureError(f"ac: the gain crosses 0 dB {len(crossings)} times ({where})")
+    low = int(crossings[0])
+    high = low + 1
+
+    # Unwrap the phase up to the crossing
+    phase = np.unwrap(np.angle(h[:high + 1]))
+    steps = np.degrees(np.abs(np.diff(phase)))
+    if np.any(steps > MAX_PHASE_STEP_DEG):
+        at = int(np.argmax(steps > MAX_PHASE_STEP_DEG))
+        raise FigureError(f"ac: the phase moves {steps[at]:.1f} deg between {frequency[at]:.6g} "
+                          f"and {frequency[at + 1]:.6g} Hz, too far to unwrap; sweep more "
+                          "points a decade")
+
+    # Interpolate at 0 dB
+    fraction = db[low] / (db[low] - db[high])
+    log_f = np.log10(frequency)
+    ugf = 10 ** (log_f[low] + fraction * (log_f[high] - log_f[low]))
+    phase_ugf = phase[low] + fraction * (phase[high] - phase[low])
+    pm = 180.0 + math.degrees(phase_ugf - phase[0])
+    return {"gain_db": float(db[0]), "ugf_mhz": float(ugf / 1e6), "pm_deg": float(pm)}
+
+
+def ac_figures(run: Path) -> dict[str, float]:
+    """Figures of ac.txt (frequency, hre, him) in the run's folder."""
+    vectors = read_wrdata(Path(run) / "ac.txt", ("hre", "him"), scale="frequency")
+    try:
+        return ac_response(vectors["frequency"], vectors["hre"] + 1j * vectors["him"])
+    except FigureError as exc:
+        raise FigureError(f"{Path(run) / 'ac.txt'}: {exc}") from None
+
+
+# Step response
+
+def damping_from_overshoot(overshoot_pct: float) -> float:
+    """zeta = -ln(OS) / sqrt(pi^2 + ln^2(OS)), OS as a fraction, for a second-order step."""
+    if not 0 < overshoot_pct < 100:
+        raise FigureError(f"overshoot {overshoot_pct:.4g} % gives no damping (need 0 to 100 %)")
+    log_os = math.log(overshoot_pct / 100)
+    return -log_os / math.sqrt(math.pi ** 2 + log_os ** 2)
+
+
+def overshoot_from_damping(zeta: float) -> float:
+    """OS = 100 exp(-pi zeta / sqrt(1 - zeta^2)) %, for 0 < zeta < 1."""
+    if not 0 < zeta < 1:
+        raise FigureError(f"damping {zeta:.4g} gives no overshoot (need 0 to 1)")
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+def pm_from_damping(zeta: float) -> float:
+    """Phase margin of a unity-feedback loop with two poles, L(s) = wn^2 / (s (s + 2 zeta wn)).
+
+    The loop crosses 0 dB at wc = wn sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), so
+    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), about 100 zeta deg below 0.6."""
+    if zeta <= 0:
+        raise FigureError(f"damping {zeta:.4g} must be above zero")
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4)
+                                                          - 2 * zeta ** 2)))
+
+
+def pm_from_overshoot(overshoot_pct: float) -> float:
+    """Phase margin estimated from a unity-gain buffer's step overshoot (second-order model)."""
+    return pm_from_damping(damping_from_overshoot(overshoot_pct))
+
+
+def settled_step(time: np.ndarray, value: np.ndarray, start: float, size: float,
+                 name: str) -> tuple[float, float, float]:
+    """Levels before and after a step, and the output's residual motion.
+
+    The level before is the value at the step time and the level after is the record's last
+    value. The motion is the output's span over the last fifth of the record after the step,
+    which must stay within 1 % of the step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 3:
+        raise FigureError(f"{name}: {len(time)} times and {len(value)} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise FigureError(f"{name}: a value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FigureError(f"{name}: time does not rise from point to point")
+    if not time[0] < start < time[-1]:
+        raise FigureError(f"{name}: the step at {start:.6g} s is outside the record "
+                          f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    # Level before and after
+    before = float(np.interp(start, time, value))
+    tail = time >= time[-1] - 0.2 * (time[-1] - start)
+    if np.count_nonzero(tail) < 3:
+        raise FigureError(f"{name}: fewer than 3 points in the record's last fifth")
+    span = float(np.ptp(value[tail]))
+    if span > STEP_SETTLED * size:
+        raise FigureError(f"{name}: still moves {span * 1e3:.4g} mV in the record's last fifth "
+                          f"(limit {STEP_SETTLED * size * 1e3:.4g} mV); lengthen the record")
+    return before, float(value[-1]), span
+
+
+def small_step(time: np.ndarray, vdiff: np.ndarray, start: float, size: float,
+               edge: int) -> dict[str, float]:
+    """overshoot_pct and pm_est_deg of the unity-gain buffer's small differential step.
+
+    The overshoot is the furthest excursion past the final level after the step, over the
+    output step. The buffer must step by the input's size within 10 %, in the edge's direction.
+    An overshoot no larger than the record's residual motion fails, because the estimate needs
+    one (without it the margin is over 76.3 deg, zeta >= 1)."""
+    before, after, motion = settled_step(time, vdiff, start, size, "small step")
+    step = after - before
+    if step * edge <= 0 or abs(abs(step) - size) > STEP_SIZE_ERROR * size:
+        raise FigureError(f"small step: the output moves {step * 1e3:.4g} mV for a "
+                          f"{'rising' if edge > 0 else 'falling'} {size * 1e3:.4g} mV step")
+    later = np.asarray(time) > start
+    peak = float(np.max(edge * np.asarray(vdiff)[later]))
+    if peak - edge * after <= motion:
+        raise FigureError(f"small step: no overshoot above the record's residual motion "
+                          f"({motion * 1e3:.3g} mV), so the phase margin (over 76 deg) cannot "
+                          "be estimated from it")
+    overshoot = 100 * (peak - edge * after) / abs(step)
+    return {"overshoot_pct": overshoot, "pm_est_deg": pm_from_overshoot(overshoot)}
+
+
+def edge_slew(time: np.ndarray, value: np.ndarray, start: float, before: float,
+              after: float, name: str) -> float:
+    """Slope from 10 % to 90 % of one output's own swing, in V/us.
+
+    This reads at or a little under the true slew rate, because the first and last tenths are
+    left out and the short linear-settling stretch near 90 % is included. A maximum slope
+    would instead catch the input edge's feedthrough and the time step's noise."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    swing = after - before
+    crossings = []
+    for fraction in (0.1, 0.9):
+        level = before + fraction * swing
+        past = np.nonzero((time > start) & (np.sign(swing) * (value - level) >= 0))[0]
+        if len(past) == 0:
+            raise FigureError(f"{name}: never reaches {fraction:.0%} of its swing")
+        k = int(past[0])
+        t0, t1, v0, v1 = time[k - 1], time[k], value[k - 1], value[k]
+        crossings.append(t1 if v1 == v0 else t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    if crossings[1] <= crossings[0]:
+        raise FigureError(f"{name}: reaches 90 % of its swing no later than 10 %")
+    return 0.8 * abs(swing) / (crossings[1] - crossings[0]) / 1e6
+
+
+def large_step(time: np.ndarray, voutp: np.ndarray, voutn: np.ndarray, start: float,
+               size: float, edge: int) -> dict[str, float]:
+    """slew_v_per_us, the slower of the two outputs' 10-90 % slopes in the large step.
+
+    A rising edge takes OUTP up and OUTN down. The differential output must step by the input's
+    size within 10 %, and each output must move its own way by at least a quarter of it."""
+    levels = {}
+    for name, value, sign in (("voutp", voutp, edge), ("voutn", voutn, -edge)):
+        before, after, _ = settled_step(time, value, start, size, f"large step {name}")
+        if (after - before) * sign < 0.25 * size:
+            raise FigureError(f"large step: {name} moves {(after - before) * 1e3:.4g} mV for a "
+                              f"{'rising' if edge > 0 else 'falling'} {size * 1e3:.4g} mV step")
+        levels[name] = (before, after)
+    step = (levels["voutp"][1] - levels["voutp"][0]) - (levels["voutn"][1] - levels["voutn"][0])
+    if abs(step * edge - size) > STEP_SIZE_ERROR * size:
+        raise FigureError(f"large step: the differential output moves {step * 1e3:.4g} mV "
+                          f"for a {size * 1e3:.4g} mV step")
+    slews = [edge_slew(time, value, start, *levels[name], f"large step {name}")
+             for name, value in (("voutp", voutp), ("voutn", voutn))]
+    return {"slew_v_per_us": min(slews)}
+
+
+def step_figures(run: Path) -> dict[str, float]:
+    """Figures of step_small.txt (time, vdiff) and step_large.txt (time, voutp, voutn), with
+    the step times, sizes and edges of step.txt."""
+    run = Path(run)
+    params = read_step_params(run / "step.txt")
+    small = read_wrdata(run / "step_small.txt", ("vdiff",), scale="time")
+    large = read_wrdata(run / "step_large.txt", ("voutp", "voutn"), scale="time")
+    figures = small_step(small["time"], small["vdiff"], params["small_time_s"],
+                         params["small_size_v"], int(params["small_edge"]))
+    figures.update(large_step(large["time"], large["voutp"], large["voutn"],
+                              params["large_time_s"], params["large_size_v"],
+                              int(params["large_edge"])))
+    return figures
+
+
+# Output swing
+
+def swing_range(vin: np.ndarray, vdiff: np.ndarray, gain: float = SWING_GAIN) -> dict[str, float]:
+    """vdiff_pp_v, the differential output range where |d vdiff / d vin| >= gain (70 dB).
+
+    The incremental gain of each sweep step is taken at the step's middle. The range is the one
+    run of steps at or above the gain that holds the balance point (where vdiff crosses zero),
+    and its ends are interpolated linearly in gain. It fails when vdiff crosses zero other than
+    once, when the gain is under the limit at balance, when the run reaches an end of the sweep,
+    when the gain reaches the limit again outside the run, or when the run holds fewer than 10
+    steps."""
+    vin = np.asarray(vin, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if vin.shape != vdiff.shape or vin.ndim != 1 or len(vin) < 3:
+        raise FigureError(f"swing: {len(vin)} inputs and {len(vdiff)} outputs, need at least 3")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vdiff))):
+        raise FigureError("swing: a value is not finite")
+    if np.any(np.diff(vin) <= 0):
+        raise FigureError("swing: vin does not rise from point to point")
+
+    # Incremental gain at each step's middle
+    slope = np.abs(np.diff(vdiff) / np.diff(vin))
+    middle = (vdiff[:-1] + vdiff[1:]) / 2
+    high = slope >= gain
+
+    # Balance point
+    positive = vdiff > 0
+    balance = np.nonzero(positive[:-1] != positive[1:])[0]
+    if len(balance) == 0:
+        raise FigureError(f"swing: vdiff never crosses zero "
+                          f"({vdiff.min():.4g} to {vdiff.max():.4g} V)")
+    if len(balance) > 1:
+        raise FigureError(f"swing: vdiff crosses zero {len(balance)} times")
+    centre = int(balance[0])
+    if not high[centre]:
+        raise FigureError(f"swing: the gain at balance is {20 * np.log10(slope[centre]):.2f} dB, "
+                          f"under {20 * np.log10(gain):.1f} dB")
+
+    # Grow the run around it
+    first = centre
+    while first > 0 and high[first - 1]:
+        first -= 1
+    last = centre
+    while last < len(high) - 1 and high[last + 1]:
+        last += 1
+    if first == 0 or last == len(high) - 1:
+        raise FigureError("swing: the gain is still at or above the limit at an end of the "
+                          "sweep; widen it")
+    if np.count_nonzero(high) != last - first + 1:
+        raise FigureError("swing: the gain reaches the limit again outside the range around "
+                          "balance, so the range is not one interval")
+    if last - first + 1 < SWING_MIN_SEGMENTS:
+        raise FigureError(f"swing: only {last - first + 1} sweep steps inside the range "
+                          f"(need {SWING_MIN_SEGMENTS}); sweep finer")
+
+    # Interpolate both ends at the limit
+    def end(inside: int, outside: int) -> float:
+        fraction = (slope[inside] - gain) / (slope[inside] - slope[outside])
+        return middle[inside] + fraction * (middle[outside] - middle[inside])
+
+    return {"vdiff_pp_v": float(abs(end(last, last + 1) - end(first, first - 1)))}
+
+
+def swing_figures(run: Path) -> dict[str, float]:
+    """Figures of swing.txt (the sweep's scale, then vin and vdiff)."""
+    vectors = read_wrdata(Path(run) / "swing.txt", ("vin", "vdiff"))
+    try:
+        return swing_range(vectors["vin"], vectors["vdiff"])
+    except FigureError as exc:
+        raise FigureError(f"{Path(run) / 'swing.txt'}: {exc}") from None
+
+
+# Cross-checks at tt
+
+def ugf_from_gm_mhz(gm1: float, load: float) -> float:
+    """gm1 / (2 pi C), gm1 of one input device and C the load of one output.
+
+    The differential half circuit gives (VOUTP - VOUTN) / Vid = gm1 / (s C) well above the
+    dominant pole, so the per-side load sets the unity-gain frequency."""
+    return gm1 / (2 * math.pi * load) / 1e6
+
+
+def slew_from_tail_v_per_us(tail: float, load: float) -> float:
+    """I_tail / (2 C), the slew rate of each output of the fully differential telescopic OTA.
+
+    With the input pair fully steered, one input device sinks the whole tail current while its
+    PMOS load still sources I_tail / 2, so that output falls at I_tail / (2 C), and the other
+    output, whose input device is off, rises on its PMOS load's I_tail / 2 at the same rate.
+    The differential output slews at I_tail / C, and the output common mode stays put. I_tail / C
+    a side would hold only for a mirror-loaded single-ended output."""
+    return tail / (2 * load) / 1e6
+
+
+# Post functions of the bench runner
+
+POSTS = {"ac": ac_figures, "step": step_figures, "swing": swing_figures}
+
+
+def post(name: str, run: Path) -> dict[str, float]:
+    """Run one post function on a run's folder; every figure must be a finite number."""
+    if name not in POSTS:
+        raise FigureError(f"no post function {name!r} (one of {', '.join(POSTS)})")
+    figures = POSTS[name](Path(run))
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            raise FigureError(f"post {name}: figure {figure} is not finite ({value!r})")
+    return figures

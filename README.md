@@ -172,6 +172,20 @@ finite number, or an undeclared one is printed. Progress goes to stderr, because
 stdout as figures. Outside signoff, set `PDK_ROOT` and the runner writes a `.spiceinit` that
 loads the kit's compiled models.
 
+A template may also name one post function in a line `* post: ac`, `* post: step` or
+`* post: swing`. After ngspice has run without an error, `withhold/ota_figures.py` reads the
+files that the deck wrote with `wrdata` into the run's folder and gives some of the declared
+figures, and each declared figure must come either from it or from ngspice's output, never
+from both. A post function that cannot read its files fails the run, and the runner deletes
+those files before ngspice starts. `docs/ota-figures.md` gives the file formats, the control
+lines that write them and the formulas.
+
+| post | reads | gives |
+|---|---|---|
+| `ac` | `ac.txt` (frequency, hre, him) | `gain_db`, `ugf_mhz`, `pm_deg` |
+| `step` | `step.txt`, `step_small.txt` (time, vdiff), `step_large.txt` (time, voutp, voutn) | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
+| `swing` | `swing.txt` (sweep, vin, vdiff) | `vdiff_pp_v` |
+
 While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
 prints at every corner.
 
@@ -200,7 +214,7 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 
 | path | holds |
 |---|---|
-| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner, KLayout LVS runner, datasheet writer |
+| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner and the OTA benches' figures, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
