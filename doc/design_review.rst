@@ -7,12 +7,12 @@ design-review.md beside the architecture. Cases 1 and 2 come from a second revie
 (issue 7). The S/H change reworked the fixes of findings 1 and 4, and the table gives each fix
 as the plan now stands.
 
-No OTA or S/H circuit, bench or layout exists yet, so the numbers in the failing cases of
-findings 1-11 are the reviews' hand estimates. The cells signed off so far are the primitives
+No S/H circuit and no OTA layout exist yet, so the numbers in the failing cases of findings
+1-11 are the reviews' hand estimates. The OTA's schematic and benches exist (issue 10). The cells signed off so far are the primitives
 in ``signoff/primitives.toml``: the input pairs dp_n and dp_p, the cascode mirrors cm_n and
 cm_p, the capacitor array cap_array_sh and the sampling switch tg. Cases 3-8 were found while
-these were built and characterised (issue 3), and case 9 with the A-DQS model (issue 4); their
-numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
+these were built and characterised (issue 3), case 9 with the A-DQS model (issue 4) and cases
+10-12 with the OTA's schematic (issue 10); their numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
 today. Where there is none, it names the step of the architecture's order of work (section 8)
 that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
 ``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
@@ -67,9 +67,11 @@ putting a row at risk.
      - The ``ac`` bench closes the common-mode loop at DC with an ideal replica into CMFB_TP
        through 1 GH. A clocked ``cmfb`` transient shows that the real SC CMFB reaches the same
        point.
-     - None yet. Step 4 brings ``ac``'s vocm_err_mv, which fails past a few mV, and the
-       ``cmfb`` own rows. Open as ota:spec:dc_gain, ota:spec:ugf, ota:spec:phase_margin and
-       plan/ota:cmfb.
+     - ``benches/ac.sp.j2`` closes the loop as planned, and its own row vocm_err holds the
+       output common mode within 5 mV (-0.11 mV worst on the schematic). The ``cmfb`` transient
+       lets the SC CMFB alone settle the common mode from 100 mV off: its own rows read
+       2.60 mV and -0.03 mV at worst (``docs/ota-design.md``). Open on the layout as
+       ota:spec:vocm_err, ota:spec:cmfb_cm and ota:spec:cmfb_tp (step 5).
    * - 4. Full-delay Q stage undefined (no Ch reset, no read instant, not ratio-free)
      - Without a Ch reset the stage integrates, y(n) = y(n-1) + (Cs/Ch) x(n), and 500 mV DC
        rails in two samples. Reading y_Q(n+1) as y_Q(n) raises the cancelled lines to about
@@ -110,8 +112,10 @@ putting a row at risk.
      - high
      - The margin is 180 deg plus the unwrapped phase at the UGF minus the phase at 10 Hz, and
        ``ac`` fails on more than one 0 dB crossing.
-     - None yet. Step 4 brings tests of the extraction with a wrapped and an inverted case, and
-       the closed-loop step cross-check at tt. Open as ota:spec:phase_margin.
+     - ``tests/test_ota_figures.py``: -190 deg at the UGF reads -10 deg, an inverted output
+       reads the same margin, two crossings and no crossing fail. At tt the margin (86.0 deg)
+       agrees with the small step's overshoot estimate (74.1 deg) within 20 %
+       (``tests/test_ota.py``). Open on the layout as ota:spec:phase_margin (step 5).
    * - 8. KLayout's LVS deck, named by the specification, never gated
      - signoff does LVS with Magic and netgen only, so a GDS that the kit's KLayout deck rejects
        (hv MOS or cap_cmim recognition) would be signed off.
@@ -133,9 +137,11 @@ putting a row at risk.
        stores Vin - Vos and the offset cancels within 1/(A beta). Q holds Vos Cin (1/Ch - 1/Cs),
        zero to first order with Cs = Ch. The own rows held_error_i_mismatch and
        held_error_q_mismatch hold both outputs to 3 mV over 30 fixed-seed samples.
-     - The dp_n figure only. The two rows are in ``signoff/sh_pair.toml`` and run with the
-       ``held`` bench of step 7. Open as sh_pair:spec:held_error_i_mismatch and
-       sh_pair:spec:held_error_q_mismatch.
+     - The whole OTA now has an offset sigma of 3.28 mV over 30 samples at tt on the schematic
+       (``docs/ota-design.md``), about 10 mV at 3 sigma, recorded as the stretch row offset
+       and listed as stretch/ota:spec:offset. The two held rows are in
+       ``signoff/sh_pair.toml`` and run with the ``held`` bench of step 7. Open as
+       sh_pair:spec:held_error_i_mismatch and sh_pair:spec:held_error_q_mismatch.
    * - Case 2 (issue 7). FRAME marks I sample 0 but the previous frame's Q value
      - FRAME is high in period 0, when y_I(0) is read. y_Q(0) is read at the end of phi1 of
        period 1 with FRAME low, and the Q value read inside period 0 is y_Q(3) of the previous
@@ -174,8 +180,10 @@ putting a row at risk.
      - low
      - At least 50 V/us a side into 2.3 pF at ss_hot, a tail of at least 0.23 mA. The settling
        budget now has 7-10 ns of slewing and about 17 tau.
-     - None yet. The own row slew in ``signoff/ota.toml`` holds the figure of the OTA
-       ``step`` bench at every corner, which comes with step 4. Open as ota:spec:slew.
+     - The own row slew holds the ``step`` bench's figure: 57.0 V/us at ss_hot on the
+       schematic, with a tail of 0.344 mA there, and the slew rate at tt agrees with
+       I_tail / (2 C) within 10 % (``tests/test_ota.py``). Open on the layout as ota:spec:slew
+       (step 5).
    * - Case 3 (issue 3). Coupling between the stages' capacitors in the array
      - In the extracted cap_array_sh, each top plate couples 2.5 to 3 fF to other capacitors'
        bottom plates, with a differential part of up to 0.75 fF from one stage's bottom-plate
@@ -243,6 +251,31 @@ putting a row at risk.
      - ``test_input_side_iq_errors_need_the_quadrature_tone`` and
        ``test_smallest_skew_the_quadrature_tone_sees`` in ``tests/test_adqs.py``. Open as
        plan/sh_pair:iq_skew.
+   * - Case 10 (issue 10). Booster bandwidth not yet set against the main loop
+     - The plan puts each booster's unity-gain frequency above the main UGF and below the second
+       pole, so that the pole-zero doublet it makes does not leave a slow settling tail. The
+       boosters are sized by current and hold 80 uA, but their own unity-gain frequencies are
+       not measured. A doublet under the UGF would pass the ac rows and show only as slow
+       settling in the held values.
+     - medium
+     - None yet. An ac bench of each booster with its cascode's gate as the load, and a settling
+       time from the step bench, come before the S/H is built.
+     - Open as plan/ota:booster_ugf. The step records settle within 1 % in their last fifth at
+       every corner, which the step post function requires.
+   * - Case 11 (issue 10). The large-step transient stopped at its first time point
+     - In mismatch sample 16 at tt, ngspice stopped the step bench at its initial time point
+       ("trouble with node vln#branch"), so the offset row had 29 of 30 values.
+     - low
+     - The step bench sets ``.option rshunt=1e12``, a 1 TOhm shunt on every node that carries
+       picoamperes, and sample 16 then runs. The OTA itself is unchanged.
+     - ``signoff sim signoff/ota.toml step --schematic`` gives all 30 samples.
+   * - Case 12 (issue 10). The CMFB's switches are not a drawn primitive
+     - ``ota_core`` uses ``tg_cmfb``, a transmission gate a third the size of tg, because tg's
+       charge moved the output common mode by about 7.8 mV in the ``cmfb`` transient, over the
+       5 mV own row. No cell of that size is drawn yet.
+     - low
+     - The tgate generator draws it when ``ota_core`` is laid out (step 5).
+     - Open as cell/ota_core:build.
 
 What the second review rests on
 -------------------------------

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from withhold import lvs_klayout
+from withhold import layout, lvs_klayout
 from withhold.lvs_klayout import LvsError, ViewError, netlist_view, read_report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,13 +92,14 @@ def test_view_is_byte_identical():
     assert netlist_view(PAIR, "pair.spice") == netlist_view(PAIR, "pair.spice")
 
 
-@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "schematics").glob("*.spice")))
-def test_every_project_schematic_translates(cell):
+# The blocks (ota and the rest) get their view when their layouts are drawn
+@pytest.mark.parametrize("cell", sorted(layout.CELLS))
+def test_every_laid_out_schematic_translates(cell):
     text = (ROOT / "schematics" / f"{cell}.spice").read_text()
     lines = netlist_view(text, f"schematics/{cell}.spice").splitlines()
-    calls = [line for line in text.splitlines() if line[:1] in "Xx"]
-    elements = [line for line in lines if line[:1] in "MC"]
-    kept = [line for line in lines if line[:1] in "Xx"]
+    calls = [line for line in text.splitlines() if line[:1] and line[0] in "Xx"]
+    elements = [line for line in lines if line[:1] and line[0] in "MC"]
+    kept = [line for line in lines if line[:1] and line[0] in "Xx"]
     left_out = [line for line in lines if "left out as the deck leaves it out" in line]
     assert elements and len(elements) + len(kept) + len(left_out) == len(calls)
     assert f".subckt {cell}" in "\n".join(lines).lower()

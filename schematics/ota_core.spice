@@ -1,0 +1,87 @@
+* ota_core: gain-boosted telescopic fully differential OTA with switched-capacitor CMFB
+* Ports
+*   INP, INN        inputs (a rise on INP raises OUTP)
+*   OUTP, OUTN      outputs
+*   CMFB_TP         CMFB node, the tail gate
+*   VOCM            output common mode
+*   PHI1, PHI1B     CMFB phase 1 and its complement
+*   PHI2, PHI2B     CMFB phase 2 and its complement
+*   VBP             PMOS current-source gates (loads and booster sources)
+*   VBN             NMOS current-source gates (booster sinks) and the CMFB's tail reference
+*   VCNB, VCPB      booster cascode gates
+*   VXREF, VYREF    booster references for the NMOS and PMOS cascode sources
+*   VDD, VSS
+* Fingers are written as m on kit devices. Subcircuits of this file are repeated, never
+* multiplied.
+.subckt ota_core INP INN OUTP OUTN CMFB_TP VOCM PHI1 PHI1B PHI2 PHI2B VBP VBN VCNB VCPB VXREF VYREF VDD VSS
+
+* Input pair and tail
+XM1 XN INP TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8
+XM2 XP INN TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8
+XMT TAIL CMFB_TP VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=32
+
+* NMOS cascodes and their boosters
+XM3 OUTN GCN XN VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=16
+XM4 OUTP GCP XP VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=16
+XBN1 XN VXREF GCN VBP VBN VCNB VCPB VDD VSS booster_n
+XBN2 XP VXREF GCP VBP VBN VCNB VCPB VDD VSS booster_n
+
+* PMOS cascodes and their boosters
+XM5 OUTN GPN YN VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=16
+XM6 OUTP GPP YP VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=16
+XBP1 YN VYREF GPN VBP VBN VCNB VCPB VDD VSS booster_p
+XBP2 YP VYREF GPP VBP VBN VCNB VCPB VDD VSS booster_p
+
+* PMOS loads
+XM7 YN VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=16
+XM8 YP VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=16
+
+* SC CMFB: Cc holds the common mode on CMFB_TP, Cs refreshes it every period
+XCCP OUTP CMFB_TP cap_cmim w=11.5u l=11.5u m=1
+XCCN OUTN CMFB_TP cap_cmim w=11.5u l=11.5u m=1
+XCSP SPA SPB cap_cmim w=8.1u l=8.1u m=1
+XCSN SNA SNB cap_cmim w=8.1u l=8.1u m=1
+XS1P SPA VOCM PHI1 PHI1B VDD VSS tg_cmfb
+XS2P SPB VBN PHI1 PHI1B VDD VSS tg_cmfb
+XS3P SPA OUTP PHI2 PHI2B VDD VSS tg_cmfb
+XS4P SPB CMFB_TP PHI2 PHI2B VDD VSS tg_cmfb
+XS1N SNA VOCM PHI1 PHI1B VDD VSS tg_cmfb
+XS2N SNB VBN PHI1 PHI1B VDD VSS tg_cmfb
+XS3N SNA OUTN PHI2 PHI2B VDD VSS tg_cmfb
+XS4N SNB CMFB_TP PHI2 PHI2B VDD VSS tg_cmfb
+.ends ota_core
+
+* tg_cmfb: the CMFB's switch, a transmission gate a third the size of tg, because its charge
+* lands on CMFB_TP and moves the output common mode by about that charge over 2 Cc
+.subckt tg_cmfb A B CLK CLKB VDD VSS
+XMN A CLK  B VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMP A CLKB B VDD sg13_hv_pmos w=1.3u l=0.4u ng=1 m=1
+.ends tg_cmfb
+
+* booster_n: holds an NMOS cascode's source at REF, folded cascode with a PMOS input pair
+*   IN   the cascode's source, OUT its gate
+.subckt booster_n IN REF OUT VBP VBN VCNB VCPB VDD VSS
+XMT  T   VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
+XMI  FO  IN   T   VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
+XMR  FD  REF  T   VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
+XMSO FO  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMSD FD  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMCO OUT VCNB FO  VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMCD D   VCNB FD  VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMLO OUT D    VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
+XMLD D   D    VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
+.ends booster_n
+
+* booster_p: holds a PMOS cascode's source at REF, folded cascode with an NMOS input pair
+*   IN   the cascode's source, OUT its gate
+.subckt booster_p IN REF OUT VBP VBN VCNB VCPB VDD VSS
+XMT  T   VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMI  FO  IN   T   VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XMR  FD  REF  T   VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XMSO FO  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
+XMSD FD  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
+XMCO OUT VCPB FO  VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+XMCD D   VCPB FD  VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+XMLO OUT D    VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMLD D   D    VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+.ends booster_p

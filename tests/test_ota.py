@@ -1,0 +1,90 @@
+"""OTA cross-checks at the schematic level."""
+
+import contextlib
+import io
+import math
+from pathlib import Path
+
+import pytest
+
+from test_bench import CASES, MODELS, ROOT, corners, kit_env
+from withhold import bench
+from withhold.ota_figures import pm_from_overshoot, slew_from_tail_v_per_us, ugf_from_gm_mhz
+
+CELLS = ("ota", "ota_core", "bias_ws")
+
+# Output loads of one side: the bench's capacitor and the CMFB's Cc and Cs in phi2, by the
+# kit's cap_cmim figures (1.5 fF/um2 and 40 aF/um)
+CC = 1.5 * 11.5 ** 2 + 0.04 * 4 * 11.5
+CS = 1.5 * 8.1 ** 2 + 0.04 * 4 * 8.1
+CMFB_LOAD = (CC + CS) * 1e-15
+
+
+def ota_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
+    """The OTA's schematics at one corner, with the resistor and capacitor libraries signoff adds."""
+    env = kit_env(tmp_path, corner)
+    c = corners()[corner]
+    header = Path(env["SIGNOFF_HEADER"])
+    header.write_text(header.read_text() + f".lib {MODELS}/cornerRES.lib res_typ\n"
+                      f".lib {MODELS}/cornerCAP.lib cap_{c.get('cap', 'typ')}\n")
+    netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text() for cell in CELLS)
+    Path(env["SIGNOFF_NETLIST"]).write_text(netlist)
+    return env
+
+
+def run(name: str, env: dict[str, str]) -> dict[str, float]:
+    print(f"{name} at {env['SIGNOFF_CORNER']}")
+    with contextlib.redirect_stderr(io.StringIO()):
+        return bench.run(name, env, CASES)
+
+
+@pytest.fixture(scope="module")
+def ac_tt(tmp_path_factory):
+    return run("ota_acop", ota_env(tmp_path_factory.mktemp("ac")))
+
+
+@pytest.fixture(scope="module")
+def step_tt(tmp_path_factory):
+    return run("ota_stepop", ota_env(tmp_path_factory.mktemp("step")))
+
+
+def test_ugf_against_gm_over_load(ac_tt):
+    hand = ugf_from_gm_mhz(ac_tt["op_gm1_ms"] * 1e-3, 1e-12 + CMFB_LOAD)
+    print(f"UGF {ac_tt['ugf_mhz']:.1f} MHz, gm1/(2 pi CL) {hand:.1f} MHz")
+    assert abs(ac_tt["ugf_mhz"] - hand) / hand < 0.20
+
+
+def test_phase_margin_against_the_step(ac_tt, step_tt):
+    estimate = pm_from_overshoot(step_tt["overshoot_pct"])
+    assert estimate == pytest.approx(step_tt["pm_est_deg"])
+    print(f"PM {ac_tt['pm_deg']:.1f} deg from ac, {estimate:.1f} deg from {step_tt['overshoot_pct']:.3f} % overshoot")
+    assert abs(ac_tt["pm_deg"] - estimate) / ac_tt["pm_deg"] < 0.20
+
+
+def test_slew_against_tail_over_load(step_tt):
+    hand = slew_from_tail_v_per_us(step_tt["op_tail_ua"] * 1e-6, 2.3e-12 + CMFB_LOAD)
+    print(f"slew {step_tt['slew_v_per_us']:.1f} V/us, I_tail/(2 C) {hand:.1f} V/us")
+    assert abs(step_tt["slew_v_per_us"] - hand) / hand < 0.20
+
+
+@pytest.mark.parametrize("corner", sorted(corners()))
+def test_every_stage_saturated_at_every_corner(tmp_path, corner):
+    figures = run("ota_acop", ota_env(tmp_path, corner))
+    print(" ".join(f"{name} {figures[name]:.3f}" for name in ("op_gm1_ms", "op_tail_ua", "v_tail_v", "v_x_v", "v_y_v",
+                                                                "v_tp_v", "margin_m1_v", "margin_mt_v", "margin_m3_v",
+                                                                "margin_m5_v", "margin_m7_v")))
+    for name in ("m1", "mt", "m3", "m5", "m7"):
+        margin = figures[f"margin_{name}_v"]
+        assert margin > 0.05, f"{corner}: {name} has {margin:.3f} V of VDS over VDSAT"
+
+
+def test_supply_currents_within_budget(tmp_path):
+    figures = run("ota_current", ota_env(tmp_path))
+    print(f"ota_core {figures['core_ma']:.3f} mA, bias_ws {figures['bias_ma']:.3f} mA")
+    assert 0.30 < figures["core_ma"] <= 0.45
+    assert 0.02 < figures["bias_ma"] <= 0.10
+
+
+def test_load_figures_by_hand():
+    assert CC == pytest.approx(200.2, abs=0.1) and CS == pytest.approx(99.7, abs=0.1)
+    assert math.isclose(CMFB_LOAD, 0.2999e-12, rel_tol=1e-3)

@@ -12,8 +12,9 @@ beside it.
 
 Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirrors `cm_n` and
 `cm_p`, the S/H capacitor array `cap_array_sh` and the sampling switch `tg` are drawn and
-signed off. Every other cell, row and fault of the specification is open in
-`signoff/pending`.
+signed off. The OTA (`ota`, made of `ota_core` and `bias_ws`) meets every one of its rows at
+every corner on its schematic, and its layout is the next step. Every other cell, row and
+fault of the specification is open in `signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
 `signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
@@ -189,6 +190,26 @@ lines that write them and the formulas.
 While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
 prints at every corner.
 
+## OTA
+
+`schematics/ota.spice` is the OTA of both S/Hs: `ota_core`, a gain-boosted telescopic fully
+differential amplifier with a switched-capacitor CMFB, and `bias_ws`, its wide-swing bias from a
+20 uA reference. Its inputs sit at VOCM = 1.65 V. `docs/ota-design.md` gives the circuit, the
+sizes, the operating points and the figures per corner beside the reference's Table 1, and the
+sg13_hv gm/Id curves it was sized from (`python3 -m withhold.gmid docs/img` makes them).
+
+| bench | what it measures | figures |
+|---|---|---|
+| `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH | gain_db, ugf_mhz, pm_deg, vocm_err_mv |
+| `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
+| `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
+| `cmfb` | a 60-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv |
+
+`signoff/ota.toml` holds the specification's rows and the project's own (slew, vocm_err,
+gain_cm_offset, cmfb_cm, cmfb_tp, and the stretch row offset). While the layout is not drawn,
+signoff holds the schematic to each row and lists the rows as open. `signoff/ota_crossings.toml`
+adds the four crossings that the corner table leaves out, for runs by hand.
+
 ## A-DQS model
 
 `withhold/adqs.py` is the numpy model of eq. 7 that the S/H pair's spectrum is judged against.
@@ -217,7 +238,7 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 | `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner and the OTA benches' figures, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
-| `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
+| `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted-fault patches) |
 | `docs/` | datasheets and hand calculations |
 | `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
