@@ -321,13 +321,13 @@ def test_truncated_record_fails(tmp_path):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("missing.txt", "no transient"),
+    ("missing.txt", "no file"),
     ("empty.txt", "is empty"),
     ("no_header.txt", "wr_vecnames"),
     ("two_scales.txt", "wr_singlescale"),
     ("garbled.txt", "not a row of numbers"),
     ("short_row.txt", "values for 5 columns"),
-    ("header_only.txt", "no rows"),
+    ("header_only.txt", "holds 0 rows"),
     ("nan.txt", "not finite"),
     ("time_back.txt", "does not rise"),
     ("no_q.txt", r"no vector v\(outqp\)"),

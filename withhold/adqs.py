@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from withhold import wrdata
+
 FS = 10e6                                 # sampling rate
 T = 1 / FS
 F0 = 1e6                                  # test tone
@@ -228,32 +230,10 @@ class Timing:
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    if not path.is_file():
-        raise AdqsError(f"no transient {path}")
-    text = path.read_text(errors="replace")
-    if not text:
-        raise AdqsError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise AdqsError(f"{path} ends inside a line, so its last row may be cut")
-    rows = text.splitlines()
-    names = rows[0].split()
-    if not names or names[0].lower() != "time":
-        raise AdqsError(f"{path}: no header naming time first; write it with 'set wr_vecnames'")
-    if len(set(name.lower() for name in names)) != len(names):
-        raise AdqsError(f"{path}: a column name repeats; write it with 'set wr_singlescale'")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        words = row.split()
-        if len(words) != len(names):
-            raise AdqsError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values.append([float(word) for word in words])
-        except ValueError:
-            raise AdqsError(f"{path}:{number}: {row.strip()!r} is not a row of numbers") from None
-    if not values:
-        raise AdqsError(f"{path} holds a header and no rows")
-    table = np.array(values)
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+    try:
+        return wrdata.read(path, scale="time")
+    except wrdata.WrdataError as error:
+        raise AdqsError(str(error)) from None
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

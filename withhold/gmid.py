@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from withhold import bench
+from withhold import bench, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m withhold.gmid docs/img"
@@ -97,38 +97,17 @@ def read_curve(path: Path, name: str) -> Curve:
     path = Path(path)
     if not path.is_file():
         raise GmidError(f"no curve file {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise GmidError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise GmidError(f"{path} ends inside a line, so its last row may be cut")
-
-    # Check the header
-    rows = text.splitlines()
     expected = ["v-sweep"] + [f"{column}_{name}" for column in COLUMNS]
-    if rows[0].split() != expected:
-        raise GmidError(f"{path}: header {rows[0].split()}, expected {expected}")
-
-    # Read the rows
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        words = row.split()
-        if len(words) != len(expected):
-            raise GmidError(f"{path}:{number}: {len(words)} values for {len(expected)} columns")
-        try:
-            values.append([float(word) for word in words])
-        except ValueError:
-            raise GmidError(f"{path}:{number}: {row.strip()!r} is not a row of numbers") from None
-    if len(values) < 2:
-        raise GmidError(f"{path} holds {len(values)} rows, too few for a curve")
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise GmidError(f"{path} holds a value that is not finite")
+    try:
+        vectors = wrdata.read(path, tuple(expected[1:]), scale="v-sweep", least_rows=2)
+    except wrdata.WrdataError as exc:
+        raise GmidError(str(exc)) from None
+    if list(vectors) != expected:
+        raise GmidError(f"{path}: header {list(vectors)}, expected {expected}")
+    table = np.column_stack([vectors[column] for column in expected])
 
     # Check the sweep and the current
     vgs = table[:, 0]
-    if np.any(np.diff(vgs) <= 0):
-        raise GmidError(f"{path}: VGS does not rise from row to row")
     if np.any(table[:, 1] <= 0):
         raise GmidError(f"{path}: a drain current that is not above zero")
     if np.any(table[:, 4] <= 0):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from withhold import wrdata
+
 FIRST_HZ = 10.0                           # the ac sweep starts here, within 1 %
 MAX_PHASE_STEP_DEG = 90.0                 # between neighbouring ac points
 SWING_GAIN = 10 ** (70 / 20)              # 70 dB, 3162 V/V
@@ -35,52 +37,11 @@ class FigureError(Exception):
 
 def read_wrdata(path: Path, columns: tuple[str, ...], scale: str | None = None
                 ) -> dict[str, np.ndarray]:
-    """Columns of a file written by wrdata with wr_vecnames and wr_singlescale.
-
-    The first column is the analysis scale (frequency, time or v-sweep), and a real vector is
-    one column. A complex vector is written as two columns under the same name, so a repeated
-    name is refused: write its real and imaginary parts as real vectors instead."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise FigureError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise FigureError(f"{path} ends inside a line, so its last row may be cut")
-
-    # Check the header
-    rows = text.splitlines()
-    names = [name.lower() for name in rows[0].split()]
-    if scale is not None and (not names or names[0] != scale):
-        raise FigureError(f"{path}: the header does not begin with {scale} "
-                          "(write it with 'set wr_vecnames')")
-    if len(set(names)) != len(names):
-        raise FigureError(f"{path}: a column name repeats ({' '.join(names)}); write real "
-                          "vectors only, under 'set wr_singlescale'")
-    missing = [c for c in columns if c not in names[1:]]
-    if missing:
-        raise FigureError(f"{path}: no column {', '.join(missing)} in ({' '.join(names)})")
-
-    # Read the rows
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        words = row.split()
-        if len(words) != len(names):
-            raise FigureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values.append([float(word) for word in words])
-        except ValueError:
-            raise FigureError(f"{path}:{number}: {row.strip()!r} is not a row of numbers") from None
-    if len(values) < 3:
-        raise FigureError(f"{path} holds {len(values)} rows, too few to read a figure")
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise FigureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        row = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 3
-        raise FigureError(f"{path}:{row}: {names[0]} does not rise from the row before")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    """Columns of a wrdata file (withhold.wrdata), at least three rows."""
+    try:
+        return wrdata.read(path, columns, scale, least_rows=3)
+    except wrdata.WrdataError as exc:
+        raise FigureError(str(exc)) from None
 
 
 def read_step_params(path: Path) -> dict[str, float | int]:
