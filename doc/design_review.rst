@@ -253,15 +253,17 @@ putting a row at risk.
        plan/sh_pair:iq_skew.
    * - Case 10 (issue 10). Booster bandwidth not yet set against the main loop
      - The plan puts each booster's unity-gain frequency above the main UGF and below the second
-       pole, so that the pole-zero doublet it makes does not leave a slow settling tail. The
-       boosters are sized by current and hold 80 uA, but their own unity-gain frequencies are
-       not measured. A doublet under the UGF would pass the ac rows and show only as slow
-       settling in the held values.
+       pole, so that the pole-zero doublet it makes does not leave a slow settling tail.
+       booster_n reaches only 54-71 MHz and booster_p 102-151 MHz, under the main UGF of
+       155-220 MHz (``docs/ota-design.md``). A doublet under the UGF passes the ac rows and would
+       show only as slow settling in the held values.
      - medium
-     - None yet. An ac bench of each booster with its cascode's gate as the load, and a settling
-       time from the step bench, come before the S/H is built.
-     - Open as plan/ota:booster_ugf. The step records settle within 1 % in their last fifth at
-       every corner, which the step post function requires.
+     - None in the circuit: meeting the rule takes about three times booster_n's current, over
+       the 0.45 mA of ota_core. The buffer's 20 mV step settles to 0.01 % within 13.3 ns at
+       tt, ss_hot and ff_cold, so the doublets near 55 MHz leave no tail in a 45 ns half period.
+     - ``test_boosters_at_every_corner`` and ``test_small_step_settles_fast`` in
+       ``tests/test_ota.py``. Open as plan/ota:booster_ugf until the rule is met or the plan
+       changes it.
    * - Case 11 (issue 10). The large-step transient stopped at its first time point
      - In mismatch sample 16 at tt, ngspice stopped the step bench at its initial time point
        ("trouble with node vln#branch"), so the offset row had 29 of 30 values.

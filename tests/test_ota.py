@@ -9,7 +9,8 @@ import pytest
 
 from test_bench import CASES, MODELS, ROOT, corners, kit_env
 from withhold import bench
-from withhold.ota_figures import pm_from_overshoot, slew_from_tail_v_per_us, ugf_from_gm_mhz
+from withhold.ota_figures import pm_from_overshoot, settling_ns, slew_from_tail_v_per_us, ugf_from_gm_mhz
+from withhold.wrdata import read
 
 CELLS = ("ota", "ota_core", "bias_ws")
 
@@ -45,7 +46,10 @@ def ac_tt(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def step_tt(tmp_path_factory):
-    return run("ota_stepop", ota_env(tmp_path_factory.mktemp("step")))
+    env = ota_env(tmp_path_factory.mktemp("step"))
+    figures = run("ota_stepop", env)
+    figures["run"] = Path(env["SIGNOFF_DIR"])
+    return figures
 
 
 def test_ugf_against_gm_over_load(ac_tt):
@@ -88,3 +92,21 @@ def test_supply_currents_within_budget(tmp_path):
 def test_load_figures_by_hand():
     assert CC == pytest.approx(200.2, abs=0.1) and CS == pytest.approx(99.7, abs=0.1)
     assert math.isclose(CMFB_LOAD, 0.2999e-12, rel_tol=1e-3)
+
+
+
+def test_small_step_settles_fast(step_tt):
+    """The boosters' doublets leave no slow tail: 0.01 % of the 20 mV step within 20 ns."""
+    record = read(step_tt["run"] / "step_small.txt", ("vdiff",), "time")
+    settle = settling_ns(record["time"], record["vdiff"], 20e-9, 0.02, 1e-4)
+    print(f"small step settles to 0.01 % in {settle:.2f} ns")
+    assert settle < 20.0
+
+
+@pytest.mark.parametrize("corner", sorted(corners()))
+def test_boosters_at_every_corner(tmp_path, corner):
+    """Each booster's own open-loop gain and unity-gain frequency, loaded by its cascode's gate."""
+    figures = run("ota_booster", ota_env(tmp_path, corner))
+    print(" ".join(f"{name} {value:.1f}" for name, value in figures.items()))
+    assert figures["gain_n_db"] > 40 and figures["gain_p_db"] > 40
+    assert 20 < figures["ugf_n_mhz"] < 1000 and 20 < figures["ugf_p_mhz"] < 1000

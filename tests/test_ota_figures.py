@@ -588,3 +588,32 @@ def test_ngspice_swing_file_against_formula(tmp_path):
     header = (tmp_path / "run" / "swing.txt").read_text().splitlines()[0].split()
     assert header == ["v-sweep", "vin", "vdiff"]
     assert figures["vdiff_pp_v"] == pytest.approx(tanh_swing(1e4, 1.2), rel=2e-3)
+
+
+# Settling time
+
+def settling_record(tau: float, start: float = 10e-9, size: float = 0.02, points: int = 20001):
+    time = np.linspace(0, 200e-9, points)
+    value = np.where(time < start, 0.0, size * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+@pytest.mark.parametrize("tolerance", [1e-2, 1e-3])
+def test_settling_of_one_pole(tolerance):
+    time, value = settling_record(2e-9)
+    expected = 2.0 * math.log(1 / tolerance)
+    assert of.settling_ns(time, value, 10e-9, 0.02, tolerance) == pytest.approx(expected, abs=0.05)
+
+
+def test_settling_reads_the_slower_of_two_records_on_the_right_side():
+    fast, slow = settling_record(1e-9), settling_record(3e-9)
+    one = of.settling_ns(*fast, 10e-9, 0.02, 1e-3)
+    two = of.settling_ns(*slow, 10e-9, 0.02, 1e-3)
+    assert one < 7.0 < two
+
+
+def test_settling_that_never_ends_fails():
+    time, value = settling_record(2e-9)
+    value = value + 1e-4 * np.sin(2 * math.pi * 1e8 * time)
+    with pytest.raises(of.FigureError):
+        of.settling_ns(time, value, 10e-9, 0.02, 1e-4)

@@ -239,6 +239,22 @@ def small_step(time: np.ndarray, vdiff: np.ndarray, start: float, size: float,
     return {"overshoot_pct": overshoot, "pm_est_deg": pm_from_overshoot(overshoot)}
 
 
+def settling_ns(time: np.ndarray, value: np.ndarray, start: float, size: float,
+                tolerance: float) -> float:
+    """Time from the step until the output stays within tolerance times the step of its final level."""
+    before, after, _ = settled_step(time, value, start, size, "settling")
+    band = tolerance * abs(after - before)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    outside = np.nonzero((np.abs(value - after) > band) & (time > start))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= time[-1] - 0.2 * (time[-1] - start):
+        raise FigureError(f"settling: the output is still outside {tolerance:g} of the step in the "
+                          "record's last fifth")
+    return float((time[last + 1] - start) * 1e9)
+
+
 def edge_slew(time: np.ndarray, value: np.ndarray, start: float, before: float,
               after: float, name: str) -> float:
     """Slope from 10 % to 90 % of one output's own swing, in V/us.

@@ -163,8 +163,31 @@ at ff_hot_low, the hot crossing at the low supply.
 Each test fails past 20 %. The UGF by hand leaves out the cascodes' drain and the boosters'
 capacitance on the outputs, and the overshoot reads low because the loop has more than two poles.
 
-Not measured yet: the boosters' own unity-gain frequencies against the main UGF (the doublet
-rule of the plan), and the settling time of the reference's Table 1.
+## Boosters and settling
+
+The plan asks each booster's unity-gain frequency to sit above the main UGF and below its second
+pole, so that the pole-zero doublet a booster makes does not leave a slow settling tail. The
+boosters here are slower than that (run D, case `ota_booster`, each booster open-loop with its
+cascode's gate as the load):
+
+| corner | booster_n gain (dB) | booster_n UGF (MHz) | booster_p gain (dB) | booster_p UGF (MHz) | main UGF (MHz) |
+|---|---|---|---|---|---|
+| tt | 53.5 | 55.1 | 45.1 | 121.5 | 182.9 |
+| ss_hot | 53.2 | 54.6 | 44.7 | 102.0 | 155.0 |
+| ss_cold | 53.0 | 71.0 | 45.1 | 143.8 | 209.2 |
+| ff_cold | 52.7 | 59.0 | 45.4 | 151.4 | 220.4 |
+| sf | 53.3 | 56.4 | 45.1 | 117.3 | 183.8 |
+| fs | 53.7 | 53.8 | 45.0 | 125.7 | 180.7 |
+
+booster_n drives the gates of 16 fingers of 5 um by 0.5 um from a 5 uA input pair, and its
+unity-gain frequency is about a third of the main one. Its doublet still lies near 55 MHz, a
+time constant of about 3 ns. The 20 mV step of the unity-gain buffer settles to 0.01 % within
+10.8 ns at tt, 13.3 ns at ss_hot and 9.2 ns at ff_cold (run B's records; the tt figure is also
+checked by `test_small_step_settles_fast` in run D, which fails past 20 ns), so the doublets
+leave no tail that a 45 ns half period would see. The plan's rule itself is not met, and the
+item stays open in `signoff/pending` as plan/ota:booster_ugf. Meeting it would take about three
+times booster_n's current, over the 0.45 mA of `ota_core`, or smaller NMOS cascodes, which
+would take headroom from the output swing.
 
 ## Runs
 
