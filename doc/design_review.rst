@@ -12,7 +12,7 @@ No S/H circuit and no OTA layout exist yet, so the numbers in the failing cases 
 in ``signoff/primitives.toml``: the input pairs dp_n and dp_p, the cascode mirrors cm_n and
 cm_p, the capacitor array cap_array_sh and the sampling switch tg. Cases 3-8 were found while
 these were built and characterised (issue 3), case 9 with the A-DQS model (issue 4) and cases
-10-12 with the OTA's schematic (issue 10); their numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
+10-15 with the OTA's schematic (issue 10); their numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
 today. Where there is none, it names the step of the architecture's order of work (section 8)
 that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
 ``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
@@ -70,7 +70,7 @@ putting a row at risk.
      - ``benches/ac.sp.j2`` closes the loop as planned, and its own row vocm_err holds the
        output common mode within 5 mV (-0.11 mV worst on the schematic). The ``cmfb`` transient
        lets the SC CMFB alone settle the common mode from 100 mV off: its own rows read
-       2.60 mV and -0.03 mV at worst (``docs/ota-design.md``). Open on the layout as
+       1.07 mV and -0.01 mV at worst (``docs/ota-design.md``). Open on the layout as
        ota:spec:vocm_err, ota:spec:cmfb_cm and ota:spec:cmfb_tp (step 5).
    * - 4. Full-delay Q stage undefined (no Ch reset, no read instant, not ratio-free)
      - Without a Ch reset the stage integrates, y(n) = y(n-1) + (Cs/Ch) x(n), and 500 mV DC
@@ -113,8 +113,8 @@ putting a row at risk.
      - The margin is 180 deg plus the unwrapped phase at the UGF minus the phase at 10 Hz, and
        ``ac`` fails on more than one 0 dB crossing.
      - ``tests/test_ota_figures.py``: -190 deg at the UGF reads -10 deg, an inverted output
-       reads the same margin, two crossings and no crossing fail. At tt the margin (86.0 deg)
-       agrees with the small step's overshoot estimate (74.1 deg) within 20 %
+       reads the same margin, two crossings and no crossing fail. At tt the margin (86.3 deg)
+       agrees with the small step's overshoot estimate (74.2 deg) within 20 %
        (``tests/test_ota.py``). Open on the layout as ota:spec:phase_margin (step 5).
    * - 8. KLayout's LVS deck, named by the specification, never gated
      - signoff does LVS with Magic and netgen only, so a GDS that the kit's KLayout deck rejects
@@ -137,7 +137,7 @@ putting a row at risk.
        stores Vin - Vos and the offset cancels within 1/(A beta). Q holds Vos Cin (1/Ch - 1/Cs),
        zero to first order with Cs = Ch. The own rows held_error_i_mismatch and
        held_error_q_mismatch hold both outputs to 3 mV over 30 fixed-seed samples.
-     - The whole OTA now has an offset sigma of 3.28 mV over 30 samples at tt on the schematic
+     - The whole OTA now has an offset sigma of 3.25 mV over 30 samples at tt on the schematic
        (``docs/ota-design.md``), about 10 mV at 3 sigma, recorded as the stretch row offset
        and listed as stretch/ota:spec:offset. The two held rows are in
        ``signoff/sh_pair.toml`` and run with the ``held`` bench of step 7. Open as
@@ -180,8 +180,8 @@ putting a row at risk.
      - low
      - At least 50 V/us a side into 2.3 pF at ss_hot, a tail of at least 0.23 mA. The settling
        budget now has 7-10 ns of slewing and about 17 tau.
-     - The own row slew holds the ``step`` bench's figure: 57.0 V/us at ss_hot on the
-       schematic, with a tail of 0.344 mA there, and the slew rate at tt agrees with
+     - The own row slew holds the ``step`` bench's figure: 54.3 V/us at ss_hot on the
+       schematic, with a tail of 0.321 mA there, and the slew rate at tt agrees with
        I_tail / (2 C) within 10 % (``tests/test_ota.py``). Open on the layout as ota:spec:slew
        (step 5).
    * - Case 3 (issue 3). Coupling between the stages' capacitors in the array
@@ -254,13 +254,13 @@ putting a row at risk.
    * - Case 10 (issue 10). Booster bandwidth not yet set against the main loop
      - The plan puts each booster's unity-gain frequency above the main UGF and below the second
        pole, so that the pole-zero doublet it makes does not leave a slow settling tail.
-       booster_n reaches only 54-71 MHz and booster_p 102-151 MHz, under the main UGF of
-       155-220 MHz (``docs/ota-design.md``). A doublet under the UGF passes the ac rows and would
+       booster_n reaches only 54-69 MHz and booster_p 96-143 MHz, under the main UGF of
+       141-219 MHz (``docs/ota-design.md``). A doublet under the UGF passes the ac rows and would
        show only as slow settling in the held values.
      - medium
      - None in the circuit: meeting the rule takes about three times booster_n's current, over
-       the 0.45 mA of ota_core. The buffer's 20 mV step settles to 0.01 % within 13.3 ns at
-       tt, ss_hot and ff_cold, so the doublets near 55 MHz leave no tail in a 45 ns half period.
+       the 0.45 mA of ota_core. The buffer's 20 mV step settles to 0.01 % within 13.6 ns at
+       every corner, so the doublets near 55 MHz leave no tail in a 45 ns half period.
      - ``test_boosters_at_every_corner`` and ``test_small_step_settles_fast`` in
        ``tests/test_ota.py``. Open as plan/ota:booster_ugf until the rule is met or the plan
        changes it.
@@ -278,6 +278,42 @@ putting a row at risk.
      - low
      - The tgate generator draws it when ``ota_core`` is laid out (step 5).
      - Open as cell/ota_core:build.
+   * - Case 13 (issue 10). The input pair's headroom rested on an absolute IR drop
+     - VXREF was VOCM less 10 uA through rppd, whose sheet resistance moves about +-10 % between
+       res_bcs and res_wcs, a corner that the table never runs. With res_wcs at ff_hot_low the
+       input pair went into triode, and with the input common mode 0.1 V high the UGF fell to
+       82 MHz, under the 100 MHz row (a review probe, not kept).
+     - high
+     - VXREF now sits 0.3 V over a replica of the input pair at its current density, with its
+       gate at VOCM, so the pair's VDS follows its own VGS. Only the 0.3 V step still comes from
+       rppd. ``signoff/ota_crossings.toml`` adds four resistor crossings, and the worst margin
+       over every corner, crossing and resistor corner is 0.04 V (``docs/ota-design.md``).
+     - ``test_every_device_saturated_at_the_output_extremes`` and
+       ``test_every_stage_saturated_at_every_corner`` in ``tests/test_ota.py``; run E of
+       ``docs/ota-design.md`` at the resistor crossings.
+   * - Case 14 (issue 10). The CMFB's output common mode under mismatch
+     - The SC CMFB puts the difference between CMFB_TP and VBN onto the output common mode one to
+       one, and the tail's mismatch moves CMFB_TP. A review probe (an operating point with the
+       CMFB's steady state, 30 seeds at tt, not kept) gave a sigma of 4.45 mV and 6 of 30
+       samples outside the +-5 mV of the cmfb_cm row, which runs without mismatch.
+     - low
+     - None. A common-mode error of 10 mV stays far inside the +-0.1 V over which the gain row
+       gain_cm_offset holds 70 dB, and the S/H's held values are differential.
+     - The ``held`` bench of step 7 runs under mismatch (sh_pair:spec:held_error_i_mismatch and
+       sh_pair:spec:held_error_q_mismatch).
+   * - Case 15 (issue 10). A bench could read an OTA stuck in a latched state
+     - When every stepping method missed the operating point, ngspice took one from a
+       pseudo-transient and went on. In the cmfb bench (with a node named ``{vdd}`` left
+       floating), in the step bench at mismatch sample 23 and at points of the swing sweep at
+       sf, that state had the outputs near 0.8 V or on another branch, and figures were printed
+       from it.
+     - high
+     - The bench runner fails a run whose log says "source stepping failed". The OTA benches
+       start the operating point from the OTA's own node voltages, the cmfb bench takes its
+       operating point with the inputs at VOCM and the replica loop closed before it switches to
+       the buffer, and the swing sweep allows 200 iterations a point.
+     - ``test_op_that_every_stepping_missed_fails`` in ``tests/test_bench.py``; every OTA
+       bench at every corner, 30 samples of step at tt and the crossings ran without it.
 
 What the second review rests on
 -------------------------------

@@ -33,8 +33,8 @@ XBP1 YN VYREF GPN VBP VBN VCNB VCPB VDD VSS booster_p
 XBP2 YP VYREF GPP VBP VBN VCNB VCPB VDD VSS booster_p
 
 * PMOS loads
-XM7 YN VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=16
-XM8 YP VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=16
+XM7 YN VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=15
+XM8 YP VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=15
 
 * SC CMFB: Cc holds the common mode on CMFB_TP, Cs refreshes it every period
 XCCP OUTP CMFB_TP cap_cmim w=11.5u l=11.5u m=1

@@ -123,6 +123,14 @@ def test_failed_measure_line_alone_fails():
                            "figure: a_mv = 1\nfigure: b_ms = 2\n", ["a_mv", "b_ms"])
 
 
+def test_op_that_every_stepping_missed_fails():
+    out = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Warning: source stepping failed\nNote: Transient op finished successfully\n"
+           "figure: a = 1\n")
+    with pytest.raises(bench.BenchError, match="source stepping failed"):
+        bench.parse_output(out, ["a"])
+
+
 def test_title_is_not_an_error_line():
     out = "Circuit: * held: worst held error of the I output\nfigure: a_mv = 1\nfigure: b_ms = 2\n"
     assert bench.parse_output(out, ["a_mv", "b_ms"]) == {"a_mv": 1.0, "b_ms": 2.0}

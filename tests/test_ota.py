@@ -3,6 +3,7 @@
 import contextlib
 import io
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,12 +22,21 @@ CS = 1.5 * 8.1 ** 2 + 0.04 * 4 * 8.1
 CMFB_LOAD = (CC + CS) * 1e-15
 
 
+def crossings() -> dict[str, dict]:
+    with open(ROOT / "signoff" / "ota_crossings.toml", "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
 def ota_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
-    """The OTA's schematics at one corner, with the resistor and capacitor libraries signoff adds."""
-    env = kit_env(tmp_path, corner)
-    c = corners()[corner]
+    """The OTA's schematics at a corner of the table or a crossing, with the resistor and
+    capacitor libraries signoff adds."""
+    c = corners().get(corner) or crossings()[corner]
+    env = kit_env(tmp_path, "tt")
+    env.update(SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
+               SIGNOFF_TEMP=str(c["temp"]))
     header = Path(env["SIGNOFF_HEADER"])
-    header.write_text(header.read_text() + f".lib {MODELS}/cornerRES.lib res_typ\n"
+    header.write_text(f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}\n.temp {c['temp']}\n"
+                      f".param vdd={c['vdd']}\n.lib {MODELS}/cornerRES.lib res_{c.get('res', 'typ')}\n"
                       f".lib {MODELS}/cornerCAP.lib cap_{c.get('cap', 'typ')}\n")
     netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text() for cell in CELLS)
     Path(env["SIGNOFF_NETLIST"]).write_text(netlist)
@@ -82,8 +92,18 @@ def test_every_stage_saturated_at_every_corner(tmp_path, corner):
         assert margin > 0.05, f"{corner}: {name} has {margin:.3f} V of VDS over VDSAT"
 
 
-def test_supply_currents_within_budget(tmp_path):
-    figures = run("ota_current", ota_env(tmp_path))
+@pytest.mark.parametrize("corner", sorted(corners()) + sorted(crossings()))
+def test_every_device_saturated_at_the_output_extremes(tmp_path, corner):
+    """Outputs at VOCM +- 0.37 V, inputs at VOCM: the main devices and every booster device."""
+    figures = run("ota_extreme", ota_env(tmp_path, corner))
+    worst = sorted(figures.items(), key=lambda item: item[1])[:3]
+    print(", ".join(f"{name[2:]} {value:.3f}" for name, value in worst))
+    assert worst[0][1] > 0.03, f"{corner}: {worst[0][0][2:]} has {worst[0][1]:.3f} V of VDS over VDSAT"
+
+
+@pytest.mark.parametrize("corner", sorted(corners()))
+def test_supply_currents_within_budget(tmp_path, corner):
+    figures = run("ota_current", ota_env(tmp_path, corner))
     print(f"ota_core {figures['core_ma']:.3f} mA, bias_ws {figures['bias_ma']:.3f} mA")
     assert 0.30 < figures["core_ma"] <= 0.45
     assert 0.02 < figures["bias_ma"] <= 0.10

@@ -481,6 +481,18 @@ def test_swing_just_past_the_limit(pp, over):
     assert (figures["vdiff_pp_v"] >= 1.46) == over
 
 
+def test_swing_reads_through_one_noisy_step_at_the_edge():
+    """A single step whose difference the solver's noise lifts over the limit, just beyond the edge."""
+    vin, vdiff = tanh_sweep(points=4001)
+    clean = of.swing_range(vin, vdiff)["vdiff_pp_v"]
+    slope = np.abs(np.diff(vdiff) / np.diff(vin))
+    edge = int(np.nonzero(slope >= of.SWING_GAIN)[0][0])
+    noisy = vdiff.copy()
+    noisy[:edge - 2] -= 0.2 * (vdiff[edge - 2] - vdiff[edge - 3])
+    assert np.abs(np.diff(noisy) / np.diff(vin))[edge - 3] >= of.SWING_GAIN
+    assert of.swing_range(vin, noisy)["vdiff_pp_v"] == pytest.approx(clean, rel=2e-3)
+
+
 @pytest.mark.parametrize("case, says", [
     ("low gain", "gain at balance is 69.54 dB"),
     ("narrow sweep", "at an end of the sweep"),

@@ -35,6 +35,9 @@ ERROR_PATTERNS = [
     re.compile(r"is not available", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"\bunknown (subckt|device|model)\b", re.IGNORECASE),
+    # An operating point that every stepping method missed, which ngspice then takes from a
+    # pseudo-transient and can land in a latched state
+    re.compile(r"source stepping failed", re.IGNORECASE),
 ]
 
 # Run variables; every other SIGNOFF_* is a corner parameter

@@ -14,6 +14,7 @@ FIRST_HZ = 10.0                           # the ac sweep starts here, within 1 %
 MAX_PHASE_STEP_DEG = 90.0                 # between neighbouring ac points
 SWING_GAIN = 10 ** (70 / 20)              # 70 dB, 3162 V/V
 SWING_MIN_SEGMENTS = 10                   # sweep steps inside the swing range
+SWING_SPAN = 5                            # sweep steps in one gain difference
 STEP_SETTLED = 0.01                       # of the step, over the record's last fifth
 STEP_SIZE_ERROR = 0.10                    # a buffer's output step against its input step
 EDGES = {"rise": +1, "fall": -1}
@@ -321,7 +322,7 @@ def step_figures(run: Path) -> dict[str, float]:
 def swing_range(vin: np.ndarray, vdiff: np.ndarray, gain: float = SWING_GAIN) -> dict[str, float]:
     """vdiff_pp_v, the differential output range where |d vdiff / d vin| >= gain (70 dB).
 
-    The incremental gain of each sweep step is taken at the step's middle. The range is the one
+    The incremental gain is taken over SWING_SPAN sweep steps, at their middle. The range is the one
     run of steps at or above the gain that holds the balance point (where vdiff crosses zero),
     and its ends are interpolated linearly in gain. It fails when vdiff crosses zero other than
     once, when the gain is under the limit at balance, when the run reaches an end of the sweep,
@@ -336,9 +337,11 @@ def swing_range(vin: np.ndarray, vdiff: np.ndarray, gain: float = SWING_GAIN) ->
     if np.any(np.diff(vin) <= 0):
         raise FigureError("swing: vin does not rise from point to point")
 
-    # Incremental gain at each step's middle
-    slope = np.abs(np.diff(vdiff) / np.diff(vin))
-    middle = (vdiff[:-1] + vdiff[1:]) / 2
+    # Take the incremental gain over SWING_SPAN sweep steps, because the difference of one step
+    # carries the solver's noise, which near the limit flips single steps across it
+    span = min(SWING_SPAN, len(vin) - 1)
+    slope = np.abs((vdiff[span:] - vdiff[:-span]) / (vin[span:] - vin[:-span]))
+    middle = (vdiff[:-span] + vdiff[span:]) / 2
     high = slope >= gain
 
     # Balance point
@@ -349,7 +352,7 @@ def swing_range(vin: np.ndarray, vdiff: np.ndarray, gain: float = SWING_GAIN) ->
                           f"({vdiff.min():.4g} to {vdiff.max():.4g} V)")
     if len(balance) > 1:
         raise FigureError(f"swing: vdiff crosses zero {len(balance)} times")
-    centre = int(balance[0])
+    centre = min(max(int(balance[0]) - span // 2, 0), len(high) - 1)
     if not high[centre]:
         raise FigureError(f"swing: the gain at balance is {20 * np.log10(slope[centre]):.2f} dB, "
                           f"under {20 * np.log10(gain):.1f} dB")
