@@ -194,7 +194,8 @@ prints at every corner.
 
 `schematics/ota.spice` is the OTA of both S/Hs: `ota_core`, a gain-boosted telescopic fully
 differential amplifier with a switched-capacitor CMFB, and `bias_ws`, its wide-swing bias from a
-20 uA reference. Its inputs sit at VOCM = 1.65 V. `docs/ota-design.md` gives the circuit, the
+20 uA reference. Its inputs sit at VOCM = 1.65 V, and the VOCM pin drives only one gate in
+`bias_ws`. `docs/ota-design.md` gives the circuit, the
 sizes, the operating points and the figures per corner beside the reference's Table 1, and the
 sg13_hv gm/Id curves it was sized from (`python3 -m withhold.gmid docs/img` makes them).
 
