@@ -5,7 +5,7 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit f86256e1822d, 2026-12-22 | PASS | build/signoff/primitives/report.json (sha256 fc5d0bb9e915) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 488f6a341db2, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 8f11c779f023) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
