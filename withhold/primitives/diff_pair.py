@@ -5,9 +5,9 @@ from __future__ import annotations
 from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError, check_kit, check_mos
 from withhold.primitives.guard_ring import guard_ring, outer_ring
+from withhold.primitives.row import CW, row_geometry
 from withhold.rules import KIT, rule, snap, snap_up
 
-CW = rule("Cnt.a")                       # contact square
 M1W = CW + 2 * rule("M1.c1")             # Metal1 over a line of contacts, endcaps included
 VIA = 0.20                               # Magic's via1 area: a 0.19 um cut (V1.a) and its 5 nm border
 BUS = 0.50                               # Metal2 bus width
@@ -44,33 +44,11 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     name = name or f"diff_pair_{device}"
     diff, dcont = ("hvndiff", "hvndc") if nmos else ("hvpdiff", "hvpdc")
 
-    # Pitch along x, strip k left of gate k
+    # Row along x, strip k left of gate k
     gates = len(roles)
-    contact_height = CW + 2 * rule("Cnt.c")
-    narrow = w < contact_height - 1e-9
-    # A narrow finger gets wider strips (a dog bone) so that the contact has its Activ enclosure and
-    # the widened Activ keeps Gat.d from the gate.
-    strip = snap_up(CW + 2 * (rule("Cnt.f") if not narrow else rule("Gat.d") + rule("Cnt.c")))
-    pitch = snap(l + strip)
-
-    def strip_x(k: int) -> float:
-        return snap(k * pitch)
-
-    def gate_x(k: int) -> float:
-        return snap(k * pitch + strip)
-
-    length = snap(gates * pitch + strip)
-
-    # Contact band along y
-    if narrow:
-        mid = snap(w / 2)
-        band = Box(0, snap(mid - contact_height / 2), 0, snap(mid + contact_height / 2))
-        cont_y = (snap(mid - CW / 2), snap(mid + CW / 2))
-    else:
-        band = Box(0, 0, 0, w)
-        cont_y = (rule("Cnt.c"), snap(w - rule("Cnt.c")))
-    low = min(0.0, band.y1)
-    high = max(w, band.y2)
+    row = row_geometry(device, w, l, gates)
+    strip, length, narrow, band, cont_y = row.strip, row.length, row.narrow, row.band, row.cont_y
+    strip_x, gate_x = row.strip_x, row.gate_x
 
     # Strip and gate nets
     strip_net = {}
@@ -93,19 +71,14 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             tcl.paint(diff, Box(x1, band.y1, x2, band.y2))
 
     # Place gate buses below the row
-    m1_low = snap(cont_y[0] - rule("M1.c1"))
-    # The gate pad stays M1.b below the strips' Metal1, and its contact Cnt.e off the Activ.
-    pc_top = snap(min(m1_low - rule("M1.b") - rule("M1.c1"), low - rule("Cnt.e")))
-    pc = (snap(pc_top - CW), pc_top)
-    poly_low = snap(pc[0] - rule("Cnt.d"))
-    poly_high = snap(w + rule("Gat.c"))
+    m1_low, pc, poly_low, poly_high = row.m1_low, row.pc, row.poly_low, row.poly_high
     gate_bus_top = snap(pc[0] - rule("M1.c1") - BUS_GAP)
     gate_buses = {"INP": Box(0, gate_bus_top - BUS, length, gate_bus_top)}
     gate_buses["INN"] = gate_buses["INP"].moved(0, -(BUS + BUS_SPACE))
 
     # Place drain buses above the row, with TAIL between the drains so each drain sees the same
     # coupling to it
-    drain_bus_low = snap(max(high, poly_high) + BUS_GAP)
+    drain_bus_low = snap(row.top + BUS_GAP)
     drain_buses = {}
     for index, net in enumerate(("DP", "TAIL", "DN")):
         y1 = snap(drain_bus_low + index * (BUS + BUS_SPACE))

@@ -2,45 +2,15 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import ParameterError, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import TAP_WIDTH, guard_ring
+from withhold.primitives.row import Row, row_geometry
 from withhold.rules import KIT, rule, snap, snap_up
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
-
-
-@dataclass(frozen=True)
-class Row:
-    """One device's finger row in its own frame: Activ from y = 0 to w, x from 0 to length."""
-    device: str
-    w: float
-    l: float
-    fingers: int
-    strip: float
-    pitch: float
-    length: float
-    narrow: bool
-    band: Box
-    cont_y: tuple[float, float]
-    m1_low: float
-    pc: tuple[float, float]
-    poly_low: float
-    poly_high: float
-    top: float
-
-    def strip_x(self, k: int) -> float:
-        return snap(k * self.pitch)
-
-    def gate_x(self, k: int) -> float:
-        return snap(k * self.pitch + self.strip)
-
-    def pad_low(self) -> float:
-        return snap(self.pc[0] - rule("M1.c1"))
 
 
 def strip_nets(fingers: int) -> list[str]:
@@ -58,36 +28,6 @@ def _checked(device: str, w: float, l: float, fingers: int, side: str) -> dict:
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1 or fingers % 2 == 0:
         raise ParameterError(f"fingers_{side}: {fingers!r}; an odd count, at least 1, gives A and B equal diffusion")
     return limits
-
-
-def _row(device: str, w: float, l: float, fingers: int) -> Row:
-    contact_height = CW + 2 * rule("Cnt.c")
-    narrow = w < contact_height - 1e-9
-    # A narrow finger gets wider strips (a dog bone) so that the contact has its Activ enclosure and
-    # the widened Activ keeps Gat.d from the gate.
-    strip = snap_up(CW + 2 * (rule("Cnt.f") if not narrow else rule("Gat.d") + rule("Cnt.c")))
-    pitch = snap(l + strip)
-    length = snap(fingers * pitch + strip)
-
-    # Contact band along y
-    if narrow:
-        mid = snap(w / 2)
-        band = Box(0, snap(mid - contact_height / 2), 0, snap(mid + contact_height / 2))
-        cont_y = (snap(mid - CW / 2), snap(mid + CW / 2))
-    else:
-        band = Box(0, 0, 0, w)
-        cont_y = (rule("Cnt.c"), snap(w - rule("Cnt.c")))
-    low = min(0.0, band.y1)
-    high = max(w, band.y2)
-
-    # Gate pads below the row, M1.b under the strips' Metal1 and Cnt.e off the Activ
-    m1_low = snap(cont_y[0] - rule("M1.c1"))
-    pc_top = snap(min(m1_low - rule("M1.b") - rule("M1.c1"), low - rule("Cnt.e")))
-    pc = (snap(pc_top - CW), pc_top)
-    poly_low = snap(pc[0] - rule("Cnt.d"))
-    poly_high = snap(w + rule("Gat.c"))
-    return Row(device, w, l, fingers, strip, pitch, length, narrow, band, cont_y, m1_low, pc,
-               poly_low, poly_high, snap(max(high, poly_high)))
 
 
 def _via_in(bus: Box, x: float) -> Box:
@@ -141,7 +81,7 @@ def tgate(w_n: float, l_n: float, fingers_n: int, w_p: float, l_p: float, finger
     _checked(NMOS, w_n, l_n, fingers_n, "n")
     _checked(PMOS, w_p, l_p, fingers_p, "p")
     name = name or "tgate"
-    rows = {"n": _row(NMOS, w_n, l_n, fingers_n), "p": _row(PMOS, w_p, l_p, fingers_p)}
+    rows = {"n": row_geometry(NMOS, w_n, l_n, fingers_n), "p": row_geometry(PMOS, w_p, l_p, fingers_p)}
 
     # Align the rows' tops under the A and B buses
     top = max(row.top for row in rows.values())
