@@ -272,70 +272,86 @@ def test_dp_gm_holds_at_an_ota_input_common_mode(tmp_path):
         assert abs(step - base_gm) / base_gm < 0.02, f"dp_{pair}: {step} mS at 1.65 V, {base_gm} mS at 1.25 V"
 
 
-# Post functions, with a fake ngspice that writes ac.txt
+# Post functions, with a fake ngspice that writes ac.txt and ac_dc.txt
 
-def two_pole_ac(path: Path, garble: bool = False) -> Path:
-    """ac.txt of an 80 dB gain with poles at 10 kHz and 250 MHz, as wrdata writes it."""
-    frequency = np.logspace(1, 10, 181)
+AC_POST = "withhold.ota_figures.ac_figures"
+
+
+def two_pole_ac(folder: Path, garble: bool = False) -> dict[str, str]:
+    """ac.txt and ac_dc.txt of an 80 dB gain with poles at 10 kHz and 250 MHz in both states,
+    as wrdata writes them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(-2, 10, 241)
     h = 1e4 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 2.5e8))
-    rows = [" frequency         hre               him              "]
-    rows += [f"{f: .10e} {z.real: .10e} {z.imag: .10e} " for f, z in zip(frequency, h)]
+    rows = [" frequency         hre_phi1          him_phi1          hre_phi2          him_phi2"]
+    rows += [f"{f: .10e} {z.real: .10e} {z.imag: .10e} {z.real: .10e} {z.imag: .10e} "
+             for f, z in zip(frequency, h)]
     if garble:
         rows[90] = rows[90].replace("e", "#", 1)
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    (folder / "ac.txt").write_text("\n".join(rows) + "\n")
+    (folder / "ac_dc.txt").write_text(" v-sweep           vdiff_phi1        vdiff_phi2\n"
+                                      "-1.0e-04 -1.0e+00 -1.0e+00\n 1.0e-04 1.0e+00 1.0e+00\n")
+    return {name: str(folder / name) for name in ("ac.txt", "ac_dc.txt")}
 
 
 def test_post_figures_are_merged_in_declared_order(fake, tmp_path):
-    source = two_pole_ac(tmp_path / "source_ac.txt")
-    proc, _, run = fake("post_ok.out", template="post_ac",
-                        FAKE_NGSPICE_FILES=json.dumps({"ac.txt": str(source)}))
+    sources = two_pole_ac(tmp_path / "source")
+    proc, _, run = fake("post_ok.out", template="post_ac", FAKE_NGSPICE_FILES=json.dumps(sources))
     assert proc.returncode == 0, proc.stderr
-    assert "bench post_ac: post ac on" in proc.stderr
-    expected = ota_figures.ac_figures(run)
-    assert list(expected) == ["gain_db", "ugf_mhz", "pm_deg"]
-    assert proc.stdout == bench.format_figures({**expected, "vocm_err_mv": 0.42})
+    assert f"bench post_ac: post {AC_POST} on" in proc.stderr
+    expected = {**ota_figures.ac_figures(run), "vocm_err_mv": 0.42}
+    declared = bench.declared_figures((CASES / "post_ac.sp.j2").read_text())
+    assert sorted(declared) == sorted(expected)
+    assert proc.stdout == bench.format_figures({name: expected[name] for name in declared})
     assert expected["ugf_mhz"] == pytest.approx(93.6, abs=0.1)
 
 
 @pytest.mark.parametrize("template, out, garble, says", [
-    ("post_ac", "post_twice.out", False, "figure pm_deg printed by ngspice and given by post ac"),
-    ("post_ac", "post_ok.out", True, "post ac: .*ac.txt:91: .* is not a row of numbers"),
-    ("post_ac", "error.out", False, "post ac not run, because ngspice failed"),
-    ("post_undeclared", "post_ok.out", False, "figure gain_db given by post ac but not declared"),
+    ("post_ac", "post_twice.out", False, f"figure pm_deg printed by ngspice and given by post {AC_POST}"),
+    ("post_ac", "post_ok.out", True, f"post {AC_POST}: .*ac.txt:91: .* is not a row of numbers"),
+    ("post_ac", "error.out", False, f"post {AC_POST} not run, because ngspice failed"),
+    ("post_undeclared", "post_ok.out", False, f"figure gain_db given by post {AC_POST} but not declared"),
 ])
 def test_post_problems_fail_the_run(fake, tmp_path, template, out, garble, says):
-    source = two_pole_ac(tmp_path / "source_ac.txt", garble)
-    proc, _, _ = fake(out, template=template,
-                      FAKE_NGSPICE_FILES=json.dumps({"ac.txt": str(source)}))
+    sources = two_pole_ac(tmp_path / "source", garble)
+    proc, _, _ = fake(out, template=template, FAKE_NGSPICE_FILES=json.dumps(sources))
     assert proc.returncode == 1
     assert proc.stdout == ""
     assert re.search(says, proc.stderr), proc.stderr
 
 
 def test_post_never_reads_an_earlier_runs_file(fake, tmp_path):
-    (tmp_path / "run").mkdir()
-    two_pole_ac(tmp_path / "run" / "ac.txt")
+    two_pole_ac(tmp_path / "run")
     proc, _, run = fake("post_ok.out", template="post_ac")
     assert proc.returncode == 1
     assert proc.stdout == ""
-    assert "post ac: no file" in proc.stderr
-    assert not (run / "ac.txt").exists()
+    assert f"post {AC_POST}: no file" in proc.stderr
+    assert not (run / "ac.txt").exists() and not (run / "ac_dc.txt").exists()
 
 
 def test_post_declarations_are_checked(fake):
     assert bench.declared_post("* figures: a\n") is None
-    assert bench.declared_post("* figures: a\n* post: swing\n") == "swing"
-    for deck, says in [("* post: ac\n* post: step\n", "one '\\* post:' line, found 2"),
-                       ("* post: noise\n", "names no post function"),
-                       ("* post:\n", "names no post function")]:
+    assert bench.declared_post("* figures: a\n* post: withhold.ota_figures.swing_figures\n") == \
+        "withhold.ota_figures.swing_figures"
+    for deck, says in [("* post: withhold.a.b\n* post: withhold.c.d\n", "one '\\* post:' line, found 2"),
+                       ("* post: ac\n", "is not a function of the withhold package"),
+                       ("* post: os.system\n", "is not a function of the withhold package"),
+                       ("* post:\n", "is not a function of the withhold package")]:
         with pytest.raises(bench.BenchError, match=says):
             bench.declared_post(deck)
+
+    # Names that import nothing, or a function that is not marked as a post function
+    for name, says in [("withhold.nosuchmodule.figures", "No module named"),
+                       ("withhold.ota_figures.noise_figures", "names no post function"),
+                       ("withhold.ota_figures.ac_response", "names no post function")]:
+        with pytest.raises(bench.BenchError, match=says):
+            bench.load_post(name)
+    assert bench.load_post(AC_POST).reads == ("ac.txt", "ac_dc.txt")
 
     # An unknown post function stops the run before ngspice
     proc, calls, _ = fake("post_ok.out", template="post_unknown")
     assert proc.returncode == 1
-    assert "'* post: noise' names no post function" in proc.stderr
+    assert "'* post: withhold.ota_figures.noise_figures' names no post function" in proc.stderr
     assert not calls.exists()
 
 

@@ -6,11 +6,12 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from test_bench import CASES, MODELS, ROOT, corners, kit_env
 from withhold import bench
-from withhold.ota_figures import pm_from_overshoot, settling_ns, slew_from_tail_v_per_us, ugf_from_gm_mhz
+from withhold.ota_figures import settling_ns, slew_from_tail_v_per_us, small_step, ugf_from_gm_mhz
 from withhold.wrdata import read
 
 CELLS = ("ota", "ota_core", "bias_ws")
@@ -63,16 +64,43 @@ def step_tt(tmp_path_factory):
 
 
 def test_ugf_against_gm_over_load(ac_tt):
+    """The CMFB's switches in phi2 put Cs on the outputs beside Cc."""
     hand = ugf_from_gm_mhz(ac_tt["op_gm1_ms"] * 1e-3, 1e-12 + CMFB_LOAD)
-    print(f"UGF {ac_tt['ugf_mhz']:.1f} MHz, gm1/(2 pi CL) {hand:.1f} MHz")
-    assert abs(ac_tt["ugf_mhz"] - hand) / hand < 0.20
+    print(f"UGF in phi2 {ac_tt['ugf_phi2_mhz']:.1f} MHz, gm1/(2 pi CL) {hand:.1f} MHz")
+    assert abs(ac_tt["ugf_phi2_mhz"] - hand) / hand < 0.20
+
+
+def test_ugf_of_each_switch_state(ac_tt):
+    """In phi1 Cs leaves the outputs, so the UGF rises, by at most the ratio of the loads."""
+    bound = (1e-12 + CMFB_LOAD) / (1e-12 + CC * 1e-15)
+    ratio = ac_tt["ugf_phi1_mhz"] / ac_tt["ugf_phi2_mhz"]
+    print(f"UGF {ac_tt['ugf_phi1_mhz']:.1f} MHz in phi1, {ac_tt['ugf_phi2_mhz']:.1f} MHz in phi2, "
+          f"ratio {ratio:.4f}, at most {bound:.4f}")
+    assert 1 < ratio < bound
+    assert ac_tt["ugf_mhz"] == ac_tt["ugf_phi2_mhz"]
+    assert ac_tt["pm_deg"] == min(ac_tt["pm_phi1_deg"], ac_tt["pm_phi2_deg"])
+
+
+def test_overshoot_estimate_of_a_known_step():
+    """A second-order step of damping 0.5 overshoots 16.3 %, a phase margin of 51.8 deg by hand."""
+    time = np.linspace(0, 200e-9, 40001)
+    start, size, natural = 20e-9, 0.02, 2 * math.pi * 50e6
+    t = np.clip(time - start, 0, None)
+    damped = natural * math.sqrt(1 - 0.25)
+    vdiff = size * (1 - np.exp(-0.5 * natural * t) * (np.cos(damped * t)
+                                                       + 0.5 / math.sqrt(0.75) * np.sin(damped * t)))
+    figures = small_step(time, vdiff, start, size, +1)
+    print(f"overshoot {figures['overshoot_pct']:.3f} %, margin {figures['pm_est_deg']:.2f} deg")
+    assert figures["overshoot_pct"] == pytest.approx(16.30, abs=0.01)
+    assert figures["pm_est_deg"] == pytest.approx(51.83, abs=0.01)
 
 
 def test_phase_margin_against_the_step(ac_tt, step_tt):
-    estimate = pm_from_overshoot(step_tt["overshoot_pct"])
-    assert estimate == pytest.approx(step_tt["pm_est_deg"])
-    print(f"PM {ac_tt['pm_deg']:.1f} deg from ac, {estimate:.1f} deg from {step_tt['overshoot_pct']:.3f} % overshoot")
-    assert abs(ac_tt["pm_deg"] - estimate) / ac_tt["pm_deg"] < 0.20
+    """The step bench holds the CMFB's switches in phi2, so it is held to that state's margin."""
+    estimate = step_tt["pm_est_deg"]
+    print(f"PM in phi2 {ac_tt['pm_phi2_deg']:.1f} deg from ac, {estimate:.1f} deg from "
+          f"{step_tt['overshoot_pct']:.3f} % overshoot")
+    assert abs(ac_tt["pm_phi2_deg"] - estimate) / ac_tt["pm_phi2_deg"] < 0.20
 
 
 def test_slew_against_tail_over_load(step_tt):

@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-# The templates' sweep: 20 points a decade, 10 Hz to 10 GHz
-SWEEP = np.logspace(1, 10, 181)
+# The ac bench's sweep: 20 points a decade, 0.01 Hz to 10 GHz
+SWEEP = np.logspace(-2, 10, 241)
 
 
 # Two-pole open-loop gain
@@ -43,10 +43,10 @@ def two_pole_phase_deg(f, pole1, pole2, delay=0.0):
 
 
 def analytic(gain, pole1, pole2, delay=0.0):
-    """gain_db, ugf_mhz and pm_deg by the bench's definition, from the formulas."""
+    """gain_db at 10 Hz, ugf_mhz and pm_deg = 180 + the phase at the UGF, from the formulas."""
     ugf = two_pole_ugf(gain, pole1, pole2)
     gain_10 = gain / math.sqrt((1 + (10 / pole1) ** 2) * (1 + (10 / pole2) ** 2))
-    pm = 180 + two_pole_phase_deg(ugf, pole1, pole2, delay) - two_pole_phase_deg(10, pole1, pole2)
+    pm = 180 + two_pole_phase_deg(ugf, pole1, pole2, delay)
     return {"gain_db": 20 * math.log10(gain_10), "ugf_mhz": ugf / 1e6, "pm_deg": pm}
 
 
@@ -55,11 +55,16 @@ def design(gain_db, ugf, pm):
     gain = 10 ** (gain_db / 20)
     pole1, pole2 = ugf / gain, ugf
     for _ in range(200):
-        lag10 = math.degrees(math.atan(10 / pole1) + math.atan(10 / pole2))
-        second = 180 - pm - math.degrees(math.atan(ugf / pole1)) + lag10
+        second = 180 - pm - math.degrees(math.atan(ugf / pole1))
         pole2 = ugf / math.tan(math.radians(second))
         pole1 = ugf / math.sqrt(gain ** 2 / (1 + (ugf / pole2) ** 2) - 1)
     return gain, pole1, pole2
+
+
+def response(gain, pole1, pole2, frequency=SWEEP, **shape):
+    """ac_response of a two-pole gain, with its gain at DC."""
+    h = two_pole(frequency, gain, pole1, pole2, **shape)
+    return of.ac_response(frequency, h, shape.get("sign", 1.0) * gain)
 
 
 def check_close(figures, expected, ugf_rel=1e-3, pm_deg=0.05, gain_db=1e-6):
@@ -78,10 +83,21 @@ def write_wrdata(path: Path, columns: dict[str, np.ndarray]) -> Path:
     return path
 
 
-def write_ac(folder: Path, frequency=SWEEP, h=None) -> Path:
-    if h is None:
-        h = two_pole(frequency, *design(80, 130e6, 62))
-    return write_wrdata(folder / "ac.txt", {"frequency": frequency, "hre": h.real, "him": h.imag})
+def write_ac(folder: Path, frequency=SWEEP, phi1=None, phi2=None, dc=None) -> Path:
+    """ac.txt and ac_dc.txt of both switch states; dc gives each state's gain at DC."""
+    states = {"phi1": phi1, "phi2": phi2}
+    columns = {"frequency": frequency}
+    for state, h in states.items():
+        if h is None:
+            h = two_pole(frequency, *design(80, 130e6, 62))
+            states[state] = h
+        columns[f"hre_{state}"] = h.real
+        columns[f"him_{state}"] = h.imag
+    dc = dc or {state: 1e4 for state in states}
+    write_wrdata(folder / "ac_dc.txt", {"v-sweep": np.array([-1e-4, 0.0, 1e-4]),
+                                        **{f"vdiff_{state}": np.array([-1e-4, 0.0, 1e-4]) * dc[state]
+                                           for state in states}})
+    return write_wrdata(folder / "ac.txt", columns)
 
 
 # ac: figures against the formulas
@@ -91,9 +107,61 @@ def write_ac(folder: Path, frequency=SWEEP, h=None) -> Path:
 def test_ac_two_pole_against_formulas(gain_db, ugf, pm):
     print(f"ac: two poles for {gain_db} dB, {ugf / 1e6:g} MHz, {pm} deg")
     gain, pole1, pole2 = design(gain_db, ugf, pm)
-    figures = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
+    figures = response(gain, pole1, pole2)
     check_close(figures, analytic(gain, pole1, pole2))
-    check_close(figures, {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm}, gain_db=1e-3)
+    check_close(figures, {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm}, gain_db=1e-2)
+
+
+def test_ac_margin_is_taken_against_dc():
+    # A dominant pole at 400 Hz already turns the phase by 1.43 deg at 10 Hz, which a margin
+    # taken against the phase at 10 Hz would add
+    gain, pole1, pole2 = 3.6e5, 400.0, 1.4e9
+    figures = response(gain, pole1, pole2)
+    lag_at_10 = math.degrees(math.atan(10 / pole1))
+    print(f"ac: pm {figures['pm_deg']:.3f} deg, the phase at 10 Hz {-lag_at_10:.3f} deg")
+    assert lag_at_10 == pytest.approx(1.432, abs=1e-3)
+    check_close(figures, analytic(gain, pole1, pole2))
+
+
+@pytest.mark.parametrize("first_hz, lag_deg, ok", [
+    (0.01, 0.0014, True),
+    (0.69, 0.0988, True),
+    (0.71, 0.1017, False),
+    (10.0, 1.432, False),
+])
+def test_ac_first_point_must_sit_at_the_dc_phase(first_hz, lag_deg, ok):
+    # Dominant pole at 400 Hz: the first point lags DC by atan(f / 400 Hz)
+    gain, pole1, pole2 = 3.6e5, 400.0, 1.4e9
+    assert math.degrees(math.atan(first_hz / pole1)) == pytest.approx(lag_deg, abs=1e-4)
+    frequency = np.logspace(math.log10(first_hz), 10, 200)
+    if ok:
+        # 10 Hz falls between points here, so the gain is interpolated
+        check_close(response(gain, pole1, pole2, frequency), analytic(gain, pole1, pole2),
+                    gain_db=1e-3)
+    else:
+        with pytest.raises(FigureError, match="from its DC value 0 deg .*start the sweep lower"):
+            response(gain, pole1, pole2, frequency)
+
+
+def test_ac_first_point_against_the_dc_gain():
+    gain, pole1, pole2 = design(80, 130e6, 62)
+    h = two_pole(SWEEP, gain, pole1, pole2)
+    for dc, ok in [(gain * 10 ** (0.99 / 20), True), (gain * 10 ** (1.01 / 20), False),
+                   (gain * 10 ** (-1.01 / 20), False)]:
+        if ok:
+            of.ac_response(SWEEP, h, dc)
+        else:
+            with pytest.raises(FigureError, match="dB at DC"):
+                of.ac_response(SWEEP, h, dc)
+
+
+def test_ac_dc_sign_against_the_first_point():
+    # A DC sweep that reads an inverted gain where the sweep starts at 0 deg, and the reverse
+    gain, pole1, pole2 = design(80, 130e6, 62)
+    with pytest.raises(FigureError, match="from its DC value 180 deg"):
+        of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2), -gain)
+    with pytest.raises(FigureError, match="from its DC value 0 deg"):
+        of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2, sign=-1), gain)
 
 
 def test_ac_wrapped_phase_reads_negative_margin():
@@ -103,62 +171,62 @@ def test_ac_wrapped_phase_reads_negative_margin():
     delay = (190 + two_pole_phase_deg(ugf, pole1, pole2)) / (360 * ugf)
     h = two_pole(SWEEP, gain, pole1, pole2, delay=delay)
     assert math.degrees(np.angle(h[np.searchsorted(SWEEP, ugf)])) > 0
-    figures = of.ac_response(SWEEP, h)
+    figures = of.ac_response(SWEEP, h, gain)
     expected = analytic(gain, pole1, pole2, delay)
     assert expected["pm_deg"] == pytest.approx(-10, abs=0.1)
     # the delay's phase is linear in f, not log f, so interpolating it costs about 0.1 deg
     check_close(figures, expected, pm_deg=0.2)
 
 
-@pytest.mark.parametrize("turn_deg", [0.0, 1.0, -1.0])
+@pytest.mark.parametrize("turn_deg", [0.0, 0.05, -0.05])
 def test_ac_inverted_output_reads_the_same_margin(turn_deg):
-    # A turn of +1 deg puts the first point at -179 deg, so the phase wraps on the way down
+    # A turn of +0.05 deg puts the first point at -179.95 deg, so the phase wraps on the way down
     gain, pole1, pole2 = design(80, 130e6, 62)
-    true = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
-    inverted = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2, sign=-1,
-                                              turn_deg=turn_deg))
+    true = response(gain, pole1, pole2)
+    inverted = response(gain, pole1, pole2, sign=-1, turn_deg=turn_deg)
     for name in true:
-        assert inverted[name] == pytest.approx(true[name], abs=1e-9), name
+        assert inverted[name] == pytest.approx(true[name], abs=abs(turn_deg) + 1e-9), name
 
 
 def test_ac_two_crossings_fail():
-    h = two_pole(SWEEP, *design(80, 130e6, 62))
+    gain, pole1, pole2 = design(80, 130e6, 62)
+    h = two_pole(SWEEP, gain, pole1, pole2)
     h[-1] *= 1e5
     with pytest.raises(FigureError, match="crosses 0 dB 2 times"):
-        of.ac_response(SWEEP, h)
+        of.ac_response(SWEEP, h, gain)
 
     # A resonance above the UGF lifts the gain over 0 dB and back
     resonance = 1 / (1 - (SWEEP / 1e9) ** 2 + 1j * SWEEP / (1e9 * 300))
     with pytest.raises(FigureError, match="crosses 0 dB 3 times"):
-        of.ac_response(SWEEP, two_pole(SWEEP, *design(80, 130e6, 62)) * resonance)
+        of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2) * resonance, gain)
 
 
 def test_ac_gain_that_never_crosses_fails():
-    frequency = np.logspace(1, 6, 101)
+    frequency = np.logspace(-2, 6, 161)
     with pytest.raises(FigureError, match="never crosses 0 dB up to 1e\\+06 Hz"):
-        of.ac_response(frequency, two_pole(frequency, *design(80, 130e6, 62)))
+        response(*design(80, 130e6, 62), frequency)
     with pytest.raises(FigureError, match="under 0 dB"):
-        of.ac_response(SWEEP, two_pole(SWEEP, 0.5, 1e6, 1e8))
+        response(0.5, 1e6, 1e8)
 
 
-@pytest.mark.parametrize("first, ok", [(10.0, True), (10.09, True), (9.91, True), (10.2, False),
-                                       (9.8, False), (1.0, False)])
-def test_ac_first_point_must_be_10_hz(first, ok):
-    frequency = np.logspace(math.log10(first), 10, 181)
-    h = two_pole(frequency, *design(80, 130e6, 62))
-    if ok:
-        assert of.ac_response(frequency, h)["ugf_mhz"] == pytest.approx(130, rel=1e-3)
-    else:
-        with pytest.raises(FigureError, match="the sweep starts at"):
-            of.ac_response(frequency, h)
+@pytest.mark.parametrize("first, last, ok", [(0.01, 1e10, True), (9.99, 1e10, True),
+                                             (10.01, 1e10, False), (1e-3, 9.99, False)])
+def test_ac_sweep_must_hold_10_hz(first, last, ok):
+    frequency = np.geomspace(first, last, 241)
+    gain, pole1, pole2 = 1e4, 1e4, 2.5e8
+    if not ok:
+        with pytest.raises(FigureError, match="does not hold 10 Hz"):
+            response(gain, pole1, pole2, frequency)
+        return
+    check_close(response(gain, pole1, pole2, frequency), analytic(gain, pole1, pole2), gain_db=1e-3)
 
 
 def test_ac_sparse_sweep_fails_instead_of_guessing():
     # One point a decade over a double pole at 3.16 MHz: 1 and 10 MHz are 110 deg apart
-    frequency = np.logspace(1, 10, 10)
+    frequency = np.logspace(-2, 10, 13)
     h = 1e4 / (1 + 1j * frequency / 10 ** 6.5) ** 2
     with pytest.raises(FigureError, match="too far to unwrap"):
-        of.ac_response(frequency, h)
+        of.ac_response(frequency, h, 1e4)
 
 
 @pytest.mark.parametrize("case, figure, value, over", [
@@ -172,17 +240,50 @@ def test_ac_sparse_sweep_fails_instead_of_guessing():
 def test_ac_just_past_each_limit(case, figure, value, over):
     limit = {"gain_db": 70, "ugf_mhz": 100, "pm_deg": 55}[figure]
     gain, pole1, pole2 = design(*value)
-    figures = of.ac_response(SWEEP, two_pole(SWEEP, gain, pole1, pole2))
+    figures = response(gain, pole1, pole2)
     print(f"ac {case}: {figure} = {figures[figure]:.4f} against {limit}")
     check_close(figures, analytic(gain, pole1, pole2))
     assert (figures[figure] >= limit) == over
 
 
-# ac: the file
+def test_dc_gain_of_the_sweep():
+    assert of.dc_gain(np.array([-1e-7, 0, 1e-7]), np.array([-0.035, 0.0004, 0.036])) == \
+        pytest.approx(3.55e5)
+    for sweep, vdiff, says in [([1e-7], [0.03], "need at least 2"),
+                               ([1e-7, -1e-7], [0.03, -0.03], "does not rise"),
+                               ([-1e-7, 1e-7], [0.03, 0.03], "does not move"),
+                               ([-1e-7, 1e-7], [float("nan"), 0.03], "not finite")]:
+        with pytest.raises(FigureError, match=says):
+            of.dc_gain(np.array(sweep), np.array(vdiff))
+
+
+# ac: the worse of the two switch states
+
+@pytest.mark.parametrize("worse", ["phi1", "phi2"])
+@pytest.mark.parametrize("figure, better, poorer", [
+    ("gain_db", (85, 130e6, 62), (80, 130e6, 62)),
+    ("ugf_mhz", (80, 140e6, 62), (80, 120e6, 62)),
+    ("pm_deg", (80, 130e6, 66), (80, 130e6, 58)),
+])
+def test_ac_takes_the_worse_state(tmp_path, worse, figure, better, poorer):
+    other = {"phi1": "phi2", "phi2": "phi1"}[worse]
+    shapes = {worse: design(*poorer), other: design(*better)}
+    write_ac(tmp_path, **{state: two_pole(SWEEP, *shape) for state, shape in shapes.items()},
+             dc={state: shape[0] for state, shape in shapes.items()})
+    figures = of.ac_figures(tmp_path)
+    expected = analytic(*shapes[worse])
+    print(f"ac: {figure} worse in {worse}: {figures[figure]:.4f}")
+    assert figures[figure] == pytest.approx(expected[figure], rel=1e-3)
+    assert figures[f"ugf_{worse}_mhz"] == pytest.approx(analytic(*shapes[worse])["ugf_mhz"], rel=1e-3)
+    assert figures[f"pm_{other}_deg"] == pytest.approx(analytic(*shapes[other])["pm_deg"], abs=0.05)
+
+
+# ac: the files
 
 def test_ac_file_reads_like_the_response(tmp_path):
     gain, pole1, pole2 = design(80, 130e6, 62)
-    write_ac(tmp_path, h=two_pole(SWEEP, gain, pole1, pole2))
+    h = two_pole(SWEEP, gain, pole1, pole2)
+    write_ac(tmp_path, phi1=h, phi2=h, dc={"phi1": gain, "phi2": gain})
     check_close(of.ac_figures(tmp_path), analytic(gain, pole1, pole2), gain_db=1e-6)
 
 
@@ -206,7 +307,7 @@ def bad_ac(tmp_path: Path, case: str) -> None:
         path.write_text("".join(lines))
     elif case == "nan":
         words = lines[40].split()
-        lines[40] = f"{words[0]} nan {words[2]}\n"
+        lines[40] = " ".join([words[0], "nan"] + words[2:]) + "\n"
         path.write_text("".join(lines))
     elif case == "non-monotonic":
         lines[40], lines[41] = lines[41], lines[40]
@@ -214,11 +315,21 @@ def bad_ac(tmp_path: Path, case: str) -> None:
     elif case == "no header":
         path.write_text("".join(lines[1:]))
     elif case == "complex written whole":
-        path.write_text("".join([" frequency h h\n"] + lines[1:]))
+        path.write_text("".join([" frequency h_phi1 h_phi1 h_phi2 h_phi2\n"] + lines[1:]))
     elif case == "no him":
-        path.write_text("".join([lines[0].replace("him", "vim")] + lines[1:]))
+        path.write_text("".join([lines[0].replace("him_phi2", "vim_phi2")] + lines[1:]))
+    elif case == "one state":
+        path.write_text("".join(" ".join(line.split()[:3]) + "\n" for line in lines))
     elif case == "time scale":
         path.write_text("".join([lines[0].replace("frequency", "time")] + lines[1:]))
+    elif case == "no dc file":
+        (tmp_path / "ac_dc.txt").unlink()
+    elif case == "dc one point":
+        dc = (tmp_path / "ac_dc.txt").read_text().splitlines(keepends=True)
+        (tmp_path / "ac_dc.txt").write_text("".join(dc[:2]))
+    elif case == "dc no state":
+        dc = (tmp_path / "ac_dc.txt").read_text()
+        (tmp_path / "ac_dc.txt").write_text(dc.replace("vdiff_phi1", "vdiff_phi3"))
 
 
 @pytest.mark.parametrize("case, says", [
@@ -226,14 +337,18 @@ def bad_ac(tmp_path: Path, case: str) -> None:
     ("empty", "is empty"),
     ("header only", "holds 0 rows"),
     ("cut inside a line", "ends inside a line"),
-    ("short row", ":41: 2 values for 3 columns"),
+    ("short row", ":41: 2 values for 5 columns"),
     ("garbled value", ":41: .* is not a row of numbers"),
     ("nan", "not finite"),
     ("non-monotonic", ":42: frequency does not rise"),
     ("no header", "does not begin with frequency"),
     ("complex written whole", "a column name repeats"),
-    ("no him", "no column him"),
+    ("no him", "no column him_phi2"),
+    ("one state", "no column hre_phi2, him_phi2"),
     ("time scale", "does not begin with frequency"),
+    ("no dc file", "no file .*ac_dc.txt"),
+    ("dc one point", "holds 1 rows"),
+    ("dc no state", "no column vdiff_phi1"),
 ])
 def test_ac_bad_file_fails(tmp_path, case, says):
     print(f"ac file: {case}")
@@ -553,10 +668,10 @@ def test_cross_check_helpers():
     assert of.pm_from_overshoot(of.overshoot_from_damping(0.6)) == pytest.approx(59.2, abs=0.1)
 
 
-def test_post_dispatch():
-    assert set(of.POSTS) == set(of.FILES) == {"ac", "step", "swing"}
-    with pytest.raises(FigureError, match="no post function 'noise'"):
-        of.post("noise", Path("."))
+def test_post_functions_name_their_files():
+    assert of.ac_figures.reads == ("ac.txt", "ac_dc.txt")
+    assert of.step_figures.reads == ("step.txt", "step_small.txt", "step_large.txt")
+    assert of.swing_figures.reads == ("swing.txt",)
 
 
 # Real ngspice runs of behavioural decks, written by the templates' own wrdata lines
@@ -576,12 +691,19 @@ def real_env(tmp_path: Path, **params: str) -> dict[str, str]:
 
 
 @pytest.mark.parametrize("sign", ["1", "-1"])
-def test_ngspice_ac_file_against_formulas(tmp_path, sign):
-    figures = bench.run("ota_ac_twopole", real_env(tmp_path, sign=sign), CASES)
-    print(f"ngspice ac, sign {sign}: {figures}")
+@pytest.mark.parametrize("slow", ["phi1", "phi2"])
+def test_ngspice_ac_files_against_formulas(tmp_path, sign, slow):
+    # The state with the lower second pole has the lower UGF and margin
+    poles = {"phi1": 2.5e8, "phi2": 2.5e8}
+    poles[slow] = 2e8
+    figures = bench.run("ota_ac_twopole", real_env(tmp_path, sign=sign, pole_phi1=str(poles["phi1"]),
+                                                   pole_phi2=str(poles["phi2"])), CASES)
+    print(f"ngspice ac, sign {sign}, {slow} slower: {figures}")
     header = (tmp_path / "run" / "ac.txt").read_text().splitlines()[0].split()
-    assert header == ["frequency", "hre", "him"]
-    check_close(figures, analytic(1e4, 1e4, 2.5e8), gain_db=1e-4, ugf_rel=1e-3, pm_deg=0.05)
+    assert header == ["frequency", "hre_phi1", "him_phi1", "hre_phi2", "him_phi2"]
+    check_close(figures, analytic(1e4, 1e4, 2e8), gain_db=1e-4, ugf_rel=1e-3, pm_deg=0.05)
+    fast = {"phi1": "phi2", "phi2": "phi1"}[slow]
+    assert figures[f"pm_{fast}_deg"] == pytest.approx(analytic(1e4, 1e4, 2.5e8)["pm_deg"], abs=0.05)
 
 
 def test_ngspice_step_files_against_formulas(tmp_path):

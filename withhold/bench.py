@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import importlib
 import math
 import os
 import re
@@ -10,10 +11,11 @@ import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import jinja2
 
-from withhold import ota_figures
+from withhold.post import PostError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -21,6 +23,7 @@ BENCHES = ROOT / "benches"
 # Deck and output patterns
 FIGURES_DECL = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
 POST_DECL = re.compile(r"^\*\s*post:(.*)$", re.MULTILINE)
+POST_NAME = re.compile(r"^withhold(\.[A-Za-z_]\w*)+$")
 FIGURE_LINE = re.compile(r"^\s*figure:\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>.*?)\s*$")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
@@ -49,9 +52,9 @@ EPILOG = """\
 The corner comes from SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD
 and SIGNOFF_TEMP (all required), SIGNOFF_PROCESS, SIGNOFF_SEED and SIGNOFF_<PARAM>.
 The template declares its figures in one line '* figures: NAME ...' and prints each as
-'figure: NAME = VALUE'. A line '* post: ac|step|swing' has withhold.ota_figures give some of
-them from the files the run wrote. stdout gets 'NAME = VALUE' lines, or nothing when the run
-fails."""
+'figure: NAME = VALUE'. A line '* post: withhold.MODULE.FUNCTION' names a post function that
+gives some of them from the files the run wrote. stdout gets 'NAME = VALUE' lines, or nothing
+when the run fails."""
 
 
 class BenchError(Exception):
@@ -95,7 +98,7 @@ class Corner:
 
 
 def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
-    """The same bench and corner give the same text."""
+    """Render benches/BENCH.sp.j2 at a corner; the same bench and corner give the same text."""
     # Search the project's benches/ too, so that a test deck can extend dp.sp.j2.
     search = [str(benches)] + ([str(BENCHES)] if benches.resolve() != BENCHES else [])
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(search),
@@ -145,10 +148,24 @@ def declared_post(deck: str) -> str | None:
     if len(lines) > 1:
         raise BenchError(f"the deck may have one '* post:' line, found {len(lines)}")
     name = lines[0].strip()
-    if name not in ota_figures.POSTS:
-        raise BenchError(f"'* post: {name}' names no post function "
-                         f"(one of {', '.join(ota_figures.POSTS)})")
+    if not POST_NAME.match(name):
+        raise BenchError(f"'* post: {name}' is not a function of the withhold package "
+                         "(withhold.MODULE.FUNCTION)")
     return name
+
+
+def load_post(name: str) -> Callable:
+    """Import the post function withhold.MODULE.FUNCTION, which must carry the files it reads."""
+    module_name, _, function_name = name.rpartition(".")
+    try:
+        module = importlib.import_module(module_name)
+    except ImportError as exc:
+        raise BenchError(f"'* post: {name}': {exc}") from None
+    function = getattr(module, function_name, None)
+    if not callable(function) or not getattr(function, "reads", None):
+        raise BenchError(f"'* post: {name}' names no post function (one marked with "
+                         "withhold.post.post_function)")
+    return function
 
 
 def error_lines(output: str) -> list[str]:
@@ -165,9 +182,9 @@ def error_lines(output: str) -> list[str]:
 
 def parse_output(output: str, declared: list[str], given: dict[str, float] | None = None,
                  post: str | None = None) -> dict[str, float]:
-    """BenchError lists every problem found, not only the first.
+    """The declared figures of ngspice's output and a post function's, checked together.
 
-    given holds the post function's figures, and each declared figure must be printed or
+    BenchError lists every problem found, not only the first. given holds the post function's figures, and each declared figure must be printed or
     given, never both. With a post function named but nothing given (it did not run or
     failed), no figure is reported missing, because its own error says why."""
     # Collect error lines and figure lines
@@ -243,11 +260,12 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
     deck = render(bench, corner, benches)
     declared = declared_figures(deck)
     post = declared_post(deck)
+    post_run = load_post(post) if post else None
 
     # Write the deck into the run's folder
     corner.directory.mkdir(parents=True, exist_ok=True)
     # Remove the post function's files of an earlier run, so that they are never read as this one's
-    for name in ota_figures.FILES.get(post, ()):
+    for name in post_run.reads if post_run else ():
         (corner.directory / name).unlink(missing_ok=True)
     deck_path = corner.directory / f"{bench}.sp"
     deck_path.write_text(deck)
@@ -287,8 +305,8 @@ def run(bench: str, env: dict[str, str], benches: Path = BENCHES, ngspice: str =
     if post and not problems and not error_lines(proc.stdout):
         progress(bench, f"post {post} on {corner.directory}")
         try:
-            given = ota_figures.post(post, corner.directory)
-        except ota_figures.FigureError as exc:
+            given = post_run(corner.directory)
+        except PostError as exc:
             problems.append(f"post {post}: {exc}")
     elif post:
         problems.append(f"post {post} not run, because ngspice failed")

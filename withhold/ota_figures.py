@@ -9,9 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from withhold import wrdata
+from withhold.post import PostError, post_function
 
-FIRST_HZ = 10.0                           # the ac sweep starts here, within 1 %
+GAIN_HZ = 10.0                            # dc_gain is read here
+DC_PHASE_DEG = 0.1                        # the first ac point against the phase at DC
+DC_GAIN_DB = 1.0                          # the first ac point against the DC sweep's gain
 MAX_PHASE_STEP_DEG = 90.0                 # between neighbouring ac points
+STATES = ("phi1", "phi2")                 # the CMFB switches' states in the ac bench
 SWING_GAIN = 10 ** (70 / 20)              # 70 dB, 3162 V/V
 SWING_MIN_SEGMENTS = 10                   # sweep steps inside the swing range
 SWING_SPAN = 5                            # sweep steps in one gain difference
@@ -19,28 +23,22 @@ STEP_SETTLED = 0.01                       # of the step, over the record's last 
 STEP_SIZE_ERROR = 0.10                    # a buffer's output step against its input step
 EDGES = {"rise": +1, "fall": -1}
 
-# Files each post function reads from the run's folder
-FILES = {
-    "ac": ("ac.txt",),
-    "step": ("step.txt", "step_small.txt", "step_large.txt"),
-    "swing": ("swing.txt",),
-}
 STEP_KEYS = ("small_time_s", "small_size_v", "small_edge",
              "large_time_s", "large_size_v", "large_edge")
 STEP_LINE = re.compile(r"^\s*(?P<key>\w+)\s*=\s*(?P<value>\S+)\s*$")
 
 
-class FigureError(Exception):
+class FigureError(PostError):
     """An OTA bench output that gives no valid figure."""
 
 
 # Reading ngspice output
 
-def read_wrdata(path: Path, columns: tuple[str, ...], scale: str | None = None
-                ) -> dict[str, np.ndarray]:
-    """Columns of a wrdata file (withhold.wrdata), at least three rows."""
+def read_wrdata(path: Path, columns: tuple[str, ...], scale: str | None = None,
+                least_rows: int = 3) -> dict[str, np.ndarray]:
+    """Columns of a wrdata file (withhold.wrdata)."""
     try:
-        return wrdata.read(path, columns, scale, least_rows=3)
+        return wrdata.read(path, columns, scale, least_rows=least_rows)
     except wrdata.WrdataError as exc:
         raise FigureError(str(exc)) from None
 
@@ -83,35 +81,64 @@ def read_step_params(path: Path) -> dict[str, float | int]:
 
 # Open-loop gain
 
-def ac_response(frequency: np.ndarray, h: np.ndarray) -> dict[str, float]:
-    """gain_db, ugf_mhz and pm_deg of a differential open-loop gain H from 10 Hz up.
+def dc_gain(sweep: np.ndarray, vdiff: np.ndarray) -> float:
+    """Differential gain at DC, the slope from the first to the last point of a short DC sweep."""
+    sweep = np.asarray(sweep, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if sweep.shape != vdiff.shape or sweep.ndim != 1 or len(sweep) < 2:
+        raise FigureError(f"ac: {len(sweep)} DC inputs and {len(vdiff)} outputs, need at least 2 of each")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(vdiff))):
+        raise FigureError("ac: a DC value is not finite")
+    if sweep[-1] <= sweep[0]:
+        raise FigureError("ac: the DC sweep does not rise")
+    gain = float((vdiff[-1] - vdiff[0]) / (sweep[-1] - sweep[0]))
+    if gain == 0:
+        raise FigureError("ac: the output does not move in the DC sweep")
+    return gain
 
-    gain_db is |H| at the first point, which must be 10 Hz within 1 %. ugf_mhz is the one
-    frequency where |H| falls through 0 dB, interpolated linearly in dB against log f. Never
-    crossing, a gain under 0 dB at 10 Hz, or a second crossing fails.
 
-    pm_deg = 180 + (phase at the UGF - phase at 10 Hz), with the phase unwrapped point to point
-    from 10 Hz up, so that an inverted output (about +-180 deg at 10 Hz) reads the same margin
-    and a phase of -190 deg reads -190, not +170. The phase at the UGF is interpolated like the
-    frequency. Unwrapping assumes that the phase moves less than 90 deg between neighbouring
-    points up to the UGF (a pole moves it about 3.3 deg at 20 points a decade), and a larger
-    step fails rather than guessing its sign. Note that a dominant pole near 10 Hz makes
-    pm_deg read high by its phase at 10 Hz."""
+def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[str, float]:
+    """gain_db, ugf_mhz and pm_deg of a differential open-loop gain H, with its gain at DC.
+
+    gain_db is |H| at 10 Hz, interpolated in dB against log f. ugf_mhz is the one frequency where
+    |H| falls through 0 dB, interpolated the same way. Never crossing, a gain under 0 dB at the
+    first point, or a second crossing fails.
+
+    pm_deg = 180 + the phase at the UGF, taken against the phase at DC (0 deg, or 180 deg for an
+    inverted output, by the sign of gain_dc). The first point must lie within 0.1 deg of the DC
+    phase and 1 dB of the DC gain, or the sweep starts too close to the dominant pole. The phase
+    is unwrapped point to point from there, so a phase of -190 deg reads -190, not +170. A step
+    of more than 90 deg between neighbouring points up to the UGF fails rather than guessing its
+    sign (a pole moves it about 3.3 deg at 20 points a decade)."""
     frequency = np.asarray(frequency, dtype=float)
     h = np.asarray(h, dtype=complex)
     if frequency.shape != h.shape or frequency.ndim != 1 or len(frequency) < 3:
         raise FigureError(f"ac: {len(frequency)} frequencies and {len(h)} gains, "
                           "need at least 3 of each")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(h))):
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(h))) or not math.isfinite(gain_dc):
         raise FigureError("ac: a value is not finite")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise FigureError("ac: frequencies must be positive and rise from point to point")
-    if abs(frequency[0] - FIRST_HZ) > 0.01 * FIRST_HZ:
-        raise FigureError(f"ac: the sweep starts at {frequency[0]:.6g} Hz, not {FIRST_HZ:g} Hz")
+    if not frequency[0] <= GAIN_HZ <= frequency[-1]:
+        raise FigureError(f"ac: the sweep ({frequency[0]:.6g} to {frequency[-1]:.6g} Hz) "
+                          f"does not hold {GAIN_HZ:g} Hz")
     magnitude = np.abs(h)
-    if np.any(magnitude == 0):
-        raise FigureError(f"ac: |H| is zero at {frequency[np.argmin(magnitude)]:.6g} Hz")
+    if np.any(magnitude == 0) or gain_dc == 0:
+        raise FigureError("ac: a gain is zero")
     db = 20 * np.log10(magnitude)
+    log_f = np.log10(frequency)
+
+    # Hold the first point to DC
+    dc_phase = 0.0 if gain_dc > 0 else math.pi
+    first = math.remainder(float(np.angle(h[0])) - dc_phase, 2 * math.pi)
+    if abs(math.degrees(first)) > DC_PHASE_DEG:
+        raise FigureError(f"ac: the phase at {frequency[0]:.6g} Hz is {math.degrees(first):+.3f} deg "
+                          f"from its DC value {math.degrees(dc_phase):.0f} deg (limit "
+                          f"{DC_PHASE_DEG:g} deg); start the sweep lower")
+    dc_db = 20 * math.log10(abs(gain_dc))
+    if abs(db[0] - dc_db) > DC_GAIN_DB:
+        raise FigureError(f"ac: the gain at {frequency[0]:.6g} Hz is {db[0]:.2f} dB against "
+                          f"{dc_db:.2f} dB at DC")
 
     # Find the one 0 dB crossing
     if db[0] < 0:
@@ -134,23 +161,48 @@ def ac_response(frequency: np.ndarray, h: np.ndarray) -> dict[str, float]:
         raise FigureError(f"ac: the phase moves {steps[at]:.1f} deg between {frequency[at]:.6g} "
                           f"and {frequency[at + 1]:.6g} Hz, too far to unwrap; sweep more "
                           "points a decade")
+    phase = phase - phase[0] + first
 
-    # Interpolate at 0 dB
+    # Interpolate at 10 Hz and at 0 dB
+    gain = float(np.interp(math.log10(GAIN_HZ), log_f, db))
     fraction = db[low] / (db[low] - db[high])
-    log_f = np.log10(frequency)
     ugf = 10 ** (log_f[low] + fraction * (log_f[high] - log_f[low]))
     phase_ugf = phase[low] + fraction * (phase[high] - phase[low])
-    pm = 180.0 + math.degrees(phase_ugf - phase[0])
-    return {"gain_db": float(db[0]), "ugf_mhz": float(ugf / 1e6), "pm_deg": float(pm)}
+    pm = 180.0 + math.degrees(phase_ugf)
+    return {"gain_db": gain, "ugf_mhz": float(ugf / 1e6), "pm_deg": float(pm)}
 
 
+@post_function("ac.txt", "ac_dc.txt")
 def ac_figures(run: Path) -> dict[str, float]:
-    """Figures of ac.txt (frequency, hre, him) in the run's folder."""
-    vectors = read_wrdata(Path(run) / "ac.txt", ("hre", "him"), scale="frequency")
-    try:
-        return ac_response(vectors["frequency"], vectors["hre"] + 1j * vectors["him"])
-    except FigureError as exc:
-        raise FigureError(f"{Path(run) / 'ac.txt'}: {exc}") from None
+    """Figures of both CMFB switch states, from ac.txt (frequency, then hre_STATE and him_STATE)
+    and ac_dc.txt (v-sweep, then vdiff_STATE).
+
+    gain_db, ugf_mhz and pm_deg are the worse of the two states; ugf_STATE_mhz and pm_STATE_deg
+    give each state's own."""
+    run = Path(run)
+    columns = tuple(f"{part}_{state}" for state in STATES for part in ("hre", "him"))
+    vectors = read_wrdata(run / "ac.txt", columns, scale="frequency")
+    sweep = read_wrdata(run / "ac_dc.txt", tuple(f"vdiff_{state}" for state in STATES),
+                        scale="v-sweep", least_rows=2)
+
+    # Read each state
+    states = {}
+    for state in STATES:
+        try:
+            gain_dc = dc_gain(sweep["v-sweep"], sweep[f"vdiff_{state}"])
+            states[state] = ac_response(vectors["frequency"],
+                                        vectors[f"hre_{state}"] + 1j * vectors[f"him_{state}"],
+                                        gain_dc)
+        except FigureError as exc:
+            raise FigureError(f"{run / 'ac.txt'}, {state}: {exc}") from None
+
+    # Take the worse of the two
+    figures = {name: min(states[state][name] for state in STATES)
+               for name in ("gain_db", "ugf_mhz", "pm_deg")}
+    for state in STATES:
+        figures[f"ugf_{state}_mhz"] = states[state]["ugf_mhz"]
+        figures[f"pm_{state}_deg"] = states[state]["pm_deg"]
+    return figures
 
 
 # Step response
@@ -224,7 +276,7 @@ def small_step(time: np.ndarray, vdiff: np.ndarray, start: float, size: float,
     The overshoot is the furthest excursion past the final level after the step, over the
     output step. The buffer must step by the input's size within 10 %, in the edge's direction.
     An overshoot no larger than the record's residual motion fails, because the estimate needs
-    one (without it the margin is over 76.3 deg, zeta >= 1)."""
+    one (without it the loop is at least critically damped)."""
     before, after, motion = settled_step(time, vdiff, start, size, "small step")
     step = after - before
     if step * edge <= 0 or abs(abs(step) - size) > STEP_SIZE_ERROR * size:
@@ -234,8 +286,8 @@ def small_step(time: np.ndarray, vdiff: np.ndarray, start: float, size: float,
     peak = float(np.max(edge * np.asarray(vdiff)[later]))
     if peak - edge * after <= motion:
         raise FigureError(f"small step: no overshoot above the record's residual motion "
-                          f"({motion * 1e3:.3g} mV), so the phase margin (over 76 deg) cannot "
-                          "be estimated from it")
+                          f"({motion * 1e3:.3g} mV), so the phase margin (over "
+                          f"{pm_from_damping(1.0):.1f} deg) cannot be estimated from it")
     overshoot = 100 * (peak - edge * after) / abs(step)
     return {"overshoot_pct": overshoot, "pm_est_deg": pm_from_overshoot(overshoot)}
 
@@ -302,6 +354,7 @@ def large_step(time: np.ndarray, voutp: np.ndarray, voutn: np.ndarray, start: fl
     return {"slew_v_per_us": min(slews)}
 
 
+@post_function("step.txt", "step_small.txt", "step_large.txt")
 def step_figures(run: Path) -> dict[str, float]:
     """Figures of step_small.txt (time, vdiff) and step_large.txt (time, voutp, voutn), with
     the step times, sizes and edges of step.txt."""
@@ -382,6 +435,7 @@ def swing_range(vin: np.ndarray, vdiff: np.ndarray, gain: float = SWING_GAIN) ->
     return {"vdiff_pp_v": float(abs(end(last, last + 1) - end(first, first - 1)))}
 
 
+@post_function("swing.txt")
 def swing_figures(run: Path) -> dict[str, float]:
     """Figures of swing.txt (the sweep's scale, then vin and vdiff)."""
     vectors = read_wrdata(Path(run) / "swing.txt", ("vin", "vdiff"))
@@ -404,25 +458,6 @@ def ugf_from_gm_mhz(gm1: float, load: float) -> float:
 def slew_from_tail_v_per_us(tail: float, load: float) -> float:
     """I_tail / (2 C), the slew rate of each output of the fully differential telescopic OTA.
 
-    With the input pair fully steered, one input device sinks the whole tail current while its
-    PMOS load still sources I_tail / 2, so that output falls at I_tail / (2 C), and the other
-    output, whose input device is off, rises on its PMOS load's I_tail / 2 at the same rate.
-    The differential output slews at I_tail / C, and the output common mode stays put. I_tail / C
-    a side would hold only for a mirror-loaded single-ended output."""
+    Each PMOS load keeps its half of the tail current while the pair is fully steered, so each
+    output slews at half the tail current over its own load."""
     return tail / (2 * load) / 1e6
-
-
-# Post functions of the bench runner
-
-POSTS = {"ac": ac_figures, "step": step_figures, "swing": swing_figures}
-
-
-def post(name: str, run: Path) -> dict[str, float]:
-    """Run one post function on a run's folder; every figure must be a finite number."""
-    if name not in POSTS:
-        raise FigureError(f"no post function {name!r} (one of {', '.join(POSTS)})")
-    figures = POSTS[name](Path(run))
-    for figure, value in figures.items():
-        if not math.isfinite(value):
-            raise FigureError(f"post {name}: figure {figure} is not finite ({value!r})")
-    return figures

@@ -1,35 +1,44 @@
-* ota_ac_twopole: behavioural two-pole OTA through the ac post function
-* figures: gain_db ugf_mhz pm_deg
-* post: ac
+* ota_ac_twopole: behavioural two-pole OTA in two switch states through the ac post function
+{%- import "ota.j2" as ota %}
+{%- set poles = {"phi1": params.pole_phi1 | default(2.5e8) | float, "phi2": params.pole_phi2 | default(2e8) | float} %}
+* figures: gain_db ugf_mhz pm_deg ugf_phi1_mhz ugf_phi2_mhz pm_phi1_deg pm_phi2_deg
+* post: withhold.ota_figures.ac_figures
 .include {{ header }}
 .include {{ netlist }}
 
-* Differential input about 1.65 V
-VCM cm 0 1.65
+* Differential input about VOCM
+VCM cm 0 {{ ota.vocm }}
 VID id 0 dc 0 ac 1
 EINP inp cm id 0 0.5
 EINN inn cm id 0 -0.5
+{%- for state, pole in poles.items() %}
 
-* Gain 80 dB, poles at 10 kHz and 250 MHz
-EA a1 0 inp inn 10000
-R1 a1 b1 1k
-C1 b1 0 15.9154943n
-EB a2 0 b1 0 1
-R2 a2 b2 1k
-C2 b2 0 0.636619772p
+* {{ state }}: gain 80 dB, poles at 10 kHz and {{ "%g" % pole }} Hz
+EA{{ state }} a1{{ state }} 0 inp inn 10000
+R1{{ state }} a1{{ state }} b1{{ state }} 1k
+C1{{ state }} b1{{ state }} 0 15.9154943n
+EB{{ state }} a2{{ state }} 0 b1{{ state }} 0 1
+R2{{ state }} a2{{ state }} b2{{ state }} 1k
+C2{{ state }} b2{{ state }} 0 {{ 1 / (2 * 3.141592653589793 * 1e3 * pole) }}
 
 * Outputs, swapped when sign is -1
-EOUTP outp cm b2 0 {{ 0.5 * params.sign|float }}
-EOUTN outn cm b2 0 {{ -0.5 * params.sign|float }}
+EOUTP{{ state }} outp{{ state }} cm b2{{ state }} 0 {{ 0.5 * params.sign|float }}
+EOUTN{{ state }} outn{{ state }} cm b2{{ state }} 0 {{ -0.5 * params.sign|float }}
+{%- endfor %}
 
 .control
 set num_threads=1
-ac dec 20 10 10g
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let hre = real(h)
-let him = imag(h)
 set wr_vecnames
 set wr_singlescale
-wrdata ac.txt hre him
+dc vid -1e-4 1e-4 1e-4
+let vdiff_phi1 = v(outpphi1) - v(outnphi1)
+let vdiff_phi2 = v(outpphi2) - v(outnphi2)
+wrdata ac_dc.txt vdiff_phi1 vdiff_phi2
+ac dec 20 0.01 10g
+{%- for state in poles %}
+let hre_{{ state }} = real(v(outp{{ state }}) - v(outn{{ state }}))
+let him_{{ state }} = imag(v(outp{{ state }}) - v(outn{{ state }}))
+{%- endfor %}
+wrdata ac.txt hre_phi1 him_phi1 hre_phi2 him_phi2
 .endc
 .end

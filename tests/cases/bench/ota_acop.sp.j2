@@ -3,17 +3,17 @@
 {% set devices = [("m1", "nmos"), ("mt", "nmos"), ("m3", "nmos"), ("m5", "pmos"), ("m7", "pmos")] %}
 {% set extra = ["op_gm1_ms", "op_tail_ua", "v_tail_v", "v_x_v", "v_y_v", "v_tp_v"] %}
 {% for name, kind in devices %}{% set _ = extra.append("margin_" ~ name ~ "_v") %}{% endfor %}
-{% block figures %}* figures: gain_db ugf_mhz pm_deg vocm_err_mv {{ extra | join(" ") }}
+{% block figures %}{{ super().rstrip() }} {{ extra | join(" ") }}
 {% endblock %}
 {% block setup %}
-let op_gm1_ms = 1e3*@n.xdut.xcore.xm1.nsg13_hv_nmos[gm]
-let op_tail_ua = 1e6*@n.xdut.xcore.xmt.nsg13_hv_nmos[ids]
-let v_tail_v = v(xdut.xcore.tail)
-let v_x_v = v(xdut.xcore.xn)
-let v_y_v = v(xdut.xcore.yn)
-let v_tp_v = v(cmfb)
+let op_gm1_ms = 1e3*@n.xdut2.xcore.xm1.nsg13_hv_nmos[gm]
+let op_tail_ua = 1e6*@n.xdut2.xcore.xmt.nsg13_hv_nmos[ids]
+let v_tail_v = v(xdut2.xcore.tail)
+let v_x_v = v(xdut2.xcore.xn)
+let v_y_v = v(xdut2.xcore.yn)
+let v_tp_v = v(cmfb2)
 {%- for name, kind in devices %}
-let margin_{{ name }}_v = abs(@n.xdut.xcore.x{{ name }}.nsg13_hv_{{ kind }}[vds]) - abs(@n.xdut.xcore.x{{ name }}.nsg13_hv_{{ kind }}[vdss])
+let margin_{{ name }}_v = abs(@n.xdut2.xcore.x{{ name }}.nsg13_hv_{{ kind }}[vds]) - abs(@n.xdut2.xcore.x{{ name }}.nsg13_hv_{{ kind }}[vdss])
 {%- endfor %}
 {%- for name in extra %}
 echo "figure: {{ name }} = $&{{ name }}"

@@ -1,9 +1,10 @@
 * ota_booster: open-loop gain of booster_n and booster_p, each loaded by its cascode's gate
+{%- import "ota.j2" as ota %}
 * figures: gain_n_db ugf_n_mhz gain_p_db ugf_p_mhz
 .include {{ header }}
 .include {{ netlist }}
 
-.param vocm=1.65
+.param vocm={{ ota.vocm }}
 VDD vdd 0 {vdd}
 VOCM vocm 0 {vocm}
 IREF vdd iref 20u

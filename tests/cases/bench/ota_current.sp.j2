@@ -1,9 +1,10 @@
 * ota_current: supply current of ota_core and of bias_ws, each on its own supply
+{%- import "ota.j2" as ota %}
 * figures: core_ma bias_ma
 .include {{ header }}
 .include {{ netlist }}
 
-.param vocm=1.65
+.param vocm={{ ota.vocm }}
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 VOCM vocm 0 {vocm}

@@ -1,6 +1,7 @@
 * ota_step_model: behavioural buffer steps through the step post function
+{%- import "ota.j2" as ota %}
 * figures: overshoot_pct pm_est_deg slew_v_per_us
-* post: step
+* post: withhold.ota_figures.step_figures
 .include {{ header }}
 .include {{ netlist }}
 
@@ -11,13 +12,13 @@ LS s1 s2 250n
 CS s2 0 10.1321184p
 ESP sp cm s2 0 0.5
 ESN sn cm s2 0 -0.5
-VCM cm 0 1.65
+VCM cm 0 {{ ota.vocm }}
 
 * Large step: 1 V at 10 ns into slew-limited outputs, 2.3 pF a side
 VLARGE inl 0 PULSE(-0.5 0.5 10n 10p 10p 1 2)
-BP 0 outp I = max(min(2m*(1.65 + v(inl)/2 - v(outp)), 115u), -115u)
+BP 0 outp I = max(min(2m*({{ ota.vocm }} + v(inl)/2 - v(outp)), 115u), -115u)
 CP outp 0 2.3p IC=1.4
-BN 0 outn I = max(min(2m*(1.65 - v(inl)/2 - v(outn)), 100u), -100u)
+BN 0 outn I = max(min(2m*({{ ota.vocm }} - v(inl)/2 - v(outn)), 100u), -100u)
 CN outn 0 2.3p IC=1.9
 
 .control

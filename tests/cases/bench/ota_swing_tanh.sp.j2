@@ -1,11 +1,12 @@
 * ota_swing_tanh: behavioural tanh transfer through the swing post function
+{%- import "ota.j2" as ota %}
 * figures: vdiff_pp_v
-* post: swing
+* post: withhold.ota_figures.swing_figures
 .include {{ header }}
 .include {{ netlist }}
 
-* Differential input about 1.65 V
-VCM cm 0 1.65
+* Differential input about VOCM
+VCM cm 0 {{ ota.vocm }}
 VID id 0 dc 0
 EINP inp cm id 0 0.5
 EINN inn cm id 0 -0.5

@@ -1,6 +1,6 @@
 * post_undeclared: the ac post function's figures not declared
 * figures: vocm_err_mv
-* post: ac
+* post: withhold.ota_figures.ac_figures
 .include {{ header }}
 .include {{ netlist }}
 .end

@@ -1,0 +1,32 @@
+{#- OTA bench parts: VOCM, supplies, switch states, the common-mode loop and start-up nodesets #}
+{%- set vocm = 1.65 %}
+
+{%- macro supplies() -%}
+* Supplies and references
+.param vocm={{ vocm }}
+VDD vdd 0 {vdd}
+VOCM vocm 0 {vocm}
+{%- endmacro %}
+
+{#- PHI1 PHI1B PHI2 PHI2B of an OTA whose CMFB switches stand still in one phase #}
+{%- macro phases(state) -%}
+{{ {1: "vdd 0 0 vdd", 2: "0 vdd vdd 0"}[state] }}
+{%- endmacro %}
+
+{#- With its switches still, the SC CMFB node has no DC path. An ideal replica closes the
+    common-mode loop through 1 GH instead, a short at DC and open at every frequency of interest. #}
+{%- macro cm_loop(name, outp, outn, cmfb) -%}
+B{{ name }} {{ cmfb }}i 0 V = max(0, min({vdd}, 0.9 + 1000*((v({{ outp }}) + v({{ outn }}))/2 - v(vocm))))
+L{{ name }} {{ cmfb }}i {{ cmfb }} 1e9
+{%- endmacro %}
+
+{#- From far away ngspice can settle on a latched state with the outputs near 0.8 V, so every
+    operating point starts near the OTA's own #}
+{%- macro nodesets(instance, outp, outn, cmfb, cmfb_start=0.9) -%}
+.nodeset v({{ outp }})={vocm} v({{ outn }})={vocm} v({{ cmfb }})={{ cmfb_start }}
+.nodeset {% for node in ("xn", "xp") %}v({{ instance }}.xcore.{{ node }})=1.0 {% endfor -%}
+{% for node in ("yn", "yp") %}v({{ instance }}.xcore.{{ node }})={vdd-0.55} {% endfor -%}
+{% for node in ("gcn", "gcp") %}v({{ instance }}.xcore.{{ node }})=2.0 {% endfor -%}
+{% for node in ("gpn", "gpp") %}v({{ instance }}.xcore.{{ node }})=1.6 {% endfor -%}
+v({{ instance }}.xcore.tail)=0.69 v({{ instance }}.vbn)=0.81 v({{ instance }}.vbp)={vdd-1.05} v({{ instance }}.vxref)=1.0
+{%- endmacro %}
