@@ -1,13 +1,4 @@
 * bias_ws: wide-swing bias of the OTAs and their boosters, from one reference current
-* Ports
-*   IREF          reference current in, 20 uA, into an NMOS diode
-*   VOCM          output common mode; it drives one gate and draws no current
-*   VBP, VBN      PMOS and NMOS current-source gates, 10 uA per 5 um / 1 um finger; VBN is
-*                 also the CMFB's reference for the tail gate
-*   VCNB, VCPB    booster cascode gates
-*   VXREF         0.3 V over a replica of the input pair's source, the NMOS cascode source
-*   VYREF         VDD less about 0.66 V, the PMOS cascode source
-*   VDD, VSS
 .subckt bias_ws IREF VOCM VBP VBN VCNB VCPB VXREF VYREF VDD VSS
 
 * Reference and the PMOS current-source bias

@@ -1,12 +1,4 @@
 * cap_array_sh: the S/H pair's six 1 pF capacitors
-* Ports
-*   CSIP_T, CSIP_B  I stage Cs+, top and bottom plate
-*   CSIN_T, CSIN_B  I stage Cs-
-*   CSQP_T, CSQP_B  Q stage Cs+
-*   CSQN_T, CSQN_B  Q stage Cs-
-*   CHQP_T, CHQP_B  Q stage Ch+
-*   CHQN_T, CHQN_B  Q stage Ch-
-*   VSS             dummy units
 * Each capacitor is 8 cap_cmim units of 9.075 um by 9.075 um, top plate (TopMetal1) first.
 * The 33 dummies have both plates on VSS. LVS drops them as shorted devices, and they are
 * written so that the netlist holds every drawn unit.

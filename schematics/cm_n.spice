@@ -1,9 +1,4 @@
 * cm_n: NMOS cascode current mirror, 1:8
-* Ports
-*   IN    reference current in; drain of the reference cascode and the mirror gates
-*   OUT   output current, drain of the output cascode
-*   CASC  cascode gates
-*   VSS   sources, body and p+ guard ring
 * Fingers are written as m, because signoff's LVS merges parallel devices and only m multiplies.
 * The dummies at the row's ends are held off on VSS; they are written because they are drawn.
 .subckt cm_n IN OUT CASC VSS

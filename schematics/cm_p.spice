@@ -1,10 +1,4 @@
 * cm_p: PMOS cascode current mirror, 1:8
-* Ports
-*   IN    reference current out; drain of the reference cascode and the mirror gates
-*   OUT   output current, drain of the output cascode
-*   CASC  cascode gates
-*   VDD   sources, n-well and its n+ ring
-*   VSS   outer p+ ring
 * Fingers are written as m, because signoff's LVS merges parallel devices and only m multiplies.
 * The dummies at the row's ends are held off on VDD; they are written because they are drawn.
 .subckt cm_p IN OUT CASC VDD VSS

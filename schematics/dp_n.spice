@@ -1,9 +1,4 @@
 * dp_n: NMOS input pair
-* Ports
-*   INP, INN  gates (a rise on INP pulls DP down)
-*   DP, DN    drains of the INP and the INN device
-*   TAIL      common source
-*   VSS       body and p+ guard ring
 * Each side's 8 fingers are written as m = 8, because signoff's LVS merges parallel devices
 * and only m multiplies.
 * The dummies at the row's ends are held off at VSS. They are written because they are drawn,

@@ -1,10 +1,4 @@
 * dp_p: PMOS input pair
-* Ports
-*   INP, INN  gates (a fall on INP pulls DP up)
-*   DP, DN    drains of the INP and the INN device
-*   TAIL      common source
-*   VDD       body, n-well and its n+ ring
-*   VSS       outer p+ ring
 * VSS reaches no device here (ptap is a wire to LVS), but it stays a port because it ties the
 * substrate of the cell's surroundings.
 * Each side's 8 fingers are written as m = 8, because signoff's LVS merges parallel devices

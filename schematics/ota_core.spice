@@ -1,16 +1,4 @@
 * ota_core: gain-boosted telescopic fully differential OTA with switched-capacitor CMFB
-* Ports
-*   INP, INN        inputs (a rise on INP raises OUTP)
-*   OUTP, OUTN      outputs
-*   CMFB_TP         CMFB node, the tail gate
-*   VOCM            output common mode
-*   PHI1, PHI1B     CMFB phase 1 and its complement
-*   PHI2, PHI2B     CMFB phase 2 and its complement
-*   VBP             PMOS current-source gates (loads and booster sources)
-*   VBN             NMOS current-source gates (booster sinks) and the CMFB's tail reference
-*   VCNB, VCPB      booster cascode gates
-*   VXREF, VYREF    booster references for the NMOS and PMOS cascode sources
-*   VDD, VSS
 * Fingers are written as m on kit devices. Subcircuits of this file are repeated, never
 * multiplied.
 .subckt ota_core INP INN OUTP OUTN CMFB_TP VOCM PHI1 PHI1B PHI2 PHI2B VBP VBN VCNB VCPB VXREF VYREF VDD VSS

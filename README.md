@@ -173,19 +173,20 @@ finite number, or an undeclared one is printed. Progress goes to stderr, because
 stdout as figures. Outside signoff, set `PDK_ROOT` and the runner writes a `.spiceinit` that
 loads the kit's compiled models.
 
-A template may also name one post function in a line `* post: ac`, `* post: step` or
-`* post: swing`. After ngspice has run without an error, `withhold/ota_figures.py` reads the
-files that the deck wrote with `wrdata` into the run's folder and gives some of the declared
-figures, and each declared figure must come either from it or from ngspice's output, never
-from both. A post function that cannot read its files fails the run, and the runner deletes
-those files before ngspice starts. `docs/ota-figures.md` gives the file formats, the control
-lines that write them and the formulas.
+A template may also name one post function in a line such as
+`* post: withhold.ota_figures.ac_figures`. After ngspice has run without an error, the runner
+imports that function, which reads the files that the deck wrote into the run's folder and gives
+some of the declared figures. Each declared figure must come either from it or from ngspice's
+output, never from both. A post function is marked with `withhold.post.post_function`, which names
+the files it reads, and the runner deletes those files before ngspice starts. A post function that
+cannot read its files fails the run. The OTA's post functions are in `withhold/ota_figures.py`,
+and `docs/ota-figures.md` gives their file formats and formulas.
 
 | post | reads | gives |
 |---|---|---|
-| `ac` | `ac.txt` (frequency, hre, him) | `gain_db`, `ugf_mhz`, `pm_deg` |
-| `step` | `step.txt`, `step_small.txt` (time, vdiff), `step_large.txt` (time, voutp, voutn) | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
-| `swing` | `swing.txt` (sweep, vin, vdiff) | `vdiff_pp_v` |
+| `withhold.ota_figures.ac_figures` | `ac.txt` (frequency, then hre and him of each CMFB switch state), `ac_dc.txt` (v-sweep, vdiff of each state) | `gain_db`, `ugf_mhz`, `pm_deg`, and `ugf_STATE_mhz`, `pm_STATE_deg` |
+| `withhold.ota_figures.step_figures` | `step.txt`, `step_small.txt` (time, vdiff), `step_large.txt` (time, voutp, voutn) | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
+| `withhold.ota_figures.swing_figures` | `swing.txt` (sweep, vin, vdiff) | `vdiff_pp_v` |
 
 While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
 prints at every corner.
@@ -194,22 +195,29 @@ prints at every corner.
 
 `schematics/ota.spice` is the OTA of both S/Hs: `ota_core`, a gain-boosted telescopic fully
 differential amplifier with a switched-capacitor CMFB, and `bias_ws`, its wide-swing bias from a
-20 uA reference. Its inputs sit at VOCM = 1.65 V, and the VOCM pin drives only one gate in
-`bias_ws`. `docs/ota-design.md` gives the circuit, the
-sizes, the operating points and the figures per corner beside the reference's Table 1, and the
-sg13_hv gm/Id curves it was sized from (`python3 -m withhold.gmid docs/img` makes them).
+20 uA reference. Its inputs sit at VOCM, and the VOCM pin drives only one gate in `bias_ws`.
+`docs/ota-design.md` gives the circuit, the sizes, VOCM, the operating points and the figures
+per corner beside the reference's Table 1. `docs/gmid.md` gives the sg13_hv gm/Id curves that
+the OTA was sized from. The benches take VOCM, the supplies, the common-mode loop and the
+start-up node voltages from `benches/ota.j2`.
 
 | bench | what it measures | figures |
 |---|---|---|
-| `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH | gain_db, ugf_mhz, pm_deg, vocm_err_mv |
+| `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg |
 | `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
 | `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
 | `cmfb` | a 60-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv |
 
+The ac bench takes the phase margin as 180 deg plus the phase at the unity-gain frequency, with
+the phase taken against its value at DC. Its sweep starts at 0.01 Hz, far under the dominant pole
+of a few hundred hertz, and a run fails when the first point lies more than 0.1 deg from the DC
+phase that a short DC sweep gives. The step bench takes `reltol` and `step_ps` as parameters
+(`--at reltol=1e-5`), for the tolerance study in `docs/ota-design.md`.
+
 `signoff/ota.toml` holds the specification's rows and the project's own (slew, vocm_err,
 gain_cm_offset, cmfb_cm, cmfb_tp, and the stretch row offset). While the layout is not drawn,
 signoff holds the schematic to each row and lists the rows as open. `signoff/ota_crossings.toml`
-adds the four crossings that the corner table leaves out, for runs by hand.
+adds eight crossings that the corner table leaves out, for runs by hand.
 
 ## A-DQS model
 
@@ -240,7 +248,7 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
-| `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) and `faults/` (planted-fault patches) |
+| `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted-fault patches). Files taken from elsewhere go in `fixtures/` once there are some |
 | `docs/` | datasheets and hand calculations |
 | `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
 | `build/` | everything built (.mag, .gds, sign-off runs, logs), never committed |
