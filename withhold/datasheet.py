@@ -30,45 +30,60 @@ def load_run(folder):
         raise DatasheetError(f"{path}: no report; run `make signoff` first") from None
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{path}: can't read the report ({error.__class__.__name__})") from None
-    if not isinstance(report, dict) or not all(key in report for key in ("version", "name", "verdict", "checks")):
-        raise DatasheetError(f"{path}: not a signoff report (version, name, verdict, checks)")
+    check_report(report, path)
 
     # Accept only a run the gate accepts
     if report["verdict"] not in ("PASS", "OPEN"):
         raise DatasheetError(f"{path}: verdict {report['verdict']}: a datasheet is made only from a run that is PASS or OPEN")
 
-    # Measured values, if the run has any
-    values = []
+    # Read the measured values
     table = folder / "spec" / "values.csv"
-    if table.exists():
-        try:
-            with open(table, newline="", encoding="utf-8") as stream:
-                rows = list(csv.reader(stream))
-        except (OSError, UnicodeDecodeError, csv.Error) as error:
-            raise DatasheetError(f"{table}: can't read ({error.__class__.__name__})") from None
-        if not rows or rows[0] != VALUES_HEADER:
-            raise DatasheetError(f"{table}: header is not {','.join(VALUES_HEADER)}")
-        for number, row in enumerate(rows[1:], 2):
-            if len(row) != len(VALUES_HEADER) or not _is_number(row[2]):
-                raise DatasheetError(f"{table}:{number}: garbled row {row!r}")
-            values.append(dict(zip(VALUES_HEADER, row)))
+    try:
+        with open(table, newline="", encoding="utf-8") as stream:
+            rows = list(csv.reader(stream))
+    except FileNotFoundError:
+        raise DatasheetError(f"{table}: no measured values; signoff writes this file with every run") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise DatasheetError(f"{table}: can't read ({error.__class__.__name__})") from None
+    if not rows or rows[0] != VALUES_HEADER:
+        raise DatasheetError(f"{table}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(VALUES_HEADER) or not _is_number(row[2]):
+            raise DatasheetError(f"{table}:{number}: garbled row {row!r}")
+        values.append(dict(zip(VALUES_HEADER, row)))
     return report, hashlib.sha256(raw).hexdigest(), values
+
+
+def check_report(report, path):
+    """Refuse a report whose fields are missing or of the wrong type."""
+    if not isinstance(report, dict) or not all(key in report for key in ("version", "name", "verdict", "checks")):
+        raise DatasheetError(f"{path}: not a signoff report (version, name, verdict, checks)")
+    for key in ("version", "name", "verdict"):
+        if not isinstance(report[key], str):
+            raise DatasheetError(f"{path}: {key} is {_kind(report[key])}, not a string")
+    if not isinstance(report["checks"], dict):
+        raise DatasheetError(f"{path}: checks is {_kind(report['checks'])}, not an object of checks by name")
+    for check, result in report["checks"].items():
+        if not isinstance(result, dict):
+            raise DatasheetError(f"{path}: check {check} is {_kind(result)}, not an object")
+        figures = result.get("figures", {})
+        if not isinstance(figures, dict):
+            raise DatasheetError(f"{path}: figures of check {check} are {_kind(figures)}, not an object")
+        for name, figure in figures.items():
+            value = figure.get("value") if isinstance(figure, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DatasheetError(f"{path}: figure {name} of check {check} is not a number ({value!r})")
 
 
 def drawn_figures(report):
     """{cell: {figure: value}} from lvs and pex (CELL.area_um2, CELL.wiring_fF)."""
     found = {}
-    for check, result in sorted(report["checks"].items()):
-        figures = result.get("figures", {}) if isinstance(result, dict) else None
-        if not isinstance(figures, dict):
-            raise DatasheetError(f"check {check}: garbled figures")
-        for name, figure in sorted(figures.items()):
-            value = figure.get("value") if isinstance(figure, dict) else None
-            if not _is_number(value):
-                raise DatasheetError(f"figure {name} of {check}: not a number ({value!r})")
+    for check in ("lvs", "pex"):
+        for name, figure in sorted(report["checks"].get(check, {}).get("figures", {}).items()):
             cell, _, what = name.partition(".")
-            if check in ("lvs", "pex") and what in DRAWN:
-                found.setdefault(cell, {})[what] = float(value)
+            if what in DRAWN:
+                found.setdefault(cell, {})[what] = float(figure["value"])
     return found
 
 
@@ -76,9 +91,10 @@ def drawn_figures(report):
 DRAWN = {"area_um2": "area (um2)", "width_um": "width (um)", "height_um": "height (um)", "wiring_fF": "wiring capacitance (fF)"}
 
 
-def spec_rows(config):
-    """{row name: (limit, unit)}, with includes read from the project's root above signoff/."""
+def read_config(config):
+    """({row name: (limit, unit)}, [drawn cells]), with includes read from the project's root above signoff/."""
     rows, seen = {}, set()
+    library, extra = {"cells": [], "layout": ""}, []
     root = Path(config).resolve().parent.parent
 
     def read(path):
@@ -93,18 +109,32 @@ def spec_rows(config):
         for include in [includes] if isinstance(includes, str) else includes:
             read(root / include)
 
-        # Limit text of each [[spec]] row
-        for row in data.get("spec", []):
-            bounds = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
-            limit = " and ".join(bound for bound in bounds if bound) or "none"
-            if row.get("stretch"):
-                limit += " (stretch)"
-            if row.get("samples"):
-                limit += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
-            rows[row["name"]] = (limit, row.get("unit", ""))
+        try:
+            # Limit text of each [[spec]] row
+            for row in data.get("spec", []):
+                bounds = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+                limit = " and ".join(bound for bound in bounds if bound) or "none"
+                if row.get("stretch"):
+                    limit += " (stretch)"
+                if row.get("samples"):
+                    limit += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
+                rows[row["name"]] = (limit, row.get("unit", ""))
+
+            # Cells of [library] and [[cell]]
+            own = data.get("library", {})
+            library["cells"] += list(own.get("cells", []))
+            library["layout"] = own.get("layout", library["layout"])
+            extra.extend((cell["name"], cell.get("layout")) for cell in data.get("cell", []))
+        except (AttributeError, KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: garbled [[spec]], [library] or [[cell]] ({error.__class__.__name__})") from None
 
     read(Path(config).resolve())
-    return rows
+
+    # Keep the cells with a layout
+    layouts = {cell: library["layout"] for cell in library["cells"]}
+    for cell, layout in extra:
+        layouts[cell] = library["layout"] if layout is None else layout
+    return rows, [cell for cell, layout in layouts.items() if layout]
 
 
 def run_name(report, folder, tree):
@@ -125,16 +155,27 @@ def read_tree(path):
     return f"commit {commit}" + (" + uncommitted changes" if words[0].endswith("-dirty") else "")
 
 
-def render(folder, title=None, log=None, config=None, tree=None):
+def render(folder, config, title=None, log=None, tree=None):
     # Read and cross-check the run
     report, digest, values = load_run(folder)
     figures = drawn_figures(report)
     if not figures and not values:
         raise DatasheetError(f"{folder}: the run measured no figure; nothing to show")
-    rows = spec_rows(config) if config else {}
-    missing = sorted({row["row"] for row in values} - rows.keys()) if config else []
-    if missing:
-        raise DatasheetError(f"{config}: no [[spec]] row named {', '.join(missing)}, which the run measured")
+    rows, drawn = read_config(config)
+    measured = {row["row"] for row in values}
+    unknown = sorted(measured - rows.keys())
+    if unknown:
+        raise DatasheetError(f"{config}: no [[spec]] row named {', '.join(unknown)}, which the run measured")
+
+    # Require every configured row and drawn cell
+    unmeasured = [name for name in rows if name not in measured]
+    if unmeasured:
+        raise DatasheetError(f"{Path(folder) / 'spec' / 'values.csv'}: no value of row {', '.join(unmeasured)}, "
+                             f"which {config} configures")
+    undrawn = [cell for cell in drawn if cell not in figures]
+    if undrawn:
+        raise DatasheetError(f"{Path(folder) / 'report.json'}: no lvs or pex figure of cell {', '.join(undrawn)}, "
+                             f"which {config} draws")
 
     # Run table
     name = report["name"]
@@ -164,11 +205,17 @@ def render(folder, title=None, log=None, config=None, tree=None):
             table.setdefault((row["row"], row["netlist"]), {})[row["where"]] = row
         lines += ["", "| row | limit | unit | netlist | " + " | ".join(wheres) + " |", "|---" * (len(wheres) + 4) + "|"]
         for (name, netlist), found in table.items():
-            limit, unit = rows.get(name, ("-", ""))
+            limit, unit = rows[name]
             unit = next(iter(found.values()))["unit"] or unit
             cells = " | ".join(f"{float(found[where]['value']):.4g}" if where in found else "-" for where in wheres)
             lines.append(f"| {name} | {limit} | {unit} | {netlist} | {cells} |")
     return "\n".join(lines) + "\n"
+
+
+def _kind(value):
+    """The JSON type of a value, for messages."""
+    kinds = {dict: "an object", list: "an array", str: "a string", bool: "a boolean", int: "a number", float: "a number"}
+    return kinds.get(type(value), "null")
 
 
 def _is_number(value):
@@ -183,7 +230,7 @@ def main(argv=None):
     parser.add_argument("run", help="the run's folder, build/signoff/NAME")
     parser.add_argument("--log", help="the run's log, named in the datasheet")
     parser.add_argument("--title")
-    parser.add_argument("--config", help="the run's configuration, for the rows' limits (signoff/NAME.toml)")
+    parser.add_argument("--config", required=True, help="the run's configuration, for its rows, limits and cells (signoff/NAME.toml)")
     parser.add_argument("--tree", help="file in which `make signoff` recorded the run's commit")
     parser.add_argument("-o", "--output", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
@@ -191,7 +238,7 @@ def main(argv=None):
     # Render the tables
     print(f"datasheet: reading {args.run}", file=sys.stderr)
     try:
-        text = render(args.run, args.title, args.log, args.config, read_tree(args.tree) if args.tree else None)
+        text = render(args.run, args.config, args.title, args.log, read_tree(args.tree) if args.tree else None)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

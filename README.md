@@ -230,7 +230,10 @@ tables, the plots and the reading of the papers.
 
 `make datasheet` writes `docs/primitives.md` from the last run's `build/signoff/primitives/report.json`
 and `spec/values.csv`, naming the commit that `make signoff` recorded. Only a PASS or OPEN run
-makes a datasheet, and a missing or garbled report stops it with nothing written.
+makes a datasheet, and a missing or garbled report stops it with nothing written. Every
+`[[spec]]` row of `signoff/primitives.toml` must have a value in `values.csv`, and every cell
+with a layout must have an lvs or pex figure in the report. A missing row, cell or `values.csv`
+also stops it, and the error names what is missing.
 
 ## Repository
 
