@@ -335,6 +335,9 @@ def test_truncated_record_fails(tmp_path):
     ("cut.raw", "values for"),
     ("no_values.raw", "no Variables and Values"),
     ("skipped_point.raw", "point 1 is numbered '2'"),
+    ("empty.raw", "empty file"),
+    ("no_points.raw", r"no points \(No\. Points: 0\)"),
+    ("one_word_variable.raw", r"Variables line 'v\(outin\)' needs index, name and type"),
 ])
 def test_bad_transient_fails(case, says):
     with pytest.raises(AdqsError, match=says):

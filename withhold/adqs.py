@@ -244,6 +244,8 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     if b"Binary:" in data:
         raise AdqsError(f"{path} is a binary raw file; write it with 'set filetype=ascii'")
     text = data.decode(errors="replace")
+    if not text.strip():
+        raise AdqsError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise AdqsError(f"{path} ends inside a line, so its last value may be cut")
     header = {}
@@ -253,11 +255,19 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
             raise AdqsError(f"{path}: no '{key}' line")
         header[key] = int(match[1])
     count, points = header["No. Variables"], header["No. Points"]
+    if points == 0:
+        raise AdqsError(f"{path}: no points (No. Points: 0)")
     try:
         variables = text.split("Variables:\n", 1)[1].split("Values:\n", 1)
     except IndexError:
         raise AdqsError(f"{path}: no Variables and Values sections") from None
-    names = [line.split()[1].lower() for line in variables[0].strip().splitlines()]
+
+    # Read the names of the Variables lines
+    names = []
+    for line in variables[0].strip().splitlines():
+        if len(line.split()) < 3:
+            raise AdqsError(f"{path}: Variables line {line.strip()!r} needs index, name and type")
+        names.append(line.split()[1].lower())
     if len(names) != count or names[0] != "time":
         raise AdqsError(f"{path}: {len(names)} variables listed for {count}, or time not first")
     words = variables[1].split()
