@@ -201,6 +201,18 @@ def test_image_just_past_and_inside_the_limit():
         assert bool(result.misses()) is fails, f"{dbc} dBc"
 
 
+def test_ideal_limits_just_past_and_inside():
+    y_i, y_q = model(*stimulus("real"), "forward")
+    for gain_db, fails in ((0.101, True), (0.099, False)):
+        scale = 10 ** (gain_db / 20)
+        result = compare(y_i * scale, y_q * scale, "forward", "real")
+        assert bool(result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)) is fails, f"{gain_db} dB"
+    for dbc, fails in ((-79.9, True), (-80.1, False)):
+        result = compare(*add_line(y_i, y_q, -1.5 * MHZ, image_of(dbc, y_i, y_q, -1.5 * MHZ)), "forward", "real")
+        assert result.image_dbc == pytest.approx(dbc, abs=0.01)
+        assert bool(result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)) is fails, f"{dbc} dBc"
+
+
 @pytest.mark.parametrize("first, second", [(-50.0, -45.0), (-45.0, -50.0)])
 def test_strongest_image_is_taken_in_either_order(first, second):
     y_i, y_q = model(*stimulus("real"), "forward")
@@ -353,7 +365,7 @@ def test_ideal_sh_matches_the_model(tmp_path, mode, kind):
         pytest.fail("ngspice is not on PATH: the ideal S/H cross-check needs it")
     result = compare(*adqs.simulate_ideal(mode, kind, tmp_path), mode, kind)
     print(f"ideal {mode} {kind}: max_dev_db {result.max_dev_db:.2e}, image_dbc {result.image_dbc}")
-    assert not result.misses(max_dev_db=0.1, image_dbc=-80.0)
+    assert not result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
     assert (result.image_dbc is None) == ((mode, kind) == ("baseband", "real"))
 
 
@@ -380,7 +392,8 @@ def test_ideal_sh_read_at_the_wrong_phase_fails(tmp_path, kind):
 
 def test_ideal_sh_through_a_raw_file(tmp_path):
     result = compare(*adqs.simulate_ideal("backward", "quadrature", tmp_path, raw=True), "backward", "quadrature")
-    assert result.max_dev_db <= 0.1 and result.image_dbc <= -80.0
+    assert not result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
+    assert result.image_dbc is not None
 
 
 def test_ideal_sh_with_a_wrong_sign_is_caught(tmp_path):

@@ -29,6 +29,11 @@ CANCELLED_BELOW_DB = 100.0
 MAX_DEV_DB = 1.0
 IMAGE_DBC = -40.0
 
+# Comparison limits of the ideal S/H pair in ngspice, far inside the rows' because only numerical error
+# parts it from the model
+IDEAL_MAX_DEV_DB = 0.1
+IDEAL_IMAGE_DBC = -80.0
+
 # Mode word (MODE1, MODE0) and the sign of eq. 7: upper for forward, lower for backward
 MODES = {"baseband": (0, 0), "forward": (0, 1), "backward": (1, 0), "reserved": (1, 1)}
 SIGNS = {"forward": +1, "backward": -1}
@@ -400,7 +405,7 @@ def main(argv: list[str] | None = None) -> int:
                     result = compare(*simulate_ideal(mode, kind, args.out / mode), mode, kind)
                     image = "none cancelled" if result.image_dbc is None else f"{result.image_dbc:.4g}"
                     print(f"{mode} {kind}: max_dev_db = {result.max_dev_db:.4g}, image_dbc = {image}")
-                    failed |= bool(result.misses(max_dev_db=0.1, image_dbc=-80.0))
+                    failed |= bool(result.misses(IDEAL_MAX_DEV_DB, IDEAL_IMAGE_DBC))
             return 1 if failed else 0
         else:
             from withhold.adqs_plots import write_plots

@@ -62,7 +62,7 @@ def write_plots(folder: Path) -> list[Path]:
         for mode in ("forward", "backward", "baseband"):
             for kind in adqs.STIMULI:
                 ideal = adqs.simulate_ideal(mode, kind, Path(runs) / mode)
-                misses = adqs.compare(*ideal, mode, kind).misses(max_dev_db=0.1, image_dbc=-80.0)
+                misses = adqs.compare(*ideal, mode, kind).misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
                 if misses:
                     raise adqs.AdqsError(f"the ideal S/H pair misses the model in {mode}, {kind} tone: {misses}")
                 figure, axes = plt.subplots(figsize=(8, 4.2), dpi=100)
