@@ -409,13 +409,20 @@ def test_ideal_sh_with_a_wrong_sign_is_caught(tmp_path):
     assert result.misses()
 
 
-def test_plots_are_written(tmp_path):
-    from withhold.adqs_plots import write_plots
+def test_plots_are_written(tmp_path, capsys):
+    from withhold import adqs_plots
 
-    written = write_plots(tmp_path)
-    assert [path.name for path in written] == [f"adqs_{mode}_{kind}.png" for mode in ("forward", "backward", "baseband")
-                                              for kind in adqs.STIMULI]
-    assert all(path.read_bytes().startswith(b"\x89PNG") for path in written)
+    assert adqs_plots.main([str(tmp_path)]) == 0
+    names = [f"adqs_{mode}_{kind}.png" for mode in ("forward", "backward", "baseband") for kind in adqs.STIMULI]
+    assert capsys.readouterr().out.split() == [str(tmp_path / name) for name in names]
+    assert all((tmp_path / name).read_bytes().startswith(b"\x89PNG") for name in names)
+
+
+def test_the_model_imports_no_plots():
+    """withhold.adqs_plots imports withhold.adqs, never the reverse."""
+    assert "adqs_plots" not in Path(adqs.__file__).read_text()
+    with pytest.raises(SystemExit):
+        adqs.main(["plots", "docs/img"])
 
 
 def skewed(kind, mode, gain_q=1.0, delay_q=0.0):

@@ -388,8 +388,6 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("tables", help="print the model's line tables")
     ideal = commands.add_parser("ideal", help="run the ideal S/H pair in ngspice and compare it with the model")
     ideal.add_argument("--out", type=Path, default=Path("build/adqs"), help="run folder (default build/adqs)")
-    plots = commands.add_parser("plots", help="write the spectra as PNG")
-    plots.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
 
     try:
@@ -407,10 +405,6 @@ def main(argv: list[str] | None = None) -> int:
                     print(f"{mode} {kind}: max_dev_db = {result.max_dev_db:.4g}, image_dbc = {image}")
                     failed |= bool(result.misses(IDEAL_MAX_DEV_DB, IDEAL_IMAGE_DBC))
             return 1 if failed else 0
-        else:
-            from withhold.adqs_plots import write_plots
-            for path in write_plots(args.folder):
-                print(path)
     except AdqsError as error:
         print(f"withhold.adqs: {error}", file=sys.stderr)
         return 2

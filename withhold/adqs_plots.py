@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import argparse
 import math
+import sys
 import tempfile
 from pathlib import Path
 
@@ -10,7 +12,7 @@ import numpy as np
 
 from withhold import adqs
 
-COMMAND = "python3 -m withhold.adqs plots docs/img"
+COMMAND = "python3 -m withhold.adqs_plots docs/img"
 FLOOR_DB = -120.0
 
 
@@ -61,6 +63,7 @@ def write_plots(folder: Path) -> list[Path]:
     with tempfile.TemporaryDirectory() as runs:
         for mode in ("forward", "backward", "baseband"):
             for kind in adqs.STIMULI:
+                print(f"adqs_plots: ideal S/H, {mode}, {kind} tone", file=sys.stderr, flush=True)
                 ideal = adqs.simulate_ideal(mode, kind, Path(runs) / mode)
                 misses = adqs.compare(*ideal, mode, kind).misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
                 if misses:
@@ -76,3 +79,22 @@ def write_plots(folder: Path) -> list[Path]:
                 plt.close(figure)
                 written.append(path)
     return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m withhold.adqs_plots", description="Write the A-DQS spectra as PNG.")
+    parser.add_argument("folder", type=Path, help="folder for the PNG files (docs/img)")
+    args = parser.parse_args(argv)
+
+    # Write the plots
+    try:
+        for path in write_plots(args.folder):
+            print(path)
+    except adqs.AdqsError as error:
+        print(f"withhold.adqs_plots: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

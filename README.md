@@ -224,7 +224,7 @@ tables, the plots and the reading of the papers.
 |---|---|
 | `python3 -m withhold.adqs tables` | prints the model's line tables for every mode and stimulus |
 | `python3 -m withhold.adqs ideal` | runs the ideal S/H pair of `benches/adqs_ideal.sp.j2` in ngspice and compares its held values with the model |
-| `python3 -m withhold.adqs plots docs/img` | writes the spectrum plots of `docs/adqs-study.md` |
+| `python3 -m withhold.adqs_plots docs/img` | writes the spectrum plots of `docs/adqs-study.md` |
 
 ## Datasheets
 

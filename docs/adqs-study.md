@@ -64,7 +64,7 @@ unheld line, which is the hold attenuation of sinc(0.85).
 ![baseband, real tone](img/adqs_baseband_real.png)
 ![baseband, quadrature tone](img/adqs_baseband_quadrature.png)
 
-Each plot is made by `python3 -m withhold.adqs plots docs/img` (withhold/adqs_plots.py), which
+Each plot is made by `python3 -m withhold.adqs_plots docs/img` (withhold/adqs_plots.py), which
 draws the model's lines, the sinc envelope of the hold and every line of the ideal S/H pair
 below, clipped at -120 dBV. The command stops with an error if the ideal pair misses the model.
 
