@@ -201,6 +201,18 @@ def test_image_just_past_and_inside_the_limit():
         assert bool(result.misses()) is fails, f"{dbc} dBc"
 
 
+def test_ideal_limits_just_past_and_inside():
+    y_i, y_q = model(*stimulus("real"), "forward")
+    for gain_db, fails in ((0.101, True), (0.099, False)):
+        scale = 10 ** (gain_db / 20)
+        result = compare(y_i * scale, y_q * scale, "forward", "real")
+        assert bool(result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)) is fails, f"{gain_db} dB"
+    for dbc, fails in ((-79.9, True), (-80.1, False)):
+        result = compare(*add_line(y_i, y_q, -1.5 * MHZ, image_of(dbc, y_i, y_q, -1.5 * MHZ)), "forward", "real")
+        assert result.image_dbc == pytest.approx(dbc, abs=0.01)
+        assert bool(result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)) is fails, f"{dbc} dBc"
+
+
 @pytest.mark.parametrize("first, second", [(-50.0, -45.0), (-45.0, -50.0)])
 def test_strongest_image_is_taken_in_either_order(first, second):
     y_i, y_q = model(*stimulus("real"), "forward")
@@ -335,6 +347,9 @@ def test_truncated_record_fails(tmp_path):
     ("cut.raw", "values for"),
     ("no_values.raw", "no Variables and Values"),
     ("skipped_point.raw", "point 1 is numbered '2'"),
+    ("empty.raw", "empty file"),
+    ("no_points.raw", r"no points \(No\. Points: 0\)"),
+    ("one_word_variable.raw", r"Variables line 'v\(outin\)' needs index, name and type"),
 ])
 def test_bad_transient_fails(case, says):
     with pytest.raises(AdqsError, match=says):
@@ -350,7 +365,7 @@ def test_ideal_sh_matches_the_model(tmp_path, mode, kind):
         pytest.fail("ngspice is not on PATH: the ideal S/H cross-check needs it")
     result = compare(*adqs.simulate_ideal(mode, kind, tmp_path), mode, kind)
     print(f"ideal {mode} {kind}: max_dev_db {result.max_dev_db:.2e}, image_dbc {result.image_dbc}")
-    assert not result.misses(max_dev_db=0.1, image_dbc=-80.0)
+    assert not result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
     assert (result.image_dbc is None) == ((mode, kind) == ("baseband", "real"))
 
 
@@ -377,7 +392,8 @@ def test_ideal_sh_read_at_the_wrong_phase_fails(tmp_path, kind):
 
 def test_ideal_sh_through_a_raw_file(tmp_path):
     result = compare(*adqs.simulate_ideal("backward", "quadrature", tmp_path, raw=True), "backward", "quadrature")
-    assert result.max_dev_db <= 0.1 and result.image_dbc <= -80.0
+    assert not result.misses(adqs.IDEAL_MAX_DEV_DB, adqs.IDEAL_IMAGE_DBC)
+    assert result.image_dbc is not None
 
 
 def test_ideal_sh_with_a_wrong_sign_is_caught(tmp_path):
@@ -393,13 +409,20 @@ def test_ideal_sh_with_a_wrong_sign_is_caught(tmp_path):
     assert result.misses()
 
 
-def test_plots_are_written(tmp_path):
-    from withhold.adqs_plots import write_plots
+def test_plots_are_written(tmp_path, capsys):
+    from withhold import adqs_plots
 
-    written = write_plots(tmp_path)
-    assert [path.name for path in written] == [f"adqs_{mode}_{kind}.png" for mode in ("forward", "backward", "baseband")
-                                              for kind in adqs.STIMULI]
-    assert all(path.read_bytes().startswith(b"\x89PNG") for path in written)
+    assert adqs_plots.main([str(tmp_path)]) == 0
+    names = [f"adqs_{mode}_{kind}.png" for mode in ("forward", "backward", "baseband") for kind in adqs.STIMULI]
+    assert capsys.readouterr().out.split() == [str(tmp_path / name) for name in names]
+    assert all((tmp_path / name).read_bytes().startswith(b"\x89PNG") for name in names)
+
+
+def test_the_model_imports_no_plots():
+    """withhold.adqs_plots imports withhold.adqs, never the reverse."""
+    assert "adqs_plots" not in Path(adqs.__file__).read_text()
+    with pytest.raises(SystemExit):
+        adqs.main(["plots", "docs/img"])
 
 
 def skewed(kind, mode, gain_q=1.0, delay_q=0.0):

@@ -29,6 +29,11 @@ CANCELLED_BELOW_DB = 100.0
 MAX_DEV_DB = 1.0
 IMAGE_DBC = -40.0
 
+# Comparison limits of the ideal S/H pair in ngspice, far inside the rows' because only numerical error
+# parts it from the model
+IDEAL_MAX_DEV_DB = 0.1
+IDEAL_IMAGE_DBC = -80.0
+
 # Mode word (MODE1, MODE0) and the sign of eq. 7: upper for forward, lower for backward
 MODES = {"baseband": (0, 0), "forward": (0, 1), "backward": (1, 0), "reserved": (1, 1)}
 SIGNS = {"forward": +1, "backward": -1}
@@ -244,6 +249,8 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     if b"Binary:" in data:
         raise AdqsError(f"{path} is a binary raw file; write it with 'set filetype=ascii'")
     text = data.decode(errors="replace")
+    if not text.strip():
+        raise AdqsError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise AdqsError(f"{path} ends inside a line, so its last value may be cut")
     header = {}
@@ -253,11 +260,19 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
             raise AdqsError(f"{path}: no '{key}' line")
         header[key] = int(match[1])
     count, points = header["No. Variables"], header["No. Points"]
+    if points == 0:
+        raise AdqsError(f"{path}: no points (No. Points: 0)")
     try:
         variables = text.split("Variables:\n", 1)[1].split("Values:\n", 1)
     except IndexError:
         raise AdqsError(f"{path}: no Variables and Values sections") from None
-    names = [line.split()[1].lower() for line in variables[0].strip().splitlines()]
+
+    # Read the names of the Variables lines
+    names = []
+    for line in variables[0].strip().splitlines():
+        if len(line.split()) < 3:
+            raise AdqsError(f"{path}: Variables line {line.strip()!r} needs index, name and type")
+        names.append(line.split()[1].lower())
     if len(names) != count or names[0] != "time":
         raise AdqsError(f"{path}: {len(names)} variables listed for {count}, or time not first")
     words = variables[1].split()
@@ -373,8 +388,6 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("tables", help="print the model's line tables")
     ideal = commands.add_parser("ideal", help="run the ideal S/H pair in ngspice and compare it with the model")
     ideal.add_argument("--out", type=Path, default=Path("build/adqs"), help="run folder (default build/adqs)")
-    plots = commands.add_parser("plots", help="write the spectra as PNG")
-    plots.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
 
     try:
@@ -390,12 +403,8 @@ def main(argv: list[str] | None = None) -> int:
                     result = compare(*simulate_ideal(mode, kind, args.out / mode), mode, kind)
                     image = "none cancelled" if result.image_dbc is None else f"{result.image_dbc:.4g}"
                     print(f"{mode} {kind}: max_dev_db = {result.max_dev_db:.4g}, image_dbc = {image}")
-                    failed |= bool(result.misses(max_dev_db=0.1, image_dbc=-80.0))
+                    failed |= bool(result.misses(IDEAL_MAX_DEV_DB, IDEAL_IMAGE_DBC))
             return 1 if failed else 0
-        else:
-            from withhold.adqs_plots import write_plots
-            for path in write_plots(args.folder):
-                print(path)
     except AdqsError as error:
         print(f"withhold.adqs: {error}", file=sys.stderr)
         return 2

@@ -232,13 +232,16 @@ tables, the plots and the reading of the papers.
 |---|---|
 | `python3 -m withhold.adqs tables` | prints the model's line tables for every mode and stimulus |
 | `python3 -m withhold.adqs ideal` | runs the ideal S/H pair of `benches/adqs_ideal.sp.j2` in ngspice and compares its held values with the model |
-| `python3 -m withhold.adqs plots docs/img` | writes the spectrum plots of `docs/adqs-study.md` |
+| `python3 -m withhold.adqs_plots docs/img` | writes the spectrum plots of `docs/adqs-study.md` |
 
 ## Datasheets
 
 `make datasheet` writes `docs/primitives.md` from the last run's `build/signoff/primitives/report.json`
 and `spec/values.csv`, naming the commit that `make signoff` recorded. Only a PASS or OPEN run
-makes a datasheet, and a missing or garbled report stops it with nothing written.
+makes a datasheet, and a missing or garbled report stops it with nothing written. Every
+`[[spec]]` row of `signoff/primitives.toml` must have a value in `values.csv`, and every cell
+with a layout must have an lvs or pex figure in the report. A missing row, cell or `values.csv`
+also stops it, and the error names what is missing.
 
 ## Repository
 
