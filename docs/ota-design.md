@@ -5,18 +5,21 @@ a switched-capacitor CMFB and a wide-swing bias, all on sg13_hv devices at 3.3 V
 holds the amplifier, its four boosters and its CMFB. `bias_ws` makes every bias voltage from one
 20 uA reference current. `ota` is the two together, with the CMFB node brought out as CMFB_TP for
 the benches. The schematics are `schematics/ota_core.spice`, `schematics/bias_ws.spice` and
-`schematics/ota.spice`, and this page gives their figures at the schematic level. The layout
-comes at step 5 of the plan, so every row of `signoff/ota.toml` is still open on the layout.
+`schematics/ota.spice`, and this page gives their figures at the schematic level. The layout is
+not drawn yet, so every row of `signoff/ota.toml` is still open on the layout.
 
-| port | ota |
-|---|---|
-| INP, INN | inputs, at VOCM in every phase; a rise on INP raises OUTP |
-| OUTP, OUTN | outputs, VOCM +- 0.37 V in the S/H |
-| CMFB_TP | the CMFB node, which drives the tail |
-| VOCM | output common mode, 1.65 V; it drives one gate in `bias_ws` and draws no current |
-| PHI1, PHI1B, PHI2, PHI2B | CMFB phases and their complements |
-| IREF | bias current in, 20 uA |
-| VDD, VSS | 3.0 to 3.6 V |
+| port | ota | ota_core | bias_ws |
+|---|---|---|---|
+| INP, INN | inputs, at VOCM in every phase (a rise on INP raises OUTP) | same | |
+| OUTP, OUTN | outputs, VOCM +- 0.37 V in the S/H | same | |
+| CMFB_TP | the CMFB node, which drives the tail gate | same | |
+| VOCM | output common mode, drives one gate in `bias_ws` and draws no current | CMFB reference of Cs in phi1 | replica gate |
+| PHI1, PHI1B, PHI2, PHI2B | CMFB phases and their complements | same | |
+| IREF | bias current in, 20 uA | | same, into an NMOS diode |
+| VBP, VBN | | PMOS and NMOS current-source gates (VBN is also the reference of Cs in phi1) | out, 10 uA per 5 um by 1 um finger |
+| VCNB, VCPB | | booster cascode gates | out |
+| VXREF, VYREF | | sources of the NMOS and PMOS cascodes, which the boosters hold | out |
+| VDD, VSS | 3.0 to 3.6 V | same | same |
 
 ## Circuit
 
@@ -56,10 +59,10 @@ rhigh.
 | XCSP, XCSN | Cs | cap_cmim 8.1 x 8.1 | 1 each | 0.100 pF |
 | tg_cmfb | CMFB switches | NMOS 0.5 / 0.45, PMOS 1.3 / 0.4 | 8 | |
 
-The input pair's gm of 1.35 mS at ss_hot gives a unity-gain frequency of 141 MHz into 1 pF and
-the CMFB's 0.3 pF. The tail of 0.32 mA there slews each output at I_tail / (2 C), about 54 V/us
-into 2.3 pF and the CMFB. By their bias currents the boosters take 80 uA of the 0.42 mA of
-`ota_core` at tt, 19 %.
+The input pair's gm at ss_hot (operating point table below) sets the unity-gain frequency into
+1 pF and the CMFB's 0.3 pF, and the tail there slews each output at I_tail / (2 C) into 2.3 pF
+and the CMFB. By their bias currents the boosters take 80 uA, 19 % of the current of
+`ota_core` at tt (supply current table below).
 
 ## VOCM
 
@@ -70,11 +73,11 @@ output above X by its own VDSAT. The tail node follows VOCM down by the pair's V
 follows the tail node at 0.3 V, so the pair's margin hardly moves. What moves is the NMOS
 cascode's margin at the lowest output, which shrinks where the pair's VGS is smallest (ff, cold
 or at the fast resistor corner). The PMOS side has more room, because its booster holds the
-loads at about 0.55 V of VSD. VOCM = 1.65 V keeps every device at least 0.065 V over VDSAT at
-the six corners with the outputs at VOCM +- 0.37 V, and at least 0.038 V over the eight
-crossings of `signoff/ota_crossings.toml`, which include both resistor corners (run D).
+loads at about 0.55 V of VSD. VOCM = 1.65 V (set in `benches/ota.j2`) keeps every device over
+VDSAT at the six corners and the eight crossings of `signoff/ota_crossings.toml`, which include
+both resistor corners, with the outputs at VOCM +- 0.37 V (run tests, table below).
 
-Operating point with the outputs at VOCM (run D):
+Operating point with the outputs at VOCM (run tests):
 
 | corner | gm1 (mS) | tail (uA) | tail node (V) | X (V) | Y (V) | CMFB_TP (V) |
 |---|---|---|---|---|---|---|
@@ -86,7 +89,7 @@ Operating point with the outputs at VOCM (run D):
 | fs | 1.646 | 333 | 0.720 | 1.019 | 2.745 | 0.786 |
 
 Least VDS over VDSAT of any device of `ota_core`, boosters included, with the outputs at
-VOCM +- 0.37 V (run D):
+VOCM +- 0.37 V (run tests):
 
 | corner or crossing | device | margin (V) |
 |---|---|---|
@@ -103,38 +106,58 @@ VOCM +- 0.37 V (run D):
 
 ## Figures
 
-Every row of `signoff/ota.toml` is met on the schematic at all six corners (runs A, B and C),
-except the stretch row offset. The worst corner is named:
+Every row of `signoff/ota.toml` is met on the schematic at all six corners, except the stretch
+row offset. The ac bench holds the CMFB's switches in phi1 and in phi2, two OTAs in one deck,
+and reports the worse state for each row. phi2, with Cs on the outputs, gives the lower UGF, and
+phi1 gives the lower phase margin at every corner (run ac):
+
+| corner | gain (dB) | UGF phi1 (MHz) | UGF phi2 (MHz) | PM phi1 (deg) | PM phi2 (deg) | vocm_err (mV) | gain at VOCM + 0.1 V (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 114.97 | 181.96 | 174.85 | 82.30 | 84.50 | -0.088 | 109.62 |
+| ss_hot | **111.13** | 145.49 | **141.48** | **82.11** | 84.28 | -0.070 | **104.61** |
+| ss_cold | 115.85 | 201.76 | 195.80 | 82.25 | 84.54 | -0.011 | 111.27 |
+| ff_cold | 117.45 | 230.03 | 219.07 | 82.25 | 84.20 | -0.108 | 113.92 |
+| sf | 114.95 | 179.63 | 172.73 | 82.17 | 84.36 | -0.062 | 109.49 |
+| fs | 114.96 | 184.32 | 176.97 | 82.43 | 84.64 | **-0.114** | 109.71 |
+
+The worst value of each row is in bold. With the inputs 0.1 V above VOCM the UGF falls to
+120.75 MHz at ss_hot, because the tail node rises with the inputs while X stays. With them
+0.1 V below, every figure is higher.
+
+The phase margin is 180 deg plus the phase at the UGF, taken against the phase at DC. The
+dominant pole sits at a few hundred hertz (about 400 Hz at ss_hot), so the phase at 10 Hz is
+already 1.4 deg behind DC, and the sweep starts at 0.01 Hz instead. The bench fails when its
+first point lies more than 0.1 deg from the DC phase.
+
+The other rows, at the worst corner and at tt (runs step, swing and cmfb):
 
 | row | limit | target of the design | worst of six corners | tt |
 |---|---|---|---|---|
-| dc_gain | >= 70 dB | >= 80 dB | 111.1 dB (ss_hot) | 115.0 dB |
-| ugf | >= 100 MHz | >= 130 MHz | 141.5 MHz (ss_hot) | 174.9 MHz |
-| phase_margin | >= 55 deg | >= 62 deg | 85.7 deg (ss_hot) | 86.3 deg |
-| slew (own) | >= 50 V/us | >= 50 V/us at ss_hot | 54.3 V/us (ss_hot) | 57.8 V/us |
+| slew (own) | >= 50 V/us | >= 50 V/us at ss_hot | 54.34 V/us (ss_hot) | 57.80 V/us |
 | swing (stretch) | >= 1.46 V | >= 1.46 V | 2.285 V (ff_cold) | 2.549 V |
-| vocm_err (own) | +-5 mV | | -0.114 mV (fs) | -0.088 mV |
-| gain_cm_offset (own) | >= 70 dB | | 104.6 dB (ss_hot, VOCM + 0.1 V) | 109.6 dB |
-| cmfb_cm (own) | +-5 mV | | 1.07 mV (ff_cold) | 0.11 mV |
+| cmfb_cm (own) | +-5 mV | | 1.075 mV (ff_cold) | 0.108 mV |
 | cmfb_tp (own) | +-5 mV | | -0.011 mV (ff_cold) | -0.001 mV |
 | offset (stretch, sigma of 30) | <= 3.0 mV | | 3.25 mV, missed | |
 
-The ac bench reads the phase at 10 Hz and at the one 0 dB crossing, so the margin is 180 deg
-plus the unwrapped phase at the UGF less the phase at 10 Hz. The step bench's small step
-overshoots by 0.001 to 0.17 % (run B), which a two-pole loop would read as 73.4 to 75.4 deg of
-margin. The `cmfb` transient starts from the ac bench's operating point, holds CMFB_TP at
-0.72 V from 1 to 20 ns and then lets the SC CMFB alone settle the common mode over 60 periods;
-the figures are the means over the last period. With the inputs 0.1 V above VOCM the UGF falls
-to 120.8 MHz at ss_hot, because the tail node rises with the inputs while X stays; the gain
-still holds 104.6 dB.
+The design aimed at 80 dB of gain, 130 MHz and 62 deg, against the limits of 70 dB, 100 MHz and
+55 deg.
 
-The input-referred offset has a sigma of 3.25 mV over 30 samples at tt (run B), over the
+The step bench's small step overshoots by 0.001 to 0.17 % (run step), which a two-pole loop
+would read as 73.4 to 75.4 deg of margin. The `cmfb` transient starts from the ac bench's
+operating point, holds CMFB_TP at 0.72 V from 1 to 20 ns and then lets the SC CMFB alone settle
+the common mode over 60 periods. Its figures are the means over the last period.
+
+The step bench's slew rate does not depend on the simulator's tolerances. At ss_hot it reads
+54.336 to 54.338 V/us from reltol 1e-3 to 1e-5 (vntol and abstol scaled with it), at time steps
+of 20 ps and 5 ps (run tolerance). The bench therefore keeps reltol at 1e-3 and a 20 ps step.
+
+The input-referred offset has a sigma of 3.25 mV over 30 samples at tt (run step), over the
 3.0 mV that the input pair alone is allowed (dp_n's offset_n row). The loads and cascodes add to
 the pair's own 2.25 mV (run D of `docs/dp-hand-calc.md`). Both S/Hs cancel the offset to first
 order (design review, case 1), so the row is recorded as a stretch and listed in
 `signoff/pending`.
 
-Supply current, with IREF counted in `bias_ws` (run D):
+Supply current, with IREF counted in `bias_ws` (run tests):
 
 | corner | ota_core (mA) | bias_ws (mA) |
 |---|---|---|
@@ -144,6 +167,8 @@ Supply current, with IREF counted in `bias_ws` (run D):
 | ff_cold | 0.437 | 0.090 |
 | sf | 0.417 | 0.087 |
 | fs | 0.418 | 0.087 |
+
+`tests/test_ota.py` holds ota_core under 0.45 mA and bias_ws under 0.10 mA at every corner.
 
 ## Against the reference
 
@@ -156,10 +181,10 @@ corners at 3.0 to 3.6 V.
 
 | figure | reference, Table 1 | this OTA, worst corner |
 |---|---|---|
-| Open loop DC gain | 88.6dB | 111.1 dB |
-| Unity gain frequency | 207MHz | 141.5 MHz |
-| Phase margin | 63.4° | 85.7 deg |
-| Slew rate | 113V/ μs | 54.3 V/us into 2.3 pF |
+| Open loop DC gain | 88.6dB | 111.13 dB |
+| Unity gain frequency | 207MHz | 141.48 MHz, CMFB in phi2 |
+| Phase margin | 63.4° | 82.11 deg, CMFB in phi1 |
+| Slew rate | 113V/ μs | 54.34 V/us into 2.3 pF |
 | Settling time | 16.19ns | 13.6 ns to 0.01 % of a 20 mV step, unity gain |
 | Sample/load capacitances | 1pF | 1 pF |
 | Differential output swing | 1.46V | 2.285 V |
@@ -173,68 +198,81 @@ slower, and the design keeps its margin at ss_hot instead of at a typical corner
 The corner table leaves out the crossings of slow and cold at the high supply, fast and hot at
 the low supply, and the capacitor corners against the transistor corners. No corner of the table
 moves the resistors either. `signoff/ota_crossings.toml` adds eight such corners, and the ac
-bench was run once at each, outside CI (run E). Every row holds.
+bench was run once at each, outside CI (run crossings). Every row holds. The UGF is the phi2
+state's and the phase margin the phi1 state's, the worse of each at every crossing.
 
 | crossing | gain (dB) | UGF (MHz) | PM (deg) | gain at VOCM + 0.1 V (dB) | UGF at VOCM + 0.1 V (MHz) |
 |---|---|---|---|---|---|
-| ss_cold_high (ss, -40 C, 3.6 V, wcs) | 117.3 | 200.7 | 86.7 | 113.7 | 189.4 |
-| ff_hot_low (ff, 85 C, 3.0 V, bcs) | 111.4 | 153.0 | 85.5 | 104.8 | 130.3 |
-| ss_bcs (ss, 85 C, 3.0 V, bcs) | 111.1 | 145.4 | 85.4 | 104.6 | 123.8 |
-| ff_wcs (ff, -40 C, 3.6 V, wcs) | 117.5 | 212.3 | 86.6 | 113.9 | 200.5 |
-| ss_hot_rbcs (ss_hot, rppd low) | 109.7 | 137.3 | 85.3 | 102.4 | 112.3 |
-| ff_hot_low_rbcs (ff_hot_low, rppd low) | 110.0 | 148.6 | 85.1 | 102.6 | 121.2 |
-| ff_hot_low_rwcs (ff_hot_low, rppd high) | 112.4 | 156.5 | 85.8 | 106.8 | 138.1 |
-| ff_cold_rwcs (ff_cold, rppd high) | 117.9 | 220.9 | 86.2 | 115.1 | 211.5 |
+| ss_cold_high (ss, -40 C, 3.6 V, wcs) | 117.33 | 200.69 | 82.21 | 113.70 | 189.44 |
+| ff_hot_low (ff, 85 C, 3.0 V, bcs) | 111.38 | 153.04 | 82.27 | 104.81 | 130.34 |
+| ss_bcs (ss, 85 C, 3.0 V, bcs) | 111.13 | 145.35 | 82.10 | 104.61 | 123.78 |
+| ff_wcs (ff, -40 C, 3.6 V, wcs) | 117.45 | 212.31 | 82.34 | 113.92 | 200.46 |
+| ss_hot_rbcs (ss_hot, rppd low) | 109.71 | 137.27 | 81.90 | 102.36 | 112.33 |
+| ff_hot_low_rbcs (ff_hot_low, rppd low) | 110.04 | 148.57 | 82.10 | 102.59 | 121.16 |
+| ff_hot_low_rwcs (ff_hot_low, rppd high) | 112.44 | 156.54 | 82.38 | 106.75 | 138.13 |
+| ff_cold_rwcs (ff_cold, rppd high) | 117.91 | 220.87 | 82.27 | 115.06 | 211.52 |
+
+With the inputs 0.1 V above VOCM the margin falls by up to 2.5 deg, to 79.43 deg at
+ss_hot_rbcs.
 
 ## Cross-checks
 
-`tests/test_ota.py` compares three figures at tt with a hand calculation (run D):
+`tests/test_ota.py` compares three figures at tt with a hand calculation (run tests), each
+against the tt figure of the tables above:
 
-| figure | bench | by hand | difference |
-|---|---|---|---|
-| UGF | 174.8 MHz | gm1 / (2 pi (1 pF + Cc + Cs)) = 198.8 MHz | 12 % |
-| phase margin | 86.3 deg | 74.2 deg from the small step's 0.061 % overshoot | 14 % |
-| slew rate | 57.8 V/us | I_tail / (2 (2.3 pF + Cc + Cs)) = 64.0 V/us | 10 % |
+| figure | by hand | difference |
+|---|---|---|
+| UGF, CMFB in phi2 | gm1 / (2 pi (1 pF + Cc + Cs)) = 198.8 MHz | 12 % |
+| phase margin, CMFB in phi2 | 74.2 deg from the small step's 0.061 % overshoot | 12 % |
+| slew rate | I_tail / (2 (2.3 pF + Cc + Cs)) = 64.0 V/us | 10 % |
 
 Each test fails past 20 %. The UGF by hand leaves out the cascodes' drain and the boosters'
 capacitance on the outputs, and the overshoot reads low because the loop has more than two poles.
+The step bench holds the CMFB's switches in phi2, so the margin is compared with that state's.
+A fourth test checks the sense of the two states: in phi1 Cs leaves the outputs, so the UGF must
+rise, by less than the ratio of the two loads (1.083). It rises by 4.1 % at tt, less than Cs
+alone would give, because Cs reaches the output through the on-resistance of its switch.
+
+The overshoot estimate itself is checked against a second-order step of damping 0.5, which by
+hand overshoots 16.30 % and has 51.83 deg of margin.
 
 ## Boosters and settling
 
 The plan asks each booster's unity-gain frequency to sit above the main UGF and below its second
 pole, so that the pole-zero doublet a booster makes does not leave a slow settling tail. The
-boosters here are slower than that (run D, case `ota_booster`, each booster open-loop with its
-cascode's gate as the load):
+boosters here are slower than that at every corner (run tests, case `ota_booster`, each booster
+open-loop with its cascode's gate as the load):
 
-| corner | booster_n gain (dB) | booster_n UGF (MHz) | booster_p gain (dB) | booster_p UGF (MHz) | main UGF (MHz) |
-|---|---|---|---|---|---|
-| tt | 56.0 | 55.8 | 44.5 | 114.4 | 174.9 |
-| ss_hot | 55.9 | 54.1 | 44.1 | 95.8 | 141.5 |
-| ss_cold | 56.7 | 68.5 | 44.6 | 135.6 | 195.8 |
-| ff_cold | 55.1 | 59.7 | 44.9 | 143.1 | 219.1 |
-| sf | 55.9 | 57.0 | 44.6 | 110.4 | 172.7 |
-| fs | 56.2 | 54.7 | 44.4 | 118.6 | 177.0 |
+| corner | booster_n gain (dB) | booster_n UGF (MHz) | booster_p gain (dB) | booster_p UGF (MHz) |
+|---|---|---|---|---|
+| tt | 56.0 | 55.8 | 44.5 | 114.4 |
+| ss_hot | 55.9 | 54.1 | 44.1 | 95.8 |
+| ss_cold | 56.7 | 68.5 | 44.6 | 135.6 |
+| ff_cold | 55.1 | 59.7 | 44.9 | 143.1 |
+| sf | 55.9 | 57.0 | 44.6 | 110.4 |
+| fs | 56.2 | 54.7 | 44.4 | 118.6 |
 
 booster_n drives the gates of 16 fingers of 5 um by 0.5 um from a 5 uA input pair, and its
 unity-gain frequency is about a third of the main one. Its doublet still lies near 55 MHz, a
 time constant of about 3 ns. The 20 mV step of the unity-gain buffer settles to 0.01 % within
-11.0 ns at tt and 13.6 ns at ss_hot, the slowest corner (run B's records, read with
-`ota_figures.settling_ns`; the tt figure is also checked by `test_small_step_settles_fast` in
-run D, which fails past 20 ns), so the doublets leave no tail that a 45 ns half period would
-see. The plan's rule itself is not met, and the item stays open in `signoff/pending` as
-plan/ota:booster_ugf. Meeting it would take about three times booster_n's current, over the
-0.45 mA of `ota_core`, or smaller NMOS cascodes, which would take headroom from the output
-swing.
+11.0 ns at tt, and ss_hot is the slowest corner (run step's records, read with
+`ota_figures.settling_ns`). `test_small_step_settles_fast` in run tests fails past 20 ns at tt.
+The doublets therefore leave no tail that a 45 ns half period would see. The plan's rule itself
+is not met, and the item stays open in `signoff/pending` as plan/ota:booster_ugf. Meeting it
+would take about three times booster_n's current, over the current budget of `ota_core`, or
+smaller NMOS cascodes, which would take headroom from the output swing.
 
 ## Runs
 
-From the project's root:
+Each run was made from the project's root on commit 0e0aac9 (the benches and schematics are
+unchanged since). The run tolerance is kept for you to repeat the study.
 
-- A: `signoff sim signoff/ota.toml ac --schematic` (six corners, the gain at VOCM +- 0.1 V)
-- B: `signoff sim signoff/ota.toml step --schematic` (six corners, 30 samples at tt)
-- C: `signoff sim signoff/ota.toml swing --schematic` and `signoff sim signoff/ota.toml cmfb --schematic`
-- D: `python3 -m pytest -q -s tests/test_ota.py` (operating points, saturation margins at the
-  corners and crossings, currents, boosters, cross-checks; cases `ota_acop`, `ota_extreme`,
-  `ota_stepop`, `ota_current` and `ota_booster` in tests/cases/bench/)
-- E: `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each
-  crossing
+| run | command |
+|---|---|
+| ac | `signoff sim signoff/ota.toml ac --schematic` (six corners, and the input common mode at VOCM +- 0.1 V) |
+| step | `signoff sim signoff/ota.toml step --schematic` (six corners, 30 samples at tt) |
+| swing | `signoff sim signoff/ota.toml swing --schematic` |
+| cmfb | `signoff sim signoff/ota.toml cmfb --schematic` |
+| tolerance | `signoff sim signoff/ota.toml step --schematic --corner ss_hot --samples 0 --at reltol=1e-3,1e-4,1e-5 --at step_ps=20,5` |
+| crossings | `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each crossing |
+| tests | `python3 -m pytest -q -s tests/test_ota.py` (operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current` and `ota_booster` of tests/cases/bench/) |

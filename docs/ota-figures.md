@@ -5,22 +5,23 @@ The OTA's `ac`, `step` and `swing` benches leave their waveforms in the run's fo
 line beside its figures line:
 
 ```
-* figures: gain_db ugf_mhz pm_deg vocm_err_mv
-* post: ac
+* figures: gain_db ugf_mhz pm_deg vocm_err_mv ugf_phi1_mhz ugf_phi2_mhz pm_phi1_deg pm_phi2_deg
+* post: withhold.ota_figures.ac_figures
 ```
 
-After ngspice has run without an error, `withhold.bench` calls the post function named there
-on the run's folder and merges its figures with those that ngspice printed. Every declared
+After ngspice has run without an error, `withhold.bench` imports the post function named there,
+calls it on the run's folder and merges its figures with those that ngspice printed. Every declared
 figure must come from exactly one of the two, so the template must declare every figure of
 its post function and must not print any of them. A post function raises an error on any
-problem, and the run then fails with nothing on stdout. The runner deletes the post
-function's files before ngspice starts, so that a file from an earlier run is never read.
+problem, and the run then fails with nothing on stdout. Each post function names the files it
+reads (`withhold.post.post_function`), and the runner deletes them before ngspice starts, so
+that a file from an earlier run is never read.
 
 | post | reads | gives |
 |---|---|---|
-| `ac` | `ac.txt` | `gain_db`, `ugf_mhz`, `pm_deg` |
-| `step` | `step.txt`, `step_small.txt`, `step_large.txt` | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
-| `swing` | `swing.txt` | `vdiff_pp_v` |
+| `ac_figures` | `ac.txt`, `ac_dc.txt` | `gain_db`, `ugf_mhz`, `pm_deg`, `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg`, `pm_phi2_deg` |
+| `step_figures` | `step.txt`, `step_small.txt`, `step_large.txt` | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
+| `swing_figures` | `swing.txt` | `vdiff_pp_v` |
 
 ## Files
 
@@ -33,7 +34,8 @@ the runner's `numdgt=10`.
 
 | file | columns after the scale | content |
 |---|---|---|
-| `ac.txt` | `hre`, `him` | real and imaginary part of H = (V(OUTP) - V(OUTN)) / (V(INP) - V(INN)), log sweep from 10 Hz |
+| `ac.txt` | `hre_phi1`, `him_phi1`, `hre_phi2`, `him_phi2` | real and imaginary part of H = (V(OUTP) - V(OUTN)) / (V(INP) - V(INN)) with the CMFB's switches held in phi1 and in phi2, log sweep from 0.01 Hz |
+| `ac_dc.txt` | `vdiff_phi1`, `vdiff_phi2` | V(OUTP) - V(OUTN) of each state over a DC sweep of the differential input, at least two points |
 | `step_small.txt` | `vdiff` | V(OUTP) - V(OUTN) of the unity-gain buffer, small differential step |
 | `step_large.txt` | `voutp`, `voutn` | both outputs, 1 V differential step into 2.3 pF a side |
 | `swing.txt` | `vin`, `vdiff` | differential input and output of the DC sweep, common-mode loop closed |
@@ -52,14 +54,19 @@ differential output up, which is OUTP up and OUTN down in the large step.
 The control lines of each bench are these (the step times and sizes are examples):
 
 ```
-* ac
-ac dec 20 10 10g
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let hre = real(h)
-let him = imag(h)
+* ac, an OTA in each switch state with outputs outp1, outn1 and outp2, outn2
 set wr_vecnames
 set wr_singlescale
-wrdata ac.txt hre him
+dc vid -1e-7 1e-7 1e-7
+let vdiff_phi1 = v(outp1) - v(outn1)
+let vdiff_phi2 = v(outp2) - v(outn2)
+wrdata ac_dc.txt vdiff_phi1 vdiff_phi2
+ac dec 20 0.01 10g
+let hre_phi1 = real(v(outp1) - v(outn1))
+let him_phi1 = imag(v(outp1) - v(outn1))
+let hre_phi2 = real(v(outp2) - v(outn2))
+let him_phi2 = imag(v(outp2) - v(outn2))
+wrdata ac.txt hre_phi1 him_phi1 hre_phi2 him_phi2
 
 * step, small step at 10 ns and large step at 10 ns of a second run
 let vdiff = v(outp) - v(outn)
@@ -86,21 +93,28 @@ wrdata swing.txt vin vdiff
 
 ## Open-loop gain (`ac`)
 
-The first point must be 10 Hz within 1 %, and `gain_db` is |H| there. `ugf_mhz` is the one
-frequency where |H| falls through 0 dB, interpolated linearly in dB against log f. A gain
-under 0 dB at 10 Hz, a gain that never crosses, and a second crossing anywhere in the sweep
-all fail.
+Each switch state is read on its own, and `gain_db`, `ugf_mhz` and `pm_deg` are the worse of
+the two. `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg` and `pm_phi2_deg` give each state's own.
 
-The phase is unwrapped point to point from 10 Hz (numpy's `unwrap`) up to the crossing, and
+The sweep must hold 10 Hz, and `gain_db` is |H| there, interpolated in dB against log f.
+`ugf_mhz` is the one frequency where |H| falls through 0 dB, interpolated the same way. A gain
+under 0 dB at the first point, a gain that never crosses, and a second crossing anywhere in the
+sweep all fail.
 
-  pm_deg = 180 + (phase at the UGF - phase at 10 Hz),
+The gain at DC is the slope of the DC sweep from its first to its last point. Its sign gives
+the phase at DC, 0 deg, or 180 deg for an inverted output. The first ac point must lie within
+0.1 deg of that phase and within 1 dB of the DC gain, or the run fails, because the sweep then
+starts too close to the dominant pole. A pole at 400 Hz lags by 0.0014 deg at 0.01 Hz and by
+1.4 deg at 10 Hz. The phase is unwrapped point to point from the first point (numpy's
+`unwrap`) up to the crossing, and
 
-with the phase at the UGF interpolated like the frequency. An inverted output, whose phase
-starts near +-180 deg, therefore reads the same margin, and a phase of -190 deg at the UGF
-reads a margin of -10 deg rather than 350. Unwrapping assumes that the phase moves less than
-90 deg between neighbouring points, and a larger step fails. One pole moves the phase at most
-about 3.3 deg between points at 20 points a decade. Note that the margin reads high by the
-phase lag at 10 Hz, about 0.04 deg for a dominant pole at 13 kHz.
+  pm_deg = 180 + (phase at the UGF, against the phase at DC),
+
+with the phase at the UGF interpolated like the frequency. An inverted output therefore reads
+the same margin, and a phase of -190 deg at the UGF reads a margin of -10 deg rather than 350.
+Unwrapping assumes that the phase moves less than 90 deg between neighbouring points, and a
+larger step fails. One pole moves the phase at most about 3.3 deg between points at 20 points
+a decade.
 
 ## Step response (`step`)
 
@@ -149,15 +163,12 @@ Sweep vin upward.
 
 | function | formula | compared with |
 |---|---|---|
-| `ugf_from_gm_mhz(gm1, C)` | gm1 / (2 pi C), C the load of one output | `ac.ugf_mhz` |
-| `pm_from_overshoot(OS)` | the two formulas above | `ac.pm_deg` |
+| `ugf_from_gm_mhz(gm1, C)` | gm1 / (2 pi C), C the load of one output | `ac.ugf_phi2_mhz` |
+| `pm_from_overshoot(OS)` | the two formulas above | `ac.pm_phi2_deg`, the state that the step bench holds |
 | `slew_from_tail_v_per_us(I_tail, C)` | I_tail / (2 C), C the load of one output | `step.slew_v_per_us` |
 
-In a slewing telescopic OTA the whole tail current flows in one input device while its PMOS
-load still sources I_tail / 2, so that output falls at I_tail / (2 C). The other input device
-is off, and its output rises on its load's I_tail / 2 at the same rate. The differential
-output slews at I_tail / C and the common mode stays where it was. A tail of 0.23 mA thus
-gives 50 V/us a side into 2.3 pF.
+Each PMOS load keeps its half of the tail current while the input pair is fully steered, so a
+tail of 0.23 mA gives 50 V/us a side into 2.3 pF.
 
 ## Tests
 
@@ -170,6 +181,6 @@ machine.
 
 | deck | figures | formula |
 |---|---|---|
-| `ota_ac_twopole`, 80 dB, poles at 10 kHz and 250 MHz, either output sign | gain_db 80.00, ugf_mhz 93.62, pm_deg 69.51 | 80.00 dB, 93.65 MHz, 69.53 deg |
+| `ota_ac_twopole`, 80 dB, poles at 10 kHz and 250 MHz in one state and 200 MHz in the other, either state slower, either output sign | gain_db 80.00, ugf_mhz 91.00, pm_deg 65.53; the faster state 93.62 MHz, 69.45 deg | 80.00 dB, 91.02 MHz, 65.54 deg; 93.65 MHz, 69.47 deg |
 | `ota_step_model`, zeta 0.6 at 100 MHz, outputs limited to 115 and 100 uA into 2.3 pF | overshoot_pct 9.479, pm_est_deg 59.19, slew_v_per_us 43.48 | 9.478 %, 59.19 deg, 43.48 V/us |
 | `ota_swing_tanh`, 1.2 tanh(10^4 vin / 1.2) | vdiff_pp_v 1.9846 | 1.9846 V |
