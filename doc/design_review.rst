@@ -1,22 +1,27 @@
 Design review of the I/Q sample-and-hold pair
 =============================================
 
-Every finding against the plan of ``sh_pair`` and its OTA is in the table below. Findings 1-8
-come from the plan's first review and findings 9-11 from the review of the S/H change, both in
-design-review.md beside the architecture. Cases 1 and 2 come from a second review of the plan
-(issue 7). The S/H change reworked the fixes of findings 1 and 4, and the table gives each fix
-as the plan now stands.
+Every finding against the plan of ``sh_pair`` and its OTA is in the table below. Findings 1-21
+are those of the plan's review, "Design review of the architecture": findings 1-8 from its
+section "First round", 9-11 from "The S/H change", 12-14 from "Corrections from a second
+simulation", 15-17 from "The S/Hs simulated from the plan's words" and 18-21 from "The changed
+section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the table gives each
+fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-15 were
+found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model and
+cases 10-15 with the OTA's schematic.
 
 No S/H circuit and no OTA layout exist yet, so the numbers in the failing cases of findings
-1-11 are the reviews' hand estimates. The OTA's schematic and benches exist (issue 10). The cells signed off so far are the primitives
-in ``signoff/primitives.toml``: the input pairs dp_n and dp_p, the cascode mirrors cm_n and
-cm_p, the capacitor array cap_array_sh and the sampling switch tg. Cases 3-8 were found while
-these were built and characterised (issue 3), case 9 with the A-DQS model (issue 4) and cases
-10-15 with the OTA's schematic (issue 10); their numbers are simulated or computed by the model. The coverage column names the test or run that covers a finding
-today. Where there is none, it names the step of the architecture's order of work (section 8)
-that brings one and the rows of ``signoff/pending`` that keep the finding open until then.
-``make test`` fails when a ``signoff run`` exits non-zero, and signoff returns OPEN with exit 0
-only while every failing item is listed in ``signoff/pending``.
+1-11 and 18-21 are the reviews' hand estimates, and those of findings 12-17 come from the
+review's own simulations. The numbers of cases 3-15 are simulated or computed by the model. The
+cells signed off so far are the primitives in ``signoff/primitives.toml``: the input pairs dp_n
+and dp_p, the cascode mirrors cm_n and cm_p, the capacitor array cap_array_sh and the sampling
+switch tg. The OTA's schematic and benches exist.
+
+The coverage column names the test or run that covers a finding today. Where there is none, it
+names the step of the architecture's order of work (section 8) that brings one and the rows of
+``signoff/pending`` that keep the finding open until then. ``make test`` fails when a
+``signoff run`` exits non-zero, and signoff returns OPEN with exit 0 only while every failing
+item is listed in ``signoff/pending``.
 
 Severity is graded on three levels. A high finding lets a specification row pass on a block
 that does not meet it, or makes a row impossible to meet as planned. A medium finding breaks
@@ -43,8 +48,8 @@ putting a row at risk.
        removed it.
      - None yet. At step 7 ``held`` and ``spectrum`` drive the inputs at VOCM, and an own
        figure shows the held values with the input common mode off by +-100 mV. Open as
-       sh_pair:spec:held_error_i, sh_pair:spec:spectrum_match, sh_pair:spec:image_cancel and
-       plan/ota:gain_cm_offset. At tt, the dp_n and dp_p gm moves under 1 % with the gates at
+       sh_pair:spec:held_error_i, sh_pair:spec:spectrum_match, sh_pair:spec:image_cancel,
+       plan/sh_pair:held_cm and ota:spec:gain_cm_offset. At tt, the dp_n and dp_p gm moves under 1 % with the gates at
        1.65 V in place of 1.25 V (run E of ``docs/dp-hand-calc.md``).
    * - 2. Identical I and Q stimuli hide an I/Q swap or a wrong decode
      - With xI = xQ, a decoder in which each S/H samples only its own input, or one with I and Q
@@ -110,12 +115,12 @@ putting a row at risk.
      - With a wrapped vp(), -190 deg at the UGF reads +170 deg and gives a margin of 350 deg. An
        inverted output label reads about 240 deg at every corner.
      - high
-     - The margin is 180 deg plus the unwrapped phase at the UGF minus the phase at 10 Hz, and
-       ``ac`` fails on more than one 0 dB crossing.
+     - The margin is 180 deg plus the phase at the UGF, unwrapped from a first point at the
+       DC phase (finding 12), and ``ac`` fails on more than one 0 dB crossing.
      - ``tests/test_ota_figures.py``: -190 deg at the UGF reads -10 deg, an inverted output
-       reads the same margin, two crossings and no crossing fail. At tt the margin (86.3 deg)
-       agrees with the small step's overshoot estimate (74.2 deg) within 20 %
-       (``tests/test_ota.py``). Open on the layout as ota:spec:phase_margin (step 5).
+       reads the same margin, two crossings and no crossing fail. At tt the margin with the
+       CMFB in phi2 agrees with the small step's overshoot estimate within 20 %
+       (``tests/test_ota.py``, 12 %). Open on the layout as ota:spec:phase_margin (step 5).
    * - 8. KLayout's LVS deck, named by the specification, never gated
      - signoff does LVS with Magic and netgen only, so a GDS that the kit's KLayout deck rejects
        (hv MOS or cap_cmim recognition) would be signed off.
@@ -128,7 +133,7 @@ putting a row at risk.
        out too, and it drops ports that reach no device on both sides. Those dummies and ports
        are compared by signoff's LVS alone. The ota and sh_pair layouts get the same run at
        steps 5 and 8, open as review/lvs_klayout:blocks.
-   * - Case 1 (issue 7). OTA offset in the held values, held rows not run under mismatch
+   * - Case 1. OTA offset in the held values, held rows not run under mismatch
      - dp_n as drawn has an offset sigma of 2.25 mV (run D), about 7 mV at 3 sigma for the
        input pair alone against the 3 mV held rows. The locked held rows run at the corners
        without mismatch, where the offset is zero, so they cannot see it.
@@ -142,7 +147,7 @@ putting a row at risk.
        and listed as stretch/ota:spec:offset. The two held rows are in
        ``signoff/sh_pair.toml`` and run with the ``held`` bench of step 7. Open as
        sh_pair:spec:held_error_i_mismatch and sh_pair:spec:held_error_q_mismatch.
-   * - Case 2 (issue 7). FRAME marks I sample 0 but the previous frame's Q value
+   * - Case 2. FRAME marks I sample 0 but the previous frame's Q value
      - FRAME is high in period 0, when y_I(0) is read. y_Q(0) is read at the end of phi1 of
        period 1 with FRAME low, and the Q value read inside period 0 is y_Q(3) of the previous
        frame. A decimator that aligns both streams on FRAME takes Q one sample late.
@@ -184,7 +189,102 @@ putting a row at risk.
        schematic, with a tail of 0.321 mA there, and the slew rate at tt agrees with
        I_tail / (2 C) within 10 % (``tests/test_ota.py``). Open on the layout as ota:spec:slew
        (step 5).
-   * - Case 3 (issue 3). Coupling between the stages' capacitors in the array
+   * - 12. Phase margin taken against the phase at 10 Hz, not against DC
+     - The dominant pole sits at 310-410 Hz, so the phase at 10 Hz is already 1.4-1.9 deg behind
+       DC. At ss_hot the plan's first definition gave 85.7 deg where 180 deg plus the phase at
+       the UGF gives 84.3 deg.
+     - high
+     - The ac sweep starts at 0.01 Hz. A three-point DC sweep gives the sign of the gain at DC,
+       hence the DC phase, and the run fails when the first ac point lies more than 0.1 deg
+       from it or 1 dB from the DC gain. The phase is unwrapped from there.
+     - ``test_ac_margin_is_taken_against_dc`` and ``test_ac_first_point_must_sit_at_the_dc_phase``
+       in ``tests/test_ota_figures.py`` (a 400 Hz pole: a sweep from 0.69 Hz passes and one from
+       0.71 Hz fails). The ac bench at every corner, run ac of ``docs/ota-design.md``: 84.28 deg
+       at ss_hot with the CMFB in phi2, as the review found. Open on the layout as
+       ota:spec:phase_margin (step 5).
+   * - 13. The ac bench held the CMFB's capacitors in phi2 only
+     - With them in phi1, the I OTA's state while it buffers, the UGF rises 3-5 % and the margin
+       falls about 2 deg, to 82.1 deg at ss_hot.
+     - high
+     - The ac bench holds two OTAs, one in each switch state, and reports the worse state for
+       every row. It also prints each state's UGF and margin.
+     - ``test_ac_takes_the_worse_state`` in ``tests/test_ota_figures.py`` (each figure worse in
+       either state) and ``test_ngspice_ac_files_against_formulas`` (a behavioural deck, either
+       state slower). ``test_ugf_of_each_switch_state`` in ``tests/test_ota.py`` holds the
+       sense of the states. Run ac: phi1 gives the lower margin and phi2 the lower UGF at every
+       corner and crossing. Open on the layout as ota:spec:ugf and ota:spec:phase_margin
+       (step 5).
+   * - 14. The common mode was only held to its mean
+     - At ss_hot, with CMFB_TP on its capacitors alone, the output common mode wandered by up to
+       61 mV in 150 ns, and by +-40 mV after a 10 fC kick. The cmfb bench reports the mean of
+       its last period, which hides a wander.
+     - medium
+     - Own rows: the common-mode loop's phase margin in each switch state (at least 45 deg) and
+       the peak-to-peak common mode over the cmfb bench's last period (at most 10 mV), at every
+       corner.
+     - None yet. The rows come with the OTA layout's sign-off (step 5), open as
+       plan/ota:cm_loop_pm and plan/ota:cm_ripple until the cause (circuit or simulator) is
+       known.
+   * - 15. Q's hold connection was ambiguous
+     - Read as Ch+ from INN to OUTQN, the hold is positive feedback. At tt the stage latches at
+       +3.19 V differential, the wrong sign, an error of 2.69 V.
+     - high
+     - Section 2.3 of the plan states the polarity rule and names every node: Ch+ from INP to
+       OUTQN, Ch- from INN to OUTQP.
+     - None yet. The held bench's sign_errors row and the quadrature spectrum come at step 7,
+       open as sh_pair:spec:sign_errors and sh_pair:spec:spectrum_match.
+   * - 16. The I stage never said which OTA input Cs+ sits on
+     - Cs+ on INP forces its bottom plate to OUTIN for stability, which inverts y_I against the
+       sampling table.
+     - high
+     - Cs+ from INN to OUTIP and Cs- from INP to OUTIN, in both phases.
+     - None yet. sign_errors and the spectrum's kept lines at step 7, open as
+       sh_pair:spec:sign_errors and sh_pair:spec:spectrum_match.
+   * - 17. Q's charge injection was covered only for the VOCM switches
+     - The output-side switches open with the OTA-input switches, and the Q stage's OTA inputs
+       are never reset. Cs's output switch alone gives 2.2 mV and Ch's plate b switch alone
+       2.2 mV. Together they give 0.44 mV at tt by cancellation, and 1.22 mV with 1 ns clock
+       edges.
+     - high
+     - Each capacitor's OTA-input switch opens on the early phase (0.03 mV at tt and 0.44 mV at
+       ss_hot in the review's simulation), and the held rows also run with 1 ns edges.
+     - None yet. The held bench at step 7 with mismatch, open as sh_pair:spec:held_error_q,
+       sh_pair:spec:held_error_q_mismatch and plan/sh_pair:held_edges.
+   * - 18. The OTA's open-loop margin was taken as the I stage's margin in phi1
+     - The tie switch sits inside the unity-gain loop with Cs and Cin on its OTA-input side. A
+       5 kOhm tie at ss_hot puts a pole near 53 MHz, the crossover moves to 68 MHz and the
+       margin drops to about 22 deg, about 12 mV of ringing at the sampling instant.
+     - medium
+     - An own row holds the loop gain of every phase's closed loop to 45 deg with the real
+       switches and capacitors at ss_hot, and the tie switch is sized for it.
+     - None yet. The loop-gain bench of the S/H schematic at step 7, open as
+       plan/sh_pair:loop_gain_pm.
+   * - 19. The time budget left out runs that the plan requires
+     - psrr takes 1.4 us, not 1.0, and the 1 ns-edge and mode-stepping held runs were missing.
+       The total was 148 us, 44 min on 2 cores at 450 devices and 59 min at 600.
+     - medium
+     - Section 6 of the plan re-tabulates the budget with one frame read in the held runs
+       (131 us) and states the levers in order for 600 devices.
+     - None yet. docs/budget.md is measured at steps 7 and 8. No pending row, because a budget
+       is not a row.
+   * - 20. The row with 1 ns clock edges could not slow any switch edge
+     - The controller inside sh_pair regenerates every phase, so a 1 ns CLK ramp moves only the
+       first gate's switching point and the row repeats the nominal case.
+     - low
+     - The row runs the two stages alone from bench phase sources with 1 ns edges, and the
+       controller must keep every switch-gate edge within 1 ns.
+     - None yet. held_edges at step 7 and the controller's edge row at step 6, open as
+       plan/sh_pair:held_edges and cell/controller:build.
+   * - 21. FRAME was promised and not defined
+     - FRAME high through period 0 marks y_I(0) at the end of phi2, but y_Q(-1) at the end of
+       phi1 of period 0, and it is low at y_Q(0)'s read instant, so a reader slips Q by one
+       sample.
+     - low
+     - FRAME rises at the start of phi2 of period 0 and falls at the end of phi1 of period 1,
+       and frame_slip checks both read instants.
+     - None yet. frame_slip in the spectrum bench (step 7) and the controller's sequence bench
+       (step 6), open as sh_pair:spec:frame_slip.
+   * - Case 3. Coupling between the stages' capacitors in the array
      - In the extracted cap_array_sh, each top plate couples 2.5 to 3 fF to other capacitors'
        bottom plates, with a differential part of up to 0.75 fF from one stage's bottom-plate
        pair into another's top-plate pair. That is about 0.75 mV of held error per volt of
@@ -196,7 +296,7 @@ putting a row at risk.
        shield ring is drawn between units.
      - The couplings in ``docs/cap-hand-calc.md``. The extracted ``held`` bench of step 8, open
        as sh_pair:spec:held_error_i and sh_pair:spec:held_error_q.
-   * - Case 4 (issue 3). Coupling across the open sampling switch
+   * - Case 4. Coupling across the open sampling switch
      - The extracted tg holds 1.34 fF between A and B. With B on an OTA input and A on a node
        that moves by 1 V, 1.34 fF against 1 pF puts about 1.3 mV onto the held value.
      - medium
@@ -204,7 +304,7 @@ putting a row at risk.
        part of the extracted S/H, and the held bench measures what it does to the held values.
      - ``docs/tg-hand-calc.md`` gives the coupling. The extracted ``held`` bench of step 8,
        open as sh_pair:spec:held_error_i and sh_pair:spec:held_error_q.
-   * - Case 5 (issue 3). tg's charge injection passes extracted and fails on the schematic
+   * - Case 5. tg's charge injection passes extracted and fails on the schematic
      - At ss_hot the schematic gives 1.508 fC on 1 pF at the turn-off edge, over the own 1.5 fC
        row, while the extracted tg gives 0.58 fC. The kit's schematic devices carry
        ``pre_layout=1``, which adds overlap and fringe capacitance that the extracted devices
@@ -213,7 +313,7 @@ putting a row at risk.
      - None. The rows judge the extracted netlist. A schematic-level S/H (step 7) will read
        switch charge pessimistically, which errs on the safe side.
      - Runs A and B of ``docs/tg-hand-calc.md``.
-   * - Case 6 (issue 3). Mirror headroom rests on a bias that does not exist yet
+   * - Case 6. Mirror headroom rests on a bias that does not exist yet
      - The cm bench holds the cascode gates 0.4 V beyond the mirror gates with a behavioural
        source. At ss_hot the mirror devices then have 0.40 V of VDS against 0.28 V of VDSAT
        (cm_n) and 0.39 V against 0.30 V (cm_p). A bias_ws that gives 0.1 V less would take
@@ -224,7 +324,7 @@ putting a row at risk.
        cm_n and cm_p in place.
      - ``test_every_device_saturated_at_every_corner`` in ``tests/test_cascode_mirror.py`` at
        the bench's bias. bias_ws at step 4, open as cell/bias_ws:build.
-   * - Case 7 (issue 3). Short-channel NMOS cascode has a low intrinsic gain
+   * - Case 7. Short-channel NMOS cascode has a low intrinsic gain
      - In cm_n the 0.5 um sg13_hv NMOS cascode has (gm + gmb) ro of only 46, so the stack
        gives 0.55 MOhm at ss_hot. An unboosted NMOS cascode of that length in the OTA's signal
        path would hold the gain far under 70 dB.
@@ -233,14 +333,14 @@ putting a row at risk.
        resistance sets only the common-mode gain, 0.55 MOhm is enough.
      - The rout_n row in ``signoff/primitives.toml``. The OTA's ``ac`` bench at step 4, open as
        ota:spec:dc_gain.
-   * - Case 8 (issue 3). Capacitor array larger than planned
+   * - Case 8. Capacitor array larger than planned
      - cap_array_sh covers 19,345 um2 against the plan's estimate of about 10,000 um2 for the
        capacitors, which takes more of the 0.05 mm2 goal of sh_pair.
      - low
      - None yet. The routing channels and the dummy ring take the difference. The goal is not a
        specification row, and the floorplan of step 8 shows whether the pair still fits.
      - The area figure in ``docs/primitives.md``. The sh_pair layout at step 8.
-   * - Case 9 (issue 4). An I/Q skew that grows at a slow corner goes unseen
+   * - Case 9. An I/Q skew that grows at a slow corner goes unseen
      - The real tone puts nothing on the cancelled lines for any gain or timing error between
        the I and Q inputs (5 % gain: 0.22 dB; Q sampled 30 ns late: 0.90 dB, both passing). Only
        the quadrature tone shows them (-30.8 and -19.0 dBc), and the plan runs it at tt only. A
@@ -251,7 +351,7 @@ putting a row at risk.
      - ``test_input_side_iq_errors_need_the_quadrature_tone`` and
        ``test_smallest_skew_the_quadrature_tone_sees`` in ``tests/test_adqs.py``. Open as
        plan/sh_pair:iq_skew.
-   * - Case 10 (issue 10). Booster bandwidth not yet set against the main loop
+   * - Case 10. Booster bandwidth not yet set against the main loop
      - The plan puts each booster's unity-gain frequency above the main UGF and below the second
        pole, so that the pole-zero doublet it makes does not leave a slow settling tail.
        booster_n reaches only 54-69 MHz and booster_p 96-143 MHz, under the main UGF of
@@ -264,21 +364,21 @@ putting a row at risk.
      - ``test_boosters_at_every_corner`` and ``test_small_step_settles_fast`` in
        ``tests/test_ota.py``. Open as plan/ota:booster_ugf until the rule is met or the plan
        changes it.
-   * - Case 11 (issue 10). The large-step transient stopped at its first time point
+   * - Case 11. The large-step transient stopped at its first time point
      - In mismatch sample 16 at tt, ngspice stopped the step bench at its initial time point
        ("trouble with node vln#branch"), so the offset row had 29 of 30 values.
      - low
      - The step bench sets ``.option rshunt=1e12``, a 1 TOhm shunt on every node that carries
        picoamperes, and sample 16 then runs. The OTA itself is unchanged.
      - ``signoff sim signoff/ota.toml step --schematic`` gives all 30 samples.
-   * - Case 12 (issue 10). The CMFB's switches are not a drawn primitive
+   * - Case 12. The CMFB's switches are not a drawn primitive
      - ``ota_core`` uses ``tg_cmfb``, a transmission gate a third the size of tg, because tg's
        charge moved the output common mode by about 7.8 mV in the ``cmfb`` transient, over the
        5 mV own row. No cell of that size is drawn yet.
      - low
      - The tgate generator draws it when ``ota_core`` is laid out (step 5).
      - Open as cell/ota_core:build.
-   * - Case 13 (issue 10). The input pair's headroom rested on an absolute IR drop
+   * - Case 13. The input pair's headroom rested on an absolute IR drop
      - VXREF was VOCM less 10 uA through rppd, whose sheet resistance moves about +-10 % between
        res_bcs and res_wcs, a corner that the table never runs. With res_wcs at ff_hot_low the
        input pair went into triode, and with the input common mode 0.1 V high the UGF fell to
@@ -291,7 +391,7 @@ putting a row at risk.
      - ``test_every_device_saturated_at_the_output_extremes`` and
        ``test_every_stage_saturated_at_every_corner`` in ``tests/test_ota.py``; run E of
        ``docs/ota-design.md`` at the resistor crossings.
-   * - Case 14 (issue 10). The CMFB's output common mode under mismatch
+   * - Case 14. The CMFB's output common mode under mismatch
      - The SC CMFB puts the difference between CMFB_TP and VBN onto the output common mode one to
        one, and the tail's mismatch moves CMFB_TP. A review probe (an operating point with the
        CMFB's steady state, 30 seeds at tt, not kept) gave a sigma of 4.45 mV and 6 of 30
@@ -301,7 +401,7 @@ putting a row at risk.
        gain_cm_offset holds 70 dB, and the S/H's held values are differential.
      - The ``held`` bench of step 7 runs under mismatch (sh_pair:spec:held_error_i_mismatch and
        sh_pair:spec:held_error_q_mismatch).
-   * - Case 15 (issue 10). A bench could read an OTA stuck in a latched state
+   * - Case 15. A bench could read an OTA stuck in a latched state
      - When every stepping method missed the operating point, ngspice took one from a
        pseudo-transient and went on. In the cmfb bench (with a node named ``{vdd}`` left
        floating), in the step bench at mismatch sample 23 and at points of the swing sweep at
