@@ -49,8 +49,8 @@ putting a row at risk.
      - None yet. At step 7 ``held`` and ``spectrum`` drive the inputs at VOCM, and an own
        figure shows the held values with the input common mode off by +-100 mV. Open as
        sh_pair:spec:held_error_i, sh_pair:spec:spectrum_match, sh_pair:spec:image_cancel,
-       plan/sh_pair:held_cm and ota:spec:gain_cm_offset. At tt, the dp_n and dp_p gm moves under 1 % with the gates at
-       1.65 V in place of 1.25 V (run E of ``docs/dp-hand-calc.md``).
+       plan/sh_pair:held_cm and ota:spec:gain_cm_offset. At tt, the dp_n and dp_p gm moves
+       under 1 % with the gates at 1.65 V in place of 1.25 V (run E of ``docs/dp-hand-calc.md``).
    * - 2. Identical I and Q stimuli hide an I/Q swap or a wrong decode
      - With xI = xQ, a decoder in which each S/H samples only its own input, or one with I and Q
        exchanged, gives 0.00 dB line error and images at numerical zero. Every row passes on a
