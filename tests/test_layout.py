@@ -3,6 +3,7 @@
 import re
 import struct
 import time
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +12,8 @@ from withhold.magic import Box
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import centroids, diff_pair, pattern
 from withhold.primitives.guard_ring import guard_ring
+
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
 
 
 # Each limit: a case just past it (refused, the message names the parameter) and one just inside.
@@ -231,3 +234,54 @@ def test_gds_without_dated_records_is_refused(tmp_path):
     path.write_bytes(_record(0x0002, b"\x02\x58") + _record(0x0400))
     with pytest.raises(layout.GdsError, match="no BGNLIB"):
         layout.fix_gds_dates(path)
+
+
+# Magic's error lines and time-out
+@pytest.mark.parametrize("cell", list(layout.CELLS))
+def test_every_cell_builds_with_no_error_line(tmp_path, cell):
+    made = layout.build(cell, tmp_path)
+    log = (tmp_path / "tcl" / f"{cell}.magic.log").read_text()
+    assert made.is_file() and (tmp_path / "gds" / f"{cell}.gds").is_file()
+    assert "withhold: magic drc" in log
+
+
+@pytest.mark.parametrize("case, says", [
+    ("bad_layer", "Unrecognized layer: nosuchlayer"),
+    ("bad_command", 'invalid command name "pant"'),
+    ("bad_label_layer", "Unknown layer: metal9"),
+    ("bad_coordinate", 'Unknown coordinate type at ",5um"'),
+    ("small_contact", "1 problems occurred"),
+    ("garbled", 'missing "'),
+    ("missing", "couldn't read file"),
+])
+def test_error_line_of_magic_fails_the_build(tmp_path, case, says):
+    print(f"drawing tests/cases/layout/{case}.tcl")
+    with pytest.raises(layout.MagicError, match=rf"^{case}: Magic reported .*{re.escape(says)}"):
+        layout.draw(case, CASES / f"{case}.tcl", tmp_path)
+    assert says in (tmp_path / "tcl" / f"{case}.magic.log").read_text()
+    assert not list((tmp_path / "mag").iterdir()) and not list((tmp_path / "gds").iterdir())
+
+
+def test_new_cell_notice_is_no_error():
+    print("reading the notice of a new cell")
+    stderr = "Cell dp_n couldn't be read\nNo such file or directory\n"
+    assert layout.magic_errors("dp_n", "withhold: magic drc 0\n", stderr) == []
+    assert layout.magic_errors("tg", "", stderr) == stderr.splitlines()
+    assert layout.magic_errors("dp_n", "2 problems occurred.  See feedback entries.\n", "") != []
+
+
+def test_time_out_is_named_and_keeps_the_log(tmp_path):
+    print("drawing tests/cases/layout/hangs.tcl with a time-out of 5 s")
+    with pytest.raises(layout.MagicTimeout, match=r"^hangs: Magic ran past its time-out of 5 s"):
+        layout.draw("hangs", CASES / "hangs.tcl", tmp_path, timeout=5)
+    assert "hangs.tcl\" from command line" in (tmp_path / "tcl" / "hangs.magic.log").read_text()
+    assert not list((tmp_path / "mag").iterdir())
+
+
+def test_tiny_time_out_fails_a_real_cell(tmp_path):
+    print("drawing dp_n, then again with a time-out of 10 ms")
+    assert layout.main(["dp_n", "--out", str(tmp_path)]) == 0
+    with pytest.raises(layout.MagicTimeout, match=r"^dp_n: "):
+        layout.build("dp_n", tmp_path, timeout=0.01)
+    assert (tmp_path / "tcl" / "dp_n.magic.log").is_file()
+    assert not (tmp_path / "mag" / "dp_n.mag").exists() and not (tmp_path / "gds" / "dp_n.gds").exists()

@@ -4,7 +4,9 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
+import signal
 import struct
 import subprocess
 import sys
@@ -45,8 +47,23 @@ TIMESTAMP = 1
 # GDS records that carry two dates (modification, then access)
 GDS_DATED = {0x0102: "BGNLIB", 0x0502: "BGNSTR"}
 
+# Time-out of one Magic run in seconds, far above the few seconds that the six cells take
+MAGIC_TIMEOUT = 600
+
+# Magic reports a bad layer, command or coordinate on stderr, carries on and exits 0. On stdout it
+# only counts the shapes it could not write ("1 problems occurred.  See feedback entries.").
+WRITE_PROBLEMS = re.compile(r"^\d+ problems occurred|^Total of \d+ errors?")
+
 
 class GdsError(RuntimeError):
+    pass
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+class MagicTimeout(MagicError):
     pass
 
 
@@ -120,7 +137,21 @@ def fix_gds_dates(path: Path) -> int:
     return fixed
 
 
-def build(cell: str, out: Path = Path("build"), run_magic: bool = True) -> Path:
+def magic_errors(cell: str, stdout: str, stderr: str) -> list[str]:
+    """Error lines of one Magic run, in the order printed."""
+    found = [line for line in stderr.splitlines() if line.strip()]
+
+    # Drop the notice that `load` gives for a new cell
+    notice = [f"Cell {cell} couldn't be read", "No such file or directory"]
+    for index in range(len(found) - 1):
+        if found[index:index + 2] == notice:
+            del found[index:index + 2]
+            break
+
+    return found + [line for line in stdout.splitlines() if WRITE_PROBLEMS.match(line)]
+
+
+def build(cell: str, out: Path = Path("build"), run_magic: bool = True, timeout: float = MAGIC_TIMEOUT) -> Path:
     """Write out/tcl/CELL.tcl and, with run_magic, out/mag/CELL.mag and out/gds/CELL.gds."""
     if cell not in CELLS:
         raise ParameterError(f"cell: {cell!r} is not one of {', '.join(CELLS)}")
@@ -133,27 +164,59 @@ def build(cell: str, out: Path = Path("build"), run_magic: bool = True) -> Path:
     tcl.write_text(text)
     if not run_magic:
         return tcl
+    return draw(cell, tcl, out, timeout)
 
-    # Magic would load an old cell of the same name and add to it
-    mag_dir, gds_dir = out / "mag", out / "gds"
-    for folder in (mag_dir, gds_dir):
-        folder.mkdir(parents=True, exist_ok=True)
-    for old in (mag_dir / f"{cell}.mag", gds_dir / f"{cell}.gds"):
-        old.unlink(missing_ok=True)
 
-    # Draw in Magic. TZ is fixed because Magic turns the date stamp into local time.
+def draw(cell: str, tcl: Path, out: Path = Path("build"), timeout: float = MAGIC_TIMEOUT) -> Path:
+    """Run Magic on the Tcl of CELL; leave out/mag/CELL.mag, out/gds/CELL.gds and out/tcl/CELL.magic.log."""
     magic = shutil.which("magic")
     if magic is None:
         raise RuntimeError("magic is not on PATH")
+    startup = magicrc()
+
+    # Magic would load an old cell of the same name and add to it
+    mag_dir, gds_dir, log = out / "mag", out / "gds", out / "tcl" / f"{cell}.magic.log"
+    for folder in (mag_dir, gds_dir, log.parent):
+        folder.mkdir(parents=True, exist_ok=True)
+    made = (mag_dir / f"{cell}.mag", gds_dir / f"{cell}.gds")
+    for old in made:
+        old.unlink(missing_ok=True)
+
+    # Draw in Magic, in a process group of its own for the time-out. TZ is fixed because Magic
+    # turns the date stamp into local time.
     print(f"{cell}: drawing in Magic", flush=True)
-    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl.resolve())],
-                          cwd=mag_dir, capture_output=True, text=True, timeout=600,
-                          env={**os.environ, "TZ": "UTC"})
-    (out / "tcl" / f"{cell}.magic.log").write_text(done.stdout + done.stderr)
-    for made in (mag_dir / f"{cell}.mag", gds_dir / f"{cell}.gds"):
-        if done.returncode != 0 or not made.is_file():
-            raise RuntimeError(f"magic did not write {made} (exit {done.returncode}); see {out}/tcl/{cell}.magic.log")
-    for line in done.stdout.splitlines():
+    with subprocess.Popen([magic, "-dnull", "-noconsole", "-rcfile", str(startup), str(tcl.resolve())],
+                          cwd=mag_dir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, env={**os.environ, "TZ": "UTC"}, start_new_session=True) as process:
+        try:
+            stdout, stderr = process.communicate(timeout=timeout)
+            timed_out = False
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            stdout, stderr = process.communicate()
+            timed_out = True
+    log.write_text(stdout + stderr)
+
+    # Judge the run by its time, its error lines, its exit status and the files it left
+    errors = magic_errors(cell, stdout, stderr)
+    failure = None
+    if timed_out:
+        failure = MagicTimeout(f"{cell}: Magic ran past its time-out of {timeout:g} s and was stopped; see {log}")
+    elif errors:
+        more = f" and {len(errors) - 1} more error lines" if len(errors) > 1 else ""
+        failure = MagicError(f'{cell}: Magic reported "{errors[0].strip()}"{more}; see {log}')
+    elif process.returncode != 0:
+        failure = MagicError(f"{cell}: Magic exited {process.returncode}; see {log}")
+    else:
+        missing = [str(path) for path in made if not path.is_file()]
+        if missing:
+            failure = MagicError(f"{cell}: Magic did not write {' or '.join(missing)}; see {log}")
+    if failure:
+        for path in made:
+            path.unlink(missing_ok=True)
+        raise failure
+
+    for line in stdout.splitlines():
         if line.startswith("withhold: magic drc"):
             print(f"{cell}: {line[len('withhold: '):]} (for information; KLayout's deck in signoff judges)")
 

@@ -50,6 +50,13 @@ kit's start-up file and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`. Tw
 cell give the same bytes in all three. The Magic DRC count it prints is for information, since
 KLayout's deck in signoff judges.
 
+Magic reports a bad layer, command or coordinate in its log, draws the rest and exits 0. The
+build therefore fails on every line that Magic prints on its error stream, except its notice
+that the cell is new, and on the count of shapes that its GDS writer could not write ("1
+problems occurred"). It also fails when Magic runs past its time-out of 10 minutes. The error
+names the cell and quotes the first error line. The log stays in `build/tcl/CELL.magic.log`,
+and no `.mag` or `.gds` of the cell is left.
+
 `diff_pair(device, w, l, fingers)` draws two matched sg13_hv devices on one Activ row,
 interdigitated A B B A about a common centroid, with a dummy finger at each end. `fingers` is
 counted per side and must be a multiple of 4. Sources, the outer strips and the dummies are on
