@@ -12,7 +12,7 @@ from test_layout import _boxes as drawn_boxes, _labels as drawn_labels
 from withhold import bench, layout
 from withhold.primitives.cap_array import (UNIT_MAX, UNIT_MIN, cap_array, offsets, place, unit_capacitance,
                                            unit_for)
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import CAP_PLACES_MAX, CAP_UNITS_MAX, ParameterError
 from withhold.rules import snap
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,6 +87,18 @@ def test_pattern_count_other_than_asked_is_refused():
         cap_array({"A": 2, "B": 2}, unit=5.0, pattern=[["A", "B"], [".", "A"]])
 
 
+def test_pattern_over_the_largest_core_is_refused():
+    row = ["A"] + ["."] * (CAP_PLACES_MAX - 1) + ["A"]
+    print(f"one row of {len(row)} places")
+    with pytest.raises(ParameterError, match=r"^pattern: .*over"):
+        cap_array({"A": 2}, unit=5.0, pattern=[row])
+
+
+def test_pattern_of_the_largest_core_is_drawn():
+    row = ["A"] + ["."] * (CAP_PLACES_MAX - 2) + ["A"]
+    assert cap_array({"A": 2}, unit=5.0, pattern=[row]).tcl
+
+
 def test_ragged_pattern_is_refused():
     with pytest.raises(ParameterError, match=r"^pattern: every row"):
         cap_array({"A": 2}, unit=5.0, pattern=[["A"], [".", "A"]])
@@ -103,6 +115,20 @@ def test_capacitor_with_no_units_is_refused(units):
 def test_unit_count_not_a_whole_number_is_refused(units):
     with pytest.raises(ParameterError, match=r"^capacitors: A has .* units, not a whole number"):
         cap_array({"A": units}, unit=5.0)
+
+
+def test_capacitor_over_the_largest_count_is_refused():
+    with pytest.raises(ParameterError, match=r"^capacitors: B has .* units, over"):
+        cap_array({"A": 8, "B": CAP_UNITS_MAX + 1}, unit=5.0)
+    assert cap_array({"A": 8, "B": CAP_UNITS_MAX}, unit=5.0).tcl
+
+
+def test_total_over_the_largest_core_is_refused():
+    counts = {"A": CAP_UNITS_MAX, "B": CAP_UNITS_MAX, "C": CAP_PLACES_MAX - 2 * CAP_UNITS_MAX}
+    print(f"{sum(counts.values())} units, then one more")
+    assert cap_array(counts, unit=5.0).tcl
+    with pytest.raises(ParameterError, match=r"^capacitors: .* units in all"):
+        cap_array(counts | {"C": counts["C"] + 1}, unit=5.0)
 
 
 @pytest.mark.parametrize("name", ["cs", "CS+", "1CS", "", "C S", "CS_T"])

@@ -10,7 +10,7 @@ from test_bench import CASES, ROOT, corners, kit_env
 from test_layout import _boxes, _labels
 from withhold import bench, layout
 from withhold.primitives.cascode_mirror import cascode_mirror, centroids, pattern
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import FINGERS_MAX, W_MAX, ParameterError
 
 SIZES = dict(w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2, out_fingers=16)
 
@@ -39,6 +39,30 @@ def test_width_limit_of_a_contacted_strip():
 def test_finger_counts_must_be_even(name, value):
     with pytest.raises(ParameterError, match=rf"^{name}: "):
         mirror(**{name: value})
+
+
+@pytest.mark.parametrize("name", ["w", "l_mirror", "l_cascode"])
+@pytest.mark.parametrize("value", [float("inf"), float("-inf")])
+def test_infinite_width_or_length_is_refused(name, value):
+    print(f"{name} = {value}")
+    with pytest.raises(ParameterError, match=rf"^{name}: .*not a length"):
+        mirror(**{name: value})
+
+
+def test_width_limit_of_the_largest_finger():
+    with pytest.raises(ParameterError, match=r"^w: .*over"):
+        mirror(w=W_MAX + 0.005)
+    assert mirror(w=W_MAX).tcl
+
+
+@pytest.mark.parametrize("name", ["ref_fingers", "out_fingers"])
+def test_finger_count_limit(name):
+    at = FINGERS_MAX // 2 * 2
+    for fingers in (at + 2, 100000):
+        print(f"{name} = {fingers}")
+        with pytest.raises(ParameterError, match=rf"^{name}: .*over"):
+            mirror(**{name: fingers})
+    assert mirror(**{name: at}).tcl
 
 
 @pytest.mark.parametrize("ref, out", [(2, 2), (2, 6), (6, 10)])

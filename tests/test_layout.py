@@ -9,7 +9,7 @@ import pytest
 
 from withhold import layout
 from withhold.magic import Box
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import FINGERS_MAX, RING_WIDTH_MAX, W_MAX, ParameterError
 from withhold.primitives.diff_pair import centroids, diff_pair, pattern
 from withhold.primitives.guard_ring import guard_ring
 
@@ -49,6 +49,36 @@ def test_finger_counts_the_pattern_uses(fingers):
     assert diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers).tcl
 
 
+@pytest.mark.parametrize("name", ["w", "l"])
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan")])
+def test_width_or_length_that_is_no_finite_number_is_refused(name, value):
+    print(f"{name} = {value}")
+    with pytest.raises(ParameterError, match=rf"^{name}: .*not a length"):
+        diff_pair("sg13_hv_nmos", **{"w": 5.0, "l": 0.5, name: value}, fingers=8)
+
+
+def test_width_over_the_largest_is_refused():
+    with pytest.raises(ParameterError, match=r"^w: .*over"):
+        diff_pair("sg13_hv_nmos", w=W_MAX + 0.005, l=0.5, fingers=8)
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_width_at_the_largest_is_drawn(device):
+    assert diff_pair(device, w=W_MAX, l=0.5, fingers=4).tcl
+
+
+def test_finger_count_over_the_largest_is_refused():
+    at = FINGERS_MAX // 4 * 4
+    for fingers in (at + 4, 10 ** 6):
+        print(f"fingers = {fingers}")
+        with pytest.raises(ParameterError, match=r"^fingers: .*over"):
+            diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers)
+
+
+def test_finger_count_at_the_largest_is_drawn():
+    assert diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=FINGERS_MAX // 4 * 4).tcl
+
+
 def test_unknown_device_is_refused():
     with pytest.raises(ParameterError, match=r"^device: 'sg13_hv_xmos'"):
         diff_pair("sg13_hv_xmos", w=5.0, l=0.5, fingers=8)
@@ -68,6 +98,19 @@ def test_ring_width_limit():
     with pytest.raises(ParameterError, match=r"^width: "):
         guard_ring("ptap", Box(0, 0, 5, 5), width=0.295)
     assert guard_ring("ptap", Box(0, 0, 5, 5), width=0.30).tcl
+
+
+def test_ring_width_over_the_largest_is_refused():
+    with pytest.raises(ParameterError, match=r"^width: .*over"):
+        guard_ring("ptap", Box(0, 0, 5, 5), width=RING_WIDTH_MAX + 0.005)
+    assert guard_ring("nwell", Box(0, 0, 5, 5), width=RING_WIDTH_MAX).tcl
+
+
+@pytest.mark.parametrize("width", [float("nan"), float("inf"), float("-inf"), "0.36", None, True])
+def test_ring_width_that_is_no_length_is_refused(width):
+    print(f"width = {width!r}")
+    with pytest.raises(ParameterError, match=r"^width: .*not a length"):
+        guard_ring("ptap", Box(0, 0, 5, 5), width=width)
 
 
 def test_unknown_ring_kind_is_refused():

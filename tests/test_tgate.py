@@ -5,10 +5,11 @@ import pytest
 from test_layout import _boxes, _labels
 from withhold import layout
 from withhold.magic import Box
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import FINGERS_MAX, W_MAX, ParameterError
 from withhold.primitives.tgate import strip_nets, tgate
 
 SIZES = {"w_n": 1.6, "l_n": 0.45, "fingers_n": 1, "w_p": 4.0, "l_p": 0.4, "fingers_p": 1}
+MOST_ODD = FINGERS_MAX if FINGERS_MAX % 2 else FINGERS_MAX - 1
 
 
 def drawn(**changes):
@@ -25,6 +26,10 @@ LIMITS = [
     ("fingers_p", 0, 1, "odd"),
     ("fingers_n", 2, 3, "odd"),
     ("fingers_p", 2, 3, "odd"),
+    ("w_n", W_MAX + 0.005, W_MAX, "over"),
+    ("w_p", W_MAX + 0.005, W_MAX, "over"),
+    ("fingers_n", MOST_ODD + 2, MOST_ODD, "over"),
+    ("fingers_p", MOST_ODD + 2, MOST_ODD, "over"),
 ]
 
 
@@ -42,7 +47,9 @@ def test_value_just_inside_a_limit_is_drawn(name, past, inside, says):
 
 
 @pytest.mark.parametrize("name, value", [("fingers_n", 1.0), ("fingers_p", "1"), ("fingers_n", True),
-                                         ("fingers_p", -1), ("w_n", "2"), ("l_p", float("nan"))])
+                                         ("fingers_p", -1), ("w_n", "2"), ("l_p", float("nan")),
+                                         ("w_n", float("inf")), ("w_p", float("inf")), ("l_n", float("inf")),
+                                         ("l_p", float("-inf"))])
 def test_values_of_the_wrong_kind_are_refused(name, value):
     with pytest.raises(ParameterError, match=rf"^{name}: "):
         drawn(**{name: value})

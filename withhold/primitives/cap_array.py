@@ -6,7 +6,7 @@ import math
 import re
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_kit, check_on_grid
+from withhold.primitives.common import CAP_PLACES_MAX, CAP_UNITS_MAX, ParameterError, check_kit, check_on_grid
 from withhold.rules import KIT, rule, snap, snap_up
 
 # cap_cmim at cap_typ (capacitors_mod.lib, model cmim_core: CJ and CJSW), in fF per um2 and per um
@@ -64,6 +64,12 @@ def check_capacitors(capacitors: dict[str, int], dummy_net: str) -> dict[str, in
             raise ParameterError(f"capacitors: {name} has {units!r} units, not a whole number")
         if units < 1:
             raise ParameterError(f"capacitors: {name} has no units")
+        if units > CAP_UNITS_MAX:
+            raise ParameterError(f"capacitors: {name} has {units} units, over the {CAP_UNITS_MAX} of one capacitor")
+    total = sum(capacitors.values())
+    if total > CAP_PLACES_MAX:
+        raise ParameterError(f"capacitors: {total} units in all need more than the {CAP_PLACES_MAX} places of "
+                             "the largest core")
     if not isinstance(dummy_net, str) or not NAME.match(dummy_net):
         raise ParameterError(f"dummy_net: {dummy_net!r} can't be a port name")
     return dict(capacitors)
@@ -88,6 +94,9 @@ def check_pattern(pattern, capacitors: dict[str, int]) -> list[list[str]]:
     rows = [list(row) for row in pattern]
     if any(len(row) != len(rows[0]) for row in rows) or not rows[0]:
         raise ParameterError("pattern: every row must have the same number of places")
+    if len(rows) * len(rows[0]) > CAP_PLACES_MAX:
+        raise ParameterError(f"pattern: {len(rows)} x {len(rows[0])} places are over the {CAP_PLACES_MAX} of the "
+                             "largest core")
     counts: dict[str, int] = {}
     for row in rows:
         for name in row:

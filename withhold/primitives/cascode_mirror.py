@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_kit, check_mos
+from withhold.primitives.common import ParameterError, check_fingers, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.rules import KIT, rule, snap, snap_up
@@ -15,6 +15,7 @@ STRAP_GAP = 0.50                         # strap to the row's first strip
 def _count(name: str, value) -> int:
     if not isinstance(value, int) or isinstance(value, bool) or value < 2 or value % 2:
         raise ParameterError(f"{name}: {value!r}; fingers come in pairs that share a drain, so it must be even, at least 2")
+    check_fingers(name, value)
     return value // 2
 
 

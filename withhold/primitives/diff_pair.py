@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_kit, check_mos
+from withhold.primitives.common import ParameterError, check_fingers, check_kit, check_mos
 from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.primitives.row import CW, row_geometry
 from withhold.rules import KIT, rule, snap, snap_up
@@ -20,6 +20,7 @@ def pattern(fingers: int) -> list[str]:
     """Gate roles along the row: 'D' dummy, 'A' (INP), 'B' (INN)."""
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
         raise ParameterError(f"fingers: {fingers!r} per side; the A B B A pattern needs a multiple of 4, at least 4")
+    check_fingers("fingers", fingers)
 
     # Give each drain strip two fingers of one device and order these units A B B A, so that both
     # devices have their centroid at the middle of the row.

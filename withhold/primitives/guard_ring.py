@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import RING_WIDTH_MAX, ParameterError, is_length
 from withhold.rules import rule, snap, snap_up
 
 # Use the thick-oxide (hv) taps, so that the ThickGateOx that Magic grows over the sg13_hv devices
@@ -33,9 +33,13 @@ def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TA
     """The inner edge lies on `around`, which the caller has already spaced from what it guards."""
     if kind not in KINDS:
         raise ParameterError(f"kind: {kind!r} is not a guard ring kind ({', '.join(KINDS)})")
+    if not is_length(width):
+        raise ParameterError(f"width: {width!r} is not a length in um")
     least = rule("Cnt.a") + 2 * rule("Cnt.c")
     if width < least - 1e-9:
         raise ParameterError(f"width: {width} um is under one contact with its Activ enclosure ({least:.2f} um)")
+    if width > RING_WIDTH_MAX + 1e-9:
+        raise ParameterError(f"width: {width} um is over {RING_WIDTH_MAX} um; the tap holds one column of contacts")
     if around.width <= 0 or around.height <= 0:
         raise ParameterError("around: the box to surround is empty")
 

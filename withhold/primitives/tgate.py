@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_kit, check_mos
+from withhold.primitives.common import ParameterError, check_fingers, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import TAP_WIDTH, guard_ring
 from withhold.primitives.row import Row, row_geometry
@@ -27,6 +27,7 @@ def _checked(device: str, w: float, l: float, fingers: int, side: str) -> dict:
         raise ParameterError(f"{name}_{side}: {says}") from None
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1 or fingers % 2 == 0:
         raise ParameterError(f"fingers_{side}: {fingers!r}; an odd count, at least 1, gives A and B equal diffusion")
+    check_fingers(f"fingers_{side}", fingers)
     return limits
 
 

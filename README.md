@@ -50,12 +50,24 @@ kit's start-up file and leaves `build/mag/CELL.mag` and `build/gds/CELL.gds`. Tw
 cell give the same bytes in all three. The Magic DRC count it prints is for information, since
 KLayout's deck in signoff judges.
 
-Magic reports a bad layer, command or coordinate in its log, draws the rest and exits 0. The
-build therefore fails on every line that Magic prints on its error stream, except its notice
-that the cell is new, and on the count of shapes that its GDS writer could not write ("1
-problems occurred"). It also fails when Magic runs past its time-out of 10 minutes. The error
-names the cell and quotes the first error line. The log stays in `build/tcl/CELL.magic.log`,
-and no `.mag` or `.gds` of the cell is left.
+Magic reports a misspelled layer, command or coordinate in its log, draws the rest and exits 0.
+So that you never get such a cell, the build fails on every line that Magic prints on its error
+stream, except its notice that the cell is new, and on the count of shapes that its GDS writer
+could not write ("1 problems occurred"). It also fails when Magic runs past its time-out of 10
+minutes. The error names the cell and quotes the first error line. The log stays in
+`build/tcl/CELL.magic.log` for you to read, and no `.mag` or `.gds` of the cell is left.
+
+Every generator checks its parameters before it draws anything. Besides the kit's least sizes
+and each generator's own rules below, you can't ask for more than these bounds, kept in
+`withhold/primitives/common.py`:
+
+| constant | bound | reason |
+|---|---|---|
+| `W_MAX` | finger width, 20 um | half a finger and the buses below it stay well inside LU.a and LU.b (20 um) of the ring |
+| `RING_WIDTH_MAX` | guard ring width, 2 um | the tap holds one column of contacts, so more width adds no contact |
+| `FINGERS_MAX` | 128 fingers of one device, or of one side of a pair | a practical limit, far above the cells' 16, that refuses a slip such as `fingers=10**6` |
+| `CAP_UNITS_MAX` | 64 units of one capacitor | a practical limit, eight times `cap_array_sh`'s |
+| `CAP_PLACES_MAX` | 169 units in all, or places of a given pattern (a 13 x 13 core) | a practical limit, against the 7 x 7 core of `cap_array_sh` |
 
 `diff_pair(device, w, l, fingers)` draws two matched sg13_hv devices on one Activ row,
 interdigitated A B B A about a common centroid, with a dummy finger at each end. `fingers` is
