@@ -24,14 +24,14 @@ SH_UNITS = 8
 SH_UNIT = unit_for(1000.0, SH_UNITS)
 
 CELLS = {
-    # OTA input pair, about 1 mS a side at 100 uA
+    # NMOS input pair, 8 fingers a side (the size of ota_core's XM1 and XM2)
     "dp_n": lambda: diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=8, name="dp_n"),
-    # PMOS-input booster pair
+    # PMOS input pair, 8 fingers a side
     "dp_p": lambda: diff_pair("sg13_hv_pmos", w=5.0, l=0.5, fingers=8, name="dp_p"),
-    # Tail source and its bias reference, 1:8 for 340 uA
+    # NMOS cascode mirror, 2 reference and 16 output fingers (1:8)
     "cm_n": lambda: cascode_mirror("sg13_hv_nmos", w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2,
                                    out_fingers=16, name="cm_n"),
-    # PMOS load stack and its bias reference, 1:8 for 170 uA
+    # PMOS cascode mirror, 2 reference and 16 output fingers (1:8)
     "cm_p": lambda: cascode_mirror("sg13_hv_pmos", w=5.0, l_mirror=1.0, l_cascode=0.5, ref_fingers=2,
                                    out_fingers=16, name="cm_p"),
     # S/H pair's capacitors: I Cs+/Cs-, Q Cs+/Cs-, Q Ch+/Ch-
