@@ -9,7 +9,7 @@ from withhold.magic import Box, Placed, Port, Tcl
 from withhold.primitives.common import CAP_PLACES_MAX, CAP_UNITS_MAX, ParameterError, check_kit, check_on_grid
 from withhold.rules import KIT, rule, snap, snap_up
 
-# cap_cmim at cap_typ (capacitors_mod.lib, model cmim_core: CJ and CJSW), in fF per um2 and per um
+# cap_cmim at cap_typ in fF per um2 and per um, the CJ and CJSW of cmim_core (capacitors_mod.lib)
 AREA_CAP = 1.5
 PERIMETER_CAP = 0.04
 
@@ -20,7 +20,7 @@ UNIT_MIN = snap_up(rule("TM1.a") + 2 * CONTACT_INSET)   # top plate at TopMetal1
 UNIT_MAX = 30.0                                        # the kit's Magic generator's largest cap_cmim
 
 ROW_GAP = rule("Mn.f")                   # plates are over 10 um wide
-TRACK = 0.30                             # Metal4 track: a via3/via4 area and its endcaps
+TRACK = 0.30                             # Metal4 track, a via3/via4 area with its endcaps
 TRACK_PITCH = 0.55
 VIA = 0.20                               # Magic's via3 and via4 area
 TOPVIA = snap(rule("TV1.a") + 2 * rule("TV1.c"))          # Magic's via5 area, 0.62 um
@@ -33,7 +33,7 @@ TRUNK_PITCH = 0.80                       # over Mn.e (0.24) for trunks wider tha
 TRUNK_GAP = 1.00
 STRAP = 2.00                             # Metal5 joining the dummy ring across the row gaps
 
-# First track from the plate edge: keeps a via4 over MIM.i (0.81 um) from the MIM
+# First track from the plate edge, which holds a via4 more than MIM.i (0.81 um) from the MIM
 TRACK_MARGIN = 0.50
 
 NAME = re.compile(r"^[A-Z][A-Z0-9]*$")
@@ -170,7 +170,8 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
     grid = [[None] * cols] + [[None] + list(row) + [None] for row in core] + [[None] * cols]
     tracks = len(core)
 
-    # Channel slots right of each plate: bottom-plate tracks, a shield, top-plate tracks, a shield
+    # Size the channel right of each plate. It holds the bottom-plate tracks, a shield, the top-plate
+    # tracks and a second shield.
     plate = snap(unit + 2 * PLATE_MARGIN)
     inset = snap(PLATE_MARGIN + CONTACT_INSET)
     shields = (tracks, 2 * tracks + 1)
@@ -207,7 +208,7 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
     for row in core:
         tcl.comment("  " + " ".join(f"{each:>{max(map(len, capacitors))}}" for each in row))
 
-    # Draw every unit alike: plate, MIM, Vmim, top plate and a TopMetal1 tab to the last slot
+    # Draw every unit alike, its TopMetal1 tab reaching the last slot
     for i in range(rows):
         for j in range(cols):
             x, y = origin(i, j)
@@ -217,44 +218,47 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
             top = Box(snap(x + inset), snap(y + inset), snap(x + plate - inset), snap(y + plate - inset))
             tcl.paint("mimcc", top)
             tcl.paint("metal6", top)
-            yt = tab_y(i)
-            tcl.paint("metal6", Box(top.x2, snap(yt - TAB / 2), snap(x + plate + tab_end), snap(yt + TAB / 2)))
+            top_y = tab_y(i)
+            tcl.paint("metal6", Box(top.x2, snap(top_y - TAB / 2), snap(x + plate + tab_end), snap(top_y + TAB / 2)))
 
-    # Connect each unit of row i: the top plate up slot tracks + i, the bottom plate down slot i - 1
+    # Connect each unit of row i. Its top plate goes up slot tracks + i and its bottom plate down
+    # slot i - 1.
     top_tracks: dict[str, list[tuple[float, float]]] = {key: [] for key in capacitors}
     bottom_tracks: dict[str, list[tuple[float, float]]] = {key: [] for key in capacitors}
     dummy_tracks: list[tuple[float, float]] = []
     for i in range(1, rows - 1):
         for j in range(1, cols - 1):
             x, y = origin(i, j)
-            yt = tab_y(i)
-            tx, bx = slot_x(j, tracks + i), slot_x(j, i - 1)
+            top_y = tab_y(i)
+            top_x, bottom_x = slot_x(j, tracks + i), slot_x(j, i - 1)
             owner = grid[i][j]
-            tcl.paint("metal5", pad(tx, yt))
-            tcl.paint("via5", square(tx, yt, TOPVIA))
-            # The bottom tab leaves mid-plate, away from the top-plate tab of the row below
-            yb = snap(y + plate / 2)
-            tcl.paint("metal5", Box(snap(x + plate), snap(yb - B_TAB / 2), snap(bx + TRACK / 2), snap(yb + B_TAB / 2)))
-            tcl.via("metal4", square(bx, yb, VIA))
+            tcl.paint("metal5", pad(top_x, top_y))
+            tcl.paint("via5", square(top_x, top_y, TOPVIA))
+            # Run the bottom tab from mid-plate, away from the top-plate tab of the row below
+            bottom_y = snap(y + plate / 2)
+            tcl.paint("metal5", Box(snap(x + plate), snap(bottom_y - B_TAB / 2), snap(bottom_x + TRACK / 2),
+                                    snap(bottom_y + B_TAB / 2)))
+            tcl.via("metal4", square(bottom_x, bottom_y, VIA))
             if owner == DUMMY:
                 # Short a dummy's plates at its pad, and take its bottom track down to the ring
-                tcl.paint("metal5", Box(snap(x + plate), pad(tx, yt).y1, pad(tx, yt).x2, pad(tx, yt).y2))
-                dummy_tracks.append((bx, yb))
+                tcl.paint("metal5", Box(snap(x + plate), pad(top_x, top_y).y1, pad(top_x, top_y).x2,
+                                        pad(top_x, top_y).y2))
+                dummy_tracks.append((bottom_x, bottom_y))
                 continue
-            tcl.via("metal4", pad_via(tx, yt))
-            top_tracks[owner].append((tx, pad_via(tx, yt).y1))
-            bottom_tracks[owner].append((bx, yb))
+            tcl.via("metal4", pad_via(top_x, top_y))
+            top_tracks[owner].append((top_x, pad_via(top_x, top_y).y1))
+            bottom_tracks[owner].append((bottom_x, bottom_y))
 
-    # Tie the dummy ring: each ring unit shorted at its pad, straps along the top and bottom rows
-    # and across the row gaps of the side columns
+    # Tie the dummy ring. Each unit is shorted at its pad, and straps run along the top and bottom
+    # rows and across the row gaps of the side columns.
     ring = [(i, j) for i in range(rows) for j in range(cols) if i in (0, rows - 1) or j in (0, cols - 1)]
     for i, j in ring:
         x, y = origin(i, j)
-        yt = tab_y(i)
-        tx = slot_x(j, tracks + 1)
-        tcl.paint("via5", square(tx, yt, TOPVIA))
-        end = snap((j + 1) * pitch_x) if i in (0, rows - 1) and j < cols - 1 else pad(tx, yt).x2
-        tcl.paint("metal5", Box(snap(x + plate), pad(tx, yt).y1, end, pad(tx, yt).y2))
+        top_y = tab_y(i)
+        top_x = slot_x(j, tracks + 1)
+        tcl.paint("via5", square(top_x, top_y, TOPVIA))
+        end = snap((j + 1) * pitch_x) if i in (0, rows - 1) and j < cols - 1 else pad(top_x, top_y).x2
+        tcl.paint("metal5", Box(snap(x + plate), pad(top_x, top_y).y1, end, pad(top_x, top_y).y2))
         if j in (0, cols - 1) and i < rows - 1:
             cx = snap(x + plate / 2)
             tcl.paint("metal5", Box(snap(cx - STRAP / 2), snap(y - ROW_GAP), snap(cx + STRAP / 2), y))
@@ -263,13 +267,13 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
     ring_top, ring_bottom = tab_y(0), tab_y(rows - 1)
     for j in range(1, cols - 1):
         for slot in shields:
-            sx = slot_x(j, slot)
-            low, high = pad_via(sx, ring_bottom), pad_via(sx, ring_top)
-            tcl.paint("metal4", track(sx, snap(low.y1 - rule("Mn.c1")), snap(high.y2 + rule("Mn.c1"))))
+            shield_x = slot_x(j, slot)
+            low, high = pad_via(shield_x, ring_bottom), pad_via(shield_x, ring_top)
+            tcl.paint("metal4", track(shield_x, snap(low.y1 - rule("Mn.c1")), snap(high.y2 + rule("Mn.c1"))))
             tcl.via("metal4", low)
             tcl.via("metal4", high)
 
-    # Trunks above (top plates) and below (bottom plates), one per capacitor
+    # Place each capacitor's top trunk above the array and its bottom trunk below
     right = snap((cols - 1) * pitch_x + plate)
     top_trunks, bottom_trunks = {}, {}
     for k, key in enumerate(capacitors):
@@ -282,20 +286,20 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
 
     # Run every track to the outermost trunk, so each one crosses every other capacitor's trunk
     for key in capacitors:
-        for tx, y_low in top_tracks[key]:
-            tcl.paint("metal4", track(tx, snap(y_low - rule("Mn.c1")), top_end))
-            tcl.via("metal3", square(tx, top_trunks[key].cy, VIA))
-        for bx, y_via in bottom_tracks[key]:
-            tcl.paint("metal4", track(bx, bottom_end, snap(y_via + VIA / 2 + rule("Mn.c1"))))
-            tcl.via("metal3", square(bx, bottom_trunks[key].cy, VIA))
-    for bx, y_via in dummy_tracks:
-        ring_via = pad_via(bx, ring_bottom)
-        tcl.paint("metal4", track(bx, snap(ring_via.y1 - rule("Mn.c1")), snap(y_via + VIA / 2 + rule("Mn.c1"))))
+        for top_x, y_low in top_tracks[key]:
+            tcl.paint("metal4", track(top_x, snap(y_low - rule("Mn.c1")), top_end))
+            tcl.via("metal3", square(top_x, top_trunks[key].cy, VIA))
+        for bottom_x, y_via in bottom_tracks[key]:
+            tcl.paint("metal4", track(bottom_x, bottom_end, snap(y_via + VIA / 2 + rule("Mn.c1"))))
+            tcl.via("metal3", square(bottom_x, bottom_trunks[key].cy, VIA))
+    for bottom_x, y_via in dummy_tracks:
+        ring_via = pad_via(bottom_x, ring_bottom)
+        tcl.paint("metal4", track(bottom_x, snap(ring_via.y1 - rule("Mn.c1")), snap(y_via + VIA / 2 + rule("Mn.c1"))))
         tcl.via("metal4", ring_via)
     for box in (*top_trunks.values(), *bottom_trunks.values()):
         tcl.paint("metal3", box)
 
-    # Label the ports: each capacitor's top and bottom trunk, then the ring
+    # Label each capacitor's top and bottom trunk, then the ring
     ports = []
     for key in capacitors:
         for suffix, trunk in (("T", top_trunks[key]), ("B", bottom_trunks[key])):

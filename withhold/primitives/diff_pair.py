@@ -9,11 +9,11 @@ from withhold.primitives.row import CW, row_geometry
 from withhold.rules import KIT, rule, snap, snap_up
 
 M1W = CW + 2 * rule("M1.c1")             # Metal1 over a line of contacts, endcaps included
-VIA = 0.20                               # Magic's via1 area: a 0.19 um cut (V1.a) and its 5 nm border
+VIA = 0.20                               # Magic's via1 area, a 0.19 um cut (V1.a) with its 5 nm border
 BUS = 0.50                               # Metal2 bus width
 BUS_SPACE = 0.30                         # over Mn.e (0.24) for buses wider than 0.39 um
-CLEAR = 0.50                             # any shape to the ring: over pSD.j1/pSD.i1 plus the implant's enclosure
-BUS_GAP = 0.40                           # row (gate pads, poly ends) to the nearest bus: keeps its vias off them
+CLEAR = 0.50                             # any shape to the ring, over pSD.j1/pSD.i1 plus the implant's enclosure
+BUS_GAP = 0.40                           # row (gate pads, poly ends) to the nearest bus, which keeps its vias off them
 
 
 def pattern(fingers: int) -> list[str]:
@@ -45,13 +45,13 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     name = name or f"diff_pair_{device}"
     diff, dcont = ("hvndiff", "hvndc") if nmos else ("hvpdiff", "hvpdc")
 
-    # Row along x, strip k left of gate k
+    # Lay the row along x, strip k left of gate k
     gates = len(roles)
     row = row_geometry(device, w, l, gates)
     strip, length, narrow, band, cont_y = row.strip, row.length, row.narrow, row.band, row.cont_y
     strip_x, gate_x = row.strip_x, row.gate_x
 
-    # Strip and gate nets
+    # Assign the strip and gate nets
     strip_net = {}
     for k in range(gates + 1):
         if k % 2 == 1 or k in (0, gates):
@@ -63,7 +63,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     tcl = Tcl()
     tcl.comment(f"{name}: {device} w={w} l={l}, {fingers} fingers a side, pattern {''.join(roles)}")
 
-    # Activ row and strips
+    # Paint the Activ row and its strips
     tcl.paint(diff, Box(0, 0, length, w))
     if narrow:
         for k in range(gates + 1):
@@ -88,7 +88,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     def via_in(bus: Box, x: float) -> Box:
         return Box(snap(x - VIA / 2), snap(bus.cy - VIA / 2), snap(x - VIA / 2) + VIA, snap(bus.cy - VIA / 2) + VIA)
 
-    # Source and drain strips
+    # Draw the source and drain strips
     for k in range(gates + 1):
         cx = snap(strip_x(k) + strip / 2)
         bus = drain_buses[strip_net[k]]
@@ -97,7 +97,7 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
         tcl.contact(dcont, Box(snap(cx - CW / 2), cont_y[0], snap(cx - CW / 2) + CW, cont_y[1]))
         tcl.via("metal1", via)
 
-    # Gates
+    # Draw the gates
     stubs = {}
     for k in range(gates):
         x1 = gate_x(k)
@@ -112,14 +112,16 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             tcl.via("metal1", via)
         tcl.contact("polycont", Box(snap(cx - CW / 2), pc[0], snap(cx - CW / 2) + CW, pc[1]))
 
-    # Metal2 buses
+    # Paint the Metal2 buses
     for bus in (*gate_buses.values(), *drain_buses.values()):
         tcl.paint("metal2", bus)
 
+    # Surround the core with the inner ring
     core = Box(0, gate_buses["INN"].y1, length, max(bus.y2 for bus in drain_buses.values()))
     inner = guard_ring("ptap" if nmos else "nwell", core.grow(snap_up(CLEAR)))
     tcl_text = tcl.text() + inner.tcl
-    # Dummy gates drop on Metal1 into the inner ring's bottom side.
+
+    # Drop the dummy gates on Metal1 into the inner ring's bottom side
     ring_low = inner.anchors["bottom"]
     tie = Tcl()
     for k, net in gate_net.items():
@@ -128,11 +130,11 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
             tie.paint("metal1", Box(pad.x1, ring_low.y1, pad.x2, pad.y2))
     tcl_text += tie.text()
 
-    # Outer ring (PMOS only)
+    # Add the outer ring (PMOS only)
     outer_tcl, outline, ring_ports = outer_ring(inner, nmos)
     tcl_text += outer_tcl
 
-    # Label ports, buses first
+    # Label the ports, buses first
     ports = [Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + BUS), bus.y2)) for net, bus in
              (("INP", gate_buses["INP"]), ("INN", gate_buses["INN"]), ("DP", drain_buses["DP"]),
               ("DN", drain_buses["DN"]), ("TAIL", drain_buses["TAIL"]))]
