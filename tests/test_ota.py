@@ -11,14 +11,15 @@ import pytest
 from test_bench import CASES, MODELS, ROOT, corners, kit_env
 from withhold import bench
 from withhold.ota_figures import pm_from_overshoot, settling_ns, slew_from_tail_v_per_us, ugf_from_gm_mhz
+from withhold.primitives.cap_array import unit_capacitance
 from withhold.wrdata import read
 
 CELLS = ("ota", "ota_core", "bias_ws")
 
-# Output loads of one side: the bench's capacitor and the CMFB's Cc and Cs in phi2, by the
-# kit's cap_cmim figures (1.5 fF/um2 and 40 aF/um)
-CC = 1.5 * 11.5 ** 2 + 0.04 * 4 * 11.5
-CS = 1.5 * 8.1 ** 2 + 0.04 * 4 * 8.1
+# The output loads of one side are the bench's capacitor and the CMFB's Cc and Cs in phi2. Cc and
+# Cs are cap_cmim squares, by cap_array's figures.
+CC = unit_capacitance(11.5)
+CS = unit_capacitance(8.1)
 CMFB_LOAD = (CC + CS) * 1e-15
 
 
