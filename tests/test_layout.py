@@ -3,14 +3,17 @@
 import re
 import struct
 import time
+from pathlib import Path
 
 import pytest
 
 from withhold import layout
 from withhold.magic import Box
-from withhold.primitives.common import ParameterError
+from withhold.primitives.common import FINGERS_MAX, RING_WIDTH_MAX, W_MAX, ParameterError
 from withhold.primitives.diff_pair import centroids, diff_pair, pattern
 from withhold.primitives.guard_ring import guard_ring
+
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
 
 
 # Each limit: a case just past it (refused, the message names the parameter) and one just inside.
@@ -46,6 +49,36 @@ def test_finger_counts_the_pattern_uses(fingers):
     assert diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers).tcl
 
 
+@pytest.mark.parametrize("name", ["w", "l"])
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan")])
+def test_width_or_length_that_is_no_finite_number_is_refused(name, value):
+    print(f"{name} = {value}")
+    with pytest.raises(ParameterError, match=rf"^{name}: .*not a length"):
+        diff_pair("sg13_hv_nmos", **{"w": 5.0, "l": 0.5, name: value}, fingers=8)
+
+
+def test_width_over_the_largest_is_refused():
+    with pytest.raises(ParameterError, match=r"^w: .*over"):
+        diff_pair("sg13_hv_nmos", w=W_MAX + 0.005, l=0.5, fingers=8)
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_width_at_the_largest_is_drawn(device):
+    assert diff_pair(device, w=W_MAX, l=0.5, fingers=4).tcl
+
+
+def test_finger_count_over_the_largest_is_refused():
+    at = FINGERS_MAX // 4 * 4
+    for fingers in (at + 4, 10 ** 6):
+        print(f"fingers = {fingers}")
+        with pytest.raises(ParameterError, match=r"^fingers: .*over"):
+            diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=fingers)
+
+
+def test_finger_count_at_the_largest_is_drawn():
+    assert diff_pair("sg13_hv_nmos", w=5.0, l=0.5, fingers=FINGERS_MAX // 4 * 4).tcl
+
+
 def test_unknown_device_is_refused():
     with pytest.raises(ParameterError, match=r"^device: 'sg13_hv_xmos'"):
         diff_pair("sg13_hv_xmos", w=5.0, l=0.5, fingers=8)
@@ -65,6 +98,19 @@ def test_ring_width_limit():
     with pytest.raises(ParameterError, match=r"^width: "):
         guard_ring("ptap", Box(0, 0, 5, 5), width=0.295)
     assert guard_ring("ptap", Box(0, 0, 5, 5), width=0.30).tcl
+
+
+def test_ring_width_over_the_largest_is_refused():
+    with pytest.raises(ParameterError, match=r"^width: .*over"):
+        guard_ring("ptap", Box(0, 0, 5, 5), width=RING_WIDTH_MAX + 0.005)
+    assert guard_ring("nwell", Box(0, 0, 5, 5), width=RING_WIDTH_MAX).tcl
+
+
+@pytest.mark.parametrize("width", [float("nan"), float("inf"), float("-inf"), "0.36", None, True])
+def test_ring_width_that_is_no_length_is_refused(width):
+    print(f"width = {width!r}")
+    with pytest.raises(ParameterError, match=r"^width: .*not a length"):
+        guard_ring("ptap", Box(0, 0, 5, 5), width=width)
 
 
 def test_unknown_ring_kind_is_refused():
@@ -231,3 +277,54 @@ def test_gds_without_dated_records_is_refused(tmp_path):
     path.write_bytes(_record(0x0002, b"\x02\x58") + _record(0x0400))
     with pytest.raises(layout.GdsError, match="no BGNLIB"):
         layout.fix_gds_dates(path)
+
+
+# Magic's error lines and time-out
+@pytest.mark.parametrize("cell", list(layout.CELLS))
+def test_every_cell_builds_with_no_error_line(tmp_path, cell):
+    made = layout.build(cell, tmp_path)
+    log = (tmp_path / "tcl" / f"{cell}.magic.log").read_text()
+    assert made.is_file() and (tmp_path / "gds" / f"{cell}.gds").is_file()
+    assert "withhold: magic drc" in log
+
+
+@pytest.mark.parametrize("case, says", [
+    ("bad_layer", "Unrecognized layer: nosuchlayer"),
+    ("bad_command", 'invalid command name "pant"'),
+    ("bad_label_layer", "Unknown layer: metal9"),
+    ("bad_coordinate", 'Unknown coordinate type at ",5um"'),
+    ("small_contact", "1 problems occurred"),
+    ("garbled", 'missing "'),
+    ("missing", "couldn't read file"),
+])
+def test_error_line_of_magic_fails_the_build(tmp_path, case, says):
+    print(f"drawing tests/cases/layout/{case}.tcl")
+    with pytest.raises(layout.MagicError, match=rf"^{case}: Magic reported .*{re.escape(says)}"):
+        layout.draw(case, CASES / f"{case}.tcl", tmp_path)
+    assert says in (tmp_path / "tcl" / f"{case}.magic.log").read_text()
+    assert not list((tmp_path / "mag").iterdir()) and not list((tmp_path / "gds").iterdir())
+
+
+def test_new_cell_notice_is_no_error():
+    print("reading the notice of a new cell")
+    stderr = "Cell dp_n couldn't be read\nNo such file or directory\n"
+    assert layout.magic_errors("dp_n", "withhold: magic drc 0\n", stderr) == []
+    assert layout.magic_errors("tg", "", stderr) == stderr.splitlines()
+    assert layout.magic_errors("dp_n", "2 problems occurred.  See feedback entries.\n", "") != []
+
+
+def test_time_out_is_named_and_keeps_the_log(tmp_path):
+    print("drawing tests/cases/layout/hangs.tcl with a time-out of 5 s")
+    with pytest.raises(layout.MagicTimeout, match=r"^hangs: Magic ran past its time-out of 5 s"):
+        layout.draw("hangs", CASES / "hangs.tcl", tmp_path, timeout=5)
+    assert "hangs.tcl\" from command line" in (tmp_path / "tcl" / "hangs.magic.log").read_text()
+    assert not list((tmp_path / "mag").iterdir())
+
+
+def test_tiny_time_out_fails_a_real_cell(tmp_path):
+    print("drawing dp_n, then again with a time-out of 10 ms")
+    assert layout.main(["dp_n", "--out", str(tmp_path)]) == 0
+    with pytest.raises(layout.MagicTimeout, match=r"^dp_n: "):
+        layout.build("dp_n", tmp_path, timeout=0.01)
+    assert (tmp_path / "tcl" / "dp_n.magic.log").is_file()
+    assert not (tmp_path / "mag" / "dp_n.mag").exists() and not (tmp_path / "gds" / "dp_n.gds").exists()
