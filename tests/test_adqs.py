@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import vocm
 from withhold import adqs
 from withhold.adqs import AdqsError, Timing, compare, line_table, model, read_held, stimulus
 
@@ -269,7 +270,8 @@ def staircase(path: Path, timing: Timing, periods: int, end: float | None = None
     in_phi2 = (offset >= timing.period / 2) & (offset < timing.phi2_end)
     y_i = np.where(in_phi2, index + 0.2, 99.0)
     y_q = np.where(in_phi1, -(index + 0.1), -99.0)
-    columns = [time, 1.65 + y_i / 2, 1.65 - y_i / 2, 1.65 + y_q / 2, 1.65 - y_q / 2]
+    common = vocm()
+    columns = [time, common + y_i / 2, common - y_i / 2, common + y_q / 2, common - y_q / 2]
     names = ["time", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
     if raw:
         lines = ["Title: staircase", "Plotname: Transient Analysis", "Flags: real",

@@ -3,23 +3,18 @@
 from __future__ import annotations
 
 import json
-import os
 import re
-import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import BENCH_CASES, ROOT, corner_env, corners, kit_env
 from withhold import bench, ota_figures
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bench"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+CASES = BENCH_CASES
 
 # Fake ngspice: records its call, writes the files it is given, prints a canned output, exits
 # as told
@@ -34,22 +29,6 @@ for name, source in json.loads(os.environ.get("FAKE_NGSPICE_FILES", "{{}}")).ite
 sys.stdout.write(open(os.environ["FAKE_NGSPICE_OUT"]).read())
 sys.exit(int(os.environ.get("FAKE_NGSPICE_RC", "0")))
 """
-
-
-def corner_env(tmp_path: Path, header: str = "* header\n", netlist: str = "* netlist\n",
-               **extra: str) -> dict[str, str]:
-    run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
-    (run / "header.spice").write_text(header)
-    (run / "cells.spice").write_text(netlist)
-    env = {k: v for k, v in os.environ.items()
-           if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
-    env.update({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
-                "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_CORNER": "tt",
-                "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
-                "SIGNOFF_SEED": "", "SIGNOFF_CAP": "typ", "PDK_ROOT": str(PDK_ROOT)})
-    env.update(extra)
-    return env
 
 
 @pytest.fixture
@@ -208,27 +187,6 @@ def test_dp_renders_deterministically(tmp_path):
 
 
 # Real ngspice and the kit's models
-
-def corners() -> dict[str, dict]:
-    with open(ROOT / "signoff" / "corners.toml", "rb") as f:
-        return {c["name"]: c for c in tomllib.load(f)["corner"]}
-
-
-def kit_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
-    """The schematics at one corner of the table, as signoff sets up a run."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the dp bench tests need it")
-    if not (MODELS / "cornerMOShv.lib").exists():
-        pytest.fail(f"the kit's models are not under {MODELS}")
-    c = corners()[corner]
-    header = (f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}\n"
-              f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
-    netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text()
-                      for cell in ("dp_n", "dp_p"))
-    return corner_env(tmp_path, header=header, netlist=netlist, SIGNOFF_CORNER=corner,
-                      SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
-                      SIGNOFF_TEMP=str(c["temp"]))
-
 
 def test_dp_gm_against_op_point(tmp_path):
     figures = bench.run("dp_opgm", kit_env(tmp_path), CASES)

@@ -8,15 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from test_layout import _boxes as drawn_boxes, _labels as drawn_labels
+from conftest import MODELS, ROOT, drawn_boxes, drawn_labels
 from withhold import bench, layout
 from withhold.primitives.cap_array import (UNIT_MAX, UNIT_MIN, cap_array, offsets, place, unit_capacitance,
                                            unit_for)
 from withhold.primitives.common import CAP_PLACES_MAX, CAP_UNITS_MAX, ParameterError
 from withhold.rules import snap
 
-ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 SH = ["CSIP", "CSIN", "CSQP", "CSQN", "CHQP", "CHQN"]
 
 

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_bench import CASES, ROOT, corners, kit_env
-from test_layout import _boxes, _labels
+from conftest import BENCH_CASES as CASES, corners, drawn_boxes, drawn_labels, kit_env, schematics
 from withhold import bench, layout
 from withhold.primitives.cascode_mirror import cascode_mirror, centroids, pattern
 from withhold.primitives.common import FINGERS_MAX, W_MAX, ParameterError
@@ -96,9 +95,9 @@ def test_centroids_tell_a_lopsided_row():
 # Drawn row, read back from the Tcl
 def _bus_vias(placed, layer="via1"):
     """x of every via on each labelled Metal2 bus, and on the two unlabelled middle-node buses."""
-    buses = sorted({(box.y1, box.y2): box for box in _boxes(placed.tcl, "metal2") if box.x1 == 0}.values(),
+    buses = sorted({(box.y1, box.y2): box for box in drawn_boxes(placed.tcl, "metal2") if box.x1 == 0}.values(),
                    key=lambda box: box.y1)
-    vias = _boxes(placed.tcl, layer)
+    vias = drawn_boxes(placed.tcl, layer)
     return {bus: [via.cx for via in vias if bus.y1 <= via.cy <= bus.y2 and via.cx >= 0] for bus in buses}
 
 
@@ -106,7 +105,7 @@ def _bus_vias(placed, layer="via1"):
 @pytest.mark.parametrize("ref, out", [(2, 16), (4, 8)])
 def test_drawn_ratio_and_matched_stacks(device, ref, out):
     placed = mirror(device, ref_fingers=ref, out_fingers=out)
-    labels = _labels(placed.tcl)
+    labels = drawn_labels(placed.tcl)
     vias = _bus_vias(placed)
     by_label = {net: next(xs for bus, xs in vias.items() if bus.y1 <= labels[net][1].cy <= bus.y2)
                 for net in ("IN", "OUT", "CASC")}
@@ -120,7 +119,7 @@ def test_drawn_ratio_and_matched_stacks(device, ref, out):
     assert len(vias[cascode]) == len(vias[mirror_gates]) == ref + out
 
     # Both drains' centroids at the middle of the row
-    row = _boxes(placed.tcl, "hvndiff" if device.endswith("nmos") else "hvpdiff")[0]
+    row = drawn_boxes(placed.tcl, "hvndiff" if device.endswith("nmos") else "hvpdiff")[0]
     for net in ("IN", "OUT"):
         xs = by_label[net]
         assert sum(xs) / len(xs) == pytest.approx(row.cx, abs=0.003)
@@ -128,7 +127,7 @@ def test_drawn_ratio_and_matched_stacks(device, ref, out):
 
 def test_every_port_is_labelled_on_metal():
     for cell, ports in (("cm_n", "IN OUT CASC VSS"), ("cm_p", "IN OUT CASC VDD VSS")):
-        labels = _labels(layout.CELLS[cell]().tcl)
+        labels = drawn_labels(layout.CELLS[cell]().tcl)
         assert list(labels) == ports.split()
         assert all(layer.startswith("metal") for layer, _ in labels.values())
 
@@ -141,10 +140,7 @@ def test_tcl_is_byte_identical(tmp_path):
 
 # Bench against the op point and known loads
 def cm_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
-    env = kit_env(tmp_path, corner)
-    netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text() for cell in ("cm_n", "cm_p"))
-    Path(env["SIGNOFF_NETLIST"]).write_text(netlist)
-    return env
+    return kit_env(tmp_path, corner, schematics("cm_n", "cm_p"))
 
 
 def run(bench_name: str, env: dict[str, str]) -> dict[str, float]:

@@ -2,17 +2,15 @@
 
 from __future__ import annotations
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import BENCH_CASES, ROOT
 from withhold import bench, gmid
 from withhold.gmid import GmidError, read_curve
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gmid"
-BENCH_CASES = ROOT / "tests" / "cases" / "bench"
 
 
 # Reader

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import drawn_boxes, drawn_labels
 from withhold import layout
 from withhold.magic import Box
 from withhold.primitives.common import FINGERS_MAX, RING_WIDTH_MAX, W_MAX, ParameterError
@@ -145,37 +146,17 @@ def test_centroids_tell_a_lopsided_pattern():
     assert centroids(["D", "A", "A", "B", "B", "D"])["A"] != pytest.approx(centroids(["D", "A", "A", "B", "B", "D"])["B"])
 
 
-def _boxes(tcl, layer):
-    found = []
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line == f"paint {layer}":
-            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
-            found.append(Box(x1, y1, x2, y2))
-    return found
-
-
-def _labels(tcl):
-    found = {}
-    lines = tcl.splitlines()
-    for before, line in zip(lines, lines[1:]):
-        if line.startswith("label "):
-            x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
-            found[line.split()[1]] = (line.split()[3], Box(x1, y1, x2, y2))
-    return found
-
-
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_drawn_gate_vias_share_one_centroid(device):
     """Read the gates back from the Tcl: each via on the INP or INN bus marks one finger of that side."""
     placed = diff_pair(device, w=5.0, l=0.5, fingers=8)
-    buses = {box.cy: box for box in _boxes(placed.tcl, "metal2")}
-    labels = _labels(placed.tcl)
+    buses = {box.cy: box for box in drawn_boxes(placed.tcl, "metal2")}
+    labels = drawn_labels(placed.tcl)
     rows = {net: next(bus for bus in buses.values() if bus.y1 <= labels[net][1].cy <= bus.y2) for net in ("INP", "INN")}
-    vias = _boxes(placed.tcl, "via1")
+    vias = drawn_boxes(placed.tcl, "via1")
     xs = {net: [via.cx for via in vias if row.y1 <= via.cy <= row.y2] for net, row in rows.items()}
     assert len(xs["INP"]) == len(xs["INN"]) == 8
-    diffusion = _boxes(placed.tcl, "hvndiff" if device.endswith("nmos") else "hvpdiff")[0]
+    diffusion = drawn_boxes(placed.tcl, "hvndiff" if device.endswith("nmos") else "hvpdiff")[0]
     for net in ("INP", "INN"):
         assert sum(xs[net]) / 8 == pytest.approx(diffusion.cx, abs=0.003)
 
@@ -183,17 +164,17 @@ def test_drawn_gate_vias_share_one_centroid(device):
 def test_every_port_is_labelled_on_metal():
     for cell, ports in (("dp_n", "INP INN DP DN TAIL VSS"), ("dp_p", "INP INN DP DN TAIL VDD VSS")):
         placed = layout.CELLS[cell]()
-        labels = _labels(placed.tcl)
+        labels = drawn_labels(placed.tcl)
         assert list(labels) == ports.split()
         assert all(layer.startswith("metal") for layer, _ in labels.values())
 
 
 def test_rings_close_and_nest():
     placed = layout.CELLS["dp_p"]()
-    wells = _boxes(placed.tcl, "nwell")
+    wells = drawn_boxes(placed.tcl, "nwell")
     assert len(wells) == 1
-    ntap = _boxes(placed.tcl, "hvntap")
-    ptap = _boxes(placed.tcl, "hvptap")
+    ntap = drawn_boxes(placed.tcl, "hvntap")
+    ptap = drawn_boxes(placed.tcl, "hvptap")
     assert len(ntap) == len(ptap) == 4
     for ring in (ntap, ptap):
         bottom, top, left, right = ring

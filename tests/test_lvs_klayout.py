@@ -13,12 +13,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import PDK_ROOT, ROOT
 from withhold import layout, lvs_klayout
 from withhold.lvs_klayout import LvsError, ViewError, netlist_view, read_report
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lvs_klayout"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 PAIR = """\
 * pair

@@ -3,13 +3,12 @@
 import contextlib
 import io
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from test_bench import CASES, MODELS, ROOT, corners, kit_env
+from conftest import BENCH_CASES as CASES, MODELS, corners, crossings, kit_env, schematics
 from withhold import bench
 from withhold.ota_figures import settling_ns, slew_from_tail_v_per_us, small_step, ugf_from_gm_mhz
 from withhold.primitives.cap_array import unit_capacitance
@@ -23,11 +22,6 @@ CS = unit_capacitance(8.1)
 CMFB_LOAD = (CC + CS) * 1e-15
 
 
-def crossings() -> dict[str, dict]:
-    with open(ROOT / "signoff" / "ota_crossings.toml", "rb") as f:
-        return {c["name"]: c for c in tomllib.load(f)["corner"]}
-
-
 def ota_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
     """The OTA's schematics at a corner of the table or a crossing, with the resistor and
     capacitor libraries signoff adds."""
@@ -39,8 +33,7 @@ def ota_env(tmp_path: Path, corner: str = "tt") -> dict[str, str]:
     header.write_text(f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}\n.temp {c['temp']}\n"
                       f".param vdd={c['vdd']}\n.lib {MODELS}/cornerRES.lib res_{c.get('res', 'typ')}\n"
                       f".lib {MODELS}/cornerCAP.lib cap_{c.get('cap', 'typ')}\n")
-    netlist = "".join((ROOT / "schematics" / f"{cell}.spice").read_text() for cell in CELLS)
-    Path(env["SIGNOFF_NETLIST"]).write_text(netlist)
+    Path(env["SIGNOFF_NETLIST"]).write_text(schematics(*CELLS))
     return env
 
 

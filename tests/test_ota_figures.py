@@ -3,19 +3,17 @@
 from __future__ import annotations
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import BENCH_CASES, corner_env
 from withhold import bench
 from withhold import ota_figures as of
 from withhold.ota_figures import FigureError
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bench"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CASES = BENCH_CASES
 
 # The ac bench's sweep: 20 points a decade, 0.01 Hz to 10 GHz
 SWEEP = np.logspace(-2, 10, 241)
@@ -677,17 +675,7 @@ def test_post_functions_name_their_files():
 # Real ngspice runs of behavioural decks, written by the templates' own wrdata lines
 
 def real_env(tmp_path: Path, **params: str) -> dict[str, str]:
-    run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
-    (run / "header.spice").write_text("* header\n")
-    (run / "cells.spice").write_text("* netlist\n")
-    env = {k: v for k, v in os.environ.items()
-           if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
-    env.update({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
-                "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_CORNER": "tt",
-                "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(PDK_ROOT)})
-    env.update({f"SIGNOFF_{k.upper()}": v for k, v in params.items()})
-    return env
+    return corner_env(tmp_path, **{f"SIGNOFF_{name.upper()}": value for name, value in params.items()})
 
 
 @pytest.mark.parametrize("sign", ["1", "-1"])

@@ -2,44 +2,18 @@
 
 from __future__ import annotations
 
-import os
-import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import BENCH_CASES, ROOT, corners, kit_env
 from withhold import bench
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bench"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-def corners() -> dict[str, dict]:
-    with open(ROOT / "signoff" / "corners.toml", "rb") as f:
-        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+CASES = BENCH_CASES
 
 
 def tg_env(tmp_path: Path, netlist: str, corner: str = "tt") -> dict[str, str]:
-    """The kit's models at one corner of the table, as signoff sets up a run, with this netlist."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the tg bench tests need it")
-    if not (MODELS / "cornerMOShv.lib").exists():
-        pytest.fail(f"the kit's models are not under {MODELS}")
-    c = corners()[corner]
-    run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
-    (run / "header.spice").write_text(f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}\n"
-                                      f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
-    (run / "cells.spice").write_text(netlist)
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
-    env.update({"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
-                "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_CORNER": corner,
-                "SIGNOFF_PROCESS": c["process"], "SIGNOFF_VDD": str(c["vdd"]),
-                "SIGNOFF_TEMP": str(c["temp"]), "PDK_ROOT": str(PDK_ROOT)})
-    return env
+    return kit_env(tmp_path, corner, netlist)
 
 
 def stand_in(name: str) -> str:

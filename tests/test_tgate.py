@@ -2,7 +2,7 @@
 
 import pytest
 
-from test_layout import _boxes, _labels
+from conftest import drawn_boxes, drawn_labels
 from withhold import layout
 from withhold.magic import Box
 from withhold.primitives.common import FINGERS_MAX, W_MAX, ParameterError
@@ -75,8 +75,8 @@ def _devices(tcl):
     """Each device's Activ row and the gates that cross it."""
     found = {}
     for kind, diffusion in (("n", "hvndiff"), ("p", "hvpdiff")):
-        row = _boxes(tcl, diffusion)[0]
-        gates = [poly for poly in _boxes(tcl, "poly") if poly.x1 > row.x1 and poly.x2 < row.x2 and _overlaps(poly, row)]
+        row = drawn_boxes(tcl, diffusion)[0]
+        gates = [poly for poly in drawn_boxes(tcl, "poly") if poly.x1 > row.x1 and poly.x2 < row.x2 and _overlaps(poly, row)]
         found[kind] = (row, gates)
     return found
 
@@ -107,10 +107,10 @@ def test_strips_are_a_mirror_image_with_a_and_b_exchanged(fingers):
 def test_drawn_a_and_b_contacts_mirror_about_each_row(sizes):
     """Each via on the A or B bus marks one strip; mirrored about its row, A's land on B's."""
     placed = tgate(**sizes)
-    labels = _labels(placed.tcl)
-    buses = {net: next(bus for bus in _boxes(placed.tcl, "metal2") if bus.y1 <= labels[net][1].cy <= bus.y2)
+    labels = drawn_labels(placed.tcl)
+    buses = {net: next(bus for bus in drawn_boxes(placed.tcl, "metal2") if bus.y1 <= labels[net][1].cy <= bus.y2)
              for net in ("A", "B")}
-    vias = _boxes(placed.tcl, "via1")
+    vias = drawn_boxes(placed.tcl, "via1")
     for kind, (row, _) in _devices(placed.tcl).items():
         xs = {net: sorted(round(via.cx, 3) for via in vias
                           if bus.y1 <= via.cy <= bus.y2 and row.x1 < via.cx < row.x2)
@@ -122,7 +122,7 @@ def test_drawn_a_and_b_contacts_mirror_about_each_row(sizes):
 
 def test_every_port_is_labelled_on_metal_in_the_schematic_order():
     placed = layout.CELLS["tg"]()
-    labels = _labels(placed.tcl)
+    labels = drawn_labels(placed.tcl)
     assert list(labels) == "A B CLK CLKB VDD VSS".split()
     assert [layer for layer, _ in labels.values()] == ["metal2"] * 4 + ["metal1"] * 2
     with open(layout.Path(__file__).parent.parent / "schematics" / "tg.spice") as schematic:
@@ -140,9 +140,9 @@ def _sides(ring):
 def test_rings_close_nest_and_share_the_vss_side():
     placed = layout.CELLS["tg"]()
     devices = _devices(placed.tcl)
-    ptap = _boxes(placed.tcl, "hvptap")
-    ntap = _boxes(placed.tcl, "hvntap")
-    wells = _boxes(placed.tcl, "nwell")
+    ptap = drawn_boxes(placed.tcl, "hvptap")
+    ntap = drawn_boxes(placed.tcl, "hvntap")
+    wells = drawn_boxes(placed.tcl, "nwell")
     assert len(ptap) == 8 and len(ntap) == 4 and len(wells) == 1
     nmos_ring, outer_ring, well_ring = _sides(ptap[:4]), _sides(ptap[4:]), _sides(ntap)
     well = wells[0]

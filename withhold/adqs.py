@@ -374,7 +374,7 @@ def simulate_ideal(mode: str, kind: str, folder: Path, samples: int = SAMPLES,
 # Command line
 
 def format_table(table: LineTable) -> str:
-    rows = [f"| line (MHz) | level (dBV) | model |", "|---|---|---|"]
+    rows = ["| line (MHz) | level (dBV) | model |", "|---|---|---|"]
     for place, level in sorted(table.levels.items()):
         state = "kept" if place in table.kept else "cancelled"
         shown = f"{level:.3f}" if level > -300 else "below -300"

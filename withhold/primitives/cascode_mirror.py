@@ -65,7 +65,6 @@ def cascode_mirror(device: str, w: float, l_mirror: float, l_cascode: float, ref
     nmos = limits["polarity"] == "n"
     name = name or f"cascode_mirror_{device}"
     diff, dcont = ("hvndiff", "hvndc") if nmos else ("hvpdiff", "hvpdc")
-    rail = "VSS" if nmos else "VDD"
 
     # Gates and strips along the row: a dummy at each end, and each unit reads
     # S Gm X Gc D Gc X Gm S, with S shared with its neighbours
