@@ -10,7 +10,7 @@ import pytest
 from conftest import drawn_boxes, drawn_labels
 from withhold import layout
 from withhold.magic import Box
-from withhold.primitives.common import FINGERS_MAX, RING_WIDTH_MAX, W_MAX, ParameterError
+from withhold.primitives.common import FINGERS_MAX, L_MAX, RING_WIDTH_MAX, W_MAX, ParameterError
 from withhold.primitives.diff_pair import centroids, diff_pair, pattern
 from withhold.primitives.guard_ring import guard_ring
 
@@ -66,6 +66,20 @@ def test_width_over_the_largest_is_refused():
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_width_at_the_largest_is_drawn(device):
     assert diff_pair(device, w=W_MAX, l=0.5, fingers=4).tcl
+
+
+def test_length_past_the_longest_is_refused():
+    with pytest.raises(ParameterError, match=r"^l: .*over"):
+        diff_pair("sg13_hv_nmos", w=5.0, l=L_MAX + 0.005, fingers=4)
+    assert diff_pair("sg13_hv_nmos", w=5.0, l=L_MAX, fingers=4).tcl
+
+
+@pytest.mark.parametrize("around", [Box(0, 0, float("nan"), 5), Box(0, 0, float("inf"), 5),
+                                    Box(-float("inf"), 0, 5, 5)])
+def test_ring_around_a_box_with_no_finite_edge_is_refused(around):
+    print(f"around {around}")
+    with pytest.raises(ParameterError, match=r"^around: .*not a finite length"):
+        guard_ring("ptap", around)
 
 
 def test_finger_count_over_the_largest_is_refused():

@@ -10,6 +10,8 @@ from withhold.rules import DEVICES, GRID, KIT
 # Finger width: half of it and the buses below the row stay well inside LU.a and LU.b (20 um)
 # of the ring.
 W_MAX = 20.0
+# Gate length: a practical limit, the same as the widest finger. The OTA's longest gate is 1 um.
+L_MAX = 20.0
 # Ring width: the tap holds one column of contacts down its middle, so more width adds area and
 # no contact.
 RING_WIDTH_MAX = 2.0
@@ -67,6 +69,8 @@ def check_mos(device: str, w: float, l: float) -> dict:
         raise ParameterError(f"l: {l} um is under the kit minimum {limits['lmin']} um for {device}")
     if w < limits["wmin"] - 1e-9:
         raise ParameterError(f"w: {w} um is under the model's least finger width {limits['wmin']} um for {device}")
+    if l > L_MAX + 1e-9:
+        raise ParameterError(f"l: {l} um is over {L_MAX} um, the longest gate these generators draw")
     if w > W_MAX + 1e-9:
         raise ParameterError(f"w: {w} um is over {W_MAX} um, the widest finger these generators draw (LU.a, LU.b)")
     check_on_grid("w", w)

@@ -40,6 +40,8 @@ def guard_ring(kind: str, around: Box, net: str | None = None, width: float = TA
         raise ParameterError(f"width: {width} um is under one contact with its Activ enclosure ({least:.2f} um)")
     if width > RING_WIDTH_MAX + 1e-9:
         raise ParameterError(f"width: {width} um is over {RING_WIDTH_MAX} um; the tap holds one column of contacts")
+    if not all(is_length(edge) for edge in (around.x1, around.y1, around.x2, around.y2)):
+        raise ParameterError(f"around: {around} has an edge that is not a finite length in um")
     if around.width <= 0 or around.height <= 0:
         raise ParameterError("around: the box to surround is empty")
 

@@ -1,10 +1,10 @@
 # cm_n and cm_p: sizes and hand calculations
 
-cm_n and cm_p are 1:8 wide-swing cascode current mirrors drawn by `cascode_mirror`. cm_n is
-the OTA's NMOS tail source with its reference in `bias_ws`, and it gives 340 uA from a 42.5 uA
-reference. cm_p is one PMOS load stack of the OTA with its reference, and it gives 170 uA (half
-the tail) from 21.25 uA. The plan's budget asks for a tail of at least 0.23 mA for the slew
-rate and holds 0.34 mA. A ratio of 8 keeps both references within the 0.1 mA of `bias_ws`.
+cm_n and cm_p are 1:8 wide-swing cascode current mirrors drawn by `cascode_mirror`, NMOS and
+PMOS. cm_n gives 340 uA from a 42.5 uA reference, the current of the OTA's tail, and cm_p gives
+170 uA (half of it) from 21.25 uA. They were sized as the OTA's tail source and load stacks.
+The OTA as built does not use them: its tail is a single device driven by the CMFB, and its
+loads are plain PMOS current sources under gain-boosted cascodes (`docs/ota-design.md`).
 
 Every finger is 5 um wide. The mirror devices are 1 um long, for output resistance and
 matching, and the cascodes 0.5 um. The reference has 2 fingers and the output 16, so each

@@ -1,10 +1,11 @@
 # dp_n and dp_p: hand calculations behind their rows
 
-dp_n and dp_p are the interdigitated input pairs of the OTA and of its PMOS-input booster, 8
-fingers of 5 um by 0.5 um a side (sg13_hv, 3.3 V). Their rows are in `signoff/primitives.toml`,
-the cells in `schematics/dp_n.spice` and `schematics/dp_p.spice`, and the bench is
-`benches/dp.sp.j2`, run by `withhold/bench.py`. The rows are the project's own. They hold each
-pair to what the OTA and its boosters need from it.
+dp_n and dp_p are interdigitated input pairs of 8 fingers of 5 um by 0.5 um a side (sg13_hv,
+3.3 V), NMOS and PMOS. dp_n has the size of the OTA's input pair (XM1 and XM2 of `ota_core`).
+dp_p is its PMOS counterpart, which the OTA does not use today (its boosters have single 10 um
+by 0.5 um input devices). Their rows are in `signoff/primitives.toml`, the cells in
+`schematics/dp_n.spice` and `schematics/dp_p.spice`, and the bench is `benches/dp.sp.j2`, run by
+`withhold/bench.py`. The rows are the project's own.
 
 The bench prints two figures for each pair:
 
