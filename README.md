@@ -59,11 +59,13 @@ minutes. The error names the cell and quotes the first error line. The log stays
 
 Every generator checks its parameters before it draws anything. Besides the kit's least sizes
 and each generator's own rules below, you can't ask for more than these bounds, kept in
-`withhold/primitives/common.py`:
+`withhold/primitives/common.py`. A guard ring also refuses a box to surround whose edges are
+not finite:
 
 | constant | bound | reason |
 |---|---|---|
 | `W_MAX` | finger width, 20 um | half a finger and the buses below it stay well inside LU.a and LU.b (20 um) of the ring |
+| `L_MAX` | gate length, 20 um | a practical limit, the same as the widest finger |
 | `RING_WIDTH_MAX` | guard ring width, 2 um | the tap holds one column of contacts, so more width adds no contact |
 | `FINGERS_MAX` | 128 fingers of one device, or of one side of a pair | a practical limit, far above the cells' 16, that refuses a slip such as `fingers=10**6` |
 | `CAP_UNITS_MAX` | 64 units of one capacitor | a practical limit, eight times `cap_array_sh`'s |
