@@ -1,4 +1,4 @@
-{#- OTA bench parts: VOCM, supplies, switch states, the common-mode loop and start-up nodesets #}
+{#- OTA bench parts #}
 {%- set vocm = 1.65 %}
 
 {%- macro supplies() -%}
