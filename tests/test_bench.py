@@ -247,8 +247,10 @@ def two_pole_ac(folder: Path, garble: bool = False) -> dict[str, str]:
     if garble:
         rows[90] = rows[90].replace("e", "#", 1)
     (folder / "ac.txt").write_text("\n".join(rows) + "\n")
-    (folder / "ac_dc.txt").write_text(" v-sweep           vdiff_phi1        vdiff_phi2\n"
-                                      "-1.0e-04 -1.0e+00 -1.0e+00\n 1.0e-04 1.0e+00 1.0e+00\n")
+    (folder / "ac_dc.txt").write_text(" v-sweep           vdiff_phi1        vcm_phi1          vdiff_phi2        vcm_phi2\n"
+                                      "-1.0e-04 -1.0e+00 0.0e+00 -1.0e+00 0.0e+00\n"
+                                      " 0.0e+00  0.0e+00 1.0e-04  0.0e+00 2.0e-04\n"
+                                      " 1.0e-04  1.0e+00 0.0e+00  1.0e+00 0.0e+00\n")
     return {name: str(folder / name) for name in ("ac.txt", "ac_dc.txt")}
 
 
@@ -257,7 +259,7 @@ def test_post_figures_are_merged_in_declared_order(fake, tmp_path):
     proc, _, run = fake("post_ok.out", template="post_ac", FAKE_NGSPICE_FILES=json.dumps(sources))
     assert proc.returncode == 0, proc.stderr
     assert f"bench post_ac: post {AC_POST} on" in proc.stderr
-    expected = {**ota_figures.ac_figures(run), "vocm_err_mv": 0.42}
+    expected = {**ota_figures.ac_figures(run), "tail_ua": 0.42}
     declared = bench.declared_figures((CASES / "post_ac.sp.j2").read_text())
     assert sorted(declared) == sorted(expected)
     assert proc.stdout == bench.format_figures({name: expected[name] for name in declared})

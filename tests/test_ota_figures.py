@@ -81,8 +81,9 @@ def write_wrdata(path: Path, columns: dict[str, np.ndarray]) -> Path:
     return path
 
 
-def write_ac(folder: Path, frequency=SWEEP, phi1=None, phi2=None, dc=None) -> Path:
-    """ac.txt and ac_dc.txt of both switch states; dc gives each state's gain at DC."""
+def write_ac(folder: Path, frequency=SWEEP, phi1=None, phi2=None, dc=None, cm=None) -> Path:
+    """ac.txt and ac_dc.txt of both switch states; dc gives each state's gain at DC and cm its
+    output common mode against VOCM."""
     states = {"phi1": phi1, "phi2": phi2}
     columns = {"frequency": frequency}
     for state, h in states.items():
@@ -92,9 +93,13 @@ def write_ac(folder: Path, frequency=SWEEP, phi1=None, phi2=None, dc=None) -> Pa
         columns[f"hre_{state}"] = h.real
         columns[f"him_{state}"] = h.imag
     dc = dc or {state: 1e4 for state in states}
-    write_wrdata(folder / "ac_dc.txt", {"v-sweep": np.array([-1e-4, 0.0, 1e-4]),
-                                        **{f"vdiff_{state}": np.array([-1e-4, 0.0, 1e-4]) * dc[state]
-                                           for state in states}})
+    cm = cm or {state: 0.0 for state in states}
+    sweep = np.array([-1e-4, 0.0, 1e-4])
+    dc_columns = {"v-sweep": sweep}
+    for state in states:
+        dc_columns[f"vdiff_{state}"] = sweep * dc[state]
+        dc_columns[f"vcm_{state}"] = cm[state] + sweep ** 2
+    write_wrdata(folder / "ac_dc.txt", dc_columns)
     return write_wrdata(folder / "ac.txt", columns)
 
 
@@ -276,6 +281,26 @@ def test_ac_takes_the_worse_state(tmp_path, worse, figure, better, poorer):
     assert figures[f"pm_{other}_deg"] == pytest.approx(analytic(*shapes[other])["pm_deg"], abs=0.05)
 
 
+@pytest.mark.parametrize("phi1, phi2, worse", [(-0.11e-3, 0.05e-3, -0.11), (0.05e-3, -0.11e-3, -0.11),
+                                                (0.2e-3, -0.1e-3, 0.2), (-0.1e-3, 0.2e-3, 0.2)])
+def test_ac_takes_the_common_mode_error_further_from_zero(tmp_path, phi1, phi2, worse):
+    write_ac(tmp_path, cm={"phi1": phi1, "phi2": phi2})
+    figures = of.ac_figures(tmp_path)
+    print(f"ac: common mode {phi1 * 1e3:+.2f} and {phi2 * 1e3:+.2f} mV reads {figures['vocm_err_mv']:+.3f} mV")
+    assert figures["vocm_err_mv"] == pytest.approx(worse, abs=1e-9)
+
+
+def test_common_mode_error_is_read_at_zero_input():
+    sweep = np.array([-1e-7, 0.0, 1e-7])
+    assert of.common_mode_error(sweep, np.array([3e-3, -1e-4, 5e-3])) == pytest.approx(-1e-4)
+    for points, values, says in [([-1e-7, 1e-7], [0.0, 0.0], "no point at zero input"),
+                                 ([-1e-7, 2e-13, 1e-7], [0.0, 0.0, 0.0], "no point at zero input"),
+                                 ([-1e-7, 0.0, 1e-7], [0.0, float("nan"), 0.0], "not finite"),
+                                 ([-1e-7, 0.0], [0.0], "2 DC inputs and 1 common modes")]:
+        with pytest.raises(FigureError, match=says):
+            of.common_mode_error(np.array(points), np.array(values))
+
+
 # ac: the files
 
 def test_ac_file_reads_like_the_response(tmp_path):
@@ -328,6 +353,9 @@ def bad_ac(tmp_path: Path, case: str) -> None:
     elif case == "dc no state":
         dc = (tmp_path / "ac_dc.txt").read_text()
         (tmp_path / "ac_dc.txt").write_text(dc.replace("vdiff_phi1", "vdiff_phi3"))
+    elif case == "dc no common mode":
+        dc = (tmp_path / "ac_dc.txt").read_text()
+        (tmp_path / "ac_dc.txt").write_text(dc.replace("vcm_phi2", "vcx_phi2"))
 
 
 @pytest.mark.parametrize("case, says", [
@@ -347,6 +375,7 @@ def bad_ac(tmp_path: Path, case: str) -> None:
     ("no dc file", "no file .*ac_dc.txt"),
     ("dc one point", "holds 1 rows"),
     ("dc no state", "no column vdiff_phi1"),
+    ("dc no common mode", "no column vcm_phi2"),
 ])
 def test_ac_bad_file_fails(tmp_path, case, says):
     print(f"ac file: {case}")
@@ -692,6 +721,7 @@ def test_ngspice_ac_files_against_formulas(tmp_path, sign, slow):
     check_close(figures, analytic(1e4, 1e4, 2e8), gain_db=1e-4, ugf_rel=1e-3, pm_deg=0.05)
     fast = {"phi1": "phi2", "phi2": "phi1"}[slow]
     assert figures[f"pm_{fast}_deg"] == pytest.approx(analytic(1e4, 1e4, 2.5e8)["pm_deg"], abs=0.05)
+    assert figures["vocm_err_mv"] == pytest.approx(-0.2, abs=1e-6)
 
 
 def test_ngspice_step_files_against_formulas(tmp_path):

@@ -184,8 +184,8 @@ def parse_output(output: str, declared: list[str], given: dict[str, float] | Non
                  post: str | None = None) -> dict[str, float]:
     """The declared figures of ngspice's output and a post function's, checked together.
 
-    BenchError lists every problem found, not only the first. given holds the post function's figures, and each declared figure must be printed or
-    given, never both. With a post function named but nothing given (it did not run or
+    BenchError lists every problem found, not only the first. given holds the post function's
+    figures, and each declared figure must be printed or given, never both. With a post function named but nothing given (it did not run or
     failed), no figure is reported missing, because its own error says why."""
     # Collect error lines and figure lines
     problems = error_lines(output)

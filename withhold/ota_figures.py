@@ -97,6 +97,20 @@ def dc_gain(sweep: np.ndarray, vdiff: np.ndarray) -> float:
     return gain
 
 
+def common_mode_error(sweep: np.ndarray, vcm: np.ndarray) -> float:
+    """Output common mode against VOCM where the DC sweep's input is zero, in V."""
+    sweep = np.asarray(sweep, dtype=float)
+    vcm = np.asarray(vcm, dtype=float)
+    if sweep.shape != vcm.shape or sweep.ndim != 1 or len(sweep) < 1:
+        raise FigureError(f"ac: {len(sweep)} DC inputs and {len(vcm)} common modes")
+    zero = int(np.argmin(np.abs(sweep)))
+    if abs(sweep[zero]) > 1e-6 * np.ptp(sweep):
+        raise FigureError(f"ac: the DC sweep has no point at zero input (nearest {sweep[zero]:.3g} V)")
+    if not math.isfinite(vcm[zero]):
+        raise FigureError("ac: the common mode at zero input is not finite")
+    return float(vcm[zero])
+
+
 def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[str, float]:
     """gain_db, ugf_mhz and pm_deg of a differential open-loop gain H, with its gain at DC.
 
@@ -175,14 +189,15 @@ def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[st
 @post_function("ac.txt", "ac_dc.txt")
 def ac_figures(run: Path) -> dict[str, float]:
     """Figures of both CMFB switch states, from ac.txt (frequency, then hre_STATE and him_STATE)
-    and ac_dc.txt (v-sweep, then vdiff_STATE).
+    and ac_dc.txt (v-sweep, then vdiff_STATE and vcm_STATE).
 
-    gain_db, ugf_mhz and pm_deg are the worse of the two states; ugf_STATE_mhz and pm_STATE_deg
-    give each state's own."""
+    gain_db, ugf_mhz and pm_deg are the worse of the two states, and vocm_err_mv the one further
+    from zero. ugf_STATE_mhz and pm_STATE_deg give each state's own."""
     run = Path(run)
     columns = tuple(f"{part}_{state}" for state in STATES for part in ("hre", "him"))
     vectors = read_wrdata(run / "ac.txt", columns, scale="frequency")
-    sweep = read_wrdata(run / "ac_dc.txt", tuple(f"vdiff_{state}" for state in STATES),
+    sweep = read_wrdata(run / "ac_dc.txt", tuple(f"{part}_{state}" for state in STATES
+                                                 for part in ("vdiff", "vcm")),
                         scale="v-sweep", least_rows=2)
 
     # Read each state
@@ -190,15 +205,21 @@ def ac_figures(run: Path) -> dict[str, float]:
     for state in STATES:
         try:
             gain_dc = dc_gain(sweep["v-sweep"], sweep[f"vdiff_{state}"])
+            error = common_mode_error(sweep["v-sweep"], sweep[f"vcm_{state}"])
+        except FigureError as exc:
+            raise FigureError(f"{run / 'ac_dc.txt'}, {state}: {exc}") from None
+        try:
             states[state] = ac_response(vectors["frequency"],
                                         vectors[f"hre_{state}"] + 1j * vectors[f"him_{state}"],
                                         gain_dc)
         except FigureError as exc:
             raise FigureError(f"{run / 'ac.txt'}, {state}: {exc}") from None
+        states[state]["vocm_err_mv"] = 1e3 * error
 
     # Take the worse of the two
     figures = {name: min(states[state][name] for state in STATES)
                for name in ("gain_db", "ugf_mhz", "pm_deg")}
+    figures["vocm_err_mv"] = max((states[state]["vocm_err_mv"] for state in STATES), key=abs)
     for state in STATES:
         figures[f"ugf_{state}_mhz"] = states[state]["ugf_mhz"]
         figures[f"pm_{state}_deg"] = states[state]["pm_deg"]

@@ -1,5 +1,5 @@
 * post_undeclared: the ac post function's figures not declared
-* figures: vocm_err_mv
+* figures: tail_ua
 * post: withhold.ota_figures.ac_figures
 .include {{ header }}
 .include {{ netlist }}

@@ -1,5 +1,5 @@
 * post_unknown: a post function that does not exist
-* figures: vocm_err_mv
+* figures: tail_ua
 * post: withhold.ota_figures.noise_figures
 .include {{ header }}
 .include {{ netlist }}

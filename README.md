@@ -205,7 +205,7 @@ and `docs/ota-figures.md` gives their file formats and formulas.
 
 | post | reads | gives |
 |---|---|---|
-| `withhold.ota_figures.ac_figures` | `ac.txt` (frequency, then hre and him of each CMFB switch state), `ac_dc.txt` (v-sweep, vdiff of each state) | `gain_db`, `ugf_mhz`, `pm_deg`, and `ugf_STATE_mhz`, `pm_STATE_deg` |
+| `withhold.ota_figures.ac_figures` | `ac.txt` (frequency, then hre and him of each CMFB switch state), `ac_dc.txt` (v-sweep, then vdiff and vcm of each state) | `gain_db`, `ugf_mhz`, `pm_deg`, `vocm_err_mv`, and `ugf_STATE_mhz`, `pm_STATE_deg` |
 | `withhold.ota_figures.step_figures` | `step.txt`, `step_small.txt` (time, vdiff), `step_large.txt` (time, voutp, voutn) | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
 | `withhold.ota_figures.swing_figures` | `swing.txt` (sweep, vin, vdiff) | `vdiff_pp_v` |
 

@@ -19,7 +19,7 @@ that a file from an earlier run is never read.
 
 | post | reads | gives |
 |---|---|---|
-| `ac_figures` | `ac.txt`, `ac_dc.txt` | `gain_db`, `ugf_mhz`, `pm_deg`, `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg`, `pm_phi2_deg` |
+| `ac_figures` | `ac.txt`, `ac_dc.txt` | `gain_db`, `ugf_mhz`, `pm_deg`, `vocm_err_mv`, `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg`, `pm_phi2_deg` |
 | `step_figures` | `step.txt`, `step_small.txt`, `step_large.txt` | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
 | `swing_figures` | `swing.txt` | `vdiff_pp_v` |
 
@@ -35,7 +35,7 @@ the runner's `numdgt=10`.
 | file | columns after the scale | content |
 |---|---|---|
 | `ac.txt` | `hre_phi1`, `him_phi1`, `hre_phi2`, `him_phi2` | real and imaginary part of H = (V(OUTP) - V(OUTN)) / (V(INP) - V(INN)) with the CMFB's switches held in phi1 and in phi2, log sweep from 0.01 Hz |
-| `ac_dc.txt` | `vdiff_phi1`, `vdiff_phi2` | V(OUTP) - V(OUTN) of each state over a DC sweep of the differential input, at least two points |
+| `ac_dc.txt` | `vdiff_phi1`, `vcm_phi1`, `vdiff_phi2`, `vcm_phi2` | V(OUTP) - V(OUTN) and (V(OUTP) + V(OUTN)) / 2 - V(VOCM) of each state over a DC sweep of the differential input, at least two points, one of them at zero |
 | `step_small.txt` | `vdiff` | V(OUTP) - V(OUTN) of the unity-gain buffer, small differential step |
 | `step_large.txt` | `voutp`, `voutn` | both outputs, 1 V differential step into 2.3 pF a side |
 | `swing.txt` | `vin`, `vdiff` | differential input and output of the DC sweep, common-mode loop closed |
@@ -59,8 +59,10 @@ set wr_vecnames
 set wr_singlescale
 dc vid -1e-7 1e-7 1e-7
 let vdiff_phi1 = v(outp1) - v(outn1)
+let vcm_phi1 = (v(outp1) + v(outn1))/2 - v(vocm)
 let vdiff_phi2 = v(outp2) - v(outn2)
-wrdata ac_dc.txt vdiff_phi1 vdiff_phi2
+let vcm_phi2 = (v(outp2) + v(outn2))/2 - v(vocm)
+wrdata ac_dc.txt vdiff_phi1 vcm_phi1 vdiff_phi2 vcm_phi2
 ac dec 20 0.01 10g
 let hre_phi1 = real(v(outp1) - v(outn1))
 let him_phi1 = imag(v(outp1) - v(outn1))
@@ -94,7 +96,8 @@ wrdata swing.txt vin vdiff
 ## Open-loop gain (`ac`)
 
 Each switch state is read on its own, and `gain_db`, `ugf_mhz` and `pm_deg` are the worse of
-the two. `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg` and `pm_phi2_deg` give each state's own.
+the two. `vocm_err_mv` is the output common mode against VOCM at the DC sweep's zero input, in
+the state where it lies further from zero. `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg` and `pm_phi2_deg` give each state's own.
 
 The sweep must hold 10 Hz, and `gain_db` is |H| there, interpolated in dB against log f.
 `ugf_mhz` is the one frequency where |H| falls through 0 dB, interpolated the same way. A gain
