@@ -12,6 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from withhold.blocks import booster, ota_core
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
@@ -39,6 +40,14 @@ CELLS = {
                                        "CHQP": SH_UNITS, "CHQN": SH_UNITS}, unit=SH_UNIT, name="cap_array_sh"),
     # S/H sampling switch, sized in docs/tg-hand-calc.md
     "tg": lambda: tgate(w_n=1.6, l_n=0.45, fingers_n=1, w_p=4.0, l_p=0.4, fingers_p=1, name="tg"),
+    # OTA core's device groups
+    "ota_ncas": ota_core.ncas,
+    "ota_pcas": ota_core.pcas,
+    "ota_pload": ota_core.pload,
+    "ota_tail": ota_core.tail,
+    "booster_n": booster.booster_n,
+    "booster_p": booster.booster_p,
+    "tg_cmfb": ota_core.tg_cmfb,
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970
@@ -151,17 +160,26 @@ def magic_errors(cell: str, stdout: str, stderr: str) -> list[str]:
     return found + [line for line in stdout.splitlines() if WRITE_PROBLEMS.match(line)]
 
 
-def build(cell: str, out: Path = Path("build"), run_magic: bool = True, timeout: float = MAGIC_TIMEOUT) -> Path:
-    """Write out/tcl/CELL.tcl and, with run_magic, out/mag/CELL.mag and out/gds/CELL.gds."""
+def build(cell: str, out: Path = Path("build"), run_magic: bool = True, timeout: float = MAGIC_TIMEOUT,
+          built: set[str] | None = None) -> Path:
+    """Write out/tcl/CELL.tcl and, with run_magic, out/mag/CELL.mag and out/gds/CELL.gds.
+
+    The cells that CELL places as instances are built first, once for each set `built`."""
     if cell not in CELLS:
         raise ParameterError(f"cell: {cell!r} is not one of {', '.join(CELLS)}")
+    built = set() if built is None else built
 
     # Generate before anything is written: a bad parameter raises here
     print(f"{cell}: generating Tcl", flush=True)
-    text = script(CELLS[cell]())
+    placed = CELLS[cell]()
+    for used in placed.uses:
+        if used not in built:
+            build(used, out, run_magic, timeout, built)
+    text = script(placed)
     tcl = out / "tcl" / f"{cell}.tcl"
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(text)
+    built.add(cell)
     if not run_magic:
         return tcl
     return draw(cell, tcl, out, timeout)
@@ -231,9 +249,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
     args = parser.parse_args(argv)
     cells = list(CELLS) if args.cells == ["all"] else args.cells
+    built: set[str] = set()
     try:
         for cell in cells:
-            made = build(cell, args.out, run_magic=not args.tcl_only)
+            if cell in built:
+                continue
+            made = build(cell, args.out, run_magic=not args.tcl_only, built=built)
             print(f"{cell}: {made}")
     except (ParameterError, RuntimeError) as error:
         print(f"withhold.layout: {error}", file=sys.stderr)

@@ -66,6 +66,29 @@ class Placed:
     outline: Box
     # Shapes to join to, by role
     anchors: dict[str, Box] = field(default_factory=dict)
+    # Cells placed as instances, which are drawn first
+    uses: tuple[str, ...] = ()
+
+
+# Instance orientations: 0, mirrored left to right (h), top to bottom (v), or both (180)
+ORIENTATIONS = {"0": (1, 1), "h": (-1, 1), "v": (1, -1), "180": (-1, -1)}
+
+
+@dataclass(frozen=True)
+class Transform:
+    """Where a subcell's own coordinates land in its parent."""
+    x: float = 0.0
+    y: float = 0.0
+    orientation: str = "0"
+
+    def point(self, px: float, py: float) -> tuple[float, float]:
+        sx, sy = ORIENTATIONS[self.orientation]
+        return snap(self.x + sx * px), snap(self.y + sy * py)
+
+    def box(self, box: Box) -> Box:
+        x1, y1 = self.point(box.x1, box.y1)
+        x2, y2 = self.point(box.x2, box.y2)
+        return Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 # Print snapped micrometres with an explicit unit, so the same calls give the same bytes
@@ -116,10 +139,12 @@ class Tcl:
         self.lines.append(f"magic::gencell sg13g2::{generator} {instance} {words}".rstrip())
 
     def instance(self, cell: str, name: str, at: tuple[float, float], orientation: str = "0") -> None:
-        """Place a subcell with its lower-left corner at `at`."""
+        """Place a subcell with its own origin at `at`, mirrored as `orientation` says."""
+        if orientation not in ORIENTATIONS:
+            raise ValueError(f"orientation {orientation!r} is not one of {', '.join(ORIENTATIONS)}")
         x, y = at
         self.lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
-        self.lines.append(f"getcell {cell} {orientation}")
+        self.lines.append(f"getcell {cell} {orientation} child 0 0 parent {_um(x)} {_um(y)}")
         self.lines.append(f"identify {name}")
 
     def extend(self, other: "Tcl") -> None:
