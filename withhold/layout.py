@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from withhold.blocks import booster, ota_core
+from withhold.blocks import bias_ws, booster, ota_core
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
@@ -48,6 +48,8 @@ CELLS = {
     "booster_n": booster.booster_n,
     "booster_p": booster.booster_p,
     "tg_cmfb": ota_core.tg_cmfb,
+    # Bias devices
+    "bias_devices": bias_ws.devices,
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

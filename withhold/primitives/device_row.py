@@ -263,12 +263,14 @@ def device_cell(name: str, rows: list[RowSpec], ports: list[str], kit: str = KIT
         outline = ring_outline if outline is None else outline.union(ring_outline)
 
     # Strap the buses of each shared net
+    straps = {}
     for k, net in enumerate(strapped):
         x = snap(left + STRAP_MARGIN + k * STRAP_PITCH + STRAP / 2)
         pieces = buses[net]
         strap = Box(snap(x - STRAP / 2), snap(min(bus.y1 for bus in pieces)), snap(x + STRAP / 2),
                     snap(max(bus.y2 for bus in pieces)))
         tcl.paint("metal3", strap)
+        straps[f"strap:{net}"] = strap
         for bus in pieces:
             tcl.via("metal2", Box(snap(x - VIA2 / 2), snap(bus.cy - VIA2 / 2), snap(x - VIA2 / 2) + VIA2,
                                   snap(bus.cy - VIA2 / 2) + VIA2))
@@ -294,4 +296,7 @@ def device_cell(name: str, rows: list[RowSpec], ports: list[str], kit: str = KIT
         labels.label(port, index)
     anchors = {f"bus:{net}": pieces[0] for net, pieces in buses.items()}
     anchors.update({f"bus{k}:{net}": piece for net, pieces in buses.items() for k, piece in enumerate(pieces)})
+    anchors.update(straps)
+    for r, (inner, ring_outline, _) in enumerate(rings):
+        anchors[f"ring{r}"] = inner.anchors["outer"]
     return Placed(name, tcl.text() + labels.text(), found, outline, anchors)

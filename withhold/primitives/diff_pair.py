@@ -142,4 +142,6 @@ def diff_pair(device: str, w: float, l: float, fingers: int, name: str | None = 
     labels = Tcl()
     for index, port in enumerate(ports, start=1):
         labels.label(port, index)
-    return Placed(name, tcl_text + labels.text(), ports, outline, {"core": core})
+    anchors = {"core": core}
+    anchors.update({f"bus:{net}": bus for net, bus in (*gate_buses.items(), *drain_buses.items())})
+    return Placed(name, tcl_text + labels.text(), ports, outline, anchors)

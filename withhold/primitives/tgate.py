@@ -128,5 +128,7 @@ def tgate(w_n: float, l_n: float, fingers_n: int, w_p: float, l_p: float, finger
     for index, port in enumerate(ports, start=1):
         labels.label(port, index)
     outline = ring_n.outline.union(ring_outer.outline)
-    anchors = {"core_n": core_n, "core_p": core_p}
+    anchors = {"core_n": core_n, "core_p": core_p, "bus:A": buses["A"], "bus:B": buses["B"],
+               "bus:CLK": gate_bus["n"], "bus:CLKB": gate_bus["p"], "ring:VDD": ring_well.anchors["inner"],
+               "ring:VSS": ring_n.anchors["inner"]}
     return Placed(name, text + labels.text(), ports, outline, anchors)
