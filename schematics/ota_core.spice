@@ -3,26 +3,37 @@
 * multiplied.
 .subckt ota_core INP INN OUTP OUTN CMFB_TP VOCM PHI1 PHI1B PHI2 PHI2B VBP VBN VCNB VCPB VXREF VYREF VDD VSS
 
-* Input pair and tail
+* Input pair and tail, with the drawn dummies. The pair is the cell dp_n, whose end dummies are
+* held off at VSS on TAIL; the tail's and the loads' dummies have every terminal on the rail.
 XM1 XN INP TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8
 XM2 XP INN TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=8
-XMT TAIL CMFB_TP VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=32
+XMD1 TAIL VSS TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMD2 TAIL VSS TAIL VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
+XMT TAIL CMFB_TP VSS VSS sg13_hv_nmos w=10u l=1u ng=1 m=16
+XMTD1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 m=1
+XMTD2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 m=1
 
-* NMOS cascodes and their boosters
-XM3 OUTN GCN XN VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=16
-XM4 OUTP GCP XP VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=16
+* NMOS cascodes and their boosters; the cascodes' end dummies sit on XN, held off at VSS
+XM3 OUTN GCN XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=8
+XM4 OUTP GCP XP VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=8
+XM3D1 XN VSS XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM3D2 XN VSS XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 XBN1 XN VXREF GCN VBP VBN VCNB VCPB VDD VSS booster_n
 XBN2 XP VXREF GCP VBP VBN VCNB VCPB VDD VSS booster_n
 
-* PMOS cascodes and their boosters
-XM5 OUTN GPN YN VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=16
-XM6 OUTP GPP YP VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=16
+* PMOS cascodes and their boosters; the cascodes' end dummies sit on YN, held off at VDD
+XM5 OUTN GPN YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=8
+XM6 OUTP GPP YP VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=8
+XM5D1 YN VDD YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
+XM5D2 YN VDD YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 XBP1 YN VYREF GPN VBP VBN VCNB VCPB VDD VSS booster_p
 XBP2 YP VYREF GPP VBP VBN VCNB VCPB VDD VSS booster_p
 
-* PMOS loads
-XM7 YN VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=15
-XM8 YP VBP VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=15
+* PMOS loads, 8 fingers a side of 9.38 um, the width of 15 fingers of 5 um
+XM7 YN VBP VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=8
+XM8 YP VBP VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=8
+XM7D1 VDD VDD VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=1
+XM7D2 VDD VDD VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=1
 
 * SC CMFB: Cc holds the common mode on CMFB_TP, Cs refreshes it every period
 XCCP OUTP CMFB_TP cap_cmim w=11.5u l=11.5u m=1
@@ -50,8 +61,8 @@ XMP A CLKB B VDD sg13_hv_pmos w=1.3u l=0.4u ng=1 m=1
 *   IN   the cascode's source, OUT its gate
 .subckt booster_n IN REF OUT VBP VBN VCNB VCPB VDD VSS
 XMT  T   VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMI  FO  IN   T   VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
-XMR  FD  REF  T   VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
+XMI  FO  IN   T   VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=2
+XMR  FD  REF  T   VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=2
 XMSO FO  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
 XMSD FD  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
 XMCO OUT VCNB FO  VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
@@ -64,8 +75,8 @@ XMLD D   D    VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
 *   IN   the cascode's source, OUT its gate
 .subckt booster_p IN REF OUT VBP VBN VCNB VCPB VDD VSS
 XMT  T   VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMI  FO  IN   T   VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
-XMR  FD  REF  T   VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XMI  FO  IN   T   VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=2
+XMR  FD  REF  T   VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=2
 XMSO FO  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
 XMSD FD  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
 XMCO OUT VCPB FO  VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=1
