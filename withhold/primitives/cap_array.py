@@ -75,6 +75,16 @@ def check_capacitors(capacitors: dict[str, int], dummy_net: str) -> dict[str, in
     return dict(capacitors)
 
 
+def check_unit(unit) -> None:
+    if not isinstance(unit, (int, float)) or isinstance(unit, bool) or unit != unit:
+        raise ParameterError(f"unit: {unit!r} is not a length in um")
+    if unit < UNIT_MIN - 1e-9:
+        raise ParameterError(f"unit: {unit} um is under {UNIT_MIN} um, where the top plate meets TM1.a")
+    if unit > UNIT_MAX + 1e-9:
+        raise ParameterError(f"unit: {unit} um is over {UNIT_MAX} um, the kit generator's largest cap_cmim")
+    check_on_grid("unit", unit)
+
+
 def offsets(pattern: list[list[str]]) -> dict[str, tuple[int, int]]:
     """Sum of each name's places about the centre, in half pitches (exact integers)."""
     rows, cols = len(pattern), len(pattern[0])
@@ -156,13 +166,7 @@ def cap_array(capacitors: dict[str, int], unit: float, pattern=None, name: str =
               dummy_net: str = "VSS", kit: str = KIT) -> Placed:
     check_kit(kit)
     capacitors = check_capacitors(capacitors, dummy_net)
-    if not isinstance(unit, (int, float)) or isinstance(unit, bool) or unit != unit:
-        raise ParameterError(f"unit: {unit!r} is not a length in um")
-    if unit < UNIT_MIN - 1e-9:
-        raise ParameterError(f"unit: {unit} um is under {UNIT_MIN} um, where the top plate meets TM1.a")
-    if unit > UNIT_MAX + 1e-9:
-        raise ParameterError(f"unit: {unit} um is over {UNIT_MAX} um, the kit generator's largest cap_cmim")
-    check_on_grid("unit", unit)
+    check_unit(unit)
     core = place(capacitors) if pattern is None else check_pattern(pattern, capacitors)
 
     # Surround the core with a ring of dummies
