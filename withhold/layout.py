@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from withhold.blocks import booster, ota_core
+from withhold.blocks import cap_cmfb
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
@@ -48,6 +49,10 @@ CELLS = {
     "booster_n": booster.booster_n,
     "booster_p": booster.booster_p,
     "tg_cmfb": ota_core.tg_cmfb,
+    # OTA's CMFB capacitors, a Cc row over a Cs row (docs/cap-hand-calc.md)
+    "cap_cmfb_cc": cap_cmfb.cc_row,
+    "cap_cmfb_cs": cap_cmfb.cs_row,
+    "cap_cmfb": cap_cmfb.cap_cmfb,
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970
