@@ -223,28 +223,36 @@ def test_row_without_dummies_has_no_dummy_port():
     assert len(drawn_boxes(placed.tcl, "mimcap")) == 4
 
 
-# Shared bottom plates
-@pytest.mark.parametrize("bottom, says", [
+# Shared plates
+@pytest.mark.parametrize("plate", ["top", "bottom"])
+@pytest.mark.parametrize("shared, says", [
     ({"C": "X"}, r"'C' is not one of the capacitors"),
     ({"A": "x"}, r"A's bus 'x' can't be a port name"),
     ({"A": "X_B"}, r"A's bus 'X_B' can't be a port name"),
     ({"A": "VSS"}, r"A's bus 'VSS' is the dummies' net"),
-    ({"A": "B", "B": "X"}, r"A's bus 'B' is the name of a capacitor whose bottom plate is on bus 'X'"),
+    ({"A": "B", "B": "X"}, r"A's bus 'B' is the name of a capacitor whose {plate} plate is on bus 'X'"),
     ([("A", "X")], r"\[\('A', 'X'\)\] is not a mapping"),
 ])
-def test_bad_bottom_is_refused(bottom, says):
-    with pytest.raises(ParameterError, match=rf"^bottom: {says}"):
-        cap_row({"A": 2, "B": 2}, unit=5.0, bottom=bottom)
+def test_bad_sharing_is_refused(plate, shared, says):
+    with pytest.raises(ParameterError, match=rf"^{plate}: {says.format(plate=plate)}"):
+        cap_row({"A": 2, "B": 2}, unit=5.0, **{plate: shared})
 
 
-@pytest.mark.parametrize("bottom, ports", [
-    (None, ["A_T", "A_B", "B_T", "B_B", "VSS"]),
-    ({"A": "X", "B": "X"}, ["A_T", "X_B", "B_T", "VSS"]),
-    ({"B": "A"}, ["A_T", "A_B", "B_T", "VSS"]),
-    ({"A": "B"}, ["A_T", "B_B", "B_T", "VSS"]),
+def test_capacitors_sharing_both_buses_are_refused():
+    with pytest.raises(ParameterError, match=r"^top: A and C share their bottom bus as well"):
+        cap_row({"A": 2, "B": 2, "C": 2}, unit=5.0, top={"A": "X", "C": "X"}, bottom={"A": "Y", "C": "Y"})
+    assert cap_row({"A": 2, "B": 2, "C": 2}, unit=5.0, top={"A": "X", "C": "X"}, bottom={"A": "Y", "B": "Y"}).tcl
+
+
+@pytest.mark.parametrize("top, bottom, ports", [
+    (None, None, ["A_T", "A_B", "B_T", "B_B", "VSS"]),
+    (None, {"A": "X", "B": "X"}, ["A_T", "X_B", "B_T", "VSS"]),
+    (None, {"B": "A"}, ["A_T", "A_B", "B_T", "VSS"]),
+    (None, {"A": "B"}, ["A_T", "B_B", "B_T", "VSS"]),
+    ({"A": "X", "B": "X"}, None, ["X_T", "A_B", "B_B", "VSS"]),
 ])
-def test_shared_bottom_gives_one_bus(bottom, ports):
-    placed = cap_row({"A": 2, "B": 2}, unit=5.0, bottom=bottom)
+def test_shared_plates_give_one_bus(top, bottom, ports):
+    placed = cap_row({"A": 2, "B": 2}, unit=5.0, top=top, bottom=bottom)
     assert [port.name for port in placed.ports] == ports
     assert sorted(key for key in placed.anchors if key.startswith("bus:")) == sorted(f"bus:{name}" for name in ports)
 
@@ -275,28 +283,31 @@ def test_unit_off_grid_or_not_a_length_is_refused(unit):
 
 
 # The drawn row
-@pytest.mark.parametrize("capacitors, unit, pattern, dummies, bottom", [
-    ({"A": 2, "B": 2}, 5.0, None, 1, None),
-    ({"A": 2, "B": 2}, UNIT_MIN, None, 0, None),
-    ({"A": 2, "B": 2}, 12.0, "A . B B . A", 2, {"A": "X", "B": "X"}),
-    ({"A": 4, "B": 3, "C": 2}, 5.72, None, 1, {"C": "A"}),
-    ({"CCP": 2, "CCN": 2}, cap_cmfb.CC_UNIT, None, 1, CMFB),
-    ({"CSP": 2, "CSN": 2}, cap_cmfb.CS_UNIT, None, 2, None),
+@pytest.mark.parametrize("capacitors, unit, pattern, dummies, top, bottom", [
+    ({"A": 2, "B": 2}, 5.0, None, 1, None, None),
+    ({"A": 2, "B": 2}, UNIT_MIN, None, 0, None, None),
+    ({"A": 2, "B": 2}, 12.0, "A . B B . A", 2, None, {"A": "X", "B": "X"}),
+    ({"A": 4, "B": 3, "C": 2}, 5.72, None, 1, {"A": "S", "B": "S"}, {"C": "A"}),
+    ({"CCP": 2, "CCN": 2}, cap_cmfb.CC_UNIT, None, 1, None, CMFB),
+    ({"CSP": 2, "CSN": 2}, cap_cmfb.CS_UNIT, None, 2, None, None),
 ])
-def test_both_plates_of_every_unit_reach_their_buses(capacitors, unit, pattern, dummies, bottom):
+def test_both_plates_of_every_unit_reach_their_buses(capacitors, unit, pattern, dummies, top, bottom):
     """Follow each plate through its tabs, vias and tracks to the labelled bus, and check the centroids."""
-    placed = cap_row(capacitors, unit, pattern=pattern, dummies=dummies, bottom=bottom)
+    placed = cap_row(capacitors, unit, pattern=pattern, dummies=dummies, top=top, bottom=bottom)
     units, nets = _plates(placed)
     expected = (["."] * dummies + (place_row(capacitors) if pattern is None else pattern.split())
                 + ["."] * dummies)
     assert len(units) == len(expected)
-    bus = {name: f"{(bottom or {}).get(name, name)}_B" for name in capacitors}
-    for (x, top, bottom_names), owner in zip(units, expected):
+    top_bus = {name: f"{(top or {}).get(name, name)}_T" for name in capacitors}
+    bottom_bus = {name: f"{(bottom or {}).get(name, name)}_B" for name in capacitors}
+    owners = []
+    for (x, top_names, bottom_names), owner in zip(units, expected):
         if owner == ".":
-            assert top == bottom_names == {"VSS"}, f"dummy at x = {x}"
-        else:
-            assert top == {f"{owner}_T"}, f"{owner} at x = {x}: top plate on {top}"
-            assert bottom_names == {bus[owner]}, f"{owner} at x = {x}: bottom plate on {bottom_names}"
+            assert top_names == bottom_names == {"VSS"}, f"dummy at x = {x}"
+            continue
+        assert top_names == {top_bus[owner]}, f"{owner} at x = {x}: top plate on {top_names}"
+        assert bottom_names == {bottom_bus[owner]}, f"{owner} at x = {x}: bottom plate on {bottom_names}"
+        owners.append((x, owner))
 
     # Every label sits on a net of its own
     assert sum(len(names) for names in nets.labels.values()) == len(placed.ports)
@@ -304,7 +315,7 @@ def test_both_plates_of_every_unit_reach_their_buses(capacitors, unit, pattern, 
 
     middle = placed.outline.cx
     for name, count in capacitors.items():
-        xs = [x for x, top, _ in units if top == {f"{name}_T"}]
+        xs = [x for x, owner in owners if owner == name]
         assert len(xs) == count
         assert sum(xs) / count == pytest.approx(middle, abs=0.003), name
     print(f"{len(units)} units traced, every centroid at x = {middle:.3f}")

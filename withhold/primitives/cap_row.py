@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import re
 
 from withhold.magic import Box, Placed, Port, Tcl
@@ -35,24 +36,24 @@ def check_name(name) -> None:
                              "a letter first)")
 
 
-def check_bottom(bottom, capacitors: dict[str, int], dummy_net: str) -> dict[str, str]:
-    """Each capacitor's bottom-plate bus; capacitors given one name share one bus."""
-    if bottom is None:
-        bottom = {}
-    if not isinstance(bottom, dict):
-        raise ParameterError(f"bottom: {bottom!r} is not a mapping of capacitor names to bus names")
-    for key, bus in bottom.items():
+def check_shared(plate: str, shared, capacitors: dict[str, int], dummy_net: str) -> dict[str, str]:
+    """Each capacitor's bus for one plate; capacitors given one name share one bus."""
+    if shared is None:
+        shared = {}
+    if not isinstance(shared, dict):
+        raise ParameterError(f"{plate}: {shared!r} is not a mapping of capacitor names to bus names")
+    for key, bus in shared.items():
         if key not in capacitors:
-            raise ParameterError(f"bottom: {key!r} is not one of the capacitors ({', '.join(capacitors)})")
+            raise ParameterError(f"{plate}: {key!r} is not one of the capacitors ({', '.join(capacitors)})")
         if not isinstance(bus, str) or not NAME.match(bus):
-            raise ParameterError(f"bottom: {key}'s bus {bus!r} can't be a port name (capitals and digits, "
+            raise ParameterError(f"{plate}: {key}'s bus {bus!r} can't be a port name (capitals and digits, "
                                  "a capital first)")
         if bus == dummy_net:
-            raise ParameterError(f"bottom: {key}'s bus {bus!r} is the dummies' net")
-    buses = {key: bottom.get(key, key) for key in capacitors}
+            raise ParameterError(f"{plate}: {key}'s bus {bus!r} is the dummies' net")
+    buses = {key: shared.get(key, key) for key in capacitors}
     for key, bus in buses.items():
         if bus in capacitors and buses[bus] != bus:
-            raise ParameterError(f"bottom: {key}'s bus {bus!r} is the name of a capacitor whose bottom plate "
+            raise ParameterError(f"{plate}: {key}'s bus {bus!r} is the name of a capacitor whose {plate} plate "
                                  f"is on bus {buses[bus]!r}")
     return buses
 
@@ -121,13 +122,18 @@ def check_dummies(dummies, places: int) -> int:
 
 
 def cap_row(capacitors: dict[str, int], unit: float, pattern: str | list | None = None, name: str = "cap_row",
-            dummies: int = 1, dummy_net: str = "VSS", bottom: dict[str, str] | None = None,
-            kit: str = KIT) -> Placed:
+            dummies: int = 1, dummy_net: str = "VSS", top: dict[str, str] | None = None,
+            bottom: dict[str, str] | None = None, kit: str = KIT) -> Placed:
     check_kit(kit)
     check_name(name)
     capacitors = check_capacitors(capacitors, dummy_net)
     check_unit(unit)
-    buses_of = check_bottom(bottom, capacitors, dummy_net)
+    top_of = check_shared("top", top, capacitors, dummy_net)
+    bottom_of = check_shared("bottom", bottom, capacitors, dummy_net)
+    for first, second in itertools.combinations(capacitors, 2):
+        if top_of[first] == top_of[second] and bottom_of[first] == bottom_of[second]:
+            raise ParameterError(f"top: {first} and {second} share their bottom bus as well, so the two are one "
+                                 "capacitor")
     core = place_row(capacitors) if pattern is None else check_row_pattern(pattern, capacitors)
     dummies = check_dummies(dummies, len(core))
     row = [DUMMY] * dummies + core + [DUMMY] * dummies
@@ -152,8 +158,8 @@ def cap_row(capacitors: dict[str, int], unit: float, pattern: str | list | None 
                      snap(centre + BOTTOM_TAB / 2), PLATE_MARGIN)
 
     # Place the top buses above the row, then the bottom buses and the dummies' bus below it
-    top_names = [f"{key}_T" for key in capacitors]
-    bottom_names = list(dict.fromkeys(f"{bus}_B" for bus in buses_of.values()))
+    top_names = list(dict.fromkeys(f"{bus}_T" for bus in top_of.values()))
+    bottom_names = list(dict.fromkeys(f"{bus}_B" for bus in bottom_of.values()))
     if DUMMY in row:
         bottom_names.append(dummy_net)
     bus_boxes = {}
@@ -195,8 +201,8 @@ def cap_row(capacitors: dict[str, int], unit: float, pattern: str | list | None 
             tcl.via("metal4", top_via.moved(x, 0))
             tcl.paint("metal4", Box(snap(track_x - TRACK / 2), snap(top_via.y1 - rule("Mn.c1")),
                                     snap(track_x + TRACK / 2), top_end))
-            tcl.via("metal3", square(track_x, bus_boxes[f"{owner}_T"].cy, VIA))
-            down = f"{buses_of[owner]}_B"
+            tcl.via("metal3", square(track_x, bus_boxes[f"{top_of[owner]}_T"].cy, VIA))
+            down = f"{bottom_of[owner]}_B"
 
         # Run every bottom track to the outermost bus, so each one crosses every other bus
         tcl.paint("metal4", Box(snap(track_x - TRACK / 2), bottom_end, snap(track_x + TRACK / 2),
@@ -209,7 +215,7 @@ def cap_row(capacitors: dict[str, int], unit: float, pattern: str | list | None 
     # Label each bus at its left end, each capacitor's top and then its bottom
     order = []
     for key in capacitors:
-        order += [f"{key}_T", f"{buses_of[key]}_B"]
+        order += [f"{top_of[key]}_T", f"{bottom_of[key]}_B"]
     order = list(dict.fromkeys(order)) + ([dummy_net] if DUMMY in row else [])
     ports = [Port(port, "metal3", Box(0, bus_boxes[port].y1, TRUNK, bus_boxes[port].y2)) for port in order]
     labels = Tcl()
