@@ -11,7 +11,8 @@ one common-centroid capacitor array complete it, guarded by rings from the decim
 beside it.
 
 Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirrors `cm_n` and
-`cm_p`, the S/H capacitor array `cap_array_sh` and the sampling switch `tg` are drawn and
+`cm_p`, the S/H capacitor array `cap_array_sh`, the OTA's CMFB capacitors `cap_cmfb` and the
+sampling switch `tg` are drawn and
 signed off. The OTA (`ota`, made of `ota_core` and `bias_ws`) meets every one of its rows at
 every corner on its schematic, and its layout is the next step. Every other cell, row and
 fault of the specification is open in `signoff/pending`.
@@ -69,7 +70,7 @@ not finite:
 | `RING_WIDTH_MAX` | guard ring width, 2 um | the tap holds one column of contacts, so more width adds no contact |
 | `FINGERS_MAX` | 128 fingers of one device, or of one side of a pair | a practical limit, far above the cells' 16, that refuses a slip such as `fingers=10**6` |
 | `CAP_UNITS_MAX` | 64 units of one capacitor | a practical limit, eight times `cap_array_sh`'s |
-| `CAP_PLACES_MAX` | 169 units in all, or places of a given pattern (a 13 x 13 core) | a practical limit, against the 7 x 7 core of `cap_array_sh` |
+| `CAP_PLACES_MAX` | 169 units in all, or places of a given pattern (a 13 x 13 core, or a row of 169 with its dummies) | a practical limit, against the 7 x 7 core of `cap_array_sh` |
 
 `diff_pair(device, w, l, fingers)` draws two matched sg13_hv devices on one Activ row,
 interdigitated A B B A about a common centroid, with a dummy finger at each end. `fingers` is
@@ -118,6 +119,49 @@ per plate. `cap_array_sh` holds the S/H pair's six 1 pF capacitors, and
 | NAME_T, NAME_B | top plate (TopMetal1 side) and bottom plate (Metal5) of CSIP, CSIN, CSQP, CSQN, CHQP and CHQN, Metal3 |
 | VSS | dummies, Metal5 |
 
+`cap_row(capacitors, unit, pattern=None, dummies=1, dummy_net="VSS", top=None, bottom=None)`
+draws a few small matched capacitors of cap_cmim units of one size in a single row, where the
+dummy ring of `cap_array` would cost more area than the capacitors themselves. Without a
+pattern, places mirrored about the middle of the row are dealt out in pairs from the ends
+inwards, so two capacitors of two units read A B B A and two of four read A B B A A B B A.
+Every centroid is then exactly at the middle. At most one capacitor may have an odd count, and
+it takes the middle place. A given pattern (names separated by spaces, or a list, `.` for a
+dummy) is refused unless every centroid is at the middle. `dummies` units at each end (0 for
+none) have both plates on `dummy_net`.
+
+Each top plate is taken up through a TopMetal1 tab, a TopVia1 and a Metal4 track to its Metal3
+bus above the row, and each bottom plate down through a Metal5 tab and a Metal4 track to its
+Metal3 bus below the row, with the dummies' bus outermost. Every track runs on to the outermost
+bus of its side, so every unit crosses the same buses. Every bus runs the whole length of the
+row, so you can land a via anywhere along it between the tracks, and `Placed.anchors` holds
+each bus as `bus:PORT` and the plates as `plates`. Plates wider than 10 um are spaced by Mn.f
+(0.6 um), narrower ones by Mn.e (0.24 um).
+
+`top` and `bottom` map capacitors to shared buses, for plates that are one node in the
+circuit. Each shared bus is one port (`bottom={"CCP": "CC", "CCN": "CC"}` gives `CC_B`), so the
+node gets one bus and one landing instead of parallel buses that you would join outside, and
+the capacitors on it still cross the same buses. Share the plate that sits on the shared node.
+The bottom plate carries the Metal5 plate's capacitance to the substrate and the tracks, and
+the top plate is shielded by it, so a virtual ground or another node that must stay free of
+substrate noise belongs on top plates. Two capacitors that share both buses are refused,
+because they are one capacitor.
+
+`cap_cmfb` holds the four capacitors of `ota_core`'s switched-capacitor CMFB in two rows, each
+capacitor of two units: Cc+ and Cc- (200 fF, units of 8.11 um) with their bottom plates on one
+bus, over Cs+ and Cs- (100 fF, units of 5.72 um), which hangs upside down so that both rows'
+dummies share one VSS bus. The cell is 57.06 um wide and 25.51 um high. It uses Metal3 and the
+layers above, and every bus runs across the full width, so you can reach the P side's nets from
+the left and the N side's from the right. `docs/cap-hand-calc.md` gives the sizes, the bus
+positions and the hand calculation.
+
+| port | cap_cmfb | net in ota_core |
+|---|---|---|
+| CCP_T, CCN_T | top plates of Cc+ and Cc-, Metal3 buses along the top edge | OUTP, OUTN |
+| CC_B | bottom plates of Cc+ and Cc-, Metal3 | CMFB_TP |
+| CSP_T, CSP_B | top and bottom plate of Cs+, Metal3 | SPA, SPB |
+| CSN_T, CSN_B | top and bottom plate of Cs-, Metal3 | SNA, SNB |
+| VSS | both plates of every dummy, Metal3 between the rows | VSS |
+
 `tgate(w_n, l_n, fingers_n, w_p, l_p, fingers_p)` draws a transmission gate: an sg13_hv_nmos
 in its p+ ring and an sg13_hv_pmos in an n-well ring with an outer p+ ring, side by side, the
 NMOS ring sharing its right side with the outer ring. Each finger count must be odd, so that A
@@ -156,12 +200,12 @@ exchanged, is matched by topology and reported only in the comparer's log. Warni
 nets matched from an ambiguous group, are printed and do not fail.
 
 The deck purges a device whose terminals all sit on one net from the extracted layout, but not
-from the reference, so the view leaves such devices out as well (the dummies of `cm_n`, `cm_p`
-and `cap_array_sh`, with a comment line in their place). A dummy with its source and drain
-shorted and its gate elsewhere, as in `dp_n`, stays on both sides. A port that reaches no device,
-such as the outer VSS ring of `dp_p` and `cm_p` or the dummies' VSS of `cap_array_sh`, is
-purged on both sides and so is not compared by this deck. signoff's LVS compares it. Each cell
-gives one line:
+from the reference, so the view leaves such devices out as well (the dummies of `cm_n`, `cm_p`,
+`cap_array_sh` and `cap_cmfb`, with a comment line in their place). A dummy with its source and
+drain shorted and its gate elsewhere, as in `dp_n`, stays on both sides. A port that reaches no
+device, such as the outer VSS ring of `dp_p` and `cm_p` or the dummies' VSS of the capacitor
+cells, is purged on both sides and so is not compared by this deck. signoff's LVS compares it.
+Each cell gives one line:
 
 | line | result |
 |---|---|

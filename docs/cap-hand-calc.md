@@ -179,3 +179,101 @@ and `spec:c_csqp` catches it at five of the six corners, with 1.244 pF at ss_hot
 (`signoff run -v signoff/primitives.toml --only faults`). At ff_cold it reads 1.021 pF, inside
 the row, because bcs takes 10 % off. This catch is the array's own: in sh_pair the
 ratio-free stages hardly move with one more unit.
+
+# cap_cmfb: the OTA's CMFB capacitors
+
+cap_cmfb holds the four capacitors of the switched-capacitor CMFB in `ota_core`: Cc+ and Cc-
+(200 fF each, from OUTP and OUTN to CMFB_TP) and Cs+ and Cs- (100 fF each, SPA to SPB and SNA
+to SNB). The cell is drawn by `withhold/blocks/cap_cmfb.py` from two `cap_row()` rows, its
+schematic is `schematics/cap_cmfb.spice` and its bench is `benches/capcmfb.sp.j2`. The rows
+c_ccp, c_ccn, c_csp and c_csn in `signoff/primitives.toml` are the project's own.
+
+## Rows and floorplan
+
+Each capacitor is two units, so every unit of a pair sits in an A B B A row with a dummy at
+each end. Cc takes units of 8.11 um, and its row is 57.06 um long. Cs takes units of 5.72 um
+with two dummies at each end, which brings its row to 57.04 um. The Cs row is placed upside
+down under the Cc row, centred, so that the two rows' VSS buses lie on one another and the
+cell is one rectangle of 57.06 um by 25.51 um (1455.6 um2, signoff's area figure).
+
+One row of 5.72 um units for both pairs, with four units for each Cc, gives about the same
+area (100.0 um by 14.6 um). The two rows were chosen because the cell sits on the OTA's
+vertical axis between the two halves' CMFB switches, where width is scarcer than height.
+
+Cc+ and Cc- share their bottom bus, CC_B, because both bottom plates are CMFB_TP. The top
+plates stay on the outputs, as in `ota_core` today. CMFB_TP is a common-mode node that
+drives the tail gate, so the bottom plates' few femtofarads to the substrate add to its
+capacitance and couple only common-mode noise.
+
+## Buses
+
+Every bus is Metal3, 0.5 um wide, and runs the full width of its row. The cell uses no Metal1
+or Metal2, so you can also pass under it on those layers. Coordinates are in the cell's own
+frame, whose origin is the lower-left corner of the Cc row's plates.
+
+| port | y (um) | x (um) | net in ota_core |
+|---|---|---|---|
+| CCN_T | 11.50 to 12.00 | 0 to 57.06 | OUTN |
+| CCP_T | 10.70 to 11.20 | 0 to 57.06 | OUTP |
+| Cc row plates | 0 to 9.31 | 0 to 57.06 | |
+| CC_B | -1.00 to -0.50 | 0 to 57.06 | CMFB_TP |
+| VSS | -1.80 to -1.30 | 0 to 57.06 | VSS |
+| CSN_B | -2.60 to -2.10 | 0.01 to 57.05 | SNB |
+| CSP_B | -3.40 to -2.90 | 0.01 to 57.05 | SPB |
+| Cs row plates | -10.82 to -3.90 | 0.01 to 57.05 | |
+| CSP_T | -12.71 to -12.21 | 0.01 to 57.05 | SPA |
+| CSN_T | -13.51 to -13.01 | 0.01 to 57.05 | SNA |
+
+Metal4 tracks 0.3 um wide cross the buses at the centres of the units: x = 4.655 + 9.55 k
+(k = 0 to 5) over the Cc row's buses and x = 3.47 + 7.16 k (k = 0 to 7) over the Cs row's. A
+via3 onto a bus must stay clear of them, and a via2 from below can go anywhere.
+
+## Unit size
+
+The unit side comes from `unit_for()` with the model given for cap_array_sh above,
+C = cap_carea x a^2 + 0.04 fF/um x 4a. Cc needs 100 fF a unit, so a = 8.1118 um, drawn
+8.11 um, and Cs needs 50 fF a unit, so a = 5.7204 um, drawn 5.72 um.
+
+| corner | cap library | Cc hand (fF) | Cc schematic (fF) | Cc+, Cc- extracted (fF) | Cs hand (fF) | Cs schematic (fF) | Cs+, Cs- extracted (fF) |
+|---|---|---|---|---|---|---|---|
+| tt, sf, fs | cap_typ | 199.91 | 199.91 | 202.17, 201.86 | 99.99 | 99.99 | 101.38, 101.31 |
+| ss_hot | cap_wcs | 219.69 | 219.69 | 221.95, 221.64 | 109.82 | 109.83 | 111.22, 111.15 |
+| ss_cold | cap_wcs | 219.59 | 219.59 | 221.85, 221.54 | 109.78 | 109.78 | 111.17, 111.10 |
+| ff_cold | cap_bcs | 180.14 | 180.14 | 182.40, 182.08 | 90.15 | 90.15 | 91.54, 91.47 |
+
+Each drawn value is within 0.05 % of 200 fF or 100 fF at cap_typ. The hand values at 85 C and
+-40 C include TC1 (3.6 ppm/K). The extracted values are higher by the wiring between each
+capacitor's own plates: 2.26 and 1.95 fF for Cc+ and Cc- and 1.39 and 1.33 fF for Cs+ and
+Cs-, so the two sides of Cc differ by 0.31 fF (0.16 %). Runs:
+
+- E: `signoff run -v signoff/primitives.toml` at commit 63b20e5 (SIGNOFF PASS, the extracted
+  layout at every corner)
+- F: `signoff sim signoff/primitives.toml capcmfb --schematic`
+- G: `python3 -m pytest tests/test_cap_row.py` (the bench on the schematic at cap_typ, cap_bcs
+  and cap_wcs, each value within 0.2 % of the hand value)
+
+## Parasitics
+
+The larger couplings of the extracted cell (run E, `build/signoff/primitives/netlists/cap_cmfb.spice`):
+
+| between | fF | effect |
+|---|---|---|
+| CCP_T and CCN_T | 9.84 | always across OUTP and OUTN |
+| CSP_T and CSN_T | 9.54 | across OUTP and OUTN in phi2, both on VOCM in phi1 |
+| CSP_B and CSN_B | 11.72 | none, both plates sit on one node in each phase (VBN, then CMFB_TP) |
+| CC_B and VSS | 13.41 | adds to CMFB_TP's load, beside 400 fF of Cc and the tail gate |
+| CC_B and substrate | 6.18 | the same |
+| each top plate and substrate | 2.9 to 3.4 | |
+
+In phi2 up to 19.4 fF lie between the outputs, which loads each output with about 39 fF for a
+differential signal, 3.9 % of the 1 pF load. The OTA must be run with the extracted cell to
+see it in its UGF and phase margin.
+
+## Rows
+
+The rows hold each capacitor within 13 % of its value at every corner: the corner band of
+10 % and 3 % for wiring. One unit fewer on a side halves the capacitor and one more makes it
+1.5 times as large, so either falls outside its row at every corner. The fault
+`cap_cmfb_missing_unit` of `signoff/primitives.toml` removes one unit of Cc+ in layout and
+schematic alike (`tests/faults/cap_cmfb_missing_unit.patch`), and `spec:c_ccp` catches it at
+all six corners, with 91.41 fF at ff_cold (run E).
