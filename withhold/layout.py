@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from withhold.blocks import bias_ws, booster, ota_core
+from withhold.blocks import bias_ws, booster, cap_cmfb, ota_core
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
@@ -50,6 +50,10 @@ CELLS = {
     "tg_cmfb": ota_core.tg_cmfb,
     # Bias devices
     "bias_devices": bias_ws.devices,
+    # OTA's CMFB capacitors, a Cc row over a Cs row (docs/cap-hand-calc.md)
+    "cap_cmfb_cc": cap_cmfb.cc_row,
+    "cap_cmfb_cs": cap_cmfb.cs_row,
+    "cap_cmfb": cap_cmfb.cap_cmfb,
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970
