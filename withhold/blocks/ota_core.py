@@ -198,3 +198,81 @@ def _own_x(instance, x: float) -> float:
 
 def _inner(instance, side: int) -> float:
     return _own_x(instance, DROP_IN)
+
+
+# CMFB switch block: phi1's switches over phi2's, the Cs plate A switches outside
+SWITCHES = {
+    (0, 0): ("S3", "SA", "OUT", "PHI2", "PHI2B"),
+    (0, 1): ("S4", "SB", "TP", "PHI2", "PHI2B"),
+    (1, 0): ("S1", "SA", "VOCM", "PHI1", "PHI1B"),
+    (1, 1): ("S2", "SB", "VBN", "PHI1", "PHI1B"),
+}
+PLATE_X = 2.5                            # switch's own x of the Metal3 joining its A buses
+CLK_X = 0.6                              # switch's own x of its gate via stacks
+CLKB_X = 4.75
+WELL_X = 5.5                             # switch's own x of its n-well tap
+VDD_X = 6.6                              # right switch's own x of the Metal3 joining the VDD lines
+WELL_Y = -2.0
+
+
+def switches() -> Placed:
+    """One half's four CMFB switches, 2 x 2, with their clock, VDD and plate wiring."""
+    wiring = Wiring()
+    cell = tg_cmfb()
+    width, height = cell.outline.width, cell.outline.height
+    placed = {}
+    for (row, column), (name, *_rest) in SWITCHES.items():
+        placed[row, column] = wiring.place(cell, f"x{name.lower()}", snap(column * width - cell.outline.x1),
+                                           snap(row * height - cell.outline.y1))
+    left, right = 0.0, snap(2 * width)
+    anchors: dict[str, Box] = {}
+
+    # Gate lines of each row, and its VDD line over the n-well rings
+    for row in (0, 1):
+        clock, clock_bar = SWITCHES[row, 0][3], SWITCHES[row, 0][4]
+        base = placed[row, 0].transform.y
+        lines = ((clock, "CLK", CLK_X), (clock_bar, "CLKB", CLKB_X))
+        for net, pin, own_x in lines:
+            y = placed[row, 0].bus(pin).cy
+            for column in (0, 1):
+                x = _own_x(placed[row, column], own_x)
+                wiring.land(placed[row, column].bus(pin), x, net)
+                wiring.via("via3", x, y, net)
+            anchors[f"line:{net}"] = wiring.horizontal("metal4", y, left, right, net)
+        y = snap(base + WELL_Y)
+        for column in (0, 1):
+            x = _own_x(placed[row, column], WELL_X)
+            wiring.tap(x, y, "VDD")
+            wiring.via("via3", x, y, "VDD")
+        anchors[f"line{row}:VDD"] = wiring.horizontal("metal4", y, left, right, "VDD")
+
+    # Join the two rows' VDD lines outside the plate wiring
+    x = _own_x(placed[0, 1], VDD_X)
+    wiring.via("via3", x, anchors["line0:VDD"].cy, "VDD")
+    wiring.via("via3", x, anchors["line1:VDD"].cy, "VDD")
+    wiring.vertical("metal3", x, anchors["line0:VDD"].cy, anchors["line1:VDD"].cy, "VDD")
+
+    # Join the A buses of each column
+    for column, net in ((0, "SA"), (1, "SB")):
+        x = _own_x(placed[0, column], PLATE_X)
+        wiring.straight(net, placed[0, column].bus("A"), placed[1, column].bus("A"), x)
+        anchors[f"bus:{net}"] = placed[1, column].bus("A")
+    for (row, column), (_, _, net, _, _) in SWITCHES.items():
+        anchors[f"bus:{net}"] = placed[row, column].bus("B")
+    wiring.check()
+
+    # Label the ports on their buses and lines
+    ports = []
+    for net in ("SA", "SB", "OUT", "TP", "VOCM", "VBN"):
+        bus = anchors[f"bus:{net}"]
+        ports.append(Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + 0.5), bus.y2)))
+    for net in ("PHI1", "PHI1B", "PHI2", "PHI2B"):
+        line = anchors[f"line:{net}"]
+        ports.append(Port(net, "metal4", Box(line.x1, line.y1, snap(line.x1 + 0.5), line.y2)))
+    line = anchors["line0:VDD"]
+    ports.append(Port("VDD", "metal4", Box(line.x1, line.y1, snap(line.x1 + 0.5), line.y2)))
+    ring = placed[0, 0].anchor("ring:VSS")
+    ports.append(Port("VSS", "metal1", Box(ring.x1 - 0.36, ring.y1, ring.x1, snap(ring.y1 + 0.36))))
+    wiring.label(ports)
+    outline = placed[0, 0].outline.union(placed[1, 1].outline)
+    return Placed("ota_cmfb_sw", wiring.tcl.text(), ports, outline, anchors, uses=(cell.name,))

@@ -63,11 +63,14 @@ class Wiring:
         """A shape drawn inside a subcell, checked but not painted."""
         self.shapes.append((layer, box, net))
 
-    def via(self, kind: str, x: float, y: float, net: str) -> None:
-        """A via with a pad of each metal around it, large enough for the metals' least area."""
+    def via(self, kind: str, x: float, y: float, net: str, lower_pad: bool = True) -> None:
+        """A via with a pad of each metal around it, large enough for the metals' least area.
+
+        Without lower_pad the via lands on metal that is already there, such as a ring's tap."""
         cut = Box(snap(x - CUT / 2), snap(y - CUT / 2), snap(x - CUT / 2) + CUT, snap(y - CUT / 2) + CUT)
         pad = Box(snap(x - PAD / 2), snap(y - PAD / 2), snap(x - PAD / 2) + PAD, snap(y - PAD / 2) + PAD)
-        self.paint(LOWER[kind], pad, net)
+        if lower_pad:
+            self.paint(LOWER[kind], pad, net)
         self.paint(UPPER[kind], pad, net)
         self.tcl.paint(kind, cut)
 
@@ -91,7 +94,7 @@ class Wiring:
 
     def tap(self, x: float, y: float, net: str) -> None:
         """Via1 and via2 from a ring's Metal1 up to Metal3."""
-        self.via("via1", x, y, net)
+        self.via("via1", x, y, net, lower_pad=False)
         self.via("via2", x, y, net)
 
     def stack(self, x: float, y: float, net: str, top: str = "via3") -> None:
