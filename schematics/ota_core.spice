@@ -18,16 +18,16 @@ XM3 OUTN GCN XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=8
 XM4 OUTP GCP XP VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=8
 XM3D1 XN VSS XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 XM3D2 XN VSS XN VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
-XBN1 XN VXREF GCN VBP VBN VCNB VCPB VDD VSS booster_n
-XBN2 XP VXREF GCP VBP VBN VCNB VCPB VDD VSS booster_n
+XBN1 XN VXREF GCN VBP VBN VCNB VDD VSS booster_n
+XBN2 XP VXREF GCP VBP VBN VCNB VDD VSS booster_n
 
 * PMOS cascodes and their boosters; the cascodes' end dummies sit on YN, held off at VDD
 XM5 OUTN GPN YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=8
 XM6 OUTP GPP YP VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=8
 XM5D1 YN VDD YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 XM5D2 YN VDD YN VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=1
-XBP1 YN VYREF GPN VBP VBN VCNB VCPB VDD VSS booster_p
-XBP2 YP VYREF GPP VBP VBN VCNB VCPB VDD VSS booster_p
+XBP1 YN VYREF GPN VBP VBN VCPB VDD VSS booster_p
+XBP2 YP VYREF GPP VBP VBN VCPB VDD VSS booster_p
 
 * PMOS loads, 8 fingers a side of 9.38 um, the width of 15 fingers of 5 um
 XM7 YN VBP VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=8
@@ -35,11 +35,14 @@ XM8 YP VBP VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=8
 XM7D1 VDD VDD VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=1
 XM7D2 VDD VDD VDD VDD sg13_hv_pmos w=9.38u l=1u ng=1 m=1
 
-* SC CMFB: Cc holds the common mode on CMFB_TP, Cs refreshes it every period
-XCCP OUTP CMFB_TP cap_cmim w=11.5u l=11.5u m=1
-XCCN OUTN CMFB_TP cap_cmim w=11.5u l=11.5u m=1
-XCSP SPA SPB cap_cmim w=8.1u l=8.1u m=1
-XCSN SNA SNB cap_cmim w=8.1u l=8.1u m=1
+* SC CMFB: Cc holds the common mode on CMFB_TP, Cs refreshes it every period. Each is two units
+* of the cell cap_cmfb, whose end dummies have both plates on VSS.
+XCCP OUTP CMFB_TP cap_cmim w=8.11u l=8.11u m=2
+XCCN OUTN CMFB_TP cap_cmim w=8.11u l=8.11u m=2
+XCSP SPA SPB cap_cmim w=5.72u l=5.72u m=2
+XCSN SNA SNB cap_cmim w=5.72u l=5.72u m=2
+XCDC VSS VSS cap_cmim w=8.11u l=8.11u m=2
+XCDS VSS VSS cap_cmim w=5.72u l=5.72u m=4
 XS1P SPA VOCM PHI1 PHI1B VDD VSS tg_cmfb
 XS2P SPB VBN PHI1 PHI1B VDD VSS tg_cmfb
 XS3P SPA OUTP PHI2 PHI2B VDD VSS tg_cmfb
@@ -49,38 +52,3 @@ XS2N SNB VBN PHI1 PHI1B VDD VSS tg_cmfb
 XS3N SNA OUTN PHI2 PHI2B VDD VSS tg_cmfb
 XS4N SNB CMFB_TP PHI2 PHI2B VDD VSS tg_cmfb
 .ends ota_core
-
-* tg_cmfb: the CMFB's switch, a transmission gate a third the size of tg, because its charge
-* lands on CMFB_TP and moves the output common mode by about that charge over 2 Cc
-.subckt tg_cmfb A B CLK CLKB VDD VSS
-XMN A CLK  B VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XMP A CLKB B VDD sg13_hv_pmos w=1.3u l=0.4u ng=1 m=1
-.ends tg_cmfb
-
-* booster_n: holds an NMOS cascode's source at REF, folded cascode with a PMOS input pair
-*   IN   the cascode's source, OUT its gate
-.subckt booster_n IN REF OUT VBP VBN VCNB VCPB VDD VSS
-XMT  T   VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMI  FO  IN   T   VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=2
-XMR  FD  REF  T   VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=2
-XMSO FO  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMSD FD  VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMCO OUT VCNB FO  VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
-XMCD D   VCNB FD  VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=1
-XMLO OUT D    VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMLD D   D    VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-.ends booster_n
-
-* booster_p: holds a PMOS cascode's source at REF, folded cascode with an NMOS input pair
-*   IN   the cascode's source, OUT its gate
-.subckt booster_p IN REF OUT VBP VBN VCNB VCPB VDD VSS
-XMT  T   VBN  VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMI  FO  IN   T   VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=2
-XMR  FD  REF  T   VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=2
-XMSO FO  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMSD FD  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMCO OUT VCPB FO  VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-XMCD D   VCPB FD  VDD sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-XMLO OUT D    VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMLD D   D    VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
-.ends booster_p

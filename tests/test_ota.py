@@ -10,15 +10,16 @@ import pytest
 
 from conftest import BENCH_CASES as CASES, MODELS, corners, crossings, kit_env, schematics
 from withhold import bench
+from withhold.blocks.cap_cmfb import CC_UNIT, CS_UNIT, UNITS
 from withhold.ota_figures import settling_ns, slew_from_tail_v_per_us, small_step, ugf_from_gm_mhz
 from withhold.primitives.cap_array import unit_capacitance
 from withhold.wrdata import read
 
-CELLS = ("ota", "ota_core", "bias_ws")
+CELLS = ("ota", "ota_core", "bias_ws", "booster_n", "booster_p", "tg_cmfb")
 
 # Cc and Cs, the CMFB's loads on each output in phi2, by cap_array's cap_cmim figures
-CC = unit_capacitance(11.5)
-CS = unit_capacitance(8.1)
+CC = UNITS * unit_capacitance(CC_UNIT)
+CS = UNITS * unit_capacitance(CS_UNIT)
 CMFB_LOAD = (CC + CS) * 1e-15
 
 

@@ -49,6 +49,7 @@ CELLS = {
     "booster_p": booster.booster_p,
     "tg_cmfb": ota_core.tg_cmfb,
     "ota_cmfb_sw": ota_core.switches,
+    "ota_core": ota_core.core,
     # Bias devices
     "bias_devices": bias_ws.devices,
     # OTA's CMFB capacitors, a Cc row over a Cs row (docs/cap-hand-calc.md)

@@ -5,6 +5,7 @@ from __future__ import annotations
 from withhold.blocks import booster
 from withhold.blocks.wiring import WIRE, Wiring
 from withhold.magic import Box, Placed, Port
+from withhold.primitives.guard_ring import guard_ring
 from withhold.primitives.diff_pair import diff_pair
 from withhold.primitives.matched_pair import finger_row, matched_pair
 from withhold.primitives.tgate import tgate
@@ -52,6 +53,9 @@ Y_X = 5.0
 CMFB_X = 11.5
 GATE_X = 9.2
 BOOSTER_GAP = 3.0                        # routing channel between a booster and the middle column
+# The boosters stand on this line, which keeps their lowest bias lines over the input pair's
+# drains and clear of the input wires, and leaves room for the CMFB switches above them
+BOOSTER_FLOOR = 4.0
 DROP_IN = 8.6                            # booster's own x of a drop onto its inner end
 # Booster's own x of the bias drops
 BIAS_DROPS = {"VBP": 1.0, "VBN": 1.8, "VCNB": 2.6, "VCPB": 2.6, "VXREF": 3.4, "VYREF": 3.4}
@@ -84,11 +88,13 @@ def amplifier(wiring: Wiring) -> dict:
     half = max(column[key].outline.x2 for key in ("tail", "ncas"))
     inner_edge = snap(half + BOOSTER_GAP)
     boosters = {}
-    for key, below in (("bn", "tail"), ("bp", "pcas")):
+    floor = BOOSTER_FLOOR
+    for key in ("bn", "bp"):
         cell = cells[key]
-        y0 = snap(column[below].outline.y1 - cell.outline.y1)
+        y0 = snap(floor - cell.outline.y1)
         boosters[key + "l"] = wiring.place(cell, f"x{key}l", snap(-inner_edge - cell.outline.x2), y0)
         boosters[key + "r"] = wiring.place(cell, f"x{key}r", snap(inner_edge + cell.outline.x2), y0, "h")
+        floor = boosters[key + "l"].outline.y2
     outer_edge = max(instance.outline.x2 for instance in boosters.values())
 
     def mirrored(name: str):
@@ -167,11 +173,13 @@ def amplifier(wiring: Wiring) -> dict:
         wiring.land(pload_.bus("VDD"), x, "VDD")
         wiring.via("via3", x, vdd_line, "VDD")
 
-    # Boosters: VSS bus down from the VSS strap or up to it, VDD bus from the VDD strap
-    for key in ("bnl", "bnr", "bpl", "bpr"):
-        instance = boosters[key]
-        for net, line in (("VSS", vss_line), ("VDD", vdd_line)):
-            wiring.drop(net, instance.bus(net), _own_x(instance, SUPPLY_DROPS[key[:2], net]), line)
+    # Boosters: VSS bus up or down to the VSS strap, the NMOS booster's VDD bus up to the PMOS one's
+    for side in ("l", "r"):
+        for key in ("bn", "bp"):
+            instance = boosters[key + side]
+            wiring.drop("VSS", instance.bus("VSS"), _own_x(instance, SUPPLY_DROPS[key, "VSS"]), vss_line)
+        x = _own_x(boosters["bn" + side], SUPPLY_DROPS["bn", "VDD"])
+        wiring.straight("VDD", boosters["bn" + side].bus("VDD"), boosters["bp" + side].bus("VDD"), x)
 
     # PMOS cascodes' n-well ring, from the VDD strap
     ring = pcas_.anchor("ring0")
@@ -276,3 +284,180 @@ def switches() -> Placed:
     wiring.label(ports)
     outline = placed[0, 0].outline.union(placed[1, 1].outline)
     return Placed("ota_cmfb_sw", wiring.tcl.text(), ports, outline, anchors, uses=(cell.name,))
+
+
+HOP_GAP = 0.6                            # Metal3 to Metal4 change under the capacitors
+CAP_GAP = 1.0
+HOPS = {"CC_B": 11.5, "CSN_B": 19.5, "CSP_B": 19.5, "CSP_T": 28.0, "CSN_T": 28.0, "VSS": 0.0}
+# Left block's own x of the clock and VOCM columns, clear of its gate and tap via stacks
+CLOCK_X = {"PHI1": 2.15, "PHI1B": 2.75, "PHI2": 4.2, "PHI2B": 4.8, "VOCM": 1.1}
+TOP_PITCH = 0.8                          # Metal5 lines along the top edge
+RING_GAP = 1.0                           # contents to the outer ring
+OUT_DROP = 1.6                           # block's own x of the output drop onto its phi2 switch
+TP_DROP = 13.2                           # block's own x of the CMFB node's drop
+TP_RISE = 0.8                            # CMFB node's track above the switches' B buses
+VBN_DROP = 12.5                          # block's own x of VBN's drop onto its phi1 switch
+PORT = 0.60                              # length of a port's label
+
+
+def core() -> Placed:
+    """ota_core: the amplifier with its CMFB, in an outer p+ ring."""
+    from withhold.layout import CELLS
+
+    wiring = Wiring()
+    info = amplifier(wiring)
+    column, boosters, spines = info["column"], info["boosters"], info["spines"]
+    outer_edge = info["outer_edge"]
+
+    # Place the CMFB switches on the boosters and the capacitors over the loads
+    block = switches()
+    floor = boosters["bpl"].outline.y2
+    sides = {"N": wiring.place(block, "xswn", -outer_edge, snap(floor - block.outline.y1)),
+             "P": wiring.place(block, "xswp", outer_edge, snap(floor - block.outline.y1), "h")}
+    for side, key in (("l", "N"), ("r", "P")):
+        instance = boosters["bp" + side]
+        wiring.drop("VDD", instance.bus("VDD"), _own_x(instance, SUPPLY_DROPS["bp", "VDD"]),
+                    sides[key].anchor("line0:VDD").cy)
+    for instance in (*boosters.values(), *sides.values()):
+        wiring.obstruct_cell(instance, "metal3", CELLS)
+    caps = CELLS["cap_cmfb"]()
+    cap_floor = snap(max(info["top"], sides["N"].outline.y2) + CAP_GAP)
+    cap = wiring.place(caps, "xcap", snap(-(caps.outline.x1 + caps.outline.x2) / 2), snap(cap_floor - caps.outline.y1))
+    wiring.obstruct_cell(cap, "metal4", CELLS)
+    hop_y = snap(cap.outline.y1 - HOP_GAP)
+
+    def hop(net: str, x: float, target: Box, from_y: float) -> None:
+        """Metal3 up to under the capacitors, then Metal4 over their lower buses onto `target`."""
+        wiring.vertical("metal3", x, from_y, hop_y, net)
+        wiring.via("via3", x, hop_y, net)
+        wiring.vertical("metal4", x, hop_y, target.cy, net)
+        wiring.via("via3", x, target.cy, net)
+
+    # Outputs onto Cc's top plates, on to the top edge, and to their phi2 switches
+    top_lines = snap(cap.outline.y2 + RING_GAP)
+    for net, side, plate, key in (("OUTN", -1, "CCN_T", "N"), ("OUTP", 1, "CCP_T", "P")):
+        x, y = info["outputs"][net]
+        hop(net, x, cap.bus(plate), y)
+        wiring.vertical("metal4", x, cap.bus(plate).cy, top_lines, net)
+        switch_bus = sides[key].bus("OUT")
+        drop_x = _own_x(sides[key], OUT_DROP)
+        wiring.via("via3", x, switch_bus.cy, net)
+        wiring.horizontal("metal4", switch_bus.cy, x, drop_x, net)
+        wiring.drop(net, switch_bus, drop_x, switch_bus.cy)
+
+    # CMFB node: from the tail's gate bus onto Cc's bottom plates and the phi2 switches
+    tail_bus = column["tail"].bus("CMFB_TP")
+    for side, key in ((-1, "N"), (1, "P")):
+        x = side * CMFB_X
+        _, y = wiring.land(tail_bus, x, "CMFB_TP")
+        hop("CMFB_TP", x, cap.bus("CC_B"), y)
+        switch_bus = sides[key].bus("TP")
+        track = snap(switch_bus.cy + TP_RISE)
+        drop_x = _own_x(sides[key], TP_DROP)
+        wiring.via("via3", x, track, "CMFB_TP")
+        wiring.horizontal("metal4", track, x, drop_x, "CMFB_TP")
+        wiring.drop("CMFB_TP", switch_bus, drop_x, track)
+
+    # Cs plates: A switches onto Cs's top plates, B switches onto its bottom plates
+    for key, side in (("N", -1), ("P", 1)):
+        plate_a, plate_b = f"CS{key}_T", f"CS{key}_B"
+        bus = sides[key].bus("SA")
+        x = side * HOPS[plate_a]
+        _, y = wiring.land(bus, x, f"S{key}A")
+        if plate_a == "CSN_T":
+            wiring.vertical("metal3", x, y, cap.bus(plate_a).cy, f"S{key}A")
+        else:
+            hop(f"S{key}A", x, cap.bus(plate_a), y)
+        bus = sides[key].bus("SB")
+        x = side * HOPS[plate_b]
+        _, y = wiring.land(bus, x, f"S{key}B")
+        hop(f"S{key}B", x, cap.bus(plate_b), y)
+
+    # Dummy capacitors' VSS from the loads' outer ring
+    y = snap(column["pload"].outline.y2 - TAP / 2)
+    wiring.tap(0.0, y, "VSS")
+    hop("VSS", 0.0, cap.bus("VSS"), y)
+
+    # Clocks and VOCM down both sides from Metal5 lines along the top edge
+    nets = ("PHI1", "PHI1B", "PHI2", "PHI2B", "VOCM")
+    tops = {net: snap(top_lines + k * TOP_PITCH) for k, net in enumerate(nets)}
+    for net in nets:
+        ends = []
+        for key in ("N", "P"):
+            x = _own_x(sides[key], CLOCK_X[net])
+            if net == "VOCM":
+                _, y = wiring.land(sides[key].bus("VOCM"), x, net)
+            else:
+                y = sides[key].anchor(f"line:{net}").cy
+                wiring.via("via3", x, y, net)
+            wiring.vertical("metal3", x, y, tops[net], net)
+            wiring.via("via3", x, tops[net], net)
+            wiring.via("via4", x, tops[net], net)
+            ends.append(x)
+        wiring.horizontal("metal5", tops[net], ends[0], ends[1], net)
+
+    # VBN to the phi1 switches: from the spine on the right, up from the left booster on the left
+    right_bus = sides["P"].bus("VBN")
+    drop_x = _own_x(sides["P"], VBN_DROP)
+    wiring.horizontal("metal4", right_bus.cy, spines["VBN"], drop_x, "VBN")
+    wiring.via("via3", spines["VBN"], right_bus.cy, "VBN")
+    wiring.drop("VBN", right_bus, drop_x, right_bus.cy)
+    info["spine_ys"]["VBN"].append(right_bus.cy)
+    left_bus = sides["N"].bus("VBN")
+    x = _own_x(boosters["bpl"], BIAS_DROPS["VBN"])
+    y = boosters["bpl"].bus("VBN").cy
+    wiring.vertical("metal3", x, y, left_bus.cy, "VBN")
+    wiring.via("via3", x, left_bus.cy, "VBN")
+    drop_x = _own_x(sides["N"], VBN_DROP)
+    wiring.horizontal("metal4", left_bus.cy, x, drop_x, "VBN")
+    wiring.drop("VBN", left_bus, drop_x, left_bus.cy)
+
+    # Bias spines
+    ports = []
+    for net in BIAS:
+        ys = info["spine_ys"][net]
+        spine = wiring.vertical("metal3", spines[net], min(ys), max(ys), net)
+        ports.append((net, "metal3", Box(spine.x1, spine.y1, spine.x2, snap(spine.y1 + PORT))))
+
+    # Outer ring, tied to the VSS strap at both sides
+    contents = None
+    for instance in wiring.instances:
+        contents = instance.outline if contents is None else contents.union(instance.outline)
+    for layer, box, _ in wiring.shapes:
+        if layer.startswith("metal"):
+            contents = contents.union(box)
+    ring = guard_ring("ptap", contents.grow(RING_GAP))
+    wiring.tcl.lines.append(ring.tcl.rstrip("\n"))
+    vss_line = info["vss_line"]
+    for piece in ("left", "right"):
+        x = snap(ring.anchors[piece].cx)
+        wiring.tap(x, vss_line, "VSS")
+        wiring.via("via3", x, vss_line, "VSS")
+        wiring.horizontal("metal4", vss_line, x, -x, "VSS", width=STRAP)
+
+    # Inputs out through the bottom of the ring, outputs out at the top
+    outline = ring.outline
+    for net, side in (("INP", -1), ("INN", 1)):
+        x = side * INPUT_X
+        wiring.vertical("metal3", x, outline.y1, column["dp"].outline.y1, net)
+        ports.append((net, "metal3", Box(snap(x - WIRE / 2), outline.y1, snap(x + WIRE / 2), snap(outline.y1 + PORT))))
+    for net in ("OUTN", "OUTP"):
+        x, _ = info["outputs"][net]
+        wiring.vertical("metal4", x, top_lines, outline.y2, net)
+        ports.append((net, "metal4", Box(snap(x - WIRE / 2), snap(outline.y2 - PORT), snap(x + WIRE / 2), outline.y2)))
+    for net in nets:
+        ports.append((net, "metal5", Box(snap(-PORT / 2), snap(tops[net] - WIRE / 2), snap(PORT / 2),
+                                         snap(tops[net] + WIRE / 2))))
+    y = snap(tail_bus.cy + PORT)
+    ports.append(("CMFB_TP", "metal3", Box(snap(-CMFB_X - WIRE / 2), y, snap(-CMFB_X + WIRE / 2), snap(y + PORT))))
+    for net, line in (("VDD", info["vdd_line"]), ("VSS", vss_line)):
+        ports.append((net, "metal4", Box(snap(-PORT / 2), snap(line - STRAP / 2), snap(PORT / 2), snap(line + STRAP / 2))))
+    wiring.check()
+
+    # Label the ports in the schematic's order
+    order = ("INP", "INN", "OUTP", "OUTN", "CMFB_TP", "VOCM", "PHI1", "PHI1B", "PHI2", "PHI2B", *BIAS, "VDD", "VSS")
+    found = {name: Port(name, layer, box) for name, layer, box in ports}
+    wiring.label([found[name] for name in order])
+    anchors = {f"port:{name}": port.box for name, port in found.items()}
+    uses = tuple(dict.fromkeys(instance.cell.name for instance in wiring.instances))
+    return Placed("ota_core", wiring.tcl.text(), [found[name] for name in order], outline, anchors, uses)

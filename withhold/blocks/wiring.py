@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
 from withhold.magic import Box, Placed, Port, Tcl, Transform
@@ -19,6 +20,31 @@ UPPER = {"via1": "metal2", "via2": "metal3", "via3": "metal4", "via4": "metal5"}
 
 class WiringError(ValueError):
     pass
+
+
+BOX = re.compile(r"^box (\S+)um (\S+)um (\S+)um (\S+)um$")
+GETCELL = re.compile(r"^getcell (\S+) (\S+) child 0 0 parent (\S+)um (\S+)um$")
+
+
+def painted(cell: Placed, layer: str, cells: dict, transform: Transform | None = None) -> list[Box]:
+    """Every box of `layer` that a cell's Tcl paints, its subcells' included, in the parent's frame."""
+    transform = transform or Transform()
+    found, last = [], None
+    for line in cell.tcl.splitlines():
+        match = BOX.match(line)
+        if match:
+            last = Box(*(float(value) for value in match.groups()))
+            continue
+        match = GETCELL.match(line)
+        if match:
+            name, orientation, x, y = match.groups()
+            inner = Transform(float(x), float(y), orientation)
+            for box in painted(cells[name](), layer, cells):
+                found.append(transform.box(inner.box(box)))
+            continue
+        if line == f"paint {layer}" and last is not None:
+            found.append(transform.box(last))
+    return found
 
 
 @dataclass
@@ -62,6 +88,11 @@ class Wiring:
     def obstruct(self, layer: str, box: Box, net: str) -> None:
         """A shape drawn inside a subcell, checked but not painted."""
         self.shapes.append((layer, box, net))
+
+    def obstruct_cell(self, instance: Instance, layer: str, cells: dict) -> None:
+        """Every shape of one layer in a placed subcell, as a net of its own."""
+        for box in painted(instance.cell, layer, cells):
+            self.obstruct(layer, instance.transform.box(box), f"{instance.name}/{layer}")
 
     def via(self, kind: str, x: float, y: float, net: str, lower_pad: bool = True) -> None:
         """A via with a pad of each metal around it, large enough for the metals' least area.

@@ -14,14 +14,14 @@ XBIAS iref vocm vbp vbn vcnb vcpb vxref vyref vdd 0 bias_ws
 * source is held at VXREF and its drain at VOCM, as in ota_core at balance
 EXN xn0 0 vxref 0 1
 VACN inn xn0 dc 0 ac 1
-XBN inn vxref gn vbp vbn vcnb vcpb vdd 0 booster_n
+XBN inn vxref gn vbp vbn vcnb vdd 0 booster_n
 EXS xs 0 vxref 0 1
 XCN vocm gn xs 0 sg13_hv_nmos w=5u l=0.5u ng=1 m=16
 
 * booster_p likewise, about VYREF, with a PMOS cascode
 EYP yp0 0 vyref 0 1
 VACP inp yp0 dc 0 ac 1
-XBP inp vyref gp vbp vbn vcnb vcpb vdd 0 booster_p
+XBP inp vyref gp vbp vbn vcpb vdd 0 booster_p
 EYS ys 0 vyref 0 1
 XCP vocm gp ys vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=16
 
