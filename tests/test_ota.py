@@ -5,6 +5,7 @@ import io
 import math
 from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 
@@ -151,3 +152,61 @@ def test_boosters_at_every_corner(tmp_path, corner):
     print(" ".join(f"{name} {value:.1f}" for name, value in figures.items()))
     assert figures["gain_n_db"] > 40 and figures["gain_p_db"] > 40
     assert 20 < figures["ugf_n_mhz"] < 1000 and 20 < figures["ugf_p_mhz"] < 1000
+
+
+# Sample 7 of seed 60413, replayed from its own mismatch draw on the typical devices
+def outlier(tmp_path: Path, corner: str = "tt", **params: str) -> dict[str, float]:
+    tmp_path.mkdir(exist_ok=True)
+    env = ota_env(tmp_path, corner)
+    env.update({f"SIGNOFF_{name.upper()}": value for name, value in params.items()})
+    return run("ota_sample", env)
+
+
+def outlier_offset_mv() -> float:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)))
+    return float(environment.get_template("ota_sample_60413_7.j2").module.offset_mv)
+
+
+@pytest.mark.parametrize("swing", ["0", "0.37", "-0.37"])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_offset_outlier_keeps_every_device_saturated(tmp_path, corner, swing):
+    """The sample's 10.96 mV is an offset, not a device out of saturation: every device of ota_core and
+    bias_ws keeps its margin with the outputs at VOCM and at VOCM +- 0.37 V."""
+    figures = outlier(tmp_path, corner, swing=swing)
+    margins = {name[2:]: value for name, value in figures.items() if name.startswith("m_")}
+    worst = sorted(margins, key=margins.get)[:3]
+    print(f"offset {figures['offset_mv']:.3f} mV, " + ", ".join(f"{name} {margins[name]:.3f}" for name in worst))
+    if corner == "tt" and swing == "0":
+        assert figures["offset_mv"] == pytest.approx(outlier_offset_mv(), abs=0.05)
+    assert margins[worst[0]] > 0.03, f"{corner}: {worst[0]} has {margins[worst[0]]:.3f} V of VDS over VDSAT"
+
+
+def test_offset_outlier_is_the_input_pairs_draw(tmp_path):
+    """The pair's threshold and length draws, both in the same sense, give the offset."""
+    parts = {"all": "", "pair": "xcore.xm1,xcore.xm2", "threshold": "xcore.xm1:delvto,xcore.xm2:delvto",
+             "length": "xcore.xm1:l,xcore.xm2:l"}
+    offsets = {name: outlier(tmp_path / name, keep=keep)["offset_mv"] for name, keep in parts.items()}
+    print(", ".join(f"{name} {value:.3f} mV" for name, value in offsets.items()))
+    assert offsets["pair"] > 0.9 * offsets["all"]
+    assert offsets["threshold"] > 5 and offsets["length"] > 3
+
+
+def test_outlier_keep_that_names_no_device_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="unknown_keep"):
+        outlier(tmp_path, keep="xcore.xm1,xcore.xm9")
+
+
+def test_offset_outlier_operating_point_beside_typical(tmp_path):
+    """Neither a booster nor the CMFB leaves its operating point in the sample."""
+    typical = outlier(tmp_path / "typical", draw="0")
+    sample = outlier(tmp_path / "sample")
+    nodes = [name for name in typical if name.startswith("v_")]
+    for name in nodes:
+        print(f"{name[2:]}: typical {typical[name]:.4f} V, sample {sample[name]:.4f} V")
+    for group in ("xcore_xm", "xcore_xb", "xbias"):
+        for figures, which in ((typical, "typical"), (sample, "sample")):
+            margins = {name[2:]: value for name, value in figures.items() if name.startswith("m_" + group)}
+            least = min(margins, key=margins.get)
+            print(f"{which}: least margin of {group}* {margins[least]:.4f} V ({least})")
+    assert typical["offset_mv"] == pytest.approx(0, abs=0.01)
+    assert max(abs(sample[name] - typical[name]) for name in nodes) < 0.02
