@@ -414,6 +414,23 @@ putting a row at risk.
        the buffer, and the swing sweep allows 200 iterations a point.
      - ``test_op_that_every_stepping_missed_fails`` in ``tests/test_bench.py``; every OTA
        bench at every corner, 30 samples of step at tt and the crossings ran without it.
+   * - Case 17. An offset outlier in a second mismatch draw
+     - A draw of the step bench on the schematic with seed 60413 (30 samples at tt) gave an
+       offset sigma of 3.01 mV, over the 3.0 mV stretch row, with sample 7 at 10.96 mV and the
+       other 29 within +-4.8 mV. A device near triode, a railed booster, a CMFB off its point or
+       a latched operating point would read the same way.
+     - low
+     - None, because the figure is a real offset. The buffer settles 20.00 mV away after the
+       step, every device keeps at least 0.113 V over VDSAT at tt, and CMFB_TP, the tail node, X, Y
+       and the boosters' outputs lie within 11 mV of the typical devices'. The input pair's
+       draw gives 10.25 mV of it: thresholds 6.4 mV apart (2.9 sigma) and XM2's gate 5.9 nm
+       short, a draw that the schematic's m = 8 gives all eight fingers (``docs/ota-design.md``,
+       Offset outlier). The circuit is unchanged.
+     - ``test_offset_outlier_keeps_every_device_saturated`` (tt, ss_hot and ff_cold, outputs at
+       VOCM and VOCM +- 0.37 V), ``test_offset_outlier_is_the_input_pairs_draw`` and
+       ``test_offset_outlier_operating_point_beside_typical`` in ``tests/test_ota.py`` replay the
+       sample's draw from ``tests/cases/bench/ota_sample_60413_7.j2``. The row stays open as
+       stretch/ota:spec:offset.
 
 What the second review rests on
 -------------------------------

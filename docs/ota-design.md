@@ -262,6 +262,49 @@ is not met, and the item stays open in `signoff/pending` as plan/ota:booster_ugf
 would take about three times booster_n's current, over the current budget of `ota_core`, or
 smaller NMOS cascodes, which would take headroom from the output swing.
 
+## Offset outlier
+
+A second draw of the step bench (run outlier, seed 60413) gives an offset sigma of 3.01 mV over
+30 samples at tt. Its sample 7 reads 10.96 mV, while the other 29 stay within +-4.8 mV and have
+a sigma of 2.32 mV alone. The figure is a real offset of a linear buffer. The small-step record
+sits at -10.96 mV before the step and settles 20.00 mV higher after it, and each node below lies
+within 11 mV of its typical value:
+
+| figure | typical devices | sample 7 |
+|---|---|---|
+| offset (mV) | 0.00 | 10.96 |
+| CMFB_TP (V) | 0.812 | 0.814 |
+| tail node (V) | 0.691 | 0.692 |
+| X, XN and XP (V) | 0.988, 0.988 | 0.995, 0.997 |
+| Y, YN and YP (V) | 2.747, 2.747 | 2.754, 2.749 |
+| booster_n outputs, GCN and GCP (V) | 1.928, 1.928 | 1.938, 1.936 |
+| booster_p outputs, GPN and GPP (V) | 1.664, 1.664 | 1.670, 1.665 |
+| least VDS over VDSAT, main devices (V) | 0.108 (XM1) | 0.113 (XM1) |
+| least VDS over VDSAT, boosters (V) | 0.153 (booster_n sink) | 0.151 (booster_p sink) |
+| least VDS over VDSAT, bias_ws (V) | 0.569 (XMRS) | 0.590 (XMRS) |
+
+The column of sample 7 replays its MOS draw (delvto, factuo, w and l of each device, read from
+run outlier's folder) on the typical devices, which gives the same offset within 0.01 mV (run
+outlier-tests). Its resistors and capacitors stay typical.
+
+The offset comes from the input pair. XM1's threshold is 2.32 mV high and XM2's 4.09 mV low, a
+difference of 2.9 sigma, and XM2's gate is 5.9 nm short, 2.0 sigma of the kit's 3 nm. Both raise
+XM2's current. The pair's draw alone gives 10.25 mV, of which 6.45 mV come from the thresholds
+and 3.81 mV from the lengths (0.59 mV per nm), and the rest of the draw adds 0.71 mV. The length
+term is this large because the schematic writes each side as m = 8, which gives its eight
+fingers one draw of l (`docs/dp-hand-calc.md`, Offset). The pair then has a sigma of about
+3.3 mV in this OTA (2.21 mV from the thresholds and 0.59 mV per nm times 4.24 nm from the
+lengths), so sample 7 lies at 3.3 sigma, and a draw of 30 holds such a sample with a
+chance of about 3 %. The drawn layout has one draw of l per finger, which makes the length term
+sqrt(8) smaller.
+
+No device leaves saturation, so the circuit is unchanged. With the same draw and the outputs at
+VOCM and at VOCM +- 0.37 V, every device of `ota_core` and `bias_ws` keeps at least 0.113 V over
+VDSAT at tt, 0.070 V at ss_hot and 0.069 V at ff_cold (the NMOS cascode at the low output, against
+0.084 V for the typical devices). The offset there is 10.25 mV and 11.66 mV. The tests of run
+outlier-tests check this, and `tests/cases/bench/generate_ota_sample.py` rewrites the draw from a
+new run of the sample if you change the circuit.
+
 ## Runs
 
 Each run was made from the project's root on commit 0e0aac9 (the benches and schematics are
@@ -276,3 +319,5 @@ unchanged since). The run tolerance is kept for you to repeat the study.
 | tolerance | `signoff sim signoff/ota.toml step --schematic --corner ss_hot --samples 0 --at reltol=1e-3,1e-4,1e-5 --at step_ps=20,5` |
 | crossings | `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each crossing |
 | tests | `python3 -m pytest -q -s tests/test_ota.py` (operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current` and `ota_booster` of tests/cases/bench/) |
+| outlier | `signoff sim signoff/ota.toml step --schematic --samples 30 --seed 60413` on commit 49468f3 (six corners, and 30 samples at tt from seed 60413) |
+| outlier-tests | `python3 -m pytest -q -s tests/test_ota.py -k outlier` (sample 7 of run outlier, replayed from `tests/cases/bench/ota_sample_60413_7.j2`, which `python3 tests/cases/bench/generate_ota_sample.py` writes from that run's folder) |
