@@ -22,11 +22,13 @@ L{{ name }} {{ cmfb }}i {{ cmfb }} 1e9
 
 {#- From far away ngspice can settle on a latched state with the outputs near 0.8 V, so every
     operating point starts near the OTA's own #}
+{#- The schematic keeps ota_core as a subcircuit; the extracted ota is flat and names its nets xcore_xn #}
 {%- macro nodesets(instance, outp, outn, cmfb, cmfb_start=0.9) -%}
+{%- set core = instance ~ (".xcore." if defines("ota_core") else ".xcore_") -%}
 .nodeset v({{ outp }})={vocm} v({{ outn }})={vocm} v({{ cmfb }})={{ cmfb_start }}
-.nodeset {% for node in ("xn", "xp") %}v({{ instance }}.xcore.{{ node }})=1.0 {% endfor -%}
-{% for node in ("yn", "yp") %}v({{ instance }}.xcore.{{ node }})={vdd-0.55} {% endfor -%}
-{% for node in ("gcn", "gcp") %}v({{ instance }}.xcore.{{ node }})=2.0 {% endfor -%}
-{% for node in ("gpn", "gpp") %}v({{ instance }}.xcore.{{ node }})=1.6 {% endfor -%}
-v({{ instance }}.xcore.tail)=0.69 v({{ instance }}.vbn)=0.81 v({{ instance }}.vbp)={vdd-1.05} v({{ instance }}.vxref)=1.0
+.nodeset {% for node in ("xn", "xp") %}v({{ core }}{{ node }})=1.0 {% endfor -%}
+{% for node in ("yn", "yp") %}v({{ core }}{{ node }})={vdd-0.55} {% endfor -%}
+{% for node in ("gcn", "gcp") %}v({{ core }}{{ node }})=2.0 {% endfor -%}
+{% for node in ("gpn", "gpp") %}v({{ core }}{{ node }})=1.6 {% endfor -%}
+v({{ core }}tail)=0.69 v({{ instance }}.vbn)=0.81 v({{ instance }}.vbp)={vdd-1.05} v({{ instance }}.vxref)=1.0
 {%- endmacro %}

@@ -186,6 +186,31 @@ def test_dp_renders_deterministically(tmp_path):
     assert bench.render("dp", other) != first  # the seed is named in the deck's header
 
 
+# The OTA benches name ota_core's nets one way on the schematic and another on the extracted netlist
+def test_defines_tells_a_schematic_from_a_flat_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* ota\n.subckt ota A B\nxcore A B ota_core\n.ends\n  .SUBCKT Ota_Core A B\n.ends\n")
+    assert bench.defines(netlist, "ota_core")
+    assert bench.defines(netlist, "ota")
+    netlist.write_text("* ota, extracted\n.subckt ota A B\nX0 xcore_xn A B VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
+    assert not bench.defines(netlist, "ota_core")
+    assert not bench.defines(netlist, "ot")
+
+
+def test_defines_without_a_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="can't read the netlist"):
+        bench.defines(tmp_path / "missing.spice", "ota_core")
+
+
+@pytest.mark.parametrize("netlist, path", [(".subckt ota_core A B\n.ends\n", "xdut.xcore.xn"),
+                                           ("* flat\n", "xdut.xcore_xn")])
+def test_ota_nodesets_follow_the_netlist(tmp_path, netlist, path):
+    env = corner_env(tmp_path, netlist=netlist)
+    deck = bench.render("ac", bench.Corner.from_env(env))
+    print(deck)
+    assert f"v({path.replace('xdut', 'xdut1')})=1.0" in deck
+
+
 # Real ngspice and the kit's models
 
 def test_dp_gm_against_op_point(tmp_path):

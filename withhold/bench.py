@@ -97,6 +97,16 @@ class Corner:
                    seed=env.get("SIGNOFF_SEED", ""), params=params)
 
 
+def defines(netlist: Path, cell: str) -> bool:
+    """Whether the netlist holds a subcircuit CELL: a schematic keeps its hierarchy, while an
+    extracted netlist is flat and names an inner net by its path, x1/n as x1_n."""
+    try:
+        text = netlist.read_text()
+    except OSError as exc:
+        raise BenchError(f"can't read the netlist {netlist}: {exc}") from None
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
     """Render benches/BENCH.sp.j2 at a corner; the same bench and corner give the same text."""
     # Search the project's benches/ too, so that a test deck can extend dp.sp.j2.
@@ -112,7 +122,8 @@ def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
         deck = template.render(bench=bench, header=str(corner.header),
                                netlist=str(corner.netlist), corner=corner.name,
                                process=corner.process, vdd=corner.vdd, temp=corner.temp,
-                               seed=corner.seed, params=corner.params)
+                               seed=corner.seed, params=corner.params,
+                               defines=lambda cell: defines(corner.netlist, cell))
     except jinja2.TemplateError as exc:
         raise BenchError(f"{bench}.sp.j2: {exc}") from None
 

@@ -1,5 +1,5 @@
 * ota_ac_twopole: behavioural two-pole OTA in two switch states through the ac post function
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 {%- set cm_offsets = {"phi1": -2e-4, "phi2": 1e-4} %}
 {%- set poles = {"phi1": params.pole_phi1 | default(2.5e8) | float, "phi2": params.pole_phi2 | default(2e8) | float} %}
 * figures: gain_db ugf_mhz pm_deg vocm_err_mv ugf_phi1_mhz ugf_phi2_mhz pm_phi1_deg pm_phi2_deg

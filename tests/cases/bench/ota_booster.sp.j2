@@ -1,5 +1,5 @@
 * ota_booster: open-loop gain of booster_n and booster_p, each loaded by its cascode's gate
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 * figures: gain_n_db ugf_n_mhz gain_p_db ugf_p_mhz
 .include {{ header }}
 .include {{ netlist }}

@@ -1,5 +1,5 @@
 * ota_current: supply current of ota_core and of bias_ws, each on its own supply
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 * figures: core_ma bias_ma
 .include {{ header }}
 .include {{ netlist }}

@@ -1,5 +1,5 @@
 * ota_extreme: every device's saturation margin with the outputs at VOCM +- 0.37 V and the inputs at VOCM
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 {%- set devices = ["xm1:n", "xm2:n", "xmt:n", "xm3:n", "xm4:n", "xm5:p", "xm6:p", "xm7:p", "xm8:p", "xbn1.xmso:n", "xbn1.xmsd:n", "xbn1.xmco:n", "xbn1.xmi:p", "xbn1.xmr:p", "xbn1.xmt:p", "xbn1.xmlo:p", "xbn2.xmso:n", "xbn2.xmsd:n", "xbn2.xmco:n", "xbn2.xmi:p", "xbn2.xmr:p", "xbn2.xmt:p", "xbn2.xmlo:p", "xbp1.xmso:p", "xbp1.xmsd:p", "xbp1.xmco:p", "xbp1.xmi:n", "xbp1.xmr:n", "xbp1.xmt:n", "xbp1.xmlo:n", "xbp2.xmso:p", "xbp2.xmsd:p", "xbp2.xmco:p", "xbp2.xmi:n", "xbp2.xmr:n", "xbp2.xmt:n", "xbp2.xmlo:n"] %}
 * figures: {% for entry in devices %}m_{{ entry.split(":")[0] | replace(".", "_") }} {% endfor %}
 .include {{ header }}

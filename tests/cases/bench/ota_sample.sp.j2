@@ -1,5 +1,5 @@
 * ota_sample: one mismatch sample's OTA as a unity-gain buffer, its offset and every device's saturation margin
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 {%- import "ota_sample_60413_7.j2" as sample %}
 {%- set amplifiers = sample.draw | selectattr(2, "equalto", "amplifier") | list %}
 {%- set swing = params.swing | default(0) | float %}

@@ -1,5 +1,5 @@
 * ota_step_model: behavioural buffer steps through the step post function
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 * figures: overshoot_pct pm_est_deg slew_v_per_us
 * post: withhold.ota_figures.step_figures
 .include {{ header }}

@@ -1,5 +1,5 @@
 * ota_swing_tanh: behavioural tanh transfer through the swing post function
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 * figures: vdiff_pp_v
 * post: withhold.ota_figures.swing_figures
 .include {{ header }}
