@@ -1,7 +1,7 @@
 # withhold-primitives
 
 PYTHON  ?= python3
-CELLS   := dp_n dp_p cm_n cm_p cap_array_sh tg
+CELLS   := dp_n dp_p cm_n cm_p cap_array_sh tg res_bias
 CONFIGS := primitives ota sh_pair
 
 # signoff spreads each run over the cores itself

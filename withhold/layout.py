@@ -12,11 +12,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from withhold.gds_post import add_extblock
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+from withhold.primitives.resistor import Rppd, rppd_resistors
 from withhold.primitives.tgate import tgate
 
 # S/H capacitors: 1 pF each from SH_UNITS units
@@ -39,6 +41,9 @@ CELLS = {
                                        "CHQP": SH_UNITS, "CHQN": SH_UNITS}, unit=SH_UNIT, name="cap_array_sh"),
     # S/H sampling switch, sized in docs/tg-hand-calc.md
     "tg": lambda: tgate(w_n=1.6, l_n=0.45, fingers_n=1, w_p=4.0, l_p=0.4, fingers_p=1, name="tg"),
+    # bias_ws's XRX and XRY, each folded into 8 segments (docs/res-hand-calc.md)
+    "res_bias": lambda: rppd_resistors({"X": Rppd(w=0.5, l=10.095, segments=8),
+                                        "Y": Rppd(w=0.5, l=10.725, segments=8)}, name="res_bias"),
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970
@@ -221,6 +226,8 @@ def draw(cell: str, tcl: Path, out: Path = Path("build"), timeout: float = MAGIC
             print(f"{cell}: {line[len('withhold: '):]} (for information; KLayout's deck in signoff judges)")
 
     fix_gds_dates(gds_dir / f"{cell}.gds")
+    if add_extblock(gds_dir / f"{cell}.gds"):
+        print(f"{cell}: EXTBlock added over rppd (Magic writes none)")
     return mag_dir / f"{cell}.mag"
 
 

@@ -21,6 +21,10 @@ RING_WIDTH_MAX = 2.0
 FINGERS_MAX = 128                        # fingers of one device, or of one side of a pair
 CAP_UNITS_MAX = 64                       # units of one capacitor
 CAP_PLACES_MAX = 169                     # places of a capacitor core (13 x 13), its dummies included
+# Folded resistors: 32 segments of 30 um make about 1 mm of rppd (500 kOhm at 0.5 um), far over
+# bias_ws's 93 um.
+RES_LENGTH_MAX = 30.0                    # one segment of a folded resistor, um
+RES_SEGMENTS_MAX = 32                    # segments of one resistor
 
 
 class ParameterError(ValueError):
