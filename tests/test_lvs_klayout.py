@@ -97,15 +97,58 @@ def test_every_laid_out_schematic_translates(cell):
     text = (ROOT / "schematics" / f"{cell}.spice").read_text()
     lines = netlist_view(text, f"schematics/{cell}.spice").splitlines()
     calls = [line for line in text.splitlines() if line[:1] and line[0] in "Xx"]
-    elements = [line for line in lines if line[:1] and line[0] in "MC"]
+    elements = [line for line in lines if line[:1] and line[0] in "MCR"]
     kept = [line for line in lines if line[:1] and line[0] in "Xx"]
     left_out = [line for line in lines if "left out as the deck leaves it out" in line]
     assert elements and len(elements) + len(kept) + len(left_out) == len(calls)
     assert f".subckt {cell}" in "\n".join(lines).lower()
 
 
+def test_rppd_calls_become_r_elements_with_the_decks_length():
+    lines = netlist_view((ROOT / "schematics" / "res_bias.spice").read_text(), "res_bias.spice").splitlines()
+    print("\n".join(lines))
+    assert lines[3:] == ["* XRX: l=10.095u in the schematic, 11.12u as the deck measures the fold",
+                         "RXRX XA XB VSS rppd w=0.5u l=11.12u ps=0.48u b=7",
+                         "* XRY: l=10.725u in the schematic, 11.75u as the deck measures the fold",
+                         "RXRY YA YB VSS rppd w=0.5u l=11.75u ps=0.48u b=7",
+                         ".ends res_bias"]
+
+
+@pytest.mark.parametrize("line, element", [
+    ("XR1 A B VSS rppd w=0.5u l=88u", "RXR1 A B VSS rppd w=0.5u l=88u ps=0 b=0"),
+    ("XR1 A B VSS rppd w=0.5u l=88u b=0 ps=0.48u m=2", "RXR1 A B VSS rppd w=0.5u l=88u ps=0 b=0 m=2"),
+    ("XR1 A B VSS rppd w=0.5u l=5.08u b=3", "RXR1 A B VSS rppd w=0.5u l=5.93u ps=0.18u b=3"),
+    ("XR1 A B VSS RPPD W=0.5U L=10.095U B=7 PS=0.48U", "RXR1 A B VSS rppd w=0.5U l=11.12u ps=0.48U b=7"),
+])
+def test_straight_and_folded_rppd(line, element):
+    """Straight: the body length and ps 0, as the deck gives them. Folded: the deck's l of the
+    fold that rppd_resistors draws, with the schematic's ps, or the model's 0.18 um without one."""
+    text = f".subckt r A B VSS\n{line}\n.ends r\n"
+    lines = netlist_view(text, "r.spice").splitlines()
+    assert lines[-2] == element
+
+
+def test_kept_subcircuit_calls_of_ota_core():
+    text = (ROOT / "schematics" / "ota_core.spice").read_text()
+    lines = netlist_view(text, "schematics/ota_core.spice").splitlines()
+    calls = [line for line in text.splitlines()
+             if line.startswith("X") and line.split()[-1] in ("booster_n", "booster_p", "tg_cmfb")]
+    print(f"{len(calls)} subcircuit calls")
+    assert len(calls) == 12
+    assert all(" ".join(call.split()) in lines for call in calls)
+    for name in ("booster_n", "booster_p", "tg_cmfb"):
+        assert any(line.lower().startswith(f".subckt {name} ") for line in lines)
+
+
 @pytest.mark.parametrize("line, says", [
     ("XM1 D G S B sg13_hv_xmos w=5u l=0.5u", "'sg13_hv_xmos' is neither a kit device"),
+    ("XR1 A B rppd w=0.5u l=10u", "takes 3 nodes, found 2"),
+    ("XR1 A B VSS rppd w=0.5u", "without l"),
+    ("XR1 A B VSS rppd w=0.5u l=10u b=1.5", "not a whole number"),
+    ("XR1 A B VSS rppd w=0.5u l=10u b=-1", "not a positive number"),
+    ("XR1 A B VSS rppd w=0.5u l=10u r=40k", "'r=40k' is not a parameter"),
+    ("XR1 A B VSS rppd w=0u l=10u", "not a positive number"),
+    ("XR1 A B VSS rhigh w=0.5u l=10u", "'rhigh' is neither a kit device"),
     ("XM1 D G S B sg13_lv_nmos w=5u l=0.5u", "'sg13_lv_nmos' is neither a kit device"),
     ("XM1 D G S B nokit_nmos w=5u l=0.5u", "'nokit_nmos' is neither a kit device"),
     ("XM1 D G S sg13_hv_nmos w=5u l=0.5u", "takes 4 nodes, found 3"),
@@ -486,3 +529,47 @@ def test_deck_reads_cap_cmim_top_plate_first(tmp_path, plates, matched):
         assert "\ncap_pair: match, devices 1/1, nets 2/2, pins 2/2" in done.stdout
     else:
         assert "\ncap_pair: mismatch" in done.stdout and "Port mismatch" in done.stdout
+
+
+@pytest.fixture(scope="module")
+def res_bias_build(tmp_path_factory):
+    require_deck()
+    build = tmp_path_factory.mktemp("res_bias")
+    done = subprocess.run([sys.executable, "-m", "withhold.layout", "res_bias", "tg", "--out", str(build)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    return build
+
+
+def test_deck_matches_res_bias(res_bias_build):
+    done = deck(res_bias_build, "res_bias")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "\nres_bias: match, devices 2/2, nets 5/5, pins 5/5" in done.stdout
+
+
+@pytest.mark.parametrize("old, new", [
+    ("l=10.095u b=7", "l=10.105u b=7"),
+    ("l=10.095u b=7 ps=0.48u", "l=88u"),
+    ("XRX XA XB VSS", "XRX XA YA VSS"),
+])
+def test_deck_finds_a_wrong_resistor(res_bias_build, tmp_path, old, new):
+    """One grid step of l is enough: the deck compares l, b and ps exactly."""
+    wrong = (ROOT / "schematics" / "res_bias.spice").read_text()
+    assert old in wrong
+    (tmp_path / "res_bias.spice").write_text(wrong.replace(old, new, 1))
+    done = deck(res_bias_build, "res_bias", "--schematics", str(tmp_path))
+    print(done.stdout.splitlines()[-1])
+    assert done.returncode == 1
+    assert "\nres_bias: mismatch" in done.stdout
+
+
+def test_deck_flattens_a_subcircuit_called_before_it_is_defined(res_bias_build, tmp_path):
+    (tmp_path / "tg.spice").write_text(
+        "* tg through a subcircuit defined after its call\n"
+        ".subckt tg A B CLK CLKB VDD VSS\nX1 A B CLK CLKB VDD VSS tg_inner\n.ends tg\n"
+        ".subckt tg_inner P Q G GB VDD VSS\n"
+        "XMN P G Q VSS sg13_hv_nmos w=1.6u l=0.45u ng=1 m=1\n"
+        "XMP P GB Q VDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1\n.ends tg_inner\n")
+    done = deck(res_bias_build, "tg", "--schematics", str(tmp_path))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "\ntg: match, devices 2/2, nets 6/6, pins 6/6" in done.stdout

@@ -12,6 +12,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from withhold.primitives.resistor import Rppd
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
@@ -33,6 +35,7 @@ class Device:
     required: tuple[str, ...]
     allowed: tuple[str, ...]
     counts: tuple[str, ...]
+    zero: tuple[str, ...] = ()
 
 
 # Kit devices the project uses. The deck reads each one only from its own element letter.
@@ -41,7 +44,12 @@ DEVICES = {
     "sg13_hv_pmos": Device("M", 4, ("w", "l"), ("w", "l", "ng", "m"), ("ng", "m")),
     # top plate, then bottom plate
     "cap_cmim": Device("C", 2, ("w", "l"), ("w", "l", "m"), ("m",)),
+    # both ends, then the body
+    "rppd": Device("R", 3, ("w", "l"), ("w", "l", "b", "ps", "m"), ("b", "m"), ("b",)),
 }
+
+# rppd defaults of the kit's model (resistors_mod.lib)
+RPPD_PS = "0.18u"
 
 NUMBER = re.compile(r"^(?P<mantissa>[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?)(?P<scale>meg|[fpnumkgt])?$",
                     re.IGNORECASE)
@@ -103,7 +111,7 @@ def translate_instance(words: list[str], subcircuits: set[str]) -> str:
         if key in seen:
             raise ViewError(f"{name}: {key} given twice")
         amount = number(value)
-        if amount is None or amount <= 0:
+        if amount is None or amount < 0 or (amount == 0 and key not in device.zero):
             raise ViewError(f"{name}: {key}={value!r} is not a positive number")
         if key in device.counts and amount != int(amount):
             raise ViewError(f"{name}: {key}={value!r} is not a whole number")
@@ -118,15 +126,39 @@ def translate_instance(words: list[str], subcircuits: set[str]) -> str:
     if len({node.lower() for node in nodes}) == 1:
         return f"* {name}: every terminal on {nodes[0]}, left out as the deck leaves it out of the layout"
 
+    if device.element == "R":
+        return rppd_line(name, nodes, seen)
     written = " ".join(f"{key}={value}" for key, value in seen.items())
     return f"{device.element}{name} {' '.join(nodes)} {model.lower()} {written}"
+
+
+def rppd_line(name: str, nodes: list[str], seen: dict[str, str]) -> str:
+    """An rppd call with the l and ps that the deck measures on the drawn resistor.
+
+    The deck gives a straight rppd its body length and ps 0. On a folded one it gives the inner
+    edge of an end segment plus w, which for the folds of rppd_resistors is Rppd.deck, while the
+    schematic holds the kit model's l of one straight segment."""
+    bends = int(number(seen.get("b", "0")))
+    w, l = number(seen["w"]) * 1e6, number(seen["l"]) * 1e6
+    parameters = {"w": seen["w"], "l": seen["l"], "ps": "0", "b": str(bends)}
+    note = ""
+    if bends:
+        deck = Rppd(w=w, l=l, segments=bends + 1).deck
+        parameters["l"] = f"{deck:.4f}".rstrip("0").rstrip(".") + "u"
+        parameters["ps"] = seen.get("ps", RPPD_PS)
+        note = f"* {name}: l={seen['l']} in the schematic, {parameters['l']} as the deck measures the fold\n"
+    if "m" in seen:
+        parameters["m"] = seen["m"]
+    written = " ".join(f"{key}={value}" for key, value in parameters.items())
+    return f"{note}R{name} {' '.join(nodes)} rppd {written}"
 
 
 def netlist_view(text: str, source: str) -> str:
     """The schematic with its kit devices written as the deck's reader wants them.
 
     The deck's reader builds no reference circuit from X calls of the kit's devices, so each
-    becomes an M or C element. Subcircuits, ports, their order and comments are kept."""
+    becomes an M, C or R element. Subcircuits, their calls, ports, their order and comments are
+    kept."""
     try:
         lines = logical_lines(text)
     except ViewError as error:
