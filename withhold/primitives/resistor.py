@@ -22,7 +22,7 @@ HEAD = snap(rule("Cnt.a") / 2 + rule("Cnt.d"))           # half height of the co
 # Resistor limits
 W_MIN = 0.50                             # Rppd.a
 L_MIN = 1.00                             # every segment keeps a straight part between its bends
-GRID_2 = 0.01                            # the generator centres the resistor, so halves must stay on 5 nm
+CENTRED_GRID = 0.01                      # the generator centres a fold, so its halves must stay on 5 nm
 
 # Placement
 GAP = 1.00                               # between two resistors, so their EXTBlock stays apart
@@ -69,7 +69,7 @@ def _check_length(key: str, name: str, value, least: float, most: float, says: s
         raise ParameterError(f"resistors: {key} has {name}={value} um, under {least} um ({says})")
     if value > most + 1e-9:
         raise ParameterError(f"resistors: {key} has {name}={value} um, over {most} um, the most this generator draws")
-    steps = value / GRID_2
+    steps = value / CENTRED_GRID
     if grid and abs(steps - round(steps)) > 1e-6:
         raise ParameterError(f"resistors: {key} has {name}={value} um, off the 10 nm grid that keeps the "
                              "centred resistor on the 5 nm grid")
@@ -99,10 +99,10 @@ def check_resistors(resistors, body_net: str) -> dict[str, Rppd]:
 
         # Check the drawn segment, which takes in the bend squares and the end clearance, for the grid too
         drawn = each.l + (2 * each.w * each.bends - 2 * CLEARANCE) / segments
-        if abs(drawn / GRID_2 - round(drawn / GRID_2)) > 1e-6:
-            below = each.l - (drawn - math.floor(drawn / GRID_2 + 1e-9) * GRID_2)
+        if abs(drawn / CENTRED_GRID - round(drawn / CENTRED_GRID)) > 1e-6:
+            below = each.l - (drawn - math.floor(drawn / CENTRED_GRID + 1e-9) * CENTRED_GRID)
             raise ParameterError(f"resistors: {key} has l={each.l} um, which draws segments of {drawn:.4f} um, off "
-                                 f"the 10 nm grid; l={below:.4f} or {below + GRID_2:.4f} um can be drawn")
+                                 f"the 10 nm grid; l={below:.4f} or {below + CENTRED_GRID:.4f} um can be drawn")
     return dict(resistors)
 
 

@@ -11,8 +11,8 @@ one common-centroid capacitor array complete it, guarded by rings from the decim
 beside it.
 
 Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirrors `cm_n` and
-`cm_p`, the S/H capacitor array `cap_array_sh` and the sampling switch `tg` are drawn and
-signed off. The OTA (`ota`, made of `ota_core` and `bias_ws`) meets every one of its rows at
+`cm_p`, the S/H capacitor array `cap_array_sh`, the sampling switch `tg` and bias_ws's
+resistors `res_bias` are drawn and signed off. The OTA (`ota`, made of `ota_core` and `bias_ws`) meets every one of its rows at
 every corner on its schematic, and its layout is the next step. Every other cell, row and
 fault of the specification is open in `signoff/pending`.
 
@@ -57,6 +57,12 @@ could not write ("1 problems occurred"). It also fails when Magic runs past its 
 minutes. The error names the cell and quotes the first error line. The log stays in
 `build/tcl/CELL.magic.log` for you to read, and no `.mag` or `.gds` of the cell is left.
 
+Magic writes rppd resistors without EXTBlock (111/0), and without it the kit's decks see no
+resistor. After each build the runner adds EXTBlock, 0.18 um around the resistor's poly, to
+every structure of the GDS that holds an rppd, so a block that places res_bias gets it too
+(`withhold/gds_post.py`, also `python3 -m withhold.gds_post FILE.gds`). A GDS without rppd is
+left as Magic wrote it.
+
 Every generator checks its parameters before it draws anything. Besides the kit's least sizes
 and each generator's own rules below, you can't ask for more than these bounds, kept in
 `withhold/primitives/common.py`. A guard ring also refuses a box to surround whose edges are
@@ -70,6 +76,8 @@ not finite:
 | `FINGERS_MAX` | 128 fingers of one device, or of one side of a pair | a practical limit, far above the cells' 16, that refuses a slip such as `fingers=10**6` |
 | `CAP_UNITS_MAX` | 64 units of one capacitor | a practical limit, eight times `cap_array_sh`'s |
 | `CAP_PLACES_MAX` | 169 units in all, or places of a given pattern (a 13 x 13 core) | a practical limit, against the 7 x 7 core of `cap_array_sh` |
+| `RES_LENGTH_MAX` | one segment of a folded resistor, 30 um | a practical limit, three times res_bias's |
+| `RES_SEGMENTS_MAX` | 32 segments of one resistor | a practical limit, four times res_bias's 8 |
 
 `diff_pair(device, w, l, fingers)` draws two matched sg13_hv devices on one Activ row,
 interdigitated A B B A about a common centroid, with a dummy finger at each end. `fingers` is
@@ -132,6 +140,26 @@ is the S/H's sampling switch, sized in `docs/tg-hand-calc.md`.
 | VDD | n-well and its n+ ring, Metal1 |
 | VSS | NMOS p+ ring, joined to the outer p+ ring, Metal1 |
 
+`rppd_resistors(resistors, body_net="VSS")` draws named rppd resistors side by side, each
+folded by the kit's Magic generator, inside one p+ ring on `body_net` that is their body tie.
+Each resistor is given as `Rppd(w, l, segments)` in the terms of the kit's model and of the
+schematic: `l` is one straight segment, `segments - 1` is b, and ps is 0.48 um. `segments`
+must be even, so that both ends come out at the bottom, `w` is at least 0.5 um (Rppd.a) and
+on the 10 nm grid, and `l` is at least 1 um and must draw a segment on the 10 nm grid (the
+error names the two nearest that do). Resistor `X` gives the ports XA and XB, whose Metal2
+buses run across the cell below the resistors, and `Placed.anchors` holds each whole bus
+under its port name. `docs/res-hand-calc.md` gives the lengths that Magic, signoff and the
+KLayout deck see for one fold, the workarounds for the kit's generator and the hand
+calculation. The cell `res_bias` holds bias_ws's XRX (88 um) and XRY (93 um), each as 8
+segments, in 17.84 um by 17.60 um. Its bench `res` gives each resistance at its bias_ws
+current (rows r_x and r_y).
+
+| port | res_bias |
+|---|---|
+| XA, XB | XRX's ends (VXREF, RT in bias_ws), Metal2 |
+| YA, YB | XRY's ends (VDD, VYREF in bias_ws), Metal2 |
+| VSS | p+ ring (the resistors' body), Metal1 |
+
 ## KLayout LVS
 
 `make lvs-klayout` runs the kit's KLayout LVS deck
@@ -143,8 +171,12 @@ the sign-off. A mismatch fails `make lvs-klayout` and `make test`.
 The deck's reader builds no reference circuit from X calls of the kit's devices, so
 `python3 -m withhold.lvs_klayout CELL ...` first writes a netlist view of the schematic,
 `build/lvs_klayout/CELL/CELL_reference.cir`. In it each sg13_hv_nmos and sg13_hv_pmos call
-becomes an M element and each cap_cmim call a C element with the top plate first, while
-subcircuits, their ports and comments are kept. Any other device, an unknown parameter or a line
+becomes an M element, each cap_cmim call a C element with the top plate first and each rppd
+call an R element, while subcircuits, their calls, their ports and comments are kept. The deck
+compares an rppd's l, b and ps exactly, and it measures a folded one by an end segment's inner
+edge plus w, so the view writes that length for the folds that `rppd_resistors` draws (11.12 um
+for XRX's 10.095 um), with a comment line above. The deck flattens a subcircuit that the
+layout does not hold, even one called before it is defined. Any other device, an unknown parameter or a line
 that does not parse stops the run. The deck writes its report (`CELL.lvsdb`), its log and the
 extracted netlist into the same folder, and its console output goes to `run_lvs.log` there.
 
@@ -268,7 +300,7 @@ also stops it, and the error names what is missing.
 
 | path | holds |
 |---|---|
-| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner, bench runner and the OTA benches' figures, KLayout LVS runner, datasheet writer |
+| `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner and its GDS post step, bench runner and the OTA benches' figures, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
