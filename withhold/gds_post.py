@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import argparse
 import struct
+import sys
 from pathlib import Path
 
 # Layers as (layer, datatype)
@@ -18,8 +20,8 @@ ENCLOSURE = 0.18
 MERGE = 0.155
 
 # GDS records
-BOUNDARY, LAYER, DATATYPE, XY, ENDEL, ENDSTR, ENDLIB, BGNSTR, STRNAME = (
-    0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100, 0x0700, 0x0400, 0x0502, 0x0606)
+BOUNDARY, LAYER, DATATYPE, XY, ENDEL, ENDSTR, ENDLIB, STRNAME = (
+    0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100, 0x0700, 0x0400, 0x0606)
 MAX_POINTS = 8190
 
 
@@ -124,9 +126,6 @@ def add_extblock(path: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(prog="python3 -m withhold.gds_post",
                                      description="Add EXTBlock over the rppd resistors of GDS files.")
     parser.add_argument("gds", nargs="+", type=Path)
