@@ -25,9 +25,10 @@ XMC4 VCPB VCPB VDD VDD sg13_hv_pmos w=0.625u l=1u ng=1 m=1
 XMR  VDD   VOCM RT  VSS sg13_hv_nmos w=1.2u l=0.5u ng=1 m=1
 XMRS RT    IREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
 XPR  VXREF VBP  VDD VDD sg13_hv_pmos w=5u l=2u ng=1 m=1
-XRX  VXREF RT   VSS rppd w=0.5u l=88u
+XRX  VXREF RT   VSS rppd w=0.5u l=10.095u b=7 ps=0.48u
 
-* VYREF from 10 uA through rppd, whose value hardly moves with temperature
-XRY  VDD VYREF VSS rppd w=0.5u l=93u
+* VYREF from 10 uA through rppd, whose value hardly moves with temperature. Both resistors are
+* the cell res_bias, folded in 8 segments, 88 and 93 um long by the kit's model
+XRY  VDD VYREF VSS rppd w=0.5u l=10.725u b=7 ps=0.48u
 XMY  VYREF IREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
 .ends bias_ws

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from withhold.blocks import bias_ws, booster, cap_cmfb, ota_core
+from withhold.blocks import bias_ws, booster, cap_cmfb, ota, ota_core
 from withhold.gds_post import add_extblock
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
@@ -54,6 +54,8 @@ CELLS = {
     "ota_core": ota_core.core,
     # Bias devices
     "bias_devices": bias_ws.devices,
+    "bias_ws": bias_ws.block,
+    "ota": ota.ota,
     # OTA's CMFB capacitors, a Cc row over a Cs row (docs/cap-hand-calc.md)
     "cap_cmfb_cc": cap_cmfb.cc_row,
     "cap_cmfb_cs": cap_cmfb.cs_row,

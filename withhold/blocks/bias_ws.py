@@ -2,8 +2,11 @@
 
 from __future__ import annotations
 
-from withhold.magic import Placed
+from withhold.blocks.wiring import Wiring
+from withhold.magic import Box, Placed, Port
 from withhold.primitives.device_row import Island, RowSpec, device_cell
+from withhold.primitives.guard_ring import guard_ring
+from withhold.rules import snap
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -31,3 +34,51 @@ def devices(name: str = "bias_devices") -> Placed:
         gate_order=("IREF", "VBN", "VCNB", "VOCM"))
     return device_cell(name, [pmos, nmos], ["IREF", "VOCM", "VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF", "RT",
                                            "VDD", "VSS"])
+
+
+# Metal3 columns from the resistors' buses up to the devices' buses, in the block's own x
+RESISTOR_LINKS = (("XB", "RT", 3.0), ("XA", "VXREF", 4.0), ("YB", "VYREF", 5.0), ("YA", "VDD", 6.0))
+RING_GAP = 1.0
+PORT = 0.60
+VSS_X = 8.0                              # block's own x of the VSS drop from the outer ring's line
+PORTS = ("IREF", "VOCM", "VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF", "VDD", "VSS")
+
+
+def block() -> Placed:
+    """bias_ws: the devices over their resistors, straps on the right, in an outer p+ ring."""
+    from withhold.layout import CELLS
+
+    wiring = Wiring()
+    resistors = CELLS["res_bias"]()
+    mos = devices()
+
+    # Hang the resistors upside down under the devices, their buses on top
+    res = wiring.place(resistors, "xres", snap(-resistors.outline.x1), snap(resistors.outline.y2), "v")
+    dev = wiring.place(mos, "xdev", snap(mos.outline.x2), snap(res.outline.y2 - mos.outline.y1), "h")
+    wiring.obstruct_cell(dev, "metal3", CELLS)
+
+    # Join the resistors' ends to the devices
+    for pin, net, x in RESISTOR_LINKS:
+        wiring.straight(net, res.anchor(pin), dev.bus(net), x)
+
+    # Outer ring, tied to the devices' VSS bus
+    contents = res.outline.union(dev.outline)
+    ring = guard_ring("ptap", contents.grow(RING_GAP))
+    wiring.tcl.lines.append(ring.tcl.rstrip("\n"))
+    vss = dev.bus("VSS")
+    x = snap(ring.anchors["left"].cx)
+    wiring.tap(x, vss.cy, "VSS")
+    wiring.via("via3", x, vss.cy, "VSS")
+    wiring.horizontal("metal4", vss.cy, x, VSS_X, "VSS")
+    wiring.drop("VSS", vss, VSS_X, vss.cy)
+    wiring.check()
+
+    # Label every port at the left end of its bus
+    ports = []
+    for net in PORTS:
+        bus = dev.bus(net)
+        ports.append(Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + PORT), bus.y2)))
+    wiring.label(ports)
+    anchors = {f"bus:{net}": dev.bus(net) for net in PORTS}
+    anchors["ring"] = ring.anchors["inner"]
+    return Placed("bias_ws", wiring.tcl.text(), ports, ring.outline, anchors, uses=(resistors.name, mos.name))

@@ -168,7 +168,8 @@ def amplifier(wiring: Wiring) -> dict:
         wiring.land(tail_.bus("VSS"), x, "VSS")
         wiring.via("via3", x, vss_line, "VSS")
     vdd_line = pload_.bus("VDD").cy
-    wiring.horizontal("metal4", vdd_line, left_edge, outer_edge, "VDD", width=STRAP)
+    wiring.horizontal("metal4", vdd_line, left_edge, outer_edge + SPINE_GAP + len(BIAS) * SPINE_PITCH, "VDD",
+                      width=STRAP)
     for x in (-SUPPLY_X[2], -SUPPLY_X[0], SUPPLY_X[0], SUPPLY_X[2]):
         wiring.land(pload_.bus("VDD"), x, "VDD")
         wiring.via("via3", x, vdd_line, "VDD")
@@ -412,11 +413,16 @@ def core() -> Placed:
     wiring.horizontal("metal4", left_bus.cy, x, drop_x, "VBN")
     wiring.drop("VBN", left_bus, drop_x, left_bus.cy)
 
-    # Bias spines
+    # Bias spines, each over the whole span of the boosters' bias lines, so that the bias can
+    # come in at any height there
     ports = []
+    spine_anchors = {}
+    low = min(min(info["spine_ys"][net]) for net in BIAS)
+    high = max(max(info["spine_ys"][net]) for net in BIAS if net != "VBN")
     for net in BIAS:
         ys = info["spine_ys"][net]
-        spine = wiring.vertical("metal3", spines[net], min(ys), max(ys), net)
+        spine = wiring.vertical("metal3", spines[net], min(low, *ys), max(high, *ys), net)
+        spine_anchors[f"spine:{net}"] = spine
         ports.append((net, "metal3", Box(spine.x1, spine.y1, spine.x2, snap(spine.y1 + PORT))))
 
     # Outer ring, tied to the VSS strap at both sides
@@ -435,8 +441,9 @@ def core() -> Placed:
         wiring.via("via3", x, vss_line, "VSS")
         wiring.horizontal("metal4", vss_line, x, -x, "VSS", width=STRAP)
 
-    # Inputs out through the bottom of the ring, outputs out at the top
+    # Inputs out through the bottom of the ring, outputs out at the top, VDD out on the right
     outline = ring.outline
+    wiring.horizontal("metal4", info["vdd_line"], outer_edge, snap(outline.x2 - WIRE / 2), "VDD", width=STRAP)
     for net, side in (("INP", -1), ("INN", 1)):
         x = side * INPUT_X
         wiring.vertical("metal3", x, outline.y1, column["dp"].outline.y1, net)
@@ -459,5 +466,10 @@ def core() -> Placed:
     found = {name: Port(name, layer, box) for name, layer, box in ports}
     wiring.label([found[name] for name in order])
     anchors = {f"port:{name}": port.box for name, port in found.items()}
+    anchors.update(spine_anchors)
+    anchors["ring"] = ring.anchors["inner"]
+    anchors["vdd_line"] = Box(outline.x1, snap(info["vdd_line"] - STRAP / 2), outline.x2,
+                              snap(info["vdd_line"] + STRAP / 2))
+    anchors["vss_line"] = Box(outline.x1, snap(vss_line - STRAP / 2), outline.x2, snap(vss_line + STRAP / 2))
     uses = tuple(dict.fromkeys(instance.cell.name for instance in wiring.instances))
     return Placed("ota_core", wiring.tcl.text(), [found[name] for name in order], outline, anchors, uses)
