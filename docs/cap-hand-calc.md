@@ -246,8 +246,8 @@ Each drawn value is within 0.05 % of 200 fF or 100 fF at cap_typ. The hand value
 capacitor's own plates: 2.26 and 1.95 fF for Cc+ and Cc- and 1.39 and 1.33 fF for Cs+ and
 Cs-, so the two sides of Cc differ by 0.31 fF (0.16 %). Runs:
 
-- E: `signoff run -v signoff/primitives.toml` at commit 63b20e5 (SIGNOFF PASS, the extracted
-  layout at every corner)
+- E: `signoff run -v signoff/primitives.toml` at commit c2482f8c57a4 (SIGNOFF PASS, the
+  extracted layout at every corner, also in `docs/primitives.md`)
 - F: `signoff sim signoff/primitives.toml capcmfb --schematic`
 - G: `python3 -m pytest tests/test_cap_row.py` (the bench on the schematic at cap_typ, cap_bcs
   and cap_wcs, each value within 0.2 % of the hand value)

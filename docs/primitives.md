@@ -5,11 +5,12 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 488f6a341db2, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 8f11c779f023) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit c2482f8c57a4, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 bffcbe7fc7bb) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
 | cap_array_sh | 19345 | 1668.1 |
+| cap_cmfb | 1455.6 | 103.64 |
 | cm_n | 640.38 | 90.741 |
 | cm_p | 844.35 | 92.518 |
 | dp_n | 222.87 | 29.82 |
@@ -36,6 +37,10 @@ is that run's. Limits are the configuration's, shown as the run read them.
 | c_chqn | >= 0.88 and <= 1.12 | pF | layout | 1.007 | 1.106 | 1.105 | 0.9078 | 1.007 | 1.007 | - |
 | ratio_qp | <= 0.14, sigma of 30 samples |  | layout | - | - | - | - | - | - | 0.0005335 |
 | ratio_qn | <= 0.14, sigma of 30 samples |  | layout | - | - | - | - | - | - | 0.0005733 |
+| c_ccp | >= 174 and <= 226 | fF | layout | 202.2 | 222 | 221.9 | 182.4 | 202.2 | 202.2 | - |
+| c_ccn | >= 174 and <= 226 | fF | layout | 201.9 | 221.6 | 221.5 | 182.1 | 201.9 | 201.9 | - |
+| c_csp | >= 87 and <= 113 | fF | layout | 101.4 | 111.2 | 111.2 | 91.54 | 101.4 | 101.4 | - |
+| c_csn | >= 87 and <= 113 | fF | layout | 101.3 | 111.2 | 111.1 | 91.47 | 101.3 | 101.3 | - |
 | ron_max | <= 5 | kOhm | layout | 1.899 | 2.976 | 2.573 | 1.209 | 1.804 | 2.005 | - |
 | qoff_b | >= -1.5 and <= 1.5 | fC | layout | 0.026 | 0.58 | 0.478 | -0.578 | 0.236 | -0.182 | - |
 | qoff_a | >= -1.5 and <= 1.5 | fC | layout | 0.004 | 0.561 | 0.458 | -0.602 | 0.214 | -0.204 | - |
