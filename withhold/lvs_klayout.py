@@ -391,13 +391,16 @@ def read_report(path: Path, cell: str) -> Result:
         # corrupts the heap in klayout 0.30.12, and Python aborts on exit.
         nets = list(xref.each_net_pair(top[0]))
         result.nets = (sum(n.first() is not None for n in nets), sum(n.second() is not None for n in nets))
-        result.devices = tuple(len(list(c.each_device())) if c else 0 for c in (layout, schematic))
+        # Devices over every compared circuit, because a deep run keeps a block's devices in its
+        # subcells' circuits
+        result.devices = tuple(sum(len(list(circuit.each_device())) for circuit in side if circuit is not None)
+                               for side in zip(*((pair.first(), pair.second()) for pair in pairs)))
         result.pins = tuple(c.pin_count() if c else 0 for c in (layout, schematic))
         for side, circuit, count in zip(("layout", "schematic"), (layout, schematic), result.devices):
             if circuit is None:
                 result.differences.append(f"circuit {cell}: no {side} circuit")
             elif count == 0:
-                result.differences.append(f"circuit {cell}: no device in the {side}")
+                result.differences.append(f"circuit {cell}: no device in the {side}, nor below it")
 
     # Collect every pair that did not match
     def name(item) -> str:
@@ -472,6 +475,49 @@ def deck_verdict(log: Path) -> bool:
     return said[0]
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+CALL = re.compile(r"^\s*x\S*\s[^=\n]*?\s(\S+)\s*(?:\s\S+=\S+)*\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def gather(cell: str, schematics: Path) -> str:
+    """The cell's schematic followed by the schematics of the cells it calls but does not define,
+    each the file of that cell's own name, as signoff takes them from other cells."""
+    text = (schematics / f"{cell}.spice").read_text()
+    defined = {name.lower() for name in SUBCKT.findall(text)}
+    queue = [name for name in CALL.findall(text) if name.lower() not in defined and name.lower() not in DEVICES]
+    while queue:
+        name = queue.pop(0)
+        if name.lower() in defined:
+            continue
+        path = schematics / f"{name.lower()}.spice"
+        if not path.is_file():
+            raise ViewError(f"{cell} calls {name!r}, which is neither a kit device nor a subcircuit of "
+                            f"{cell}.spice or of {path}")
+        added = path.read_text()
+        found = {each.lower() for each in SUBCKT.findall(added)}
+        if name.lower() not in found:
+            raise ViewError(f"{path} does not define {name!r}")
+        defined |= found
+        text += "\n" + added
+        queue += [each for each in CALL.findall(added) if each.lower() not in defined and each.lower() not in DEVICES]
+    return text
+
+
+def run_mode(gds: Path) -> str:
+    """deep for a cell that places subcells, flat otherwise.
+
+    Flat, the deck names a net by every label on it down the hierarchy, so a subcell's port
+    label on a top-level net turns that port into 'VDD,YA', which strict top-level ports refuse.
+    Deep keeps each subcell's labels inside it."""
+    db = klayout_db()
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LvsError(f"can't read {gds}: {error}") from None
+    return "deep" if layout.cells() > 1 else "flat"
+
+
 def run_cell(cell: str, build: Path, schematics: Path, deck: Path, minutes: float) -> Result:
     gds = build / "gds" / f"{cell}.gds"
     schematic = schematics / f"{cell}.spice"
@@ -492,13 +538,14 @@ def run_cell(cell: str, build: Path, schematics: Path, deck: Path, minutes: floa
     progress(cell, f"writing the netlist view of {source}")
     view = folder / f"{cell}_reference.cir"
     try:
-        view.write_text(netlist_view(schematic.read_text(), str(source)))
+        view.write_text(netlist_view(gather(cell, schematics), str(source)))
     except ViewError as error:
         raise LvsError(f"netlist view: {error}") from None
 
-    # Run the deck with its own defaults, in a process group of its own for the time-out
+    # Run the deck with its own defaults but the mode, in a process group of its own for the time-out
+    mode = run_mode(gds)
     command = [sys.executable, str(deck), f"--layout={gds.resolve()}", f"--netlist={view.resolve()}",
-               f"--run_dir={folder.resolve()}", f"--topcell={cell}"]
+               f"--run_dir={folder.resolve()}", f"--topcell={cell}", f"--run_mode={mode}"]
     log = folder / "run_lvs.log"
     progress(cell, f"running {deck.name} in {folder} (log run_lvs.log)")
     with open(log, "w") as output:
