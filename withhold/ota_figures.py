@@ -22,10 +22,12 @@ SWING_SPAN = 5                            # sweep steps in one gain difference
 STEP_SETTLED = 0.01                       # of the step, over the record's last fifth
 STEP_SIZE_ERROR = 0.10                    # a buffer's output step against its input step
 EDGES = {"rise": +1, "fall": -1}
+LOOP_PEAK_PHASE_DEG = 90.0                # the loop's phase where its gain is largest
+LOOP_OP_CURRENT = 1e-9                    # a driven port's DC current in the cmloop bench, A
 
 STEP_KEYS = ("small_time_s", "small_size_v", "small_edge",
              "large_time_s", "large_size_v", "large_edge")
-STEP_LINE = re.compile(r"^\s*(?P<key>\w+)\s*=\s*(?P<value>\S+)\s*$")
+KEY_LINE = re.compile(r"^\s*(?P<key>\w+)\s*=\s*(?P<value>\S+)\s*$")
 
 
 class FigureError(PostError):
@@ -43,23 +45,30 @@ def read_wrdata(path: Path, columns: tuple[str, ...], scale: str | None = None,
         raise FigureError(str(exc)) from None
 
 
-def read_step_params(path: Path) -> dict[str, float | int]:
-    """The step bench's constants: 'key = value' lines that its control section echoes."""
+def read_keys(path: Path, keys: tuple[str, ...]) -> dict[str, str]:
+    """'KEY = VALUE' lines that a bench's control section echoes, exactly one for each key."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"no file {path}")
     found: dict[str, str] = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = STEP_LINE.match(line)
-        if not match or match["key"] not in STEP_KEYS:
+        match = KEY_LINE.match(line)
+        if not match or match["key"] not in keys:
             raise FigureError(f"{path}:{number}: {line.strip()!r} is not one of "
-                              f"'KEY = VALUE' with KEY in {', '.join(STEP_KEYS)}")
+                              f"'KEY = VALUE' with KEY in {', '.join(keys)}")
         if match["key"] in found:
             raise FigureError(f"{path}:{number}: {match['key']} given twice")
         found[match["key"]] = match["value"]
-    missing = [k for k in STEP_KEYS if k not in found]
+    missing = [k for k in keys if k not in found]
     if missing:
         raise FigureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_step_params(path: Path) -> dict[str, float | int]:
+    """The step bench's constants, the six keys of STEP_KEYS."""
+    path = Path(path)
+    found = read_keys(path, STEP_KEYS)
 
     # Convert and check the values
     params: dict[str, float | int] = {}
@@ -111,6 +120,49 @@ def common_mode_error(sweep: np.ndarray, vcm: np.ndarray) -> float:
     return float(vcm[zero])
 
 
+def crossover(frequency: np.ndarray, h: np.ndarray, start: int, start_phase: float,
+              what: str) -> tuple[float, float]:
+    """The one frequency where |H| falls through 0 dB, and 180 deg plus the phase of H there.
+
+    The phase is unwrapped point to point from point start, where it is start_phase (radians),
+    so a phase of -190 deg reads -190, not +170. Frequency and phase are interpolated linearly
+    against log f. No crossing, a second crossing anywhere in the sweep, a crossing below point
+    start, or a step of more than 90 deg between neighbouring points up to the crossing fails
+    (a pole moves the phase about 3.3 deg at 20 points a decade)."""
+    db = 20 * np.log10(np.abs(h))
+    log_f = np.log10(frequency)
+
+    # Find the crossing
+    above = db >= 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise FigureError(f"{what}: the gain never crosses 0 dB up to {frequency[-1]:.6g} Hz")
+    if len(crossings) > 1:
+        where = ", ".join(f"{frequency[i]:.4g}-{frequency[i + 1]:.4g} Hz" for i in crossings)
+        raise FigureError(f"{what}: the gain crosses 0 dB {len(crossings)} times ({where})")
+    low = int(crossings[0])
+    high = low + 1
+    if low < start or not above[low]:
+        raise FigureError(f"{what}: the gain rises through 0 dB near {frequency[low]:.6g} Hz, "
+                          f"under the point at {frequency[start]:.6g} Hz where its phase is taken")
+
+    # Unwrap the phase up to the crossing
+    phase = np.unwrap(np.angle(h[start:high + 1]))
+    steps = np.degrees(np.abs(np.diff(phase)))
+    if np.any(steps > MAX_PHASE_STEP_DEG):
+        at = start + int(np.argmax(steps > MAX_PHASE_STEP_DEG))
+        raise FigureError(f"{what}: the phase moves {steps[at - start]:.1f} deg between "
+                          f"{frequency[at]:.6g} and {frequency[at + 1]:.6g} Hz, too far to "
+                          "unwrap; sweep more points a decade")
+    phase = phase - phase[0] + start_phase
+
+    # Interpolate at 0 dB
+    fraction = db[low] / (db[low] - db[high])
+    ugf = 10 ** (log_f[low] + fraction * (log_f[high] - log_f[low]))
+    phase_ugf = phase[low - start] + fraction * (phase[high - start] - phase[low - start])
+    return float(ugf), float(180.0 + math.degrees(phase_ugf))
+
+
 def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[str, float]:
     """gain_db, ugf_mhz and pm_deg of a differential open-loop gain H, with its gain at DC.
 
@@ -154,36 +206,14 @@ def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[st
         raise FigureError(f"ac: the gain at {frequency[0]:.6g} Hz is {db[0]:.2f} dB against "
                           f"{dc_db:.2f} dB at DC")
 
-    # Find the one 0 dB crossing
+    # Find the one 0 dB crossing and the margin there
     if db[0] < 0:
         raise FigureError(f"ac: the gain at {frequency[0]:.6g} Hz is {db[0]:.2f} dB, under 0 dB")
-    above = db >= 0
-    crossings = np.nonzero(above[:-1] != above[1:])[0]
-    if len(crossings) == 0:
-        raise FigureError(f"ac: the gain never crosses 0 dB up to {frequency[-1]:.6g} Hz")
-    if len(crossings) > 1:
-        where = ", ".join(f"{frequency[i]:.4g}-{frequency[i + 1]:.4g} Hz" for i in crossings)
-        raise FigureError(f"ac: the gain crosses 0 dB {len(crossings)} times ({where})")
-    low = int(crossings[0])
-    high = low + 1
+    ugf, pm = crossover(frequency, h, 0, first, "ac")
 
-    # Unwrap the phase up to the crossing
-    phase = np.unwrap(np.angle(h[:high + 1]))
-    steps = np.degrees(np.abs(np.diff(phase)))
-    if np.any(steps > MAX_PHASE_STEP_DEG):
-        at = int(np.argmax(steps > MAX_PHASE_STEP_DEG))
-        raise FigureError(f"ac: the phase moves {steps[at]:.1f} deg between {frequency[at]:.6g} "
-                          f"and {frequency[at + 1]:.6g} Hz, too far to unwrap; sweep more "
-                          "points a decade")
-    phase = phase - phase[0] + first
-
-    # Interpolate at 10 Hz and at 0 dB
+    # Interpolate the gain at 10 Hz
     gain = float(np.interp(math.log10(GAIN_HZ), log_f, db))
-    fraction = db[low] / (db[low] - db[high])
-    ugf = 10 ** (log_f[low] + fraction * (log_f[high] - log_f[low]))
-    phase_ugf = phase[low] + fraction * (phase[high] - phase[low])
-    pm = 180.0 + math.degrees(phase_ugf)
-    return {"gain_db": gain, "ugf_mhz": float(ugf / 1e6), "pm_deg": float(pm)}
+    return {"gain_db": gain, "ugf_mhz": ugf / 1e6, "pm_deg": pm}
 
 
 @post_function("ac.txt", "ac_dc.txt")
@@ -223,6 +253,118 @@ def ac_figures(run: Path) -> dict[str, float]:
     for state in STATES:
         figures[f"ugf_{state}_mhz"] = states[state]["ugf_mhz"]
         figures[f"pm_{state}_deg"] = states[state]["pm_deg"]
+    return figures
+
+
+# Common-mode loop
+
+def return_ratio(y11: np.ndarray, y12: np.ndarray, y21: np.ndarray,
+                 y22: np.ndarray) -> np.ndarray:
+    """Return ratio of a two-port's forward path, with its reverse transadmittance as feedback.
+
+    In the cmloop bench port 1 is CMFB_TP and port 2 the outputs' common mode, both open in the
+    circuit. The admittance -Y12 between the ports is taken as the feedback network (Cc, and Cs
+    through its switches in phi2) and the rest as a unilateral amplifier of transadmittance
+    Y21 - Y12 (the tail). Breaking the loop at that amplifier's input gives
+
+        T = (Y21 - Y12) (-Y12) / (Y11 Y22 - Y12^2),
+
+    so that 1 + T = det(Y) / (Y11 Y22 - Y12^2), whose zeros are the closed loop's poles."""
+    y11, y12, y21, y22 = (np.asarray(y, dtype=complex) for y in (y11, y12, y21, y22))
+    if not y11.shape == y12.shape == y21.shape == y22.shape:
+        raise FigureError("cmloop: the four admittances differ in length")
+    rest = y11 * y22 - y12 ** 2
+    if np.any(rest == 0):
+        raise FigureError("cmloop: Y11 Y22 - Y12^2 is zero at a point")
+    return (y21 - y12) * -y12 / rest
+
+
+def loop_response(frequency: np.ndarray, loop: np.ndarray) -> dict[str, float]:
+    """gain_db, ugf_mhz and pm_deg of a loop's return ratio T.
+
+    The CMFB's capacitors give the loop no DC path, so |T| falls towards DC, and its phase is
+    taken against the point where |T| is largest instead of against DC. There the feedback must
+    be negative, the phase within 90 deg of 0, and gain_db is |T| there in dB. ugf_mhz and pm_deg
+    come from crossover(), with the phase unwrapped from that point."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.ndim != 1 or len(frequency) < 3:
+        raise FigureError(f"cmloop: {len(frequency)} frequencies and {len(loop)} loop gains, "
+                          "need at least 3 of each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise FigureError("cmloop: a value is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FigureError("cmloop: frequencies must be positive and rise from point to point")
+    if np.any(loop == 0):
+        raise FigureError("cmloop: a loop gain is zero")
+
+    # Anchor the phase where the loop gain is largest
+    peak = int(np.argmax(np.abs(loop)))
+    peak_db = 20 * math.log10(abs(loop[peak]))
+    if peak_db <= 0:
+        raise FigureError(f"cmloop: the loop gain is at most {peak_db:.2f} dB, at "
+                          f"{frequency[peak]:.6g} Hz")
+    peak_phase = float(np.angle(loop[peak]))
+    if abs(math.degrees(peak_phase)) > LOOP_PEAK_PHASE_DEG:
+        raise FigureError(f"cmloop: at its largest gain ({frequency[peak]:.6g} Hz) the loop's "
+                          f"phase is {math.degrees(peak_phase):+.2f} deg, more than "
+                          f"{LOOP_PEAK_PHASE_DEG:g} deg from 0, so its feedback is positive")
+
+    ugf, pm = crossover(frequency, loop, peak, peak_phase, "cmloop")
+    return {"gain_db": peak_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm}
+
+
+def operating_currents(path: Path) -> dict[str, float]:
+    """The DC current into each driven port of the cmloop bench's copies, from KEY = VALUE lines.
+
+    Each must stay within 1 nA, because a larger one means that a copy does not sit at the
+    reference's operating point, and its admittances would belong to another."""
+    keys = tuple(f"{port}_{pin}_{state}" for state in STATES for port in ("tp", "out")
+                 for pin in ("t", "p", "n"))
+    currents = {}
+    for key, value in read_keys(path, keys).items():
+        try:
+            current = float(value)
+        except ValueError:
+            raise FigureError(f"{path}: {key} = {value!r} is not a number") from None
+        if not abs(current) <= LOOP_OP_CURRENT:
+            raise FigureError(f"{path}: {key} = {value}, beyond {LOOP_OP_CURRENT:g} A, so that "
+                              "copy of the OTA is not at the reference's operating point")
+        currents[key] = current
+    return currents
+
+
+@post_function("cmloop.txt", "cmloop_op.txt")
+def cm_loop_figures(run: Path) -> dict[str, float]:
+    """Figures of both CMFB switch states from cmloop.txt (frequency, then the real and imaginary
+    parts of Y11, Y12, Y21 and Y22 of each state), after the DC currents of cmloop_op.txt.
+
+    cm_pm_deg is the worse state's margin and cm_ugf_mhz that state's crossover, cm_gain_db the
+    lower of the states' largest loop gains. cm_pm_STATE_deg and cm_ugf_STATE_mhz give each
+    state's own."""
+    run = Path(run)
+    operating_currents(run / "cmloop_op.txt")
+    columns = tuple(f"{y}{part}_{state}" for state in STATES for y in ("y11", "y12", "y21", "y22")
+                    for part in ("re", "im"))
+    vectors = read_wrdata(run / "cmloop.txt", columns, scale="frequency")
+
+    # Read each state
+    states = {}
+    for state in STATES:
+        y = [vectors[f"{name}re_{state}"] + 1j * vectors[f"{name}im_{state}"]
+             for name in ("y11", "y12", "y21", "y22")]
+        try:
+            states[state] = loop_response(vectors["frequency"], return_ratio(*y))
+        except FigureError as exc:
+            raise FigureError(f"{run / 'cmloop.txt'}, {state}: {exc}") from None
+
+    # Take the worse margin, and the crossover where it is
+    worse = min(STATES, key=lambda state: states[state]["pm_deg"])
+    figures = {"cm_pm_deg": states[worse]["pm_deg"], "cm_ugf_mhz": states[worse]["ugf_mhz"],
+               "cm_gain_db": min(states[state]["gain_db"] for state in STATES)}
+    for state in STATES:
+        figures[f"cm_pm_{state}_deg"] = states[state]["pm_deg"]
+        figures[f"cm_ugf_{state}_mhz"] = states[state]["ugf_mhz"]
     return figures
 
 
