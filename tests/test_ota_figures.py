@@ -384,6 +384,274 @@ def test_ac_bad_file_fails(tmp_path, case, says):
         of.ac_figures(tmp_path)
 
 
+# Common-mode loop
+
+# The cm_loop_pm row's limit, and the behavioural model of ota_cm_model.spice, one side of it
+CM_PM_LIMIT = 45.0
+CM_MODEL = {"gm": 1.25e-3, "cc": 0.2e-12, "cs": 0.1e-12, "cg": 0.6e-12, "cl": 1.1e-12,
+            "go": 1 / 2.857143e9, "gt": 1 / 5e12, "pole": 300e6}
+
+
+def cm_two_port(frequency, gm=2.5e-3, cf=0.45e-12, cg=0.6e-12, cl=2.2e-12, go=7e-10, gt=2e-13,
+                pole=None, switch=None, cs=0.0):
+    """Y11, Y12, Y21, Y22 of a tail of transconductance gm (with a pole) feeding the output
+    common mode, which returns to CMFB_TP through cf, and cs in series with a switch."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    feedback = s * cf + (1 / (1 / (s * cs) + switch) if cs else 0)
+    tail = gm / (1 + s / (2 * np.pi * pole)) if pole else gm
+    return gt + s * cg + feedback, -feedback, tail - feedback, go + s * cl + feedback
+
+
+def cm_model_two_port(frequency, state):
+    """The two-port of ota_cm_model.spice as the cmloop bench sees it: both sides, 1 pF a side."""
+    m = CM_MODEL
+    return cm_two_port(frequency, gm=2 * m["gm"], cf=2 * m["cc"], cg=m["cg"], cl=2 * m["cl"],
+                       go=2 * m["go"], gt=m["gt"], pole=m["pole"], cs=2 * m["cs"],
+                       switch={"phi1": 1e12, "phi2": 2e3}[state] / 2)
+
+
+def exact_crossover(loop, low=1e3, high=1e11):
+    """Crossover and margin of a return ratio given as a function of f, by bisection in log f."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(np.angle(loop(low)))
+
+
+def designed_loop(ugf, pm, frequency=SWEEP, cf=0.45e-12, cg=0.6e-12, cl=2.2e-12, **shape):
+    """A two-port whose return ratio crosses near ugf with near pm of margin, by its tail's
+    transconductance and pole (the capacitors' feedforward and the leakage move both a little)."""
+    pole = ugf * math.tan(math.radians(pm))
+    gm = (2 * math.pi * ugf * (cf * cg + cf * cl + cg * cl) / cf) * math.sqrt(1 + (ugf / pole) ** 2)
+    return cm_two_port(frequency, gm=gm, cf=cf, cg=cg, cl=cl, pole=pole, **shape)
+
+
+def test_return_ratio_of_a_known_two_port():
+    f = np.array([1e3, 1e6, 1e8])
+    y11, y12, y21, y22 = cm_two_port(f, gm=2.5e-3, cf=0.45e-12, cg=0.6e-12, cl=2.2e-12, go=0, gt=0)
+    # No leakage and no output conductance: T = gm cf / (s (cf cg + cf cl + cg cl))
+    by_hand = 2.5e-3 * 0.45e-12 / (2j * np.pi * f * (0.45 * 0.6 + 0.45 * 2.2 + 0.6 * 2.2) * 1e-24)
+    assert np.allclose(of.return_ratio(y11, y12, y21, y22), by_hand, rtol=1e-12)
+    # 1 + T is det(Y) over Y11 Y22 - Y12^2, whatever the two-port
+    y = cm_two_port(f, pole=200e6, cs=0.2e-12, switch=3e3)
+    det = y[0] * y[3] - y[1] * y[2]
+    assert np.allclose(1 + of.return_ratio(*y), det / (y[0] * y[3] - y[1] ** 2), rtol=1e-12)
+
+
+@pytest.mark.parametrize("ugf, pm", [(80e6, 78), (50e6, 60), (120e6, 46)])
+def test_cm_loop_against_the_exact_crossing(ugf, pm):
+    y = designed_loop(ugf, pm)
+    figures = of.loop_response(SWEEP, of.return_ratio(*y))
+    crossover, margin = exact_crossover(lambda f: of.return_ratio(*designed_loop(ugf, pm, f)))
+    print(f"cmloop, designed {ugf / 1e6:g} MHz and {pm} deg: {figures['ugf_mhz']:.3f} MHz, "
+          f"{figures['pm_deg']:.3f} deg, exact {crossover / 1e6:.3f} MHz, {margin:.3f} deg")
+    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    peak = np.max(np.abs(of.return_ratio(*designed_loop(ugf, pm, np.logspace(-2, 10, 24001)))))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(peak), abs=0.01)
+
+
+@pytest.mark.parametrize("pm, over", [(45.3, True), (44.7, False)])
+def test_cm_loop_just_past_the_limit(pm, over):
+    figures = of.loop_response(SWEEP, of.return_ratio(*designed_loop(80e6, pm)))
+    _, margin = exact_crossover(lambda f: of.return_ratio(*designed_loop(80e6, pm, f)))
+    print(f"cmloop at {pm} deg designed: {figures['pm_deg']:.3f} deg, exact {margin:.3f} deg, "
+          f"against {CM_PM_LIMIT}")
+    assert 0 < (margin - CM_PM_LIMIT) * (1 if over else -1) < 0.5
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert (figures["pm_deg"] >= CM_PM_LIMIT) == over
+
+
+def test_cm_loop_phase_is_taken_where_the_gain_is_largest():
+    # Leakage at CMFB_TP lets |T| fall towards DC, and its phase there leads by up to 90 deg
+    y = designed_loop(80e6, 70, gt=1e-10)
+    loop = of.return_ratio(*y)
+    assert math.degrees(np.angle(loop[0])) > 80
+    crossover, margin = exact_crossover(lambda f: of.return_ratio(*designed_loop(80e6, 70, f,
+                                                                                 gt=1e-10)))
+    assert of.loop_response(SWEEP, loop)["pm_deg"] == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("turn, ok", [(89.9, True), (-89.9, True), (90.1, False), (-90.1, False),
+                                      (180.0, False)])
+def test_cm_loop_feedback_must_be_negative_at_its_peak(turn, ok):
+    # Without leakage the peak is the first point, where the phase is within 0.001 deg of 0
+    loop = of.return_ratio(*designed_loop(80e6, 70, gt=0.0)) * np.exp(1j * math.radians(turn))
+    if ok:
+        of.loop_response(SWEEP, loop)
+    else:
+        with pytest.raises(FigureError, match="so its feedback is positive"):
+            of.loop_response(SWEEP, loop)
+
+
+def test_cm_loop_without_a_single_crossing_fails():
+    loop = of.return_ratio(*designed_loop(80e6, 70))
+    with pytest.raises(FigureError, match="at most -6.02 dB"):
+        of.loop_response(SWEEP, np.full(len(SWEEP), 0.5 + 0j))
+    with pytest.raises(FigureError, match="never crosses 0 dB"):
+        of.loop_response(SWEEP[:150], loop[:150])
+    bumped = loop.copy()
+    bumped[-1] = 2.0
+    with pytest.raises(FigureError, match="crosses 0 dB 2 times"):
+        of.loop_response(SWEEP, bumped)
+    # Steps of 103 deg from 100 Hz on, one point a decade
+    turn = np.exp(-1.8j * np.clip(np.arange(13) - 2, 0, None))
+    with pytest.raises(FigureError, match="too far to unwrap"):
+        of.loop_response(SWEEP[::20], loop[::20] * turn)
+
+
+@pytest.mark.parametrize("case, says", [("nan", "not finite"), ("zero", "loop gain is zero"),
+                                        ("falling", "rise from point to point"),
+                                        ("short", "need at least 3")])
+def test_cm_loop_bad_values_fail(case, says):
+    frequency, loop = SWEEP.copy(), of.return_ratio(*designed_loop(80e6, 70))
+    if case == "nan":
+        loop[5] = np.nan
+    elif case == "zero":
+        loop[5] = 0
+    elif case == "falling":
+        frequency = frequency[::-1]
+    elif case == "short":
+        frequency, loop = frequency[:2], loop[:2]
+    with pytest.raises(FigureError, match=says):
+        of.loop_response(frequency, loop)
+
+
+def write_cmloop(folder: Path, phi1=None, phi2=None, currents=None) -> Path:
+    """cmloop.txt and cmloop_op.txt of both switch states, each a (Y11, Y12, Y21, Y22) tuple."""
+    columns = {"frequency": SWEEP}
+    for state, y in (("phi1", phi1), ("phi2", phi2)):
+        y = y or designed_loop(80e6, 70)
+        for name, value in zip(("y11", "y12", "y21", "y22"), y):
+            columns[f"{name}re_{state}"] = value.real
+            columns[f"{name}im_{state}"] = value.imag
+    keys = [f"{port}_{pin}_{state}" for state in ("phi1", "phi2") for port in ("tp", "out")
+            for pin in ("t", "p", "n")]
+    currents = currents or {key: 1.5e-12 for key in keys}
+    (folder / "cmloop_op.txt").write_text("".join(f"{key} = {value}\n"
+                                                  for key, value in currents.items()))
+    return write_wrdata(folder / "cmloop.txt", columns)
+
+
+@pytest.mark.parametrize("worse", ["phi1", "phi2"])
+def test_cm_loop_takes_the_worse_state(tmp_path, worse):
+    # The worse margin comes with the higher crossover here, so cm_ugf_mhz must follow the margin
+    other = {"phi1": "phi2", "phi2": "phi1"}[worse]
+    shapes = {worse: (120e6, 58), other: (60e6, 75)}
+    write_cmloop(tmp_path, **{state: designed_loop(*shape) for state, shape in shapes.items()})
+    figures = of.cm_loop_figures(tmp_path)
+    expected = {state: of.loop_response(SWEEP, of.return_ratio(*designed_loop(*shape)))
+                for state, shape in shapes.items()}
+    print(f"cmloop: worse in {worse}: {figures['cm_pm_deg']:.3f} deg at {figures['cm_ugf_mhz']:.2f} MHz")
+    assert expected[worse]["pm_deg"] < expected[other]["pm_deg"] - 10
+    assert expected[worse]["ugf_mhz"] > expected[other]["ugf_mhz"] * 1.5
+    assert figures["cm_pm_deg"] == pytest.approx(expected[worse]["pm_deg"], abs=1e-6)
+    assert figures["cm_ugf_mhz"] == pytest.approx(expected[worse]["ugf_mhz"], rel=1e-6)
+    assert figures[f"cm_pm_{other}_deg"] == pytest.approx(expected[other]["pm_deg"], abs=1e-6)
+    assert figures[f"cm_ugf_{other}_mhz"] == pytest.approx(expected[other]["ugf_mhz"], rel=1e-6)
+
+
+@pytest.mark.parametrize("lower", ["phi1", "phi2"])
+def test_cm_loop_gain_is_the_lower_state(tmp_path, lower):
+    # Less output conductance gives more loop gain in the flat band
+    other = {"phi1": "phi2", "phi2": "phi1"}[lower]
+    shapes = {lower: designed_loop(80e6, 70, go=7e-9), other: designed_loop(80e6, 70, go=7e-10)}
+    write_cmloop(tmp_path, **shapes)
+    figures = of.cm_loop_figures(tmp_path)
+    gains = {state: of.loop_response(SWEEP, of.return_ratio(*y))["gain_db"]
+             for state, y in shapes.items()}
+    assert gains[lower] < gains[other] - 19
+    assert figures["cm_gain_db"] == pytest.approx(gains[lower], abs=1e-6)
+
+
+@pytest.mark.parametrize("current, ok", [(0.99e-9, True), (-0.99e-9, True), (1.01e-9, False),
+                                         (-1.01e-9, False)])
+def test_cm_loop_copies_must_sit_at_the_reference(tmp_path, current, ok):
+    write_cmloop(tmp_path)
+    path = tmp_path / "cmloop_op.txt"
+    path.write_text(path.read_text().replace("out_p_phi2 = 1.5e-12", f"out_p_phi2 = {current}"))
+    if ok:
+        of.cm_loop_figures(tmp_path)
+    else:
+        with pytest.raises(FigureError, match="out_p_phi2 = .* beyond 1e-09 A"):
+            of.cm_loop_figures(tmp_path)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("no op file", "no file .*cmloop_op.txt"),
+    ("op key missing", "no tp_n_phi1"),
+    ("op value garbled", "tp_t_phi2 = 'x1.5e-12' is not a number"),
+    ("op unknown key", "'tp_x_phi1 = 0' is not one of"),
+    ("missing", "no file .*cmloop.txt"),
+    ("no y21", "no column y21re_phi2"),
+    ("garbled", "is not a row of numbers"),
+    ("nan", "not finite"),
+    ("cut", "ends inside a line"),
+    ("no header", "does not begin with frequency"),
+])
+def test_cm_loop_bad_files_fail(tmp_path, case, says):
+    print(f"cmloop files: {case}")
+    path = write_cmloop(tmp_path)
+    op = tmp_path / "cmloop_op.txt"
+    text, lines = path.read_text(), path.read_text().splitlines(keepends=True)
+    if case == "no op file":
+        op.unlink()
+    elif case == "op key missing":
+        op.write_text("".join(line for line in op.read_text().splitlines(keepends=True)
+                              if not line.startswith("tp_n_phi1")))
+    elif case == "op value garbled":
+        op.write_text(op.read_text().replace("tp_t_phi2 = ", "tp_t_phi2 = x"))
+    elif case == "op unknown key":
+        op.write_text(op.read_text() + "tp_x_phi1 = 0\n")
+    elif case == "missing":
+        path.unlink()
+    elif case == "no y21":
+        path.write_text(text.replace("y21re_phi2", "y21xx_phi2", 1))
+    elif case == "garbled":
+        lines[50] = lines[50].replace("e", "#", 1)
+        path.write_text("".join(lines))
+    elif case == "nan":
+        words = lines[50].split()
+        path.write_text("".join(lines[:50] + [" ".join(words[:3] + ["nan"] + words[4:]) + "\n"]
+                                + lines[51:]))
+    elif case == "cut":
+        path.write_text(text[:-25])
+    elif case == "no header":
+        path.write_text("".join(lines[1:]))
+    with pytest.raises(FigureError, match=says):
+        of.cm_loop_figures(tmp_path)
+
+
+def test_kick_decay_of_a_two_pole_loop():
+    # numpy's roots of s^2 + p2 s + K p2 against the closed form, real and ringing
+    for ugf, pm in [(90e6, 79), (80e6, 60), (80e6, 40)]:
+        wc = 2 * math.pi * ugf
+        p2 = wc * math.tan(math.radians(pm))
+        k = wc * math.sqrt(1 + (wc / p2) ** 2)
+        slowest = min(-np.roots([1, p2, k * p2]).real)
+        assert of.loop_decay_ns(ugf / 1e6, pm) == pytest.approx(1e9 / slowest, rel=1e-9)
+    # A margin near 90 deg leaves one pole at the crossover
+    assert of.loop_decay_ns(100, 89.99) == pytest.approx(1e3 / (2 * math.pi * 100), rel=1e-3)
+    for ugf, pm in [(0, 70), (100, 0), (100, 90)]:
+        with pytest.raises(FigureError):
+            of.loop_decay_ns(ugf, pm)
+
+
+def test_decay_of_an_exponential():
+    time = np.linspace(0, 60e-9, 3001)
+    kick = np.clip((time - 10e-9) / 1e-9, 0, 1)
+    deviation = np.where(time < 11e-9, 5e-3 * kick, 5e-3 * np.exp(-(time - 11e-9) / 1.3e-9))
+    assert of.decay_ns(time, deviation, 10e-9) == pytest.approx(1.3, rel=1e-3)
+    assert of.decay_ns(time, -deviation, 10e-9) == pytest.approx(1.3, rel=1e-3)
+    with pytest.raises(FigureError, match="never falls under"):
+        of.decay_ns(time, deviation + 1e-3, 10e-9)
+    with pytest.raises(FigureError, match="fewer than 3 points between"):
+        of.decay_ns(time[::200], deviation[::200], 10e-9)
+
+
 # Step: overshoot and phase margin
 
 def second_order(time, start, before, size, zeta, natural_hz):
@@ -699,6 +967,7 @@ def test_post_functions_name_their_files():
     assert of.ac_figures.reads == ("ac.txt", "ac_dc.txt")
     assert of.step_figures.reads == ("step.txt", "step_small.txt", "step_large.txt")
     assert of.swing_figures.reads == ("swing.txt",)
+    assert of.cm_loop_figures.reads == ("cmloop.txt", "cmloop_op.txt")
 
 
 # Real ngspice runs of behavioural decks, written by the templates' own wrdata lines
@@ -740,6 +1009,33 @@ def test_ngspice_swing_file_against_formula(tmp_path):
     header = (tmp_path / "run" / "swing.txt").read_text().splitlines()[0].split()
     assert header == ["v-sweep", "vin", "vdiff"]
     assert figures["vdiff_pp_v"] == pytest.approx(tanh_swing(1e4, 1.2), rel=2e-3)
+
+
+def test_ngspice_cmloop_bench_on_a_behavioural_ota(tmp_path):
+    env = corner_env(tmp_path, header=".param vdd=3.3\n",
+                     netlist=(CASES / "ota_cm_model.spice").read_text())
+    figures = bench.run("ota_cmloop_model", env, CASES)
+    print(f"ngspice cmloop: {figures}")
+    for state in ("phi1", "phi2"):
+        crossover, margin = exact_crossover(
+            lambda f: of.return_ratio(*cm_model_two_port(np.atleast_1d(f), state))[0])
+        print(f"  {state}: {crossover / 1e6:.3f} MHz, {margin:.3f} deg by the formula")
+        assert figures[f"cm_ugf_{state}_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+        assert figures[f"cm_pm_{state}_deg"] == pytest.approx(margin, abs=0.05)
+    # Cs in phi2 adds feedback and a pole through its switch, so phi2 is the worse state
+    assert figures["cm_pm_deg"] == figures["cm_pm_phi2_deg"] < figures["cm_pm_phi1_deg"]
+
+
+@pytest.mark.parametrize("ripple, over", [(9.9e-3, False), (10.1e-3, True)])
+def test_ngspice_cmfb_ripple_of_a_square_common_mode(tmp_path, ripple, over):
+    # The common mode steps with PHI1, which is high for 47.6 ns of the period and 0.2 ns each edge
+    env = corner_env(tmp_path, header=f".param vdd=3.3\n.param ripple={ripple}\n",
+                     netlist=(CASES / "ota_cm_square.spice").read_text())
+    figures = bench.run("ota_cmfb_square", env, CASES)
+    print(f"ngspice cmfb, {ripple * 1e3:g} mV steps: {figures}")
+    assert figures["cm_pp_mv"] == pytest.approx(ripple * 1e3, rel=1e-4)
+    assert figures["cm_err_mv"] == pytest.approx(ripple * 1e3 * 47.8 / 100, rel=1e-3)
+    assert (figures["cm_pp_mv"] > 10) == over
 
 
 # Settling time

@@ -624,3 +624,50 @@ def slew_from_tail_v_per_us(tail: float, load: float) -> float:
     Each PMOS load keeps its half of the tail current while the pair is fully steered, so each
     output slews at half the tail current over its own load."""
     return tail / (2 * load) / 1e6
+
+
+def loop_decay_ns(ugf_mhz: float, pm_deg: float) -> float:
+    """Time constant of the slower closed-loop pole of T(s) = K / (s (1 + s / p2)), in ns.
+
+    The two-pole loop that crosses 0 dB at ugf_mhz with margin pm_deg has p2 = wc tan(PM) and
+    K = wc sqrt(1 + (wc / p2)^2). Its closed loop s^2 + p2 s + K p2 = 0 decays at
+    (p2 - sqrt(p2^2 - 4 K p2)) / 2 where the root is real, and at p2 / 2 where it rings."""
+    if not (ugf_mhz > 0 and 0 < pm_deg < 90):
+        raise FigureError(f"a two-pole loop needs a crossover above 0 and a margin of 0 to 90 deg, "
+                          f"not {ugf_mhz:.4g} MHz and {pm_deg:.4g} deg")
+    crossover = 2 * math.pi * ugf_mhz * 1e6
+    pole = crossover * math.tan(math.radians(pm_deg))
+    gain = crossover * math.sqrt(1 + (crossover / pole) ** 2)
+    discriminant = pole ** 2 - 4 * gain * pole
+    rate = (pole - math.sqrt(discriminant)) / 2 if discriminant >= 0 else pole / 2
+    return 1e9 / rate
+
+
+def decay_ns(time: np.ndarray, deviation: np.ndarray, start: float) -> float:
+    """Time constant of a deviation's decay after its peak past start, in ns.
+
+    It is the least-squares slope of ln(deviation) while the deviation falls from a half to a
+    twentieth of its peak, where a kick's own edge and the solver's noise floor are left out.
+    The deviation must keep the peak's sign there."""
+    time = np.asarray(time, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    if time.shape != deviation.shape or len(time) < 3:
+        raise FigureError(f"decay: {len(time)} times and {len(deviation)} values")
+    after = np.nonzero(time >= start)[0]
+    if len(after) < 3:
+        raise FigureError(f"decay: fewer than 3 points after {start:.6g} s")
+    peak = after[int(np.argmax(np.abs(deviation[after])))]
+    if deviation[peak] == 0:
+        raise FigureError("decay: the deviation stays at zero")
+    shape = deviation[peak:] / deviation[peak]
+    below = np.nonzero(shape < 0.05)[0]
+    if len(below) == 0:
+        raise FigureError("decay: the deviation never falls under a twentieth of its peak")
+    window = np.nonzero((shape[:below[0]] <= 0.5))[0]
+    if len(window) < 3:
+        raise FigureError("decay: fewer than 3 points between a half and a twentieth of the peak")
+    slope = np.polyfit(time[peak:][window], np.log(shape[window]), 1)[0]
+    if slope >= 0:
+        raise FigureError("decay: the deviation does not fall")
+    return float(-1e9 / slope)
+
