@@ -10,7 +10,8 @@ import pytest
 
 from conftest import BENCH_CASES as CASES, MODELS, corners, crossings, kit_env, schematics
 from withhold import bench
-from withhold.ota_figures import settling_ns, slew_from_tail_v_per_us, small_step, ugf_from_gm_mhz
+from withhold.ota_figures import (decay_ns, loop_decay_ns, settling_ns, slew_from_tail_v_per_us,
+                                  small_step, ugf_from_gm_mhz)
 from withhold.primitives.cap_array import unit_capacitance
 from withhold.wrdata import read
 
@@ -151,3 +152,53 @@ def test_boosters_at_every_corner(tmp_path, corner):
     print(" ".join(f"{name} {value:.1f}" for name, value in figures.items()))
     assert figures["gain_n_db"] > 40 and figures["gain_p_db"] > 40
     assert 20 < figures["ugf_n_mhz"] < 1000 and 20 < figures["ugf_p_mhz"] < 1000
+
+
+# Common-mode loop
+
+@pytest.fixture(scope="module")
+def cm_loop_tt(tmp_path_factory):
+    return run("ota_cm_leak", ota_env(tmp_path_factory.mktemp("cmloop")))
+
+
+def kick(tmp_path: Path, corner: str, **params: str) -> tuple[dict[str, float], Path]:
+    env = ota_env(tmp_path, corner)
+    env.update({f"SIGNOFF_{name.upper()}": value for name, value in params.items()})
+    return run("ota_cm_kick", env), Path(env["SIGNOFF_DIR"])
+
+
+def test_cm_loop_margin_against_a_kick(tmp_path, cm_loop_tt):
+    """The kick's decay against the slower pole of the two-pole loop with the bench's crossover
+    and margin, in the cmloop bench's own setting: inputs at VOCM, the switches held in phi2."""
+    figures, folder = kick(tmp_path, "tt", inputs="vocm", state="2")
+    record = read(folder / "kick.txt", ("vcm",), "time")
+    before = np.interp(160e-9, record["time"], record["vcm"])
+    measured = decay_ns(record["time"], record["vcm"] - before, 160e-9)
+    ugf, pm = cm_loop_tt["cm_ugf_phi2_mhz"], cm_loop_tt["cm_pm_phi2_deg"]
+    expected = loop_decay_ns(ugf, pm)
+    print(f"kick decays in {measured:.3f} ns; {ugf:.1f} MHz and {pm:.1f} deg give {expected:.3f} ns, "
+          f"a single pole at the crossover {loop_decay_ns(ugf, 89.99):.3f} ns")
+    assert abs(measured - expected) / expected < 0.20
+
+
+@pytest.mark.parametrize("corner, reltol, step_ps", [("tt", "1e-3", "20"), ("ss_hot", "1e-3", "20"),
+                                                     ("ss_hot", "1e-6", "5")])
+def test_common_mode_rests_on_its_capacitors(tmp_path, corner, reltol, step_ps):
+    """CMFB_TP on its capacitors alone, the OTA a unity-gain buffer as in the step bench: quiet
+    for 150 ns, and 20 ns after a 10 fC kick into each output within 1 % of the kick."""
+    figures, _ = kick(tmp_path, corner, reltol=reltol, step_ps=step_ps)
+    print(" ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+    assert figures["quiet_pp_mv"] < 0.01
+    assert 3 < figures["kick_peak_mv"] < 10
+    assert figures["kick_left_mv"] < 0.01 * figures["kick_peak_mv"]
+
+
+def test_cmfb_tp_leakage_at_85c(tmp_path):
+    """The DC current into CMFB_TP, which its capacitors alone would have to supply."""
+    figures = run("ota_cm_leak", ota_env(tmp_path, "ss_hot"))
+    for state, feedback in (("phi1", 2 * CC), ("phi2", 2 * (CC + CS))):
+        leak = figures[f"leak_{state}_pa"] * 1e-12
+        drift = abs(leak) * 150e-9 / (feedback * 1e-15)
+        print(f"{state}: {leak * 1e12:+.3f} pA, {drift * 1e6:.3f} uV of common mode in 150 ns")
+        assert drift < 10e-6
+
