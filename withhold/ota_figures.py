@@ -173,9 +173,7 @@ def ac_response(frequency: np.ndarray, h: np.ndarray, gain_dc: float) -> dict[st
     pm_deg = 180 + the phase at the UGF, taken against the phase at DC (0 deg, or 180 deg for an
     inverted output, by the sign of gain_dc). The first point must lie within 0.1 deg of the DC
     phase and 1 dB of the DC gain, or the sweep starts too close to the dominant pole. The phase
-    is unwrapped point to point from there, so a phase of -190 deg reads -190, not +170. A step
-    of more than 90 deg between neighbouring points up to the UGF fails rather than guessing its
-    sign (a pole moves it about 3.3 deg at 20 points a decade)."""
+    is unwrapped from there as crossover() describes."""
     frequency = np.asarray(frequency, dtype=float)
     h = np.asarray(h, dtype=complex)
     if frequency.shape != h.shape or frequency.ndim != 1 or len(frequency) < 3:
