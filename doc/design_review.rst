@@ -8,7 +8,8 @@ simulation", 15-17 from "The S/Hs simulated from the plan's words" and 18-21 fro
 section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the table gives each
 fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-15 were
 found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model and
-cases 10-15 with the OTA's schematic.
+cases 10-15 with the OTA's schematic. Case 16 is the study of finding 14 on the OTA's
+schematic.
 
 No S/H circuit and no OTA layout exist yet, so the numbers in the failing cases of findings
 1-11 and 18-21 are the reviews' hand estimates, and those of findings 12-17 come from the
@@ -222,9 +223,10 @@ putting a row at risk.
      - Own rows: the common-mode loop's phase margin in each switch state (at least 45 deg) and
        the peak-to-peak common mode over the cmfb bench's last period (at most 10 mV), at every
        corner.
-     - None yet. The rows come with the OTA layout's sign-off (step 5), open as
-       plan/ota:cm_loop_pm and plan/ota:cm_ripple until the cause (circuit or simulator) is
-       known.
+     - The ``cmloop`` bench and the ``cmfb`` bench's cm_pp_mv, at every corner: on the
+       schematic the margin is 77.8 deg at worst and the ripple 6.61 mV (``docs/ota-design.md``).
+       The cause is in case 16. Open on the layout as ota:spec:cm_loop_pm and
+       ota:spec:cm_ripple (step 5).
    * - 15. Q's hold connection was ambiguous
      - Read as Ch+ from INN to OUTQN, the hold is positive feedback. At tt the stage latches at
        +3.19 V differential, the wrong sign, an error of 2.69 V.
@@ -414,6 +416,23 @@ putting a row at risk.
        the buffer, and the swing sweep allows 200 iterations a point.
      - ``test_op_that_every_stepping_missed_fails`` in ``tests/test_bench.py``; every OTA
        bench at every corner, 30 samples of step at tt and the crossings ran without it.
+   * - Case 16. The common-mode wander of finding 14 is not in the circuit
+     - The plan's review saw the output common mode wander by 61 mV in 150 ns at ss_hot with
+       CMFB_TP on its capacitors, and swing by +-40 mV after a 10 fC kick. Rebuilt as in the
+       step bench (a buffer, the switches in phi2, CMFB_TP on 1 GH), the common mode moves by
+       14 nV in 150 ns at ss_hot, and a 10 fC kick into each output peaks at 6.46 mV, decays
+       with a time constant of 1.3 ns and leaves 0.35 uV after 20 ns. It is the same at tt and
+       at reltol 1e-6 with a 5 ps step. CMFB_TP draws 1.46 pA at 85 C, which moves the common
+       mode by 0.36 uV in 150 ns. The loop's margin is at least 77.8 deg in either switch state
+       at every corner. The review's deck was not kept, so what in it made the wander is not
+       known.
+     - low
+     - None in the circuit. The own rows of finding 14 stay, so that a weak loop or a wander on
+       the extracted netlist fails them. The ``cmloop`` bench measures the loop through the
+       ports that it crosses, because no cut inside the OTA survives extraction.
+     - ``test_common_mode_rests_on_its_capacitors``, ``test_cmfb_tp_leakage_at_85c`` and
+       ``test_cm_loop_margin_against_a_kick`` in ``tests/test_ota.py``; ota:spec:cm_loop_pm and
+       ota:spec:cm_ripple (step 5).
 
 What the second review rests on
 -------------------------------

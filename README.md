@@ -208,6 +208,7 @@ and `docs/ota-figures.md` gives their file formats and formulas.
 | `withhold.ota_figures.ac_figures` | `ac.txt` (frequency, then hre and him of each CMFB switch state), `ac_dc.txt` (v-sweep, then vdiff and vcm of each state) | `gain_db`, `ugf_mhz`, `pm_deg`, `vocm_err_mv`, and `ugf_STATE_mhz`, `pm_STATE_deg` |
 | `withhold.ota_figures.step_figures` | `step.txt`, `step_small.txt` (time, vdiff), `step_large.txt` (time, voutp, voutn) | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
 | `withhold.ota_figures.swing_figures` | `swing.txt` (sweep, vin, vdiff) | `vdiff_pp_v` |
+| `withhold.ota_figures.cm_loop_figures` | `cmloop.txt` (frequency, then Y11, Y12, Y21 and Y22 of each CMFB switch state, real and imaginary), `cmloop_op.txt` (DC currents of the driven ports) | `cm_pm_deg`, `cm_ugf_mhz`, `cm_gain_db`, and `cm_pm_STATE_deg`, `cm_ugf_STATE_mhz` |
 
 While designing, `signoff sim signoff/primitives.toml dp --schematic` prints what a bench
 prints at every corner.
@@ -227,16 +228,20 @@ start-up node voltages from `benches/ota.j2`.
 | `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg |
 | `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
 | `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
-| `cmfb` | a 60-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv |
+| `cmfb` | a 60-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv, cm_pp_mv |
+| `cmloop` | the common-mode loop through the SC CMFB's capacitors, from the OTA's two-port at CMFB_TP and the outputs, with the switches held in phi1 and in phi2; the worse state gives the row | cm_pm_deg, cm_ugf_mhz, cm_gain_db, cm_pm_phi1_deg, cm_pm_phi2_deg, cm_ugf_phi1_mhz, cm_ugf_phi2_mhz |
 
 The ac bench takes the phase margin as 180 deg plus the phase at the unity-gain frequency, with
 the phase taken against its value at DC. Its sweep starts at 0.01 Hz, far under the dominant pole
 of a few hundred hertz, and a run fails when the first point lies more than 0.1 deg from the DC
 phase that a short DC sweep gives. The step bench takes `reltol` and `step_ps` as parameters
-(`--at reltol=1e-5`), for the tolerance study in `docs/ota-design.md`.
+(`--at reltol=1e-5`), for the tolerance study in `docs/ota-design.md`, and so does the cmfb
+bench. The cmloop bench cannot cut the loop inside the OTA, so it measures the OTA as a
+two-port at the ports that the loop crosses, and `docs/ota-figures.md` gives the return ratio
+that it takes from the two-port.
 
 `signoff/ota.toml` holds the specification's rows and the project's own (slew, vocm_err,
-gain_cm_offset, cmfb_cm, cmfb_tp, and the stretch row offset). While the layout is not drawn,
+gain_cm_offset, cmfb_cm, cmfb_tp, cm_ripple, cm_loop_pm, and the stretch row offset). While the layout is not drawn,
 signoff holds the schematic to each row and lists the rows as open. `signoff/ota_crossings.toml`
 adds eight crossings that the corner table leaves out, for runs by hand.
 

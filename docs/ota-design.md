@@ -137,6 +137,8 @@ The other rows, at the worst corner and at tt (runs step, swing and cmfb):
 | swing (stretch) | >= 1.46 V | >= 1.46 V | 2.285 V (ff_cold) | 2.549 V |
 | cmfb_cm (own) | +-5 mV | | 1.075 mV (ff_cold) | 0.108 mV |
 | cmfb_tp (own) | +-5 mV | | -0.011 mV (ff_cold) | -0.001 mV |
+| cm_ripple (own) | <= 10 mV | | 6.61 mV (ff_cold) | 3.39 mV |
+| cm_loop_pm (own) | >= 45 deg | | 77.80 deg (ss_hot, CMFB in phi2) | 78.93 deg |
 | offset (stretch, sigma of 30) | <= 3.0 mV | | 3.25 mV, missed | |
 
 The design aimed at 80 dB of gain, 130 MHz and 62 deg, against the limits of 70 dB, 100 MHz and
@@ -145,7 +147,9 @@ The design aimed at 80 dB of gain, 130 MHz and 62 deg, against the limits of 70 
 The step bench's small step overshoots by 0.001 to 0.17 % (run step), which a two-pole loop
 would read as 73.4 to 75.4 deg of margin. The `cmfb` transient starts from the ac bench's
 operating point, holds CMFB_TP at 0.72 V from 1 to 20 ns and then lets the SC CMFB alone settle
-the common mode over 60 periods. Its figures are the means over the last period.
+the common mode over 60 periods. cmfb_cm and cmfb_tp are means over the last period, and
+cm_ripple is the peak-to-peak output common mode over the same period. The common-mode loop has
+its own section below.
 
 The step bench's slew rate does not depend on the simulator's tolerances. At ss_hot it reads
 54.336 to 54.338 V/us from reltol 1e-3 to 1e-5 (vntol and abstol scaled with it), at time steps
@@ -262,17 +266,105 @@ is not met, and the item stays open in `signoff/pending` as plan/ota:booster_ugf
 would take about three times booster_n's current, over the current budget of `ota_core`, or
 smaller NMOS cascodes, which would take headroom from the output swing.
 
+## Common-mode loop
+
+The common mode is held by a loop inside `ota_core`. CMFB_TP drives the tail, the tail current
+sets the output common mode, and the output common mode returns to CMFB_TP through Cc (and in
+phi2 also through Cs and its two switches). While the switches stand still, nothing else holds
+CMFB_TP, so in the ac, step and swing benches only the ideal replica's 1 GH inductor sets its DC
+value, and at every frequency of interest the loop runs on the capacitors alone. The clocked SC
+CMFB only moves charge onto CMFB_TP once a period.
+
+The `cmloop` bench measures this loop with the CMFB's switches held in phi1 and in phi2, inputs
+at VOCM and 1 pF a side. It can't cut the loop, because every element of it is inside the OTA and
+an extracted netlist renames them. It therefore uses only the ports that the loop crosses:
+CMFB_TP and the two outputs, taken together as one common-mode port. Two copies of `ota` in each
+state sit at the operating point of a third, which the ac bench's replica holds. In one copy an
+ac source drives CMFB_TP, in the other it drives both outputs, and the sources' currents give
+the two-port's admittances Y11, Y12, Y21 and Y22. The capacitors between the ports are the
+reverse transadmittance -Y12, and the rest is taken as an amplifier of transadmittance
+Y21 - Y12, the tail. Breaking the loop at that amplifier's input, the tail's gate, gives the
+return ratio
+
+  T = (Y21 - Y12) (-Y12) / (Y11 Y22 - Y12^2),
+
+for which 1 + T = det(Y) / (Y11 Y22 - Y12^2), so that the zeros of 1 + T are the closed loop's
+poles. `docs/ota-figures.md` gives the files and the formulas. Because the capacitors give the
+loop no DC path, |T| falls towards DC (at ss_hot below about 1 Hz, where the leakage at
+CMFB_TP takes over from the capacitors), so the phase is taken where |T| is largest. There it
+lies within 0.3 deg of 0 at every corner. The margin is 180 deg plus the phase of T where |T|
+falls through 0 dB.
+
+Both rows are met at every corner (runs cmloop and cmfb). Phi2 gives the lower margin and the
+higher crossover at every corner, because Cs adds to the feedback and its switches add a pole:
+
+| corner | margin phi1 (deg) | margin phi2 (deg) | crossover phi1 (MHz) | crossover phi2 (MHz) | largest loop gain (dB) | ripple (mV) |
+|---|---|---|---|---|---|---|
+| tt | 83.96 | 78.93 | 76.80 | 90.37 | 129.25 | 3.391 |
+| ss_hot | 83.59 | **77.80** | 70.09 | 79.43 | 123.41 | 1.382 |
+| ss_cold | 83.58 | 78.00 | 87.98 | 100.83 | 130.07 | 1.413 |
+| ff_cold | 84.35 | 80.28 | 83.84 | 101.45 | 133.05 | **6.609** |
+| sf | 83.94 | 78.88 | 76.49 | 89.87 | 129.25 | 2.597 |
+| fs | 83.98 | 79.00 | 77.11 | 90.88 | 129.21 | 4.230 |
+
+The ripple is a step between the two phases, not noise or ringing. When phi2 opens, the charge
+of the switches on the CMFB_TP side lands on CMFB_TP, which falls by about 2.6 mV at ff_cold,
+and the loop moves the output common mode until the tail current is back. During phi1 the common
+mode sits about 6 mV above its phi2 level, and it returns within about 5 ns of phi2's start.
+With reltol 1e-5 and a 50 ps step the ripple at ff_cold reads 6.20 mV against 6.61 mV at the
+bench's own tolerances, and cmfb_cm 0.74 mV against 1.07 mV (run cmfb tolerance), so the bench's
+figures lie on the safe side.
+
+The margin was cross-checked against a transient at tt (run tests,
+`test_cm_loop_margin_against_a_kick`). With the inputs at VOCM, the switches in phi2 and
+CMFB_TP on its capacitors, 10 fC into each output decays with a time constant of 1.288 ns. A
+two-pole loop with the bench's 90.37 MHz and 78.93 deg has its slower closed-loop pole at
+1.253 ns, 2.7 % away. A single pole at the crossover would give 1.761 ns, and a margin of half
+as much (39 deg) would ring with an envelope of 4.278 ns. The test fails past 20 %.
+
+The bench was also run on a behavioural OTA whose two-port is known in closed form
+(`tests/cases/bench/ota_cm_model.spice`). There it reads the margins and crossovers of both
+states within 0.02 deg and 0.02 % of the formula.
+
+### The wander of the plan's review
+
+The plan's review (finding 14) saw the output common mode wander by up to 61 mV in 150 ns at
+ss_hot with CMFB_TP resting on its capacitors and no stimulus, and swing by +-40 mV after a
+10 fC kick. That deck was not kept. The project's own deck (`ota_cm_kick` of
+`tests/cases/bench/`) rebuilds the setting of the step bench: a unity-gain buffer, the switches
+in phi2, and CMFB_TP on the replica's 1 GH, whose current moves by under 1e-15 A over the
+record. It is quiet for 150 ns and then kicks each output with 10 fC in 1 ns (run tests,
+`test_common_mode_rests_on_its_capacitors`):
+
+| corner | tolerances | common mode p-p, 150 ns quiet (nV) | kick peak (mV) | left 20 ns after the kick (uV) |
+|---|---|---|---|---|
+| tt | reltol 1e-3, 20 ps step | 0.01 | 6.259 | 0.17 |
+| ss_hot | reltol 1e-3, 20 ps step | 14.1 | 6.457 | 0.35 |
+| ss_hot | reltol 1e-6, 5 ps step | 0 | 6.461 | 0.26 |
+
+Neither the wander nor the swing appears, at either corner or tolerance. The loop itself is
+not weak: its margin is at least 77.8 deg and its gain at least 123 dB. Leakage does not move
+it either. The DC current into CMFB_TP at ss_hot is -0.49 pA in phi1 and -1.46 pA in phi2,
+which moves the common mode by 0.18 and 0.36 uV in 150 ns (run tests,
+`test_cmfb_tp_leakage_at_85c`). The review's numbers therefore do not come from this circuit,
+which was not changed. The two own rows stay, so that a weak loop or a wander on the extracted
+netlist would fail them.
+
 ## Runs
 
-Each run was made from the project's root on commit 0e0aac9 (the benches and schematics are
-unchanged since). The run tolerance is kept for you to repeat the study.
+Each run was made from the project's root on commit 0e0aac9, except the runs that name commit
+2bc9c30. The schematics are unchanged since 0e0aac9. By 2bc9c30 the cmfb bench had gained
+cm_pp_mv and the reltol and step_ps parameters, and its other figures read the same there. The
+runs tolerance and cmfb tolerance are kept for you to repeat the studies.
 
 | run | command |
 |---|---|
 | ac | `signoff sim signoff/ota.toml ac --schematic` (six corners, and the input common mode at VOCM +- 0.1 V) |
 | step | `signoff sim signoff/ota.toml step --schematic` (six corners, 30 samples at tt) |
 | swing | `signoff sim signoff/ota.toml swing --schematic` |
-| cmfb | `signoff sim signoff/ota.toml cmfb --schematic` |
+| cmfb | `signoff sim signoff/ota.toml cmfb --schematic` (cm_ripple on commit 2bc9c30) |
+| cmfb tolerance | `signoff sim signoff/ota.toml cmfb --schematic --corner ff_cold --samples 0 --at reltol=1e-3,1e-5 --at step_ps=200,50` (on commit 2bc9c30) |
+| cmloop | `signoff sim signoff/ota.toml cmloop --schematic` (on commit 2bc9c30) |
 | tolerance | `signoff sim signoff/ota.toml step --schematic --corner ss_hot --samples 0 --at reltol=1e-3,1e-4,1e-5 --at step_ps=20,5` |
 | crossings | `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each crossing |
-| tests | `python3 -m pytest -q -s tests/test_ota.py` (operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current` and `ota_booster` of tests/cases/bench/) |
+| tests | `python3 -m pytest -q -s tests/test_ota.py` (the common-mode cases on commit 2bc9c30; operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, the common-mode loop, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current`, `ota_booster`, `ota_cm_kick` and `ota_cm_leak` of tests/cases/bench/) |

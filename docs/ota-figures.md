@@ -1,6 +1,6 @@
 # OTA bench figures
 
-The OTA's `ac`, `step` and `swing` benches leave their waveforms in the run's folder, and
+The OTA's `ac`, `step`, `swing` and `cmloop` benches leave their waveforms in the run's folder, and
 `withhold/ota_figures.py` turns them into figures. A bench template asks for this with one
 line beside its figures line:
 
@@ -22,6 +22,7 @@ that a file from an earlier run is never read.
 | `ac_figures` | `ac.txt`, `ac_dc.txt` | `gain_db`, `ugf_mhz`, `pm_deg`, `vocm_err_mv`, `ugf_phi1_mhz`, `ugf_phi2_mhz`, `pm_phi1_deg`, `pm_phi2_deg` |
 | `step_figures` | `step.txt`, `step_small.txt`, `step_large.txt` | `overshoot_pct`, `pm_est_deg`, `slew_v_per_us` |
 | `swing_figures` | `swing.txt` | `vdiff_pp_v` |
+| `cm_loop_figures` | `cmloop.txt`, `cmloop_op.txt` | `cm_pm_deg`, `cm_ugf_mhz`, `cm_gain_db`, `cm_pm_phi1_deg`, `cm_pm_phi2_deg`, `cm_ugf_phi1_mhz`, `cm_ugf_phi2_mhz` |
 
 ## Files
 
@@ -40,6 +41,8 @@ the runner's `numdgt=10`.
 | `step_large.txt` | `voutp`, `voutn` | both outputs, 1 V differential step into 2.3 pF a side |
 | `swing.txt` | `vin`, `vdiff` | differential input and output of the DC sweep, common-mode loop closed |
 | `step.txt` | none | the step constants, one `KEY = VALUE` line each |
+| `cmloop.txt` | `y11re_STATE`, `y11im_STATE`, `y12re_STATE`, ... `y22im_STATE`, for phi1 then phi2 | real and imaginary parts of the common-mode two-port's admittances in each switch state, log sweep from 0.01 Hz |
+| `cmloop_op.txt` | none | the DC current into each driven port of the cmloop bench, one `KEY = VALUE` line each |
 
 `step.txt` holds exactly these six lines, in any order. Times and sizes are plain numbers (no
 SPICE suffix such as `10n`), and an edge is `rise` or `fall`. A rising edge takes the
@@ -119,6 +122,56 @@ Unwrapping assumes that the phase moves less than 90 deg between neighbouring po
 larger step fails. One pole moves the phase at most about 3.3 deg between points at 20 points
 a decade.
 
+## Common-mode loop (`cmloop`)
+
+Port 1 is CMFB_TP and port 2 the two outputs driven together, and each port's current is the
+current into the OTA and its 1 pF loads. With port 1 driven and port 2 held, Y11 and Y21 are
+the currents into port 1 and port 2; with port 2 driven and port 1 held, Y12 and Y22. The return
+ratio of the loop, broken at the tail's gate, is
+
+  T = (Y21 - Y12) (-Y12) / (Y11 Y22 - Y12^2),
+
+which takes -Y12 as the feedback network (Cc, and Cs through its switches) and the rest as a
+unilateral amplifier of transadmittance Y21 - Y12. 1 + T = det(Y) / (Y11 Y22 - Y12^2) for any
+two-port, so that T and the closed loop share their poles.
+
+The capacitors give the loop no DC path, so |T| falls towards DC, and the phase cannot be taken
+against DC as in the ac bench. It is taken at the point where |T| is largest instead. There the
+phase must lie within 90 deg of 0, which is negative feedback, or the run fails. The phase is
+unwrapped from that point up to the one 0 dB crossing, as in the ac bench, and
+
+  cm_pm_deg = 180 + (phase of T where |T| falls through 0 dB).
+
+No crossing, a second crossing anywhere in the sweep, a largest |T| at or under 0 dB, or a step
+of more than 90 deg between neighbouring points fails. `cm_pm_deg` is the worse state's margin
+and `cm_ugf_mhz` the crossover of that same state, and `cm_gain_db` is the lower of the two
+states' largest |T| in dB.
+
+Each copy in the bench takes its operating point from a reference OTA through its sources, which
+carry no current only while the copy sits where the reference does. `cmloop_op.txt` holds these
+twelve currents, `tp_t_STATE`, `tp_p_STATE` and `tp_n_STATE` of the copy with CMFB_TP driven
+and `out_t_STATE`, `out_p_STATE` and `out_n_STATE` of the copy with the outputs driven (t is
+CMFB_TP, p and n the outputs). A current beyond 1 nA fails the run, as does a missing, repeated
+or unknown key. `tp_t_STATE` is the leakage that CMFB_TP draws, about a picoampere at ss_hot.
+With mismatch the copies differ from the reference, so the bench runs at the corners only.
+
+```
+* cmloop, after op: one line for each of the twelve sources
+let i_tpt_phi1 = -i(vtpt1)
+echo "tp_t_phi1 = $&i_tpt_phi1" > cmloop_op.txt
+let i_tpp_phi1 = -i(vtpp1)
+echo "tp_p_phi1 = $&i_tpp_phi1" >> cmloop_op.txt
+
+* cmloop, after ac: each state's four admittances as real vectors
+let y11_phi1 = -i(vtpt1)
+let y21_phi1 = -(i(vtpp1) + i(vtpn1))
+let y12_phi1 = -i(voutt1)
+let y22_phi1 = -(i(voutp1) + i(voutn1))
+let y11re_phi1 = real(y11_phi1)
+let y11im_phi1 = imag(y11_phi1)
+wrdata cmloop.txt y11re_phi1 y11im_phi1 y12re_phi1 y12im_phi1 ... y22im_phi2
+```
+
 ## Step response (`step`)
 
 Each record must start before its step, and over the last fifth of the record after the step
@@ -162,21 +215,28 @@ Sweep vin upward.
 
 ## Cross-checks at tt
 
-`ota_figures` gives three hand values, each compared within 20 % by the OTA's tests.
+`ota_figures` gives four hand values, each compared within 20 % by the OTA's tests.
 
 | function | formula | compared with |
 |---|---|---|
 | `ugf_from_gm_mhz(gm1, C)` | gm1 / (2 pi C), C the load of one output | `ac.ugf_phi2_mhz` |
 | `pm_from_overshoot(OS)` | the two formulas above | `ac.pm_phi2_deg`, the state that the step bench holds |
 | `slew_from_tail_v_per_us(I_tail, C)` | I_tail / (2 C), C the load of one output | `step.slew_v_per_us` |
+| `loop_decay_ns(f_c, PM)` | the slower closed-loop pole of the two-pole loop with this crossover and margin, below | the decay of a common-mode kick, `decay_ns` |
 
 Each PMOS load keeps its half of the tail current while the input pair is fully steered, so a
 tail of 0.23 mA gives 50 V/us a side into 2.3 pF.
 
+The two-pole loop T(s) = K / (s (1 + s / p2)) that crosses 0 dB at w_c with margin PM has
+p2 = w_c tan(PM) and K = w_c sqrt(1 + (w_c / p2)^2). Its closed loop s^2 + p2 s + K p2 = 0
+decays at (p2 - sqrt(p2^2 - 4 K p2)) / 2 while both poles are real, and at p2 / 2 once it
+rings. `decay_ns` takes a kick's time constant from the least-squares slope of the log of its
+deviation while it falls from a half to a twentieth of its peak.
+
 ## Tests
 
 `tests/test_ota_figures.py` checks every figure against the formulas on synthetic responses
-and records, and every failure named above. It also runs three behavioural decks in ngspice
+and records, and every failure named above. It also runs five behavioural decks in ngspice
 through `withhold.bench`, with the control lines given here, from
 `tests/cases/bench/ota_*.sp.j2`. The figures below are from the run
 `python3 -m pytest -q -s tests/test_ota_figures.py -k ngspice` with ngspice 45 on this
@@ -187,3 +247,5 @@ machine.
 | `ota_ac_twopole`, 80 dB, poles at 10 kHz and 250 MHz in one state and 200 MHz in the other, either state slower, either output sign | gain_db 80.00, ugf_mhz 91.00, pm_deg 65.53; the faster state 93.62 MHz, 69.45 deg | 80.00 dB, 91.02 MHz, 65.54 deg; 93.65 MHz, 69.47 deg |
 | `ota_step_model`, zeta 0.6 at 100 MHz, outputs limited to 115 and 100 uA into 2.3 pF | overshoot_pct 9.479, pm_est_deg 59.19, slew_v_per_us 43.48 | 9.478 %, 59.19 deg, 43.48 V/us |
 | `ota_swing_tanh`, 1.2 tanh(10^4 vin / 1.2) | vdiff_pp_v 1.9846 | 1.9846 V |
+| `ota_cmloop_model`, the cmloop bench on `ota_cm_model.spice` (tail of 2.5 mS with a pole at 300 MHz, Cc, Cs behind a 2 kOhm switch in phi2) | cm_pm_phi1_deg 77.988, cm_ugf_phi1_mhz 63.798; cm_pm_phi2_deg 74.781, cm_ugf_phi2_mhz 76.990 | 77.994 deg, 63.801 MHz; 74.796 deg, 77.001 MHz |
+| `ota_cmfb_square`, the cmfb bench on `ota_cm_square.spice`, the common mode stepping up by 9.9 and 10.1 mV in phi1 | cm_pp_mv 9.9 and 10.1, cm_err_mv 4.734 and 4.830 | 9.9 and 10.1 mV, 47.8 % of each |
