@@ -176,8 +176,8 @@ def test_cm_loop_margin_against_a_kick(tmp_path, cm_loop_tt):
     measured = decay_ns(record["time"], record["vcm"] - before, 160e-9)
     ugf, pm = cm_loop_tt["cm_ugf_phi2_mhz"], cm_loop_tt["cm_pm_phi2_deg"]
     expected = loop_decay_ns(ugf, pm)
-    print(f"kick decays in {measured:.3f} ns; {ugf:.1f} MHz and {pm:.1f} deg give {expected:.3f} ns, "
-          f"a single pole at the crossover {loop_decay_ns(ugf, 89.99):.3f} ns")
+    print(f"kick decays in {measured:.3f} ns; {ugf:.1f} MHz and {pm:.1f} deg give "
+          f"{expected:.3f} ns, a single pole at the crossover {loop_decay_ns(ugf, 89.99):.3f} ns")
     assert abs(measured - expected) / expected < 0.20
 
 

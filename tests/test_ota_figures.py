@@ -497,6 +497,10 @@ def test_cm_loop_without_a_single_crossing_fails():
     bumped[-1] = 2.0
     with pytest.raises(FigureError, match="crosses 0 dB 2 times"):
         of.loop_response(SWEEP, bumped)
+    # A gain that rises through 0 dB and stays up has its one crossing under its peak
+    rising = 10 * (1j * SWEEP / 1e3) / (1 + 1j * SWEEP / 1e3)
+    with pytest.raises(FigureError, match="rises through 0 dB near 100 Hz, under the point at 1e"):
+        of.loop_response(SWEEP, rising)
     # Steps of 103 deg from 100 Hz on, one point a decade
     turn = np.exp(-1.8j * np.clip(np.arange(13) - 2, 0, None))
     with pytest.raises(FigureError, match="too far to unwrap"):
@@ -545,7 +549,8 @@ def test_cm_loop_takes_the_worse_state(tmp_path, worse):
     figures = of.cm_loop_figures(tmp_path)
     expected = {state: of.loop_response(SWEEP, of.return_ratio(*designed_loop(*shape)))
                 for state, shape in shapes.items()}
-    print(f"cmloop: worse in {worse}: {figures['cm_pm_deg']:.3f} deg at {figures['cm_ugf_mhz']:.2f} MHz")
+    print(f"cmloop: worse in {worse}: {figures['cm_pm_deg']:.3f} deg at "
+          f"{figures['cm_ugf_mhz']:.2f} MHz")
     assert expected[worse]["pm_deg"] < expected[other]["pm_deg"] - 10
     assert expected[worse]["ugf_mhz"] > expected[other]["ugf_mhz"] * 1.5
     assert figures["cm_pm_deg"] == pytest.approx(expected[worse]["pm_deg"], abs=1e-6)
