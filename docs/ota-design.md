@@ -352,8 +352,8 @@ netlist would fail them.
 
 ## Runs
 
-Each run was made from the project's root on commit 0e0aac9, except the runs that name commit
-2bc9c30. The schematics are unchanged since 0e0aac9. By 2bc9c30 the cmfb bench had gained
+Each run was made from the project's root on commit 0e0aac9, except the runs that name a later
+commit. The schematics are unchanged since 0e0aac9. By 2bc9c30 the cmfb bench had gained
 cm_pp_mv and the reltol and step_ps parameters, and its other figures read the same there. The
 runs tolerance and cmfb tolerance are kept for you to repeat the studies.
 
@@ -364,7 +364,7 @@ runs tolerance and cmfb tolerance are kept for you to repeat the studies.
 | swing | `signoff sim signoff/ota.toml swing --schematic` |
 | cmfb | `signoff sim signoff/ota.toml cmfb --schematic` (cm_ripple on commit 2bc9c30) |
 | cmfb tolerance | `signoff sim signoff/ota.toml cmfb --schematic --corner ff_cold --samples 0 --at reltol=1e-3,1e-5 --at step_ps=200,50` (on commit 2bc9c30) |
-| cmloop | `signoff sim signoff/ota.toml cmloop --schematic` (on commit 2bc9c30) |
+| cmloop | `signoff sim signoff/ota.toml cmloop --schematic` (on commit f4d702e) |
 | tolerance | `signoff sim signoff/ota.toml step --schematic --corner ss_hot --samples 0 --at reltol=1e-3,1e-4,1e-5 --at step_ps=20,5` |
 | crossings | `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each crossing |
-| tests | `python3 -m pytest -q -s tests/test_ota.py` (the common-mode cases on commit 2bc9c30; operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, the common-mode loop, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current`, `ota_booster`, `ota_cm_kick` and `ota_cm_leak` of tests/cases/bench/) |
+| tests | `python3 -m pytest -q -s tests/test_ota.py` (the common-mode cases on commit f4d702e; operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, the common-mode loop, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current`, `ota_booster`, `ota_cm_kick` and `ota_cm_leak` of tests/cases/bench/) |
