@@ -421,7 +421,7 @@ putting a row at risk.
        CMFB_TP on its capacitors, and swing by +-40 mV after a 10 fC kick. Rebuilt as in the
        step bench (a buffer, the switches in phi2, CMFB_TP on 1 GH), the common mode moves by
        14 nV in 150 ns at ss_hot, and a 10 fC kick into each output peaks at 6.46 mV, decays
-       with a time constant of 1.3 ns and leaves 0.35 uV after 20 ns. It is the same at tt and
+       with a time constant of 1.38 ns and leaves 0.35 uV after 20 ns. It is the same at tt and
        at reltol 1e-6 with a 5 ps step. CMFB_TP draws 1.46 pA at 85 C, which moves the common
        mode by 0.36 uV in 150 ns. The loop's margin is at least 77.8 deg in either switch state
        at every corner. The review's deck was not kept, so what in it made the wander is not

@@ -186,8 +186,12 @@ def test_cm_loop_margin_against_a_kick(tmp_path, cm_loop_tt):
 def test_common_mode_rests_on_its_capacitors(tmp_path, corner, reltol, step_ps):
     """CMFB_TP on its capacitors alone, the OTA a unity-gain buffer as in the step bench: quiet
     for 150 ns, and 20 ns after a 10 fC kick into each output within 1 % of the kick."""
-    figures, _ = kick(tmp_path, corner, reltol=reltol, step_ps=step_ps)
-    print(" ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+    figures, folder = kick(tmp_path, corner, reltol=reltol, step_ps=step_ps)
+    record = read(folder / "kick.txt", ("vcm",), "time")
+    before = np.interp(160e-9, record["time"], record["vcm"])
+    decay = decay_ns(record["time"], record["vcm"] - before, 160e-9)
+    print(" ".join(f"{name} {value:.4g}" for name, value in figures.items()),
+          f"decay {decay:.3f} ns")
     assert figures["quiet_pp_mv"] < 0.01
     assert 3 < figures["kick_peak_mv"] < 10
     assert figures["kick_left_mv"] < 0.01 * figures["kick_peak_mv"]

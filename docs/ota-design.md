@@ -336,11 +336,11 @@ in phi2, and CMFB_TP on the replica's 1 GH, whose current moves by under 1e-15 A
 record. It is quiet for 150 ns and then kicks each output with 10 fC in 1 ns (run tests,
 `test_common_mode_rests_on_its_capacitors`):
 
-| corner | tolerances | common mode p-p, 150 ns quiet (nV) | kick peak (mV) | left 20 ns after the kick (uV) |
-|---|---|---|---|---|
-| tt | reltol 1e-3, 20 ps step | 0.01 | 6.259 | 0.17 |
-| ss_hot | reltol 1e-3, 20 ps step | 14.1 | 6.457 | 0.35 |
-| ss_hot | reltol 1e-6, 5 ps step | 0 | 6.461 | 0.26 |
+| corner | tolerances | common mode p-p, 150 ns quiet (nV) | kick peak (mV) | decay (ns) | left 20 ns after the kick (uV) |
+|---|---|---|---|---|---|
+| tt | reltol 1e-3, 20 ps step | 0.01 | 6.259 | 1.277 | 0.17 |
+| ss_hot | reltol 1e-3, 20 ps step | 14.1 | 6.457 | 1.379 | 0.35 |
+| ss_hot | reltol 1e-6, 5 ps step | 0 | 6.461 | 1.379 | 0.26 |
 
 Neither the wander nor the swing appears, at either corner or tolerance. The loop itself is
 not weak: its margin is at least 77.8 deg and its gain at least 123 dB. Leakage does not move
