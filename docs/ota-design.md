@@ -367,4 +367,4 @@ runs tolerance and cmfb tolerance are kept for you to repeat the studies.
 | cmloop | `signoff sim signoff/ota.toml cmloop --schematic` (on commit f4d702e) |
 | tolerance | `signoff sim signoff/ota.toml step --schematic --corner ss_hot --samples 0 --at reltol=1e-3,1e-4,1e-5 --at step_ps=20,5` |
 | crossings | `signoff sim signoff/ota_crossings.toml ac --schematic --corner NAME --samples 0`, for each crossing |
-| tests | `python3 -m pytest -q -s tests/test_ota.py` (the common-mode cases on commit f4d702e; operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, the common-mode loop, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current`, `ota_booster`, `ota_cm_kick` and `ota_cm_leak` of tests/cases/bench/) |
+| tests | `python3 -m pytest -q -s tests/test_ota.py` (the common-mode cases on commit 1360fbd; operating points, saturation margins at the corners and crossings, currents, boosters, cross-checks, the common-mode loop, with the cases `ota_acop`, `ota_extreme`, `ota_stepop`, `ota_current`, `ota_booster`, `ota_cm_kick` and `ota_cm_leak` of tests/cases/bench/) |
