@@ -32,3 +32,18 @@ L{{ name }} {{ cmfb }}i {{ cmfb }} 1e9
 {% for node in ("gpn", "gpp") %}v({{ core }}{{ node }})=1.6 {% endfor -%}
 v({{ core }}tail)=0.69 v({{ instance }}.vbn)=0.81 v({{ instance }}.vbp)={vdd-1.05} v({{ instance }}.vxref)=1.0
 {%- endmacro %}
+
+
+{#- The same OTA as a unity-gain buffer, each input tied to the opposite output through the input
+    common mode's shift, settles where its input balances its outputs. An extracted layout has a
+    systematic offset of microvolts, which the open-loop gain would take to the rails, so the
+    open-loop benches apply null() = v(ooutn) - v(ooutp) to their inputs. #}
+{%- macro null_buffer(dvin=0) -%}
+* Buffer that finds the input balancing the outputs
+IREF0 vdd iref0 20u
+VSHP oinp ooutn dc {{ dvin }}
+VSHN oinn ooutp dc {{ dvin }}
+XNULL oinp oinn ooutp ooutn ocmfb vocm {{ phases(2) }} iref0 vdd 0 ota
+{{ cm_loop("CM0", "ooutp", "ooutn", "ocmfb") }}
+{{ nodesets("xnull", "ooutp", "ooutn", "ocmfb") }}
+{%- endmacro %}
