@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_fingers, check_kit, check_mos
+from withhold.primitives.common import ParameterError, check_device, check_fingers, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.rules import DEVICES, KIT, rule, snap, snap_up
@@ -53,8 +53,8 @@ class DrawnRow:
     devices: list[str] = field(default_factory=list)
 
 
-def _net(name: str, value) -> str:
-    if not isinstance(value, str) or not value or not value.replace("_", "").isalnum():
+def check_net(name: str, value) -> str:
+    if not isinstance(value, str) or not value.isascii() or not value.replace("_", "").isalnum():
         raise ParameterError(f"{name}: {value!r} is not a net name")
     return value
 
@@ -64,7 +64,9 @@ def check_island(device: str, island: Island, where: str) -> None:
         raise ParameterError(f"{where}: {island!r} is not an Island")
     if not island.gates:
         raise ParameterError(f"{where}: an island needs at least one gate")
-    check_mos(device, island.w, DEVICES[device]["lmin"])
+    if not isinstance(island.strips, (tuple, list)):
+        raise ParameterError(f"{where}: strips {island.strips!r} is not a tuple of net names")
+    check_mos(device, island.w, check_device(device)["lmin"])
     least = snap(CW + 2 * rule("Cnt.c"))
     if island.w < least - 1e-9:
         raise ParameterError(f"w: {island.w} um is under one contact with its Activ enclosure ({least} um), "
@@ -74,20 +76,22 @@ def check_island(device: str, island: Island, where: str) -> None:
         raise ParameterError(f"{where}: {len(island.gates)} gates need {len(island.gates) + 1} strips, "
                              f"not {len(island.strips)}")
     for strip in island.strips:
-        _net(f"{where} strip", strip)
+        check_net(f"{where} strip", strip)
     for gate in island.gates:
         if not isinstance(gate, tuple) or len(gate) != 2:
             raise ParameterError(f"{where}: gate {gate!r} is not a (net, length) pair")
         net, length = gate
         if net is not None:
-            _net(f"{where} gate", net)
+            check_net(f"{where} gate", net)
         check_mos(device, island.w, length)
 
 
 def _order(nets: list[str], first: tuple[str, ...], what: str) -> list[str]:
-    for net in first:
+    for k, net in enumerate(first):
         if net not in nets:
             raise ParameterError(f"{what}: {net!r} is not a net of the row")
+        if net in first[:k]:
+            raise ParameterError(f"{what}: {net!r} is named twice")
     return list(first) + [net for net in dict.fromkeys(nets) if net not in first]
 
 
@@ -121,7 +125,7 @@ def draw_row(spec: RowSpec, left: float, right: float, y0: float = 0.0) -> Drawn
     top = max(max(box.y2 for box in activ), max(snap(y0 + w + rule("Gat.c")) for *_, w in gates))
     above_nets = _order([net for _, net in strips], spec.strip_order, "strip_order")
     gate_nets = [net for _, _, net, _ in gates if net is not None]
-    below_nets = _order(gate_nets, spec.gate_order, "gate_order") if gate_nets else []
+    below_nets = _order(gate_nets, spec.gate_order, "gate_order")
     above = {}
     for k, net in enumerate(above_nets):
         low = snap(top + BUS_GAP + k * BUS_PITCH)
@@ -192,11 +196,13 @@ def device_cell(name: str, rows: list[RowSpec], ports: list[str], kit: str = KIT
     around it. A row's bus of its ring's net is tied to the ring at both ends, and a dummy gate is
     tied to the ring below it, which holds it off."""
     check_kit(kit)
-    if not rows:
-        raise ParameterError("rows: give at least one row")
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise ParameterError(f"rows: {rows!r} is not a list of at least one RowSpec")
     for r, spec in enumerate(rows):
         if not isinstance(spec, RowSpec):
             raise ParameterError(f"rows: row {r} is not a RowSpec")
+        if not isinstance(spec.islands, (tuple, list)):
+            raise ParameterError(f"rows: row {r} islands {spec.islands!r} is not a tuple of Islands")
         if not spec.islands:
             raise ParameterError(f"rows: row {r} has no island")
         for i, island in enumerate(spec.islands):
@@ -217,9 +223,11 @@ def device_cell(name: str, rows: list[RowSpec], ports: list[str], kit: str = KIT
             counts[net] = counts.get(net, 0) + 1
     ring_nets = {"VDD", "VSS"}
     strapped = [net for net in dict.fromkeys(bus_nets) if counts[net] > 1]
-    for port in ports:
+    for k, port in enumerate(ports):
         if port not in counts and port not in ring_nets:
             raise ParameterError(f"ports: {port!r} is not a net of {name}")
+        if port in ports[:k]:
+            raise ParameterError(f"ports: {port!r} is named twice")
     left = -snap(STRAP_MARGIN + len(strapped) * STRAP_PITCH) if strapped else 0.0
     right = max(row_length(spec) for spec in rows)
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from withhold.magic import Placed
 from withhold.primitives.common import ParameterError, check_fingers, check_kit, check_mos
-from withhold.primitives.device_row import Island, RowSpec, device_cell
+from withhold.primitives.device_row import Island, RowSpec, check_net, device_cell
 from withhold.rules import KIT
 
 
@@ -18,6 +18,8 @@ def _fingers(name: str, value, step: int) -> int:
 def _terminals(name: str, value) -> tuple[str, str, str]:
     if not isinstance(value, (tuple, list)) or len(value) != 3 or not all(isinstance(net, str) and net for net in value):
         raise ParameterError(f"{name}: {value!r} is not a (drain, gate, source) triple of net names")
+    for role, net in zip(("drain", "gate", "source"), value):
+        check_net(f"{name} {role}", net)
     return tuple(value)
 
 
