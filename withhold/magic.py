@@ -81,6 +81,10 @@ class Transform:
     y: float = 0.0
     orientation: str = "0"
 
+    def __post_init__(self):
+        if self.orientation not in ORIENTATIONS:
+            raise ValueError(f"orientation {self.orientation!r} is not one of {', '.join(ORIENTATIONS)}")
+
     def point(self, px: float, py: float) -> tuple[float, float]:
         sx, sy = ORIENTATIONS[self.orientation]
         return snap(self.x + sx * px), snap(self.y + sy * py)

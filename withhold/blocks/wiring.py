@@ -22,28 +22,60 @@ class WiringError(ValueError):
     pass
 
 
-BOX = re.compile(r"^box (\S+)um (\S+)um (\S+)um (\S+)um$")
-GETCELL = re.compile(r"^getcell (\S+) (\S+) child 0 0 parent (\S+)um (\S+)um$")
+NUMBER = r"(-?\d+(?:\.\d+)?)um"
+BOX = re.compile(rf"^box {NUMBER} {NUMBER} {NUMBER} {NUMBER}$")
+GETCELL = re.compile(rf"^getcell (\S+) (\S+) child 0 0 parent {NUMBER} {NUMBER}$")
+PAINT = re.compile(r"^paint (\S+)$")
+# Lines that paint nothing
+QUIET = re.compile(r"^(#.*|label \S+ c \S+|port make \d+|identify \S+|)$")
 
 
 def painted(cell: Placed, layer: str, cells: dict, transform: Transform | None = None) -> list[Box]:
-    """Every box of `layer` that a cell's Tcl paints, its subcells' included, in the parent's frame."""
+    """Every box of `layer` that a cell's Tcl paints, its subcells' included, in the parent's frame.
+
+    A line that cannot be read raises, because a shape skipped here would go unchecked."""
     transform = transform or Transform()
     found, last = [], None
-    for line in cell.tcl.splitlines():
-        match = BOX.match(line)
-        if match:
-            last = Box(*(float(value) for value in match.groups()))
+    for number, line in enumerate(cell.tcl.splitlines(), start=1):
+        where = f"{cell.name} line {number}"
+
+        # Set the box
+        if line.startswith("box "):
+            match = BOX.match(line)
+            try:
+                last = Box(*(float(value) for value in match.groups()))
+            except (AttributeError, ValueError):
+                raise WiringError(f"{where}: cannot read {line!r}") from None
             continue
-        match = GETCELL.match(line)
-        if match:
+
+        # Read a subcell in its own frame and move it. A paint right after it is refused, because the
+        # box that Magic leaves there is not written in the Tcl.
+        if line.startswith("getcell "):
+            match = GETCELL.match(line)
+            if match is None:
+                raise WiringError(f"{where}: cannot read {line!r}")
             name, orientation, x, y = match.groups()
-            inner = Transform(float(x), float(y), orientation)
+            if name not in cells:
+                raise WiringError(f"{where}: subcell {name!r} is not a known cell")
+            try:
+                inner = Transform(float(x), float(y), orientation)
+            except ValueError as error:
+                raise WiringError(f"{where}: {error}") from None
             for box in painted(cells[name](), layer, cells):
                 found.append(transform.box(inner.box(box)))
+            last = None
             continue
-        if line == f"paint {layer}" and last is not None:
-            found.append(transform.box(last))
+
+        # Take the box for this layer
+        match = PAINT.match(line)
+        if match:
+            if last is None:
+                raise WiringError(f"{where}: {line!r} has no box before it")
+            if match.group(1) == layer:
+                found.append(transform.box(last))
+            continue
+        if not QUIET.match(line):
+            raise WiringError(f"{where}: {line!r} is not a line that painted() can read")
     return found
 
 
@@ -117,7 +149,7 @@ class Wiring:
 
     def land(self, bus: Box, x: float, net: str) -> tuple[float, float]:
         """A via2 from a Metal2 bus up to Metal3 at x."""
-        if not bus.x1 + CUT / 2 + 0.05 <= x <= bus.x2 - CUT / 2 - 0.05:
+        if not bus.x1 + CUT / 2 + 0.05 - 1e-9 <= x <= bus.x2 - CUT / 2 - 0.05 + 1e-9:
             raise WiringError(f"{net}: x = {x} is off its bus {bus}")
         y = snap(bus.cy)
         self.via("via2", x, y, net)
@@ -161,7 +193,9 @@ class Wiring:
         for layer, box, net in self.shapes:
             by_layer.setdefault(layer, []).append((box, net))
         for layer, items in by_layer.items():
-            space = SPACE.get(layer, 0.21) - 1e-6
+            if layer not in SPACE:
+                raise WiringError(f"{layer}: no space is known for this layer, so its shapes cannot be checked")
+            space = SPACE[layer] - 1e-6
             items.sort(key=lambda item: item[0].x1)
             for i, (box, net) in enumerate(items):
                 for other, other_net in items[i + 1:]:

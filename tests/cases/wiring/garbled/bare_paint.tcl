@@ -1,0 +1,3 @@
+# Deliberate test bug for tests/test_wiring.py: a paint line with no layer
+box 1.000um 2.000um 3.000um 4.000um
+paint
