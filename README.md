@@ -176,6 +176,92 @@ is the S/H's sampling switch, sized in `docs/tg-hand-calc.md`.
 | VDD | n-well and its n+ ring, Metal1 |
 | VSS | NMOS p+ ring, joined to the outer p+ ring, Metal1 |
 
+`device_cell(name, rows, ports)` draws any group of sg13_hv devices as rows of fingers, for
+groups that no fixed pattern fits. Each row is a `RowSpec(device, islands, strip_order=(),
+gate_order=())` of one device type, and each `Island(w, strips, gates)` is one piece of Activ
+of finger width `w`. Strips and gates alternate from the left with a strip at each end, so an
+island of n gates has n + 1 strips. A strip is a net name and a gate is a pair (net, length).
+A gate whose net is `None` is a dummy, and its pad is tied to the ring below it, which holds
+it off. The islands of a row are placed 0.42 um apart and may differ in width and gate length.
+
+Every strip is taken up to a Metal2 bus of its net above the row, and every gate down to a bus
+of its net below it. The strip buses clear the widest island, and every bus runs the length of
+the longest row. `strip_order` lists strip buses from the row upwards and `gate_order` gate
+buses from the row downwards, and the nets they leave out follow in the order of first use.
+An NMOS row is placed in a p+ ring on VSS, and a PMOS row in an n-well ring on VDD with a p+
+ring on VSS around it. A row's bus of its ring's net is tied to the ring at both ends. The
+first row is at the top and the others are stacked below it with their rings touching. A net
+with buses in several rows is joined by a Metal3 strap left of the rows. Each port is labelled
+on its first bus at the right end, or on the ring's Metal1 when it has no bus.
+
+An island is refused unless it has at least one gate, exactly one strip more than gates, a
+width from one contact with its Activ enclosure (0.30 um) up to `W_MAX`, gate lengths from the
+kit minimum up to `L_MAX`, and at most `FINGERS_MAX` gates. Net names may hold only ASCII
+letters, digits and underscores. `strip_order` and `gate_order` may name only nets of the row,
+each once, and every port must be a net of the cell, named once, or the ring net of one of its
+rows. `check_island(device, island, where)` runs the island checks alone, and
+`row_length(spec)` gives the length of a row before you draw it. Note that the island bound counts every gate,
+dummies and both devices of a pair included, so a `finger_row` of more than 126 fingers, or a
+`matched_pair` of more than 60 fingers a side on one source, is refused although it is within
+`FINGERS_MAX`.
+
+`matched_pair(device, w, l, fingers, a, b)` draws two matched devices in one row with
+`device_cell`. `a` and `b` are (drain, gate, source) triples of nets, and their drains must
+differ. Units of two fingers about a shared drain (source, gate, drain, gate, source) are
+placed A B B A, repeated, so `fingers` is counted per device and must be a multiple of 4, and
+both devices have their gate centroid at the middle of the row. Neighbouring units share their
+source strip where the sources are one net and are placed on separate Activ where they differ.
+A dummy closes each end of the row with both its strips on the end strip's net. The source
+buses are nearest the row, then the drain buses. `finger_row(device, w, l, fingers,
+terminals)` draws one device in the same way, in units of two fingers that share their
+sources, with a dummy at each end, and `fingers` must be even.
+
+The OTA's device groups are drawn as cells of their own, each with its schematic in
+`schematics/`, and `ota_core` places them. Every port is on Metal2 unless the table says
+otherwise.
+
+| cell | drawn as | ports |
+|---|---|---|
+| ota_ncas | `matched_pair`, sg13_hv_nmos, 8 fingers a side of 10 um by 0.5 um | OUTN, GCN, XN (drain, gate and source of XMA), OUTP, GCP, XP (of XMB), VSS (p+ ring, Metal1) |
+| ota_pcas | `matched_pair`, sg13_hv_pmos, 8 fingers a side of 10 um by 0.5 um | OUTN, GPN, YN (XMA), OUTP, GPP, YP (XMB), VDD (n-well ring, Metal1), VSS (outer p+ ring, Metal1) |
+| ota_pload | `matched_pair`, sg13_hv_pmos, 8 fingers a side of 9.38 um by 1 um | YN, YP (drains), VBP (both gates), VDD (sources, tied to the n-well ring), VSS (outer p+ ring, Metal1) |
+| ota_tail | `finger_row`, sg13_hv_nmos, 16 fingers of 10 um by 1 um | TAIL (drains), CMFB_TP (gates), VSS (sources, tied to the ring) |
+| booster_n, booster_p | `device_cell`, a PMOS row over an NMOS row, fingers of 5 um | see below |
+
+Each booster holds a cascode's source at a reference. `booster_n` has a PMOS input pair and an
+NMOS folded cascode, and `booster_p` the reverse. `bias_devices` holds every MOS device of
+`bias_ws` in the same way, a PMOS row over an NMOS row.
+
+| port | booster_n | booster_p |
+|---|---|---|
+| IN | source of an NMOS cascode (XN or XP in `ota_core`) | source of a PMOS cascode (YN or YP) |
+| REF | the level IN is held at (VXREF) | same (VYREF) |
+| OUT | gate of that cascode (GCN or GCP) | same (GPN or GPP) |
+| VBP | gate of the input pair's tail source | gates of the folded branch's sources |
+| VBN | gates of the folded branch's sinks | gate of the input pair's tail sink |
+| VCNB (booster_n), VCPB (booster_p) | gates of the NMOS folded cascodes | gates of the PMOS folded cascodes |
+| VDD, VSS | supplies, their buses tied to the rings | same |
+
+## Block wiring
+
+A block such as `ota_core` places its cells with `Wiring.place` and draws its own wires and vias
+through `Wiring`, which keeps every shape with its net. Cells are placed by `Tcl.instance` in
+one of four orientations, `0`, `h` (mirrored left to right), `v` (top to bottom) and `180`, as
+`getcell CELL ORIENT child 0 0 parent X Y`, which puts the cell's origin at (X, Y), and
+`Transform` gives where a cell's own coordinates land. `Wiring.check()` refuses two shapes of
+different nets on one layer that touch or sit closer than the layer's least space (M1.b on
+Metal1, Mn.b on Metal2 to Metal5), and a shape on a layer whose space it does not know. Two
+corners count as too close when they are under the space both across and along, which is on
+the safe side. It sees only the block's own wiring and the subcell shapes that the block
+registers with `obstruct` or `obstruct_cell`, each registered layer of a subcell as one net of
+its own. `painted(cell, layer, cells)` reads those shapes from the cell's Tcl and its subcells'
+and refuses every line it cannot read, such as a garbled box, a paint with no box before it, an
+unknown subcell or orientation, or a kit generator call, because a shape skipped there would go
+unchecked. The check does not cover widths, areas, enclosures, the wider spaces of wide lines
+(M1.e, Mn.e, Mn.f), shapes of subcells that are not registered, or connectivity, so KLayout's
+deck and the LVS in signoff stay the judges. `Wiring.land` refuses an x that would put its via
+cut less than 0.05 um from an end of the bus.
+
 ## KLayout LVS
 
 `make lvs-klayout` runs the kit's KLayout LVS deck
