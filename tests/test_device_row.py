@@ -9,7 +9,7 @@ from conftest import ROOT, drawn_boxes, drawn_labels
 from withhold import layout
 from withhold.magic import Box
 from withhold.primitives.common import FINGERS_MAX, ParameterError
-from withhold.primitives.device_row import (BUS_GAP, Island, RowSpec, check_island, device_cell, row_length)
+from withhold.primitives.device_row import (BUS_GAP, ISLAND_GATES_MAX, Island, RowSpec, check_island, device_cell, row_length)
 from withhold.primitives.matched_pair import finger_row, islands, matched_pair, pattern
 from withhold.rules import rule
 
@@ -35,8 +35,9 @@ ISLAND_LIMITS = [
      r"^l: .*kit minimum"),
     ("PMOS length", PMOS, island(gates=(("G", 0.40), ("G", 0.395))), island(gates=(("G", 0.40),) * 2),
      r"^l: .*kit minimum"),
-    ("gates", NMOS, island(strips=("S", "D") * 65, gates=(("G", 0.5),) * (FINGERS_MAX + 1)),
-     island(strips=("S", "D") * 64 + ("S",), gates=(("G", 0.5),) * FINGERS_MAX), r"^here gates: .*over"),
+    ("gates", NMOS, island(strips=("S", "D") * (FINGERS_MAX + 2) + ("S",), gates=(("G", 0.5),) * (ISLAND_GATES_MAX + 1)),
+     island(strips=("S", "D") * (FINGERS_MAX + 1) + ("S",), gates=(("G", 0.5),) * ISLAND_GATES_MAX),
+     r"^here gates: .*over"),
     ("strips, one short", NMOS, island(strips=("S", "D")), island(), r"^here: 2 gates need 3 strips, not 2"),
     ("strips, one over", NMOS, island(strips=("S", "D", "S", "D")), island(), r"^here: 2 gates need 3 strips, not 4"),
 ]

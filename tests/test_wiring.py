@@ -142,10 +142,19 @@ def test_garbled_subcell_is_named():
         painted(parent, "metal2", cells)
 
 
+# res_bias is drawn by the kit's generator, whose Tcl painted() refuses, so the blocks skip it
 def test_every_cell_can_be_read():
     for name, make in layout.CELLS.items():
+        if name == "res_bias":
+            continue
         cell = make()
-        print(f"{name}: {len(painted(cell, 'metal3', layout.CELLS))} Metal3 boxes")
+        print(f"{name}: {len(painted(cell, 'metal3', layout.CELLS, skip=('res_bias',)))} Metal3 boxes")
+
+
+def test_a_cell_drawn_by_the_kits_generator_is_refused_unless_skipped():
+    with pytest.raises(WiringError, match="res_bias line"):
+        painted(layout.CELLS["res_bias"](), "metal3", layout.CELLS)
+    assert painted(layout.CELLS["bias_ws"](), "metal3", layout.CELLS, skip=("res_bias",))
 
 
 # Wiring.check: two nets a hair under the layer's space, and at it

@@ -22,7 +22,8 @@ def ota() -> Placed:
     core = wiring.place(core_cell, "xcore", 0.0, 0.0)
     bias = wiring.place(bias_cell, "xbias", snap(core.outline.x2 - bias_cell.outline.x1),
                         snap(core.outline.y1 - bias_cell.outline.y1))
-    wiring.obstruct_cell(bias, "metal3", CELLS)
+    # res_bias draws nothing above Metal2
+    wiring.obstruct_cell(bias, "metal3", CELLS, skip=("res_bias",))
 
     def bias_x(x: float) -> float:
         return bias.transform.point(x, 0.0)[0]

@@ -30,10 +30,13 @@ PAINT = re.compile(r"^paint (\S+)$")
 QUIET = re.compile(r"^(#.*|label \S+ c \S+|port make \d+|identify \S+|)$")
 
 
-def painted(cell: Placed, layer: str, cells: dict, transform: Transform | None = None) -> list[Box]:
+def painted(cell: Placed, layer: str, cells: dict, transform: Transform | None = None,
+            skip: tuple[str, ...] = ()) -> list[Box]:
     """Every box of `layer` that a cell's Tcl paints, its subcells' included, in the parent's frame.
 
-    A line that cannot be read raises, because a shape skipped here would go unchecked."""
+    A line that cannot be read raises, because a shape skipped here would go unchecked. The
+    subcells named in `skip` are not read, and the caller answers for their shapes: a cell drawn
+    by the kit's generators (res_bias) has Tcl that painted() can't follow."""
     transform = transform or Transform()
     found, last = [], None
     for number, line in enumerate(cell.tcl.splitlines(), start=1):
@@ -55,13 +58,16 @@ def painted(cell: Placed, layer: str, cells: dict, transform: Transform | None =
             if match is None:
                 raise WiringError(f"{where}: cannot read {line!r}")
             name, orientation, x, y = match.groups()
+            if name in skip:
+                last = None
+                continue
             if name not in cells:
                 raise WiringError(f"{where}: subcell {name!r} is not a known cell")
             try:
                 inner = Transform(float(x), float(y), orientation)
             except ValueError as error:
                 raise WiringError(f"{where}: {error}") from None
-            for box in painted(cells[name](), layer, cells):
+            for box in painted(cells[name](), layer, cells, skip=skip):
                 found.append(transform.box(inner.box(box)))
             last = None
             continue
@@ -121,9 +127,9 @@ class Wiring:
         """A shape drawn inside a subcell, checked but not painted."""
         self.shapes.append((layer, box, net))
 
-    def obstruct_cell(self, instance: Instance, layer: str, cells: dict) -> None:
+    def obstruct_cell(self, instance: Instance, layer: str, cells: dict, skip: tuple[str, ...] = ()) -> None:
         """Every shape of one layer in a placed subcell, as a net of its own."""
-        for box in painted(instance.cell, layer, cells):
+        for box in painted(instance.cell, layer, cells, skip=skip):
             self.obstruct(layer, instance.transform.box(box), f"{instance.name}/{layer}")
 
     def via(self, kind: str, x: float, y: float, net: str, lower_pad: bool = True) -> None:

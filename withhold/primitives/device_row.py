@@ -5,13 +5,14 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from withhold.magic import Box, Placed, Port, Tcl
-from withhold.primitives.common import ParameterError, check_device, check_fingers, check_kit, check_mos
+from withhold.primitives.common import FINGERS_MAX, ParameterError, check_device, check_kit, check_mos
 from withhold.primitives.diff_pair import BUS, BUS_GAP, BUS_SPACE, CLEAR, CW, M1W, VIA
 from withhold.primitives.guard_ring import guard_ring, outer_ring
 from withhold.rules import DEVICES, KIT, rule, snap, snap_up
 
 STRIP = snap_up(CW + 2 * rule("Cnt.f"))  # source or drain strip, one contact column
 ISLAND_GAP = 0.42                        # Activ space between islands, twice Act.b
+ISLAND_GATES_MAX = 2 * FINGERS_MAX + 2
 BUS_PITCH = snap(BUS + BUS_SPACE)
 STRAP = 0.30                             # Metal3 strap joining the buses of one net
 STRAP_PITCH = 0.60
@@ -71,7 +72,9 @@ def check_island(device: str, island: Island, where: str) -> None:
     if island.w < least - 1e-9:
         raise ParameterError(f"w: {island.w} um is under one contact with its Activ enclosure ({least} um), "
                              f"which every strip of {where} needs")
-    check_fingers(f"{where} gates", len(island.gates))
+    if len(island.gates) > ISLAND_GATES_MAX:
+        raise ParameterError(f"{where} gates: {len(island.gates)} is over {ISLAND_GATES_MAX}, the gates of a pair "
+                             f"of {FINGERS_MAX} fingers a side on one source with its two dummies")
     if len(island.strips) != len(island.gates) + 1:
         raise ParameterError(f"{where}: {len(island.gates)} gates need {len(island.gates) + 1} strips, "
                              f"not {len(island.strips)}")

@@ -228,10 +228,10 @@ kit minimum up to `L_MAX`, and at most `FINGERS_MAX` gates. Net names may hold o
 letters, digits and underscores. `strip_order` and `gate_order` may name only nets of the row,
 each once, and every port must be a net of the cell, named once, or the ring net of one of its
 rows. `check_island(device, island, where)` runs the island checks alone, and
-`row_length(spec)` gives the length of a row before you draw it. Note that the island bound counts every gate,
-dummies and both devices of a pair included, so a `finger_row` of more than 126 fingers, or a
-`matched_pair` of more than 60 fingers a side on one source, is refused although it is within
-`FINGERS_MAX`.
+`row_length(spec)` gives the length of a row before you draw it. An island holds at most 2 `FINGERS_MAX` + 2 gates, the
+most that a `matched_pair` of `FINGERS_MAX` fingers a side on one source puts on one piece of
+Activ with its dummies, and `matched_pair` and `finger_row` bound each device's fingers by
+`FINGERS_MAX` themselves.
 
 `matched_pair(device, w, l, fingers, a, b)` draws two matched devices in one row with
 `device_cell`. `a` and `b` are (drain, gate, source) triples of nets, and their drains must
