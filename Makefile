@@ -1,7 +1,9 @@
 # withhold-primitives
 
 PYTHON  ?= python3
-CELLS   := dp_n dp_p cm_n cm_p cap_array_sh tg cap_cmfb res_bias
+CELLS   := dp_n dp_p cm_n cm_p cap_array_sh tg cap_cmfb res_bias \
+           ota ota_core bias_ws ota_ncas ota_pcas ota_pload ota_tail booster_n booster_p tg_cmfb ota_cmfb_sw \
+           bias_devices
 CONFIGS := primitives ota sh_pair
 
 # signoff spreads each run over the cores itself

@@ -22,15 +22,35 @@ L{{ name }} {{ cmfb }}i {{ cmfb }} 1e9
 
 {#- From far away ngspice can settle on a latched state with the outputs near 0.8 V, so every
     operating point starts near the OTA's own #}
-{#- The schematic keeps ota_core as a subcircuit; the extracted ota is flat and names its nets xcore_xn #}
+{#- From far away ngspice can settle on a latched state with the outputs near 0.8 V, so every
+    operating point starts near the OTA's own. The schematic keeps ota_core as a subcircuit. The
+    extracted ota is flat and names its nets xcore_xn. Its wire resistance splits each port's net
+    into pieces (VDD__label6xt3), and the wells and taps join some of them to the rest through
+    megohms, so each piece starts from its port's value: from bodies left at 0 V Newton's method
+    fails and gmin stepping takes some thousand iterations. #}
 {%- macro nodesets(instance, outp, outn, cmfb, cmfb_start=0.9) -%}
-{%- set core = instance ~ (".xcore." if defines("ota_core") else ".xcore_") -%}
 .nodeset v({{ outp }})={vocm} v({{ outn }})={vocm} v({{ cmfb }})={{ cmfb_start }}
-.nodeset {% for node in ("xn", "xp") %}v({{ core }}{{ node }})=1.0 {% endfor -%}
-{% for node in ("yn", "yp") %}v({{ core }}{{ node }})={vdd-0.55} {% endfor -%}
-{% for node in ("gcn", "gcp") %}v({{ core }}{{ node }})=2.0 {% endfor -%}
-{% for node in ("gpn", "gpp") %}v({{ core }}{{ node }})=1.6 {% endfor -%}
-v({{ core }}tail)=0.69 v({{ instance }}.vbn)=0.81 v({{ instance }}.vbp)={vdd-1.05} v({{ instance }}.vxref)=1.0
+{%- set inner = {"xn": "1.0", "xp": "1.0", "yn": "{vdd-0.55}", "yp": "{vdd-0.55}", "gcn": "2.0", "gcp": "2.0",
+                 "gpn": "1.6", "gpp": "1.6", "tail": "0.69"} %}
+{%- set outer = {"vbn": "0.81", "vbp": "{vdd-1.05}", "vxref": "1.0"} %}
+{%- if defines("ota_core") %}
+.nodeset {% for node, value in inner.items() %}v({{ instance }}.xcore.{{ node }})={{ value }} {% endfor -%}
+{% for node, value in outer.items() %}v({{ instance }}.{{ node }})={{ value }} {% endfor %}
+{%- else %}
+{%- set ports = {"vdd": "{vdd}", "vss": "0", "outp": "{vocm}", "outn": "{vocm}", "inp": "{vocm}", "inn": "{vocm}",
+                 "cmfb_tp": cmfb_start, "vocm": "{vocm}"} %}
+{%- for node, value in inner.items() %}{% for piece in pieces("xcore_" ~ node) if piece.lower() == "xcore_" ~ node %}
+.nodeset v({{ instance }}.{{ piece }})={{ value }}
+{%- endfor %}{% endfor %}
+{%- for node, value in outer.items() %}{% for piece in pieces(node) if piece.lower() == node %}
+.nodeset v({{ instance }}.{{ piece }})={{ value }}
+{%- endfor %}{% endfor %}
+{%- for node, value in ports.items() %}
+{%- for piece in pieces(node) if piece.lower() != node %}
+.nodeset v({{ instance }}.{{ piece }})={{ value }}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
 {%- endmacro %}
 
 

@@ -202,13 +202,37 @@ def test_defines_without_a_netlist_fails(tmp_path):
         bench.defines(tmp_path / "missing.spice", "ota_core")
 
 
-@pytest.mark.parametrize("netlist, path", [(".subckt ota_core A B\n.ends\n", "xdut.xcore.xn"),
-                                           ("* flat\n", "xdut.xcore_xn")])
-def test_ota_nodesets_follow_the_netlist(tmp_path, netlist, path):
+FLAT = ("* ota, extracted\n.subckt ota INP INN OUTP OUTN VDD VSS\n"
+        "X0 xcore_xn__a_1_2 INP__label1xt4 xcore_tail VSS__label7xt5 sg13_hv_nmos w=5u l=0.5u\n"
+        "Rw1 xcore_xn xcore_xn__a_1_2 12.0\nRw2 VDD VDD__label6xt3 3.0\n.ends ota\n")
+
+
+@pytest.mark.parametrize("netlist, paths", [(".subckt ota_core A B\n.ends\n", ["xdut1.xcore.xn"]),
+                                            (FLAT, ["xdut1.xcore_xn"])])
+def test_ota_nodesets_follow_the_netlist(tmp_path, netlist, paths):
     env = corner_env(tmp_path, netlist=netlist)
     deck = bench.render("ac", bench.Corner.from_env(env))
     print(deck)
-    assert f"v({path.replace('xdut', 'xdut1')})=1.0" in deck
+    for path in paths:
+        assert f"v({path})=1.0" in deck
+
+
+def test_every_piece_of_a_port_starts_at_its_value(tmp_path):
+    deck = bench.render("ac", bench.Corner.from_env(corner_env(tmp_path, netlist=FLAT)))
+    assert "v(xdut1.VDD__label6xt3)={vdd}" in deck
+    assert "v(xdut1.VSS__label7xt5)=0" in deck
+    assert "v(xdut1.INP__label1xt4)={vocm}" in deck
+    assert "v(xdut1.vdd)" not in deck.lower().replace("v(xdut1.vdd__", "")
+
+
+def test_pieces_finds_a_net_and_its_parts_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT + "Rw3 xcore_xnx xcore_xn__b 1.0\n")
+    assert bench.pieces(netlist, "xcore_xn") == ["xcore_xn__a_1_2", "xcore_xn", "xcore_xn__b"]
+    assert bench.pieces(netlist, "XCORE_TAIL") == ["xcore_tail"]
+    assert bench.pieces(netlist, "nowhere") == []
+    with pytest.raises(bench.BenchError, match="can't read the netlist"):
+        bench.pieces(tmp_path / "missing.spice", "xcore_xn")
 
 
 # Real ngspice and the kit's models

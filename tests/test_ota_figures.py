@@ -1070,3 +1070,60 @@ def test_settling_that_never_ends_fails():
     value = value + 1e-4 * np.sin(2 * math.pi * 1e8 * time)
     with pytest.raises(of.FigureError):
         of.settling_ns(time, value, 10e-9, 0.02, 1e-4)
+
+
+# Supply drop
+
+def write_supply(folder: Path, lines: list[str]) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "supply.txt").write_text("".join(line + "\n" for line in lines))
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_takes_the_worst_piece_in_either_order(tmp_path, order):
+    vdd = ["piece VDD VDD__a = 3.2990", "piece VDD VDD__b = 3.2950"][::order]
+    vss = ["piece VSS VSS__a = 0.0020", "piece VSS VSS__b = 0.0005"][::order]
+    figures = of.supply_figures(write_supply(tmp_path, ["port VDD = 3.3", "port VSS = 0", *vdd, *vss]))
+    print(figures)
+    assert figures["vdd_drop_mv"] == pytest.approx(5.0)
+    assert figures["vss_rise_mv"] == pytest.approx(2.0)
+
+
+def test_supply_reads_a_piece_over_its_port_as_no_drop(tmp_path):
+    figures = of.supply_figures(write_supply(tmp_path, ["port VDD = 3.3", "port VSS = 0", "piece VDD VDD__a = 3.301",
+                                                        "piece VDD VDD__b = 3.3", "piece VSS VSS__a = -0.001"]))
+    assert figures["vdd_drop_mv"] == pytest.approx(0.0)
+    assert figures["vss_rise_mv"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("lines, says", [
+    ([], "no port VDD"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VSS VSS__a = 0"], "no piece of VDD"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VDD VDD__a = 3.2"], "no piece of VSS"),
+    (["port VDD = 3.3", "port VDD = 3.3"], "port VDD given twice"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VDD VDD__a = 3.2", "piece VDD VDD__a = 3.2"], "given twice"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VDD VDD__a = nan"], "is not 'port NET = V'"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VDD VDD__a ="], "is not 'port NET = V'"),
+    (["port VDD = 3.3", "port VSS = 0", "piece VCC VCC__a = 3.2"], "is not 'port NET = V'"),
+    (["port VDD = 3.3", "garbled"], "is not 'port NET = V'"),
+])
+def test_supply_refuses_a_missing_or_garbled_file(tmp_path, lines, says):
+    with pytest.raises(FigureError, match=says):
+        of.supply_figures(write_supply(tmp_path, lines))
+
+
+def test_supply_without_a_file_fails(tmp_path):
+    with pytest.raises(FigureError, match="no file"):
+        of.supply_figures(tmp_path)
+
+
+# The supply bench on a chain of known resistors: 0.25 mA through 20 Ohm and back through 8 Ohm
+# is 5 mV and 2 mV by hand, and the well tied through 1 MOhm carries no current
+def test_ngspice_supply_bench_on_a_chain_of_known_resistors(tmp_path):
+    env = corner_env(tmp_path, header=".param vdd=3.3\n",
+                     netlist=(BENCH_CASES / "ota_supply_chain.spice").read_text())
+    figures = bench.run("supply", env)
+    print(f"ngspice supply: {figures}")
+    assert figures["vdd_drop_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["vss_rise_mv"] == pytest.approx(2.0, rel=1e-3)

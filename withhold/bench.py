@@ -107,6 +107,23 @@ def defines(netlist: Path, cell: str) -> bool:
     return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
+def pieces(netlist: Path, net: str) -> list[str]:
+    """The nodes of a net in the netlist: the net itself and, in an extracted netlist with wire
+    resistance, each piece that the resistors split off it (NET__a_1_2 and the like), in the
+    netlist's own spelling and order of first use."""
+    try:
+        text = netlist.read_text()
+    except OSError as exc:
+        raise BenchError(f"can't read the netlist {netlist}: {exc}") from None
+    wanted = net.lower()
+    found: dict[str, None] = {}
+    for token in re.split(r"\s+", text):
+        low = token.lower()
+        if low == wanted or (low.startswith(wanted + "__") and "=" not in token):
+            found.setdefault(token, None)
+    return list(found)
+
+
 def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
     """Render benches/BENCH.sp.j2 at a corner; the same bench and corner give the same text."""
     # Search the project's benches/ too, so that a test deck can extend dp.sp.j2.
@@ -123,7 +140,8 @@ def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
                                netlist=str(corner.netlist), corner=corner.name,
                                process=corner.process, vdd=corner.vdd, temp=corner.temp,
                                seed=corner.seed, params=corner.params,
-                               defines=lambda cell: defines(corner.netlist, cell))
+                               defines=lambda cell: defines(corner.netlist, cell),
+                               pieces=lambda net: pieces(corner.netlist, net))
     except jinja2.TemplateError as exc:
         raise BenchError(f"{bench}.sp.j2: {exc}") from None
 

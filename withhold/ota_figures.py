@@ -669,3 +669,52 @@ def decay_ns(time: np.ndarray, deviation: np.ndarray, start: float) -> float:
         raise FigureError("decay: the deviation does not fall")
     return float(-1e9 / slope)
 
+
+
+# Supply drop
+
+SUPPLY_LINE = re.compile(r"^\s*(?:port\s+(?P<port>VDD|VSS)|piece\s+(?P<net>VDD|VSS)\s+(?P<piece>\S+))"
+                         r"\s*=\s*(?P<value>\S+)\s*$")
+
+
+def supply_drop(ports: dict[str, float], pieces: dict[str, dict[str, float]]) -> dict[str, float]:
+    """vdd_drop_mv, the most that a piece of VDD sits under the VDD port, and vss_rise_mv, the most
+    that a piece of VSS sits over the VSS port, in mV."""
+    for net in ("VDD", "VSS"):
+        if net not in ports:
+            raise FigureError(f"supply: no port {net}")
+        if not pieces.get(net):
+            raise FigureError(f"supply: no piece of {net}, so the netlist has no wire resistance on it")
+    drop = max(ports["VDD"] - value for value in pieces["VDD"].values())
+    rise = max(value - ports["VSS"] for value in pieces["VSS"].values())
+    return {"vdd_drop_mv": 1e3 * drop, "vss_rise_mv": 1e3 * rise}
+
+
+@post_function("supply.txt")
+def supply_figures(run: Path) -> dict[str, float]:
+    """Figures of supply.txt: 'port NET = V' for VDD and VSS, and 'piece NET NAME = V' for each piece."""
+    path = Path(run) / "supply.txt"
+    if not path.is_file():
+        raise FigureError(f"no file {path}")
+    ports: dict[str, float] = {}
+    pieces: dict[str, dict[str, float]] = {"VDD": {}, "VSS": {}}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = SUPPLY_LINE.match(line)
+        try:
+            value = float(match["value"]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not match or not math.isfinite(value):
+            raise FigureError(f"{path}:{number}: {line.strip()!r} is not 'port NET = V' or 'piece NET NAME = V'")
+        if match["port"]:
+            if match["port"] in ports:
+                raise FigureError(f"{path}:{number}: port {match['port']} given twice")
+            ports[match["port"]] = value
+        else:
+            if match["piece"] in pieces[match["net"]]:
+                raise FigureError(f"{path}:{number}: piece {match['piece']} given twice")
+            pieces[match["net"]][match["piece"]] = value
+    try:
+        return supply_drop(ports, pieces)
+    except FigureError as exc:
+        raise FigureError(f"{path}: {exc}") from None

@@ -6,6 +6,7 @@
 {% block figures %}{{ super().rstrip() }} {{ extra | join(" ") }}
 {% endblock %}
 {% block setup %}
+op
 let op_gm1_ms = 1e3*@n.xdut2.xcore.xm1.nsg13_hv_nmos[gm]
 let op_tail_ua = 1e6*@n.xdut2.xcore.xmt.nsg13_hv_nmos[ids]
 let v_tail_v = v(xdut2.xcore.tail)

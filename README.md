@@ -390,7 +390,7 @@ start-up node voltages from `benches/ota.j2`.
 | `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg |
 | `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
 | `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
-| `cmfb` | a 60-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv, cm_pp_mv |
+| `cmfb` | a 30-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv, cm_pp_mv |
 | `cmloop` | the common-mode loop through the SC CMFB's capacitors, from the OTA's two-port at CMFB_TP and the outputs, with the switches held in phi1 and in phi2; the worse state gives the row | cm_pm_deg, cm_ugf_mhz, cm_gain_db, cm_pm_phi1_deg, cm_pm_phi2_deg, cm_ugf_phi1_mhz, cm_ugf_phi2_mhz |
 
 The ac bench takes the phase margin as 180 deg plus the phase at the unity-gain frequency, with
