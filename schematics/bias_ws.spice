@@ -7,10 +7,10 @@ XMN1 VBP  IREF VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=2
 XMP1 VBP  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=2
 
 * NMOS current-source bias, mirrored back through a PMOS at the loads' current density. The diode
-* is 5.2 um wide so that VBN equals the tail's gate when the tail carries both loads' current,
+* is 5.1 um wide so that VBN equals the tail's gate when the tail carries both loads' current,
 * because the CMFB sets the output common mode off VOCM by CMFB_TP less VBN.
 XMP2 VBN  VBP  VDD VDD sg13_hv_pmos w=5u l=1u ng=1 m=1
-XMN3 VBN  VBN  VSS VSS sg13_hv_nmos w=5.2u l=1u ng=1 m=1
+XMN3 VBN  VBN  VSS VSS sg13_hv_nmos w=5.1u l=1u ng=1 m=1
 
 * Booster cascode gates from diodes of a sixth and a quarter of the unit W/L, at half the unit
 * current

@@ -27,7 +27,7 @@ def devices(name: str = "bias_devices") -> Placed:
         Island(5.0, ("IREF", "VSS", "VBP", "VSS", "IREF"), (("IREF", 1.0),) * 4),
         Island(5.0, ("RT", "VSS", "VYREF"), (("IREF", 1.0), ("IREF", 1.0))),
         Island(2.5, ("VCPB", "VSS"), (("IREF", 1.0),)),
-        Island(5.2, ("VBN", "VSS"), (("VBN", 1.0),)),
+        Island(5.1, ("VBN", "VSS"), (("VBN", 1.0),)),
         Island(0.4, ("VCNB", "VSS"), (("VCNB", 1.0),)),
         Island(1.2, ("VDD", "RT"), (("VOCM", 0.5),)),
     ), strip_order=("VSS", "IREF", "VBP", "RT", "VYREF", "VCPB", "VBN", "VCNB", "VDD"),

@@ -32,7 +32,7 @@ def tail() -> Placed:
 
 
 def tg_cmfb() -> Placed:
-    return tgate(w_n=0.5, l_n=0.45, fingers_n=1, w_p=1.3, l_p=0.4, fingers_p=1, name="tg_cmfb")
+    return tgate(w_n=0.3, l_n=0.45, fingers_n=1, w_p=0.8, l_p=0.4, fingers_p=1, name="tg_cmfb")
 
 
 def _centred(cell: Placed) -> float:
@@ -62,7 +62,7 @@ BIAS_DROPS = {"VBP": 1.0, "VBN": 1.8, "VCNB": 2.6, "VCPB": 2.6, "VXREF": 3.4, "V
 SPINE_GAP = 1.0
 SPINE_PITCH = 0.6
 BIAS = ("VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF")
-STRAP = 2.0                              # supply straps on Metal4
+STRAP = 1.0                              # supply straps on Metal4
 SUPPLY_X = (1.5, 9.5, 10.0)              # via stacks onto the tail's VSS and the loads' VDD buses
 # Booster's own x of its supply drops, apart where a drop passes the other booster
 SUPPLY_DROPS = {("bn", "VSS"): 6.0, ("bn", "VDD"): 7.0, ("bp", "VSS"): 5.0, ("bp", "VDD"): 6.0}
@@ -219,6 +219,7 @@ SWITCHES = {
 PLATE_X = 2.5                            # switch's own x of the Metal3 joining its A buses
 CLK_X = 0.6                              # switch's own x of its gate via stacks
 CLKB_X = 4.75
+LINE_PITCH = 0.80                        # between the two gate lines of a row
 WELL_X = 5.5                             # switch's own x of its n-well tap
 VDD_X = 6.6                              # right switch's own x of the Metal3 joining the VDD lines
 WELL_Y = -2.0
@@ -240,12 +241,17 @@ def switches() -> Placed:
     for row in (0, 1):
         clock, clock_bar = SWITCHES[row, 0][3], SWITCHES[row, 0][4]
         base = placed[row, 0].transform.y
-        lines = ((clock, "CLK", CLK_X), (clock_bar, "CLKB", CLKB_X))
-        for net, pin, own_x in lines:
-            y = placed[row, 0].bus(pin).cy
+
+        # Keep the two lines a line pitch apart whatever the device widths put between the buses
+        bar_y = placed[row, 0].bus("CLKB").cy
+        clock_y = max(placed[row, 0].bus("CLK").cy, snap(bar_y + LINE_PITCH))
+        lines = ((clock, "CLK", CLK_X, clock_y), (clock_bar, "CLKB", CLKB_X, bar_y))
+        for net, pin, own_x, y in lines:
             for column in (0, 1):
                 x = _own_x(placed[row, column], own_x)
-                wiring.land(placed[row, column].bus(pin), x, net)
+                _, bus_y = wiring.land(placed[row, column].bus(pin), x, net)
+                if bus_y != y:
+                    wiring.vertical("metal3", x, bus_y, y, net)
                 wiring.via("via3", x, y, net)
             anchors[f"line:{net}"] = wiring.horizontal("metal4", y, left, right, net)
         y = snap(base + WELL_Y)
