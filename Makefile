@@ -1,14 +1,15 @@
 # withhold-primitives
 
 PYTHON  ?= python3
-CELLS   := dp_n dp_p cm_n cm_p cap_array_sh tg cap_cmfb res_bias \
+PRIMITIVES := dp_n dp_p cm_n cm_p cap_array_sh tg cap_cmfb res_bias
+CELLS   := $(PRIMITIVES) \
            ota ota_core bias_ws ota_ncas ota_pcas ota_pload ota_tail booster_n booster_p tg_cmfb ota_cmfb_sw \
            bias_devices
-CONFIGS := primitives ota sh_pair
+CONFIGS := primitives ota ota_rc sh_pair
 
 # signoff spreads each run over the cores itself
 .NOTPARALLEL:
-.PHONY: all setup layout signoff lvs-klayout datasheet pytest test clean
+.PHONY: all setup layout layout-primitives signoff lvs-klayout datasheet pytest test clean
 
 all: setup layout signoff datasheet
 
@@ -20,6 +21,10 @@ build/setup.stamp: requirements.txt
 
 layout:
 	$(PYTHON) -m withhold.layout $(CELLS)
+
+# The primitives alone, for their faults: a fault in a primitive can stop a block's own wiring check
+layout-primitives:
+	$(PYTHON) -m withhold.layout $(PRIMITIVES)
 
 # Every configuration runs even after one has failed, so that each log is fresh.
 # A run's exit status is the gate: 0 for PASS, or OPEN with every failing item in signoff/pending.

@@ -6,17 +6,18 @@ are those of the plan's review, "Design review of the architecture": findings 1-
 section "First round", 9-11 from "The S/H change", 12-14 from "Corrections from a second
 simulation", 15-17 from "The S/Hs simulated from the plan's words" and 18-21 from "The changed
 section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the table gives each
-fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-15 were
-found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model and
-cases 10-15 with the OTA's schematic. Case 16 is the study of finding 14 on the OTA's
-schematic.
+fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-21 were
+found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model,
+cases 10-15 with the OTA's schematic and cases 18-21 with its layout. Case 16 is the study of
+finding 14 on the OTA's schematic, and case 17 that of an offset outlier.
 
-No S/H circuit and no OTA layout exist yet, so the numbers in the failing cases of findings
-1-11 and 18-21 are the reviews' hand estimates, and those of findings 12-17 come from the
-review's own simulations. The numbers of cases 3-15 are simulated or computed by the model. The
-cells signed off so far are the primitives in ``signoff/primitives.toml``: the input pairs dp_n
-and dp_p, the cascode mirrors cm_n and cm_p, the capacitor array cap_array_sh and the sampling
-switch tg. The OTA's schematic and benches exist.
+No S/H circuit exists yet, so the numbers in the failing cases of findings 1-11 and 18-21 are
+the reviews' hand estimates, and those of findings 12-17 come from the review's own
+simulations. The numbers of cases 3-21 are simulated or computed by the model. The cells signed
+off so far are the primitives in ``signoff/primitives.toml`` (the input pairs dp_n and dp_p, the
+cascode mirrors cm_n and cm_p, the capacitor arrays cap_array_sh and cap_cmfb, the sampling
+switch tg and the resistors res_bias) and the OTA in ``signoff/ota.toml`` (ota, ota_core, bias_ws
+and their device groups, laid out and simulated on their extracted netlist).
 
 The coverage column names the test or run that covers a finding today. Where there is none, it
 names the step of the architecture's order of work (section 8) that brings one and the rows of
@@ -448,8 +449,69 @@ putting a row at risk.
      - ``test_offset_outlier_keeps_every_device_saturated`` (tt, ss_hot and ff_cold, outputs at
        VOCM and VOCM +- 0.37 V), ``test_offset_outlier_is_the_input_pairs_draw`` and
        ``test_offset_outlier_operating_point_beside_typical`` in ``tests/test_ota.py`` replay the
-       sample's draw from ``tests/cases/bench/ota_sample_60413_7.j2``. The row stays open as
-       stretch/ota:spec:offset.
+       sample's draw from ``tests/cases/bench/ota_sample_60413_7.j2``. On the extracted
+       netlist, whose fingers draw their mismatch one by one, the 30-sample sigma is 2.40 mV and
+       the stretch row is met (run sign-off of ``docs/ota.md``).
+   * - Case 18. The extracted layout's offset rails the open-loop benches
+     - The first run of the ac bench on the extracted ota (with its wire resistance) gave 68.1 dB
+       at tt, under the 70 dB row, at 169 MHz. With both inputs at VOCM the outputs sat at 2.28
+       and 1.02 V, because a systematic input offset of 16.5 uV times the OTA's gain of some
+       300,000 put them past VOCM +- 0.37 V. A DC sweep of the input put the balance between -20
+       and -10 uV. The schematic, being symmetric, has no such offset.
+     - high
+     - The ac and cmloop benches hold a copy of the OTA as a unity-gain buffer, which settles at
+       the input that balances its outputs. The ac bench applies it to its open-loop OTAs
+       (sys_offset_uv) and the cmloop bench takes the buffer as its reference. The cmfb bench
+       runs its OTA as a buffer from the operating point on. With it the same netlist gave
+       114.6 dB, 169.9 MHz and 80.6 deg at tt.
+     - The ac bench's sys_offset_uv at every corner; every OTA row on the extracted netlist
+       (run sign-off of ``docs/ota.md``).
+   * - Case 19. The resistance extraction of ota does not fit the sign-off
+     - Magic's extraction with wire resistance splits VDD and VSS into some 200 pieces joined
+       through the wells and taps by up to 1e15 Ohm (1331 resistors). On it, at tt, the ac
+       bench's operating point took 2,651 iterations of gmin stepping and the bench 7 minutes,
+       step 7 and cmfb 11 minutes, the swing bench's operating point failed and cmloop ran past
+       its 30 minutes. Six corners would take hours of CPU, far over CI's time.
+     - medium
+     - signoff/ota.toml simulates ota with its wiring's capacitance. signoff/ota_rc.toml
+       extracts it with resistance for the supply bench alone, which holds the largest drop
+       along VDD and rise along VSS to 5 mV at every corner (3.04 and 1.97 mV worst, ff_cold),
+       and the ac bench on the resistance netlist at three corners is recorded beside the
+       capacitance figures. Nodesets on every piece of a port's net let Newton's method
+       converge on that netlist (65 iterations for one buffer against 1,180).
+     - signoff/ota_rc.toml (rows vdd_drop and vss_rise); ``docs/ota-layout.md`` (run rc-ac). Open as
+       review/ota:parasitics_rc in signoff/pending, a 'tool:' row.
+   * - Case 20. The CMFB's output common mode moved after extraction
+     - On the extracted netlist the clocked cmfb bench gave an output common mode of 0.80 to
+       8.75 mV over the corners (ff_cold worst), against -1.86 to 2.40 mV on the schematic,
+       over the +-5 mV of cmfb_cm. The shift does not follow the bench's step or tolerance
+       (8.2 to 8.8 mV at ff_cold from reltol 1e-3 to 1e-4 and 200 to 50 ps) and not the
+       switches' junctions (the schematic with the extracted areas gave 2.36 mV), and CMFB_TP
+       settled 70 uV under the replica's point: charge that the switches leave on Cs, shared
+       with the plates' parasitics of the layout (13.8 fF on the Cs bottom plate against 3.9 fF
+       on its top plate).
+     - high
+     - The CMFB's switches are 0.3 um (NMOS) and 0.8 um (PMOS) wide, against 0.5 and 1.3 um, and
+       the VBN diode is 5.1 um wide, against 5.2 um. The extracted common mode now lies within
+       -2.76 and 3.43 mV, the ripple within 5.74 mV and the common-mode loop's margin at or
+       above 76.6 deg. The schematic with these sizes reads -5.4 to 0.3 mV by the scan below,
+       so only the extracted netlist meets the row, and it is the one that signoff holds to it.
+       Scans on scratch copies, not kept: the VBN diode at 4.95, 5.0, 5.05 um with the old
+       switches gave spreads of 9 mV; the small switches with a 5.0 um diode gave -5.65 to
+       1.57 mV extracted and -7.42 to -1.67 mV on the schematic.
+     - cmfb_cm, cmfb_tp and cm_ripple at every corner on the extracted netlist (run sign-off of
+       ``docs/ota.md``).
+   * - Case 21. The step bench's margin estimate fails where the step barely overshoots
+     - With a 50 ps time step the small step at ss_cold on the extracted netlist showed no
+       overshoot above the record's residual motion, so the post function refused to estimate
+       the phase margin and the run, with its slew rate, gave no value. At 20 ps the overshoot
+       reads 3.5e-8 % and the estimate 76.1 deg, a number that rests on the solver's noise.
+     - low
+     - The bench keeps its 20 ps step, at which every corner gives a value. The estimate is
+       only a cross-check of the ac bench at tt and gates no row, but a bench failure there
+       takes the slew row with it.
+     - None beyond the slew row at every corner. Listed here as a known weakness: an OTA with
+       more margin at some corner would fail the step bench there.
 
 What the second review rests on
 -------------------------------

@@ -133,10 +133,11 @@ def test_supply_currents_within_budget(tmp_path, corner):
     assert 0.02 < figures["bias_ma"] <= 0.10
 
 
+# Two units of 8.11 um and two of 5.72 um: 1.5 fF/um2 and 0.04 fF/um
 def test_load_figures_by_hand():
-    assert CC == pytest.approx(200.2, abs=0.1) and CS == pytest.approx(99.7, abs=0.1)
+    assert CC == pytest.approx(2 * (1.5 * 8.11 ** 2 + 0.16 * 8.11), abs=1e-6)
+    assert CC == pytest.approx(199.9, abs=0.1) and CS == pytest.approx(100.0, abs=0.1)
     assert math.isclose(CMFB_LOAD, 0.2999e-12, rel_tol=1e-3)
-
 
 
 def test_small_step_settles_fast(step_tt):

@@ -13,34 +13,38 @@ PMOS = "sg13_hv_pmos"
 
 
 def devices(name: str = "bias_devices") -> Placed:
-    """Every MOS device of bias_ws: PMOS row on top, NMOS row below."""
+    """Every MOS device of bias_ws in two PMOS rows over two NMOS rows, narrow enough to stand
+    beside the core without widening ota much."""
     # PMOS: the VBP diode between VBN's source and VXREF's, then the booster cascode-gate sources
-    pmos = RowSpec(PMOS, (
+    diode = RowSpec(PMOS, (
         Island(5.0, ("VBN", "VDD", "VBP", "VDD", "VXREF"), (("VBP", 1.0), ("VBP", 1.0), ("VBP", 1.0), ("VBP", 2.0))),
+    ), strip_order=("VDD", "VBP", "VBN", "VXREF"), gate_order=("VBP",))
+    cascode_gates = RowSpec(PMOS, (
         Island(2.5, ("VCNB", "VDD"), (("VBP", 1.0),)),
         Island(0.625, ("VCPB", "VDD"), (("VCPB", 1.0),)),
-    ), strip_order=("VDD", "VBP", "VBN", "VXREF", "VCNB", "VCPB"), gate_order=("VBP", "VCPB"))
+    ), strip_order=("VDD", "VCNB", "VCPB"), gate_order=("VBP", "VCPB"))
 
-    # NMOS: the IREF diode and its VBP mirror in A B B A, the replica's source and VYREF's sinks,
-    # then the diodes and the replica
-    nmos = RowSpec(NMOS, (
+    # NMOS: the IREF diode and its VBP mirror in A B B A with the replica's source and VYREF's
+    # sinks, then the diodes and the replica
+    mirror = RowSpec(NMOS, (
         Island(5.0, ("IREF", "VSS", "VBP", "VSS", "IREF"), (("IREF", 1.0),) * 4),
         Island(5.0, ("RT", "VSS", "VYREF"), (("IREF", 1.0), ("IREF", 1.0))),
+    ), strip_order=("VSS", "IREF", "VBP", "RT", "VYREF"), gate_order=("IREF",))
+    diodes = RowSpec(NMOS, (
         Island(2.5, ("VCPB", "VSS"), (("IREF", 1.0),)),
         Island(5.1, ("VBN", "VSS"), (("VBN", 1.0),)),
         Island(0.4, ("VCNB", "VSS"), (("VCNB", 1.0),)),
         Island(1.2, ("VDD", "RT"), (("VOCM", 0.5),)),
-    ), strip_order=("VSS", "IREF", "VBP", "RT", "VYREF", "VCPB", "VBN", "VCNB", "VDD"),
-        gate_order=("IREF", "VBN", "VCNB", "VOCM"))
-    return device_cell(name, [pmos, nmos], ["IREF", "VOCM", "VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF", "RT",
-                                           "VDD", "VSS"])
+    ), strip_order=("VSS", "VCPB", "VBN", "VCNB", "VDD", "RT"), gate_order=("IREF", "VBN", "VCNB", "VOCM"))
+    return device_cell(name, [diode, cascode_gates, mirror, diodes],
+                       ["IREF", "VOCM", "VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF", "RT", "VDD", "VSS"])
 
 
 # Metal3 columns from the resistors' buses up to the devices' buses, in the block's own x
-RESISTOR_LINKS = (("XB", "RT", 3.0), ("XA", "VXREF", 4.0), ("YB", "VYREF", 5.0), ("YA", "VDD", 6.0))
+RESISTOR_LINKS = (("XB", "RT", 6.0), ("XA", "VXREF", 7.0), ("YB", "VYREF", 8.0), ("YA", "VDD", 9.0))
 RING_GAP = 1.0
 PORT = 0.60
-VSS_X = 8.0                              # block's own x of the VSS drop from the outer ring's line
+VSS_X = 10.0                             # block's own x of the VSS drop from the outer ring's line
 PORTS = ("IREF", "VOCM", "VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF", "VDD", "VSS")
 
 
@@ -80,5 +84,6 @@ def block() -> Placed:
         ports.append(Port(net, "metal2", Box(bus.x1, bus.y1, snap(bus.x1 + PORT), bus.y2)))
     wiring.label(ports)
     anchors = {f"bus:{net}": dev.bus(net) for net in PORTS}
+    anchors.update({f"bus{k}:{net}": bus for net in PORTS for k, bus in enumerate(dev.buses(net))})
     anchors["ring"] = ring.anchors["inner"]
     return Placed("bias_ws", wiring.tcl.text(), ports, ring.outline, anchors, uses=(resistors.name, mos.name))

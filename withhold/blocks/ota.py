@@ -3,13 +3,13 @@
 from __future__ import annotations
 
 from withhold.blocks.ota_core import BIAS, STRAP
-from withhold.blocks.wiring import WIRE, Wiring
+from withhold.blocks.wiring import WIRE, Wiring, WiringError, painted
 from withhold.magic import Box, Placed, Port
 from withhold.rules import snap
 
-OUTPUT_X = 2.8                           # bias block's own x of its outputs' drops
-VOCM_X = 7.0                             # bias block's own x of the Metal3 up to the VOCM line
-VDD_X = 9.0                              # bias block's own x of its VDD column
+OUTPUT_X = 2.8                           # bias block's own x of its outputs' drops, left of its own columns
+VOCM_X = 4.0                             # bias block's own x of the Metal3 up to the VOCM line
+VDD_X = 5.0                              # bias block's own x of its VDD column
 PORTS = ("INP", "INN", "OUTP", "OUTN", "CMFB_TP", "VOCM", "PHI1", "PHI1B", "PHI2", "PHI2B", "IREF", "VDD", "VSS")
 
 
@@ -28,15 +28,30 @@ def ota() -> Placed:
     def bias_x(x: float) -> float:
         return bias.transform.point(x, 0.0)[0]
 
-    # Bias outputs onto the core's spines
+    # Register the core's Metal4 right of its boosters, its straps under their own nets
+    straps = {"VDD": core.anchor("vdd_line"), "VSS": core.anchor("vss_line")}
+    edge = core.anchor("spine:VBP").x1 - 1.0
+    for box in painted(core_cell, "metal4", CELLS):
+        if box.x2 < edge:
+            continue
+        net = next((name for name, strap in straps.items() if strap.y1 <= box.cy <= strap.y2), "xcore/metal4")
+        wiring.obstruct("metal4", core.transform.box(box), net)
+
+    # Bias outputs onto the core's spines, each from the first of its buses whose line is clear
     for net in BIAS:
-        bus = bias.bus(net)
         spine = core.anchor(f"spine:{net}")
-        if not spine.y1 + WIRE <= bus.cy <= spine.y2 - WIRE:
-            raise ValueError(f"{net}: the bias bus at y = {bus.cy} misses the core's spine {spine}")
+        x = bias_x(OUTPUT_X)
+        for bus in bias.buses(net):
+            line = Box(snap(spine.cx - 0.35), snap(bus.cy - 0.35), snap(x + 0.35), snap(bus.cy + 0.35))
+            pad = Box(snap(x - 0.35), snap(bus.cy - 0.35), snap(x + 0.35), snap(bus.cy + 0.35))
+            if (spine.y1 + WIRE <= bus.cy <= spine.y2 - WIRE and wiring.clear("metal4", line, net)
+                    and wiring.clear("metal3", pad, net)):
+                break
+        else:
+            raise WiringError(f"{net}: no bus of the bias reaches the core's spine {spine} on a clear line")
         wiring.via("via3", spine.cx, bus.cy, net)
-        wiring.horizontal("metal4", bus.cy, spine.cx, bias_x(OUTPUT_X), net)
-        wiring.drop(net, bus, bias_x(OUTPUT_X), bus.cy)
+        wiring.horizontal("metal4", bus.cy, spine.cx, x, net)
+        wiring.drop(net, bus, x, bus.cy)
 
     # VOCM up to the core's VOCM line along the top edge, on Metal5
     line = core.anchor("port:VOCM")

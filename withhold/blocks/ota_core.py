@@ -61,6 +61,7 @@ DROP_IN = 8.6                            # booster's own x of a drop onto its in
 BIAS_DROPS = {"VBP": 1.0, "VBN": 1.8, "VCNB": 2.6, "VCPB": 2.6, "VXREF": 3.4, "VYREF": 3.4}
 SPINE_GAP = 1.0
 SPINE_PITCH = 0.6
+SPINE_OVER = 4.0                         # spines reach this far over the PMOS boosters, for the bias's outputs
 BIAS = ("VBP", "VBN", "VCNB", "VCPB", "VXREF", "VYREF")
 STRAP = 1.0                              # supply straps on Metal4
 SUPPLY_X = (1.5, 9.5, 10.0)              # via stacks onto the tail's VSS and the loads' VDD buses
@@ -424,7 +425,8 @@ def core() -> Placed:
     ports = []
     spine_anchors = {}
     low = min(min(info["spine_ys"][net]) for net in BIAS)
-    high = max(max(info["spine_ys"][net]) for net in BIAS if net != "VBN")
+    high = max(max(max(info["spine_ys"][net]) for net in BIAS if net != "VBN"),
+               snap(boosters["bpr"].outline.y2 + SPINE_OVER))
     for net in BIAS:
         ys = info["spine_ys"][net]
         spine = wiring.vertical("metal3", spines[net], min(low, *ys), max(high, *ys), net)
@@ -441,11 +443,11 @@ def core() -> Placed:
     ring = guard_ring("ptap", contents.grow(RING_GAP))
     wiring.tcl.lines.append(ring.tcl.rstrip("\n"))
     vss_line = info["vss_line"]
-    for piece in ("left", "right"):
-        x = snap(ring.anchors[piece].cx)
+    sides_x = [snap(ring.anchors[piece].cx) for piece in ("left", "right")]
+    for x in sides_x:
         wiring.tap(x, vss_line, "VSS")
         wiring.via("via3", x, vss_line, "VSS")
-        wiring.horizontal("metal4", vss_line, x, -x, "VSS", width=STRAP)
+    wiring.horizontal("metal4", vss_line, sides_x[0], sides_x[1], "VSS", width=STRAP)
 
     # Inputs out through the bottom of the ring, outputs out at the top, VDD out on the right
     outline = ring.outline

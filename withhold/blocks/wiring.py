@@ -100,6 +100,17 @@ class Instance:
     def bus(self, net: str, index: int | None = None) -> Box:
         return self.anchor(f"bus:{net}" if index is None else f"bus{index}:{net}")
 
+    def buses(self, net: str) -> list[Box]:
+        """Every bus of a net, the first one first."""
+        found = [self.bus(net)]
+        index = 0
+        while f"bus{index}:{net}" in self.cell.anchors:
+            box = self.bus(net, index)
+            if box not in found:
+                found.append(box)
+            index += 1
+        return found
+
     @property
     def outline(self) -> Box:
         return self.transform.box(self.cell.outline)
@@ -192,6 +203,13 @@ class Wiring:
     def label(self, ports: list[Port]) -> None:
         for index, port in enumerate(ports, start=1):
             self.tcl.label(port, index)
+
+    def clear(self, layer: str, box: Box, net: str) -> bool:
+        """Whether a shape of `net` could go there without meeting another net's shape."""
+        space = SPACE[layer] - 1e-6
+        return not any(other_layer == layer and other_net != net and other.x1 <= box.x2 + space
+                       and box.x1 <= other.x2 + space and other.y1 <= box.y2 + space and box.y1 <= other.y2 + space
+                       for other_layer, other, other_net in self.shapes)
 
     def check(self) -> None:
         """Refuse two nets' shapes on one layer that touch or sit closer than the layer's space."""

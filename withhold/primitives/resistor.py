@@ -139,9 +139,11 @@ def rppd_resistors(resistors: dict[str, Rppd], name: str | None = None, body_net
         pitch = snap(each.w + SPACING)
         tcl.comment(f"XR{key}: rppd {each.spice()}, drawn as {each.segments} segments of {each.drawn} um")
 
-        # Place another copy of a resistor already drawn
+        # Place another copy of a resistor already drawn, its lower-left corner where the first
+        # one's was moved, because the generator centres the fold on the cell's origin
         if each in drawn:
-            tcl.instance(f"${drawn[each]}", f"XR{key}", (x0, 0.0))
+            tcl.box(Box(x0, 0.0, x0, 0.0))
+            tcl.lines += [f"getcell ${drawn[each]} 0", f"identify XR{key}"]
         else:
             # Draw with the kit's generator at the origin, then move the cell into place. Its snake
             # drawing pops two boxes more than it pushes. The first extra pop makes the box it was

@@ -1,5 +1,5 @@
 * ota_cm_kick: the OTA's output common mode with CMFB_TP resting on its capacitors, quiet and after a kick
-{%- import "ota.j2" as ota %}
+{%- import "ota.j2" as ota with context %}
 {%- set state = params.state | default(2) | int %}
 {%- set inputs = params.inputs | default("buffer") %}{# buffer: tied to the opposite outputs; vocm: held at VOCM #}
 {%- set reltol = params.reltol | default(1e-3) | float %}

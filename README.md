@@ -13,9 +13,9 @@ beside it.
 Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirrors `cm_n` and
 `cm_p`, the S/H capacitor array `cap_array_sh`, the OTA's CMFB capacitors `cap_cmfb`, the
 sampling switch `tg` and bias_ws's resistors `res_bias` are drawn and signed off. The OTA
-(`ota`, made of `ota_core` and `bias_ws`) meets every one of its rows at
-every corner on its schematic, and its layout is the next step. Every other cell, row and
-fault of the specification is open in `signoff/pending`.
+(`ota`, made of `ota_core` and `bias_ws`) is laid out from them and meets every one of its rows
+at every corner on its extracted netlist. Every other cell, row and fault of the specification
+is open in `signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
 `signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
@@ -258,7 +258,7 @@ otherwise.
 
 Each booster holds a cascode's source at a reference. `booster_n` has a PMOS input pair and an
 NMOS folded cascode, and `booster_p` the reverse. `bias_devices` holds every MOS device of
-`bias_ws` in the same way, a PMOS row over an NMOS row.
+`bias_ws` in the same way, two PMOS rows over two NMOS rows.
 
 | port | booster_n | booster_p |
 |---|---|---|
@@ -288,7 +288,39 @@ unknown subcell or orientation, or a kit generator call, because a shape skipped
 unchecked. The check does not cover widths, areas, enclosures, the wider spaces of wide lines
 (M1.e, Mn.e, Mn.f), shapes of subcells that are not registered, or connectivity, so KLayout's
 deck and the LVS in signoff stay the judges. `Wiring.land` refuses an x that would put its via
-cut less than 0.05 um from an end of the bus.
+cut less than 0.05 um from an end of the bus. `painted` skips the subcells named in its `skip`,
+for a cell drawn by the kit's generators such as `res_bias`, whose shapes the caller answers for.
+
+## OTA layout
+
+`ota_core` is symmetric about its vertical axis, with the OUTN half on the left and the OUTP half
+on the right. Its middle column holds, from the bottom, the input pair `dp_n`, the tail
+`ota_tail`, the NMOS cascodes `ota_ncas`, the PMOS cascodes `ota_pcas` and the loads
+`ota_pload`, their rings touching. A `booster_n` and a `booster_p` stand beside the column on
+each side, mirrored, each cell in its own p+ ring and n-well ring. The CMFB's switches
+(`ota_cmfb_sw`, four `tg_cmfb` in two rows) sit on the boosters, and `cap_cmfb` over the loads.
+The inputs enter on Metal3 at the bottom edge, within 2 um of the axis, and run only into the
+input pair's gate buses. The outputs leave on Metal4 at the top edge. The clocks and VOCM run on
+Metal5 lines along the top edge and down both sides, and no output, clock or CMFB wire crosses an
+input wire or runs beside one. The bias enters from the right on six Metal3 spines. VDD and VSS run on 1 um
+Metal4 straps over the loads' sources and the tail's, and an outer p+ ring on VSS surrounds the
+whole core. The core is 75.3 um by 119.3 um.
+
+`bias_ws` is `bias_devices` (every MOS device of the bias, two PMOS rows over two NMOS rows)
+over `res_bias`, in an outer p+ ring. `ota` places it on the right of `ota_core`, their outer rings
+joined, takes each bias output to its spine on Metal4, VOCM up to the core's VOCM line and VDD
+from the core's strap. Where a layout choice changed a device (fingers, widths, dummies), the
+schematics were changed by hand, and LVS compares the two.
+
+| port | ota_core | ota |
+|---|---|---|
+| INP, INN | Metal3, bottom edge | same |
+| OUTP, OUTN | Metal4, top edge | same |
+| PHI1, PHI1B, PHI2, PHI2B, VOCM | Metal5, top edge | same |
+| CMFB_TP | Metal3, on the left CMFB node column | same |
+| VBP, VBN, VCNB, VCPB, VXREF, VYREF | Metal3 spines, right edge | inside |
+| IREF | | Metal2, the bias's IREF bus |
+| VDD, VSS | Metal4 straps | same |
 
 ## KLayout LVS
 
@@ -306,14 +338,22 @@ call an R element, while subcircuits, their calls, their ports and comments are 
 compares an rppd's l, b and ps exactly, and it measures a folded one by an end segment's inner
 edge plus w, so the view writes that length for the folds that `rppd_resistors` draws (11.12 um
 for XRX's 10.095 um), with a comment line above. The deck flattens a subcircuit that the
-layout does not hold, even one called before it is defined. Any other device, an unknown parameter or a line
+layout does not hold, even one called before it is defined. A subcircuit that the cell's
+schematic calls but does not define is taken from the schematic of that cell's own name, as
+signoff takes it from the other cells, so `ota_core`'s view holds `booster_n`, `booster_p` and
+`tg_cmfb`. Any other device, an unknown parameter or a line
 that does not parse stops the run. The deck writes its report (`CELL.lvsdb`), its log and the
 extracted netlist into the same folder, and its console output goes to `run_lvs.log` there.
+
+A cell that places subcells runs with `--run_mode=deep`, and every other with the deck's flat
+default. Flat, the deck names a net by every label on it down the hierarchy, so a subcell's port
+label on a top-level net turns the port into a name such as 'VDD,YA', which the strict top-level
+ports refuse. Deep keeps each subcell's labels inside it.
 
 The result is read from the report, because the deck's summary can print PASS for a run that
 compared nothing. A cell matches when every circuit, device, net, pin and subcircuit of the
 cross-reference is matched, the comparer logged no error, both sides of the cell hold a device
-and the deck's log agrees. Note that a swapped pair of ports, such as a cap_cmim with its plates
+(in a deep run, counted over every compared circuit below it) and the deck's log agrees. Note that a swapped pair of ports, such as a cap_cmim with its plates
 exchanged, is matched by topology and reported only in the comparer's log. Warnings, such as
 nets matched from an ambiguous group, are printed and do not fail.
 
@@ -387,11 +427,18 @@ start-up node voltages from `benches/ota.j2`.
 
 | bench | what it measures | figures |
 |---|---|---|
-| `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg |
+| `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg, sys_offset_uv |
 | `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
+| `offset` | the OTA as a unity-gain buffer, its operating point alone, for the 30 mismatch samples | offset_mv |
 | `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
 | `cmfb` | a 30-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv, cm_pp_mv |
 | `cmloop` | the common-mode loop through the SC CMFB's capacitors, from the OTA's two-port at CMFB_TP and the outputs, with the switches held in phi1 and in phi2; the worse state gives the row | cm_pm_deg, cm_ugf_mhz, cm_gain_db, cm_pm_phi1_deg, cm_pm_phi2_deg, cm_ugf_phi1_mhz, cm_ugf_phi2_mhz |
+
+An open-loop OTA turns the systematic offset of its extracted layout, some microvolts, into
+outputs on the rails. So the ac and cmloop benches hold a copy of the OTA as a unity-gain buffer
+(`null_buffer` in `benches/ota.j2`), whose inputs settle where its outputs balance. The ac bench
+applies that input to the open-loop OTAs and prints it as sys_offset_uv, and the cmloop bench
+takes the buffer as the reference of its two-ports. The same buffer is the offset bench.
 
 The ac bench takes the phase margin as 180 deg plus the phase at the unity-gain frequency, with
 the phase taken against its value at DC. Its sweep starts at 0.01 Hz, far under the dominant pole
@@ -403,9 +450,25 @@ two-port at the ports that the loop crosses, and `docs/ota-figures.md` gives the
 that it takes from the two-port.
 
 `signoff/ota.toml` holds the specification's rows and the project's own (slew, vocm_err,
-gain_cm_offset, cmfb_cm, cmfb_tp, cm_ripple, cm_loop_pm, and the stretch row offset). While the layout is not drawn,
-signoff holds the schematic to each row and lists the rows as open. `signoff/ota_crossings.toml`
-adds eight crossings that the corner table leaves out, for runs by hand.
+gain_cm_offset, cmfb_cm, cmfb_tp, cm_ripple, cm_loop_pm, and the stretch row offset), and signs
+off the laid-out `ota`, `ota_core`, `bias_ws` and their device groups with the ring faults of
+`ota_core`. The benches run on `ota` extracted with its wiring's capacitance. Its resistance
+extraction gives a netlist on which the benches take far longer than CI allows and some fail to
+find their operating point (signoff/pending, review/ota:parasitics_rc), so
+`signoff/ota_rc.toml` extracts it with resistance for the supply bench alone, whose rows
+vdd_drop and vss_rise hold the largest drop along VDD and rise along VSS, from the ports to every
+device, to 5 mV at every corner. `signoff/ota_crossings.toml` adds eight crossings that the
+corner table leaves out, for runs by hand.
+
+| bench | what it measures | figures |
+|---|---|---|
+| `supply` (signoff/ota_rc.toml) | the OTA as a unity-gain buffer, every piece of VDD and VSS that the wire resistance splits off against its port | vdd_drop_mv, vss_rise_mv |
+
+Inside the templates, `defines(CELL)` tells whether the netlist holds a subcircuit CELL (the
+schematic keeps ota_core, the extracted ota is flat and names its nets xcore_xn), and
+`pieces(NET)` lists NET and the pieces that wire resistance split off it (NET__label6xt3 and the
+like). The OTA benches start every operating point from the nodesets of `benches/ota.j2`, every
+piece of a port's net included, because from pieces left at 0 V Newton's method fails.
 
 ## A-DQS model
 
