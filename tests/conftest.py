@@ -93,3 +93,64 @@ def drawn_labels(tcl: str) -> dict[str, tuple[str, Box]]:
             x1, y1, x2, y2 = (float(word[:-2]) for word in before.split()[1:])
             found[line.split()[1]] = (line.split()[3], Box(x1, y1, x2, y2))
     return found
+
+
+# OTA sign-off runs for the datasheet and its pictures
+
+OTA_VALUES = {
+    "dc_gain": {"tt": 114.9, "ss_hot": 111.0},
+    "phase_margin": {"tt": 80.0, "ss_hot": 79.4},
+    "vocm_err": {"tt": -0.09, "ss_hot": 0.07},
+    "gain_cm_offset": {"tt dvin=-0.1": 117.5, "tt dvin=0.1": 109.5, "ss_hot dvin=-0.1": 114.6,
+                       "ss_hot dvin=0.1": 104.4},
+    "idd": {"tt": 0.502, "ss_hot": 0.485},
+    "offset": {"tt, sigma of 30 samples": 2.6},
+}
+OTA_UNITS = {"dc_gain": "dB", "phase_margin": "deg", "vocm_err": "mV", "gain_cm_offset": "dB", "idd": "mA",
+             "offset": "mV"}
+
+
+def values_csv(values: dict[str, dict[str, float]], netlist: str = "layout") -> str:
+    lines = ["row,where,value,unit,netlist"]
+    for row, found in values.items():
+        for where, value in found.items():
+            quoted = f'"{where}"' if "," in where else where
+            lines.append(f"{row},{quoted},{value!r},{OTA_UNITS.get(row, '')},{netlist}")
+    return "\n".join(lines) + "\n"
+
+
+def write_gds(path: Path, width: float = 10.0, height: float = 12.0) -> Path:
+    """A top cell ota of one Metal1 box, width by height um."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ota")
+    cell.shapes(layout.layer(8, 0)).insert(kdb.DBox(0, 0, width, height))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def write_ota_run(folder: Path, values=None, verdict: str = "OPEN", gds: Path | None = None,
+                  area: float = 120.0, statuses=None) -> Path:
+    """A run folder of signoff/ota.toml as signoff leaves it: report.json and spec/values.csv."""
+    import hashlib
+    import json
+
+    values = OTA_VALUES if values is None else values
+    statuses = statuses or {}
+    items = [{"name": row, "status": statuses.get(row, "pass"), "text": ""} for row in values if row != "offset"]
+    inputs = {os.path.relpath(gds): hashlib.sha256(gds.read_bytes()).hexdigest()} if gds else {}
+    report = {"version": "1.6c", "name": "ota", "top": None, "verdict": verdict, "release": False, "not_run": [],
+              "figures": {"ota.area_um2": area},
+              "checks": {"lvs": {"status": "pass", "items": [], "notes": [],
+                                 "figures": {"ota.area_um2": {"value": area, "recorded": True, "scale": None}}},
+                         "pex": {"status": "pass", "items": [], "notes": [],
+                                 "figures": {"ota.wiring_fF": {"value": 9.5, "recorded": False, "scale": None}}},
+                         "spec": {"status": "open", "items": items, "notes": [], "figures": {}}},
+              "inputs": inputs}
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(report, indent=1))
+    (folder / "spec" / "values.csv").write_text(values_csv(values))
+    return folder

@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import BENCH_CASES, corner_env
-from withhold import bench
+from conftest import BENCH_CASES, OTA_VALUES, corner_env, write_gds, write_ota_run
+from withhold import bench, ota_plots
 from withhold import ota_figures as of
+from withhold.datasheet import DatasheetError
 from withhold.ota_figures import FigureError
 
 CASES = BENCH_CASES
@@ -1127,3 +1128,108 @@ def test_ngspice_supply_bench_on_a_chain_of_known_resistors(tmp_path):
     print(f"ngspice supply: {figures}")
     assert figures["vdd_drop_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["vss_rise_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+# Datasheet pictures from the ac bench's files
+
+def write_ac_run(folder: Path, margins: dict[str, float], gds: Path | None = None) -> Path:
+    """A run whose ac files at each corner give these phase margins in phi1, and phi2 4 deg more."""
+    found = {}
+    for corner, pm in margins.items():
+        corner_folder = folder / "spec" / "ac" / corner
+        corner_folder.mkdir(parents=True)
+        shapes = {"phi1": design(80, 130e6, pm), "phi2": design(80, 125e6, pm + 4)}
+        write_ac(corner_folder, **{state: two_pole(SWEEP, *shape) for state, shape in shapes.items()},
+                 dc={state: shape[0] for state, shape in shapes.items()})
+        found[corner] = of.ac_figures(corner_folder)["pm_deg"]
+    return write_ota_run(folder, values={**OTA_VALUES, "phase_margin": found}, gds=gds)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plot_takes_the_corner_of_least_margin(order):
+    values = [{"row": "phase_margin", "where": corner, "value": str(pm), "unit": "deg", "netlist": "layout"}
+              for corner, pm in [("tt", 80.0), ("ss_hot", 79.4), ("ff_cold", 79.5)]]
+    values.append({"row": "phase_margin", "where": "sf", "value": "70", "unit": "deg", "netlist": "schematic"})
+    print(f"ota_plots: least margin in order {order}")
+    assert ota_plots.worst_margin_corner(values[::order]) == "ss_hot"
+
+
+def test_plot_without_a_margin_fails():
+    with pytest.raises(ota_plots.PlotError, match="no phase_margin value on the layout"):
+        ota_plots.worst_margin_corner([{"row": "phase_margin", "where": "tt", "value": "80", "unit": "deg",
+                                        "netlist": "schematic"}])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_bode_reads_as_the_ac_bench(tmp_path, sign):
+    shape = design(80, 130e6, 62)
+    write_ac(tmp_path, phi1=two_pole(SWEEP, *shape, sign=sign), phi2=two_pole(SWEEP, *design(80, 120e6, 66), sign=sign),
+             dc={"phi1": sign * shape[0], "phi2": sign * design(80, 120e6, 66)[0]})
+    states = ota_plots.bode(tmp_path)
+    figures = of.ac_figures(tmp_path)
+    print(f"ota_plots: output sign {sign:+.0f}, margins {states['phi1']['pm_deg']:.2f} and {states['phi2']['pm_deg']:.2f} deg")
+    for state in of.STATES:
+        assert states[state]["pm_deg"] == figures[f"pm_{state}_deg"]
+        assert states[state]["phase_deg"][0] == pytest.approx(0, abs=0.01)
+        ugf = np.interp(math.log10(states[state]["ugf_mhz"] * 1e6), np.log10(SWEEP), states[state]["phase_deg"])
+        assert 180 + ugf == pytest.approx(states[state]["pm_deg"], abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_bode_of_a_bad_file_fails(tmp_path, case):
+    write_ac(tmp_path)
+    if case == "missing":
+        (tmp_path / "ac.txt").unlink()
+    else:
+        (tmp_path / "ac.txt").write_text(" frequency hre_phi1\n1 2\n")
+    with pytest.raises(ota_plots.PlotError):
+        ota_plots.bode(tmp_path)
+
+
+@pytest.mark.parametrize("margins", [{"tt": 62.0, "ss_hot": 58.0}, {"tt": 58.0, "ss_hot": 62.0}])
+def test_bode_plot_is_the_same_from_the_same_run(tmp_path, margins):
+    run = write_ac_run(tmp_path / "run", margins)
+    print(f"ota_plots: Bode plot of margins {margins}")
+    first = ota_plots.write_bode(tmp_path / "first", run, "commit 0123456789ab").read_bytes()
+    second = ota_plots.write_bode(tmp_path / "second", run, "commit 0123456789ab").read_bytes()
+    assert first.startswith(b"\x89PNG") and first == second
+
+
+@pytest.mark.parametrize("shift, ok", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_bode_plot_refuses_files_of_another_run(tmp_path, shift, ok):
+    run = write_ac_run(tmp_path / "run", {"tt": 62.0, "ss_hot": 58.0})
+    table = run / "spec" / "values.csv"
+    line = next(line for line in table.read_text().splitlines() if line.startswith("phase_margin,ss_hot,"))
+    pm = float(line.split(",")[2])
+    table.write_text(table.read_text().replace(line, line.replace(repr(pm), repr(pm + shift))))
+    print(f"ota_plots: the run's margin {shift:+.3f} deg off its files")
+    if ok:
+        assert ota_plots.write_bode(tmp_path / "img", run).is_file()
+        return
+    with pytest.raises(ota_plots.PlotError, match="not this run's"):
+        ota_plots.write_bode(tmp_path / "img", run)
+
+
+def test_bode_plot_refuses_a_failed_run(tmp_path):
+    run = write_ac_run(tmp_path / "run", {"tt": 62.0})
+    report = (run / "report.json").read_text().replace('"verdict": "OPEN"', '"verdict": "FAIL"')
+    (run / "report.json").write_text(report)
+    with pytest.raises(DatasheetError, match="verdict FAIL"):
+        ota_plots.write_bode(tmp_path / "img", run)
+
+
+def test_layout_picture_of_the_signed_off_gds(tmp_path):
+    gds = write_gds(tmp_path / "build" / "gds" / "ota.gds")
+    run = write_ota_run(tmp_path / "run", gds=gds)
+    print("ota_plots: layout picture of a 10 by 12 um cell")
+    first = ota_plots.write_layout(tmp_path / "first", run, gds, "commit 0123456789ab").read_bytes()
+    second = ota_plots.write_layout(tmp_path / "second", run, gds, "commit 0123456789ab").read_bytes()
+    assert first.startswith(b"\x89PNG") and first == second
+
+    # Refuse a layout that the run did not read
+    write_gds(gds, width=11.0)
+    with pytest.raises(ota_plots.PlotError, match="not the layout that the run read"):
+        ota_plots.write_layout(tmp_path / "third", run, gds)
+    gds.unlink()
+    with pytest.raises(ota_plots.PlotError, match="can't read the layout"):
+        ota_plots.write_layout(tmp_path / "third", run, gds)

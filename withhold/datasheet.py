@@ -4,18 +4,29 @@ import argparse
 import csv
 import datetime
 import hashlib
+import io
 import json
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class DatasheetError(Exception):
     pass
+
+
+class Row(NamedTuple):
+    limit: str
+    unit: str
+    figure: str
+    about: str
+    minimum: float | None
+    maximum: float | None
 
 
 def load_run(folder):
@@ -39,20 +50,28 @@ def load_run(folder):
     # Read the measured values
     table = folder / "spec" / "values.csv"
     try:
-        with open(table, newline="", encoding="utf-8") as stream:
-            rows = list(csv.reader(stream))
+        text = table.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise DatasheetError(f"{table}: no measured values; signoff writes this file with every run") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{table}: can't read ({error.__class__.__name__})") from None
+    return report, hashlib.sha256(raw).hexdigest(), parse_values(text, table)
+
+
+def parse_values(text, table, first=1):
+    """Rows of a values.csv as dicts, its header on line first."""
+    try:
+        rows = list(csv.reader(io.StringIO(text, newline="")))
+    except csv.Error as error:
         raise DatasheetError(f"{table}: can't read ({error.__class__.__name__})") from None
     if not rows or rows[0] != VALUES_HEADER:
         raise DatasheetError(f"{table}: header is not {','.join(VALUES_HEADER)}")
     values = []
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in enumerate(rows[1:], first + 1):
         if len(row) != len(VALUES_HEADER) or not _is_number(row[2]):
             raise DatasheetError(f"{table}:{number}: garbled row {row!r}")
         values.append(dict(zip(VALUES_HEADER, row)))
-    return report, hashlib.sha256(raw).hexdigest(), values
+    return values
 
 
 def check_report(report, path):
@@ -92,7 +111,7 @@ DRAWN = {"area_um2": "area (um2)", "width_um": "width (um)", "height_um": "heigh
 
 
 def read_config(config):
-    """({row name: (limit, unit)}, [drawn cells]), with includes read from the project's root above signoff/."""
+    """({row name: Row}, [drawn cells]), with includes read from the project's root above signoff/."""
     rows, seen = {}, set()
     library, extra = {"cells": [], "layout": ""}, []
     root = Path(config).resolve().parent.parent
@@ -118,7 +137,8 @@ def read_config(config):
                     limit += " (stretch)"
                 if row.get("samples"):
                     limit += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
-                rows[row["name"]] = (limit, row.get("unit", ""))
+                rows[row["name"]] = Row(limit, row.get("unit", ""), row.get("figure", ""), row.get("about", ""),
+                                        row.get("min"), row.get("max"))
 
             # Cells of [library] and [[cell]]
             own = data.get("library", {})
@@ -205,7 +225,7 @@ def render(folder, config, title=None, log=None, tree=None):
             table.setdefault((row["row"], row["netlist"]), {})[row["where"]] = row
         lines += ["", "| row | limit | unit | netlist | " + " | ".join(wheres) + " |", "|---" * (len(wheres) + 4) + "|"]
         for (name, netlist), found in table.items():
-            limit, unit = rows[name]
+            limit, unit = rows[name].limit, rows[name].unit
             unit = next(iter(found.values()))["unit"] or unit
             cells = " | ".join(f"{float(found[where]['value']):.4g}" if where in found else "-" for where in wheres)
             lines.append(f"| {name} | {limit} | {unit} | {netlist} | {cells} |")
