@@ -133,6 +133,52 @@ def test_supply_currents_within_budget(tmp_path, corner):
     assert 0.02 < figures["bias_ma"] <= 0.10
 
 
+def device_size(cell: str, device: str) -> tuple[float, float]:
+    """Total width (W times m) and length of one device of a schematic, um."""
+    for line in (Path(__file__).resolve().parent.parent / "schematics" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == device:
+            found = dict(word.split("=") for word in words if "=" in word)
+            return float(found["w"].rstrip("u")) * int(found.get("m", "1")), float(found["l"].rstrip("u"))
+    raise AssertionError(f"no device {device} in schematics/{cell}.spice")
+
+
+def supply_by_hand(iref: float = 20e-6) -> dict[str, float]:
+    """Current into VDD of ota_core and of bias_ws (IREF counted) from the mirror ratios, A."""
+    def width(cell, device, length=1.0):
+        w, l = device_size(cell, device)
+        return w * length / l
+
+    # Current densities of the three diodes, A per um at L = 1 um
+    density_iref = iref / width("bias_ws", "XMN0")
+    density_vbp = density_iref * width("bias_ws", "XMN1") / width("bias_ws", "XMP1")
+    density_vbn = density_vbp * width("bias_ws", "XMP2") / width("bias_ws", "XMN3")
+
+    # Loads and boosters; each booster's two sources carry all of its current
+    loads = density_vbp * (width("ota_core", "XM7") + width("ota_core", "XM8"))
+    booster_n = density_vbn * (width("booster_n", "XMSO") + width("booster_n", "XMSD"))
+    booster_p = density_vbp * (width("booster_p", "XMSO") + width("booster_p", "XMSD"))
+
+    # Every branch of bias_ws, the replica's source taking what XPR does not bring through XRX
+    replica = density_vbp * width("bias_ws", "XPR")
+    bias = (iref + density_vbp * (width("bias_ws", "XMP1") + width("bias_ws", "XMP2") + width("bias_ws", "XMC1"))
+            + density_iref * width("bias_ws", "XMC3") + replica
+            + (density_iref * width("bias_ws", "XMRS") - replica) + density_iref * width("bias_ws", "XMY"))
+    return {"core": loads + 2 * booster_n + 2 * booster_p, "bias": bias}
+
+
+def test_supply_current_by_hand(tmp_path):
+    env = ota_env(tmp_path)
+    print(f"offset at {env['SIGNOFF_CORNER']}")
+    with contextlib.redirect_stderr(io.StringIO()):
+        figures = bench.run("offset", env)
+    hand = supply_by_hand()
+    total = (hand["core"] + hand["bias"]) * 1e3
+    print(f"idd {figures['idd_ma']:.4f} mA, by hand {total:.4f} mA (ota_core {hand['core'] * 1e6:.1f} uA, "
+          f"bias_ws {hand['bias'] * 1e6:.1f} uA)")
+    assert abs(figures["idd_ma"] - total) / total < 0.20
+
+
 def test_load_figures_by_hand():
     assert CC == pytest.approx(200.2, abs=0.1) and CS == pytest.approx(99.7, abs=0.1)
     assert math.isclose(CMFB_LOAD, 0.2999e-12, rel_tol=1e-3)
