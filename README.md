@@ -24,7 +24,7 @@ The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` a
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md` |
+| `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md` and `docs/ota.md` |
 | `make test` | installs the same packages, runs pytest, draws the layouts, runs `signoff` on every configuration and then `make lvs-klayout` |
 | `make signoff` | draws the layouts and runs `signoff run -v signoff/NAME.toml` for each configuration |
 | `make lvs-klayout` | draws the layouts and runs the kit's KLayout LVS deck on every cell against its schematic |
@@ -390,6 +390,7 @@ start-up node voltages from `benches/ota.j2`.
 | `ac` | open-loop gain with 1 pF a side, the CM loop closed at DC by an ideal replica through 1 GH, with the CMFB's switches held in phi1 and in phi2; the worse state gives each row | gain_db, ugf_mhz, pm_deg, vocm_err_mv, ugf_phi1_mhz, ugf_phi2_mhz, pm_phi1_deg, pm_phi2_deg |
 | `step` | the OTA as a unity-gain buffer: a 20 mV step, and a 1 V step into 2.3 pF a side | offset_mv, overshoot_pct, pm_est_deg, slew_v_per_us |
 | `swing` | a DC sweep of the open-loop OTA | vdiff_pp_v |
+| `offset` | the OTA as a unity-gain buffer at its operating point: the input that balances it, and the current into VDD with IREF counted | offset_mv, idd_ma |
 | `cmfb` | a 30-period clocked transient in which the SC CMFB alone holds the common mode | cm_err_mv, tp_err_mv, cm_pp_mv |
 | `cmloop` | the common-mode loop through the SC CMFB's capacitors, from the OTA's two-port at CMFB_TP and the outputs, with the switches held in phi1 and in phi2; the worse state gives the row | cm_pm_deg, cm_ugf_mhz, cm_gain_db, cm_pm_phi1_deg, cm_pm_phi2_deg, cm_ugf_phi1_mhz, cm_ugf_phi2_mhz |
 
@@ -403,7 +404,7 @@ two-port at the ports that the loop crosses, and `docs/ota-figures.md` gives the
 that it takes from the two-port.
 
 `signoff/ota.toml` holds the specification's rows and the project's own (slew, vocm_err,
-gain_cm_offset, cmfb_cm, cmfb_tp, cm_ripple, cm_loop_pm, and the stretch row offset). While the layout is not drawn,
+gain_cm_offset, cmfb_cm, cmfb_tp, cm_ripple, cm_loop_pm, idd, and the stretch row offset). While the layout is not drawn,
 signoff holds the schematic to each row and lists the rows as open. `signoff/ota_crossings.toml`
 adds eight crossings that the corner table leaves out, for runs by hand.
 
@@ -430,6 +431,14 @@ makes a datasheet, and a missing or garbled report stops it with nothing written
 `[[spec]]` row of `signoff/primitives.toml` must have a value in `values.csv`, and every cell
 with a layout must have an lvs or pex figure in the report. A missing row, cell or `values.csv`
 also stops it, and the error names what is missing.
+
+`make datasheet` also writes `docs/ota.md` from `build/signoff/ota` under the same rules
+(`withhold/ota_sheet.py`), beside the schematic figures and the reference's Table 1 that
+`docs/data` keeps. `make ota-schematic` remakes the schematic figures with `signoff sim
+signoff/ota.toml BENCH --schematic` for each bench. `make ota-pictures`, which `make datasheet`
+runs first, is `python3 -m withhold.ota_plots docs/img`. It writes the Bode plot
+`docs/img/ota_bode.png` from the run's ac files and the layout picture `docs/img/ota_layout.png`
+from `build/gds/ota.gds`, and it refuses a GDS other than the one that the run read.
 
 ## Repository
 

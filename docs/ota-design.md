@@ -5,21 +5,8 @@ a switched-capacitor CMFB and a wide-swing bias, all on sg13_hv devices at 3.3 V
 holds the amplifier, its four boosters and its CMFB. `bias_ws` makes every bias voltage from one
 20 uA reference current. `ota` is the two together, with the CMFB node brought out as CMFB_TP for
 the benches. The schematics are `schematics/ota_core.spice`, `schematics/bias_ws.spice` and
-`schematics/ota.spice`, and this page gives their figures at the schematic level. The layout is
-not drawn yet, so every row of `signoff/ota.toml` is still open on the layout.
-
-| port | ota | ota_core | bias_ws |
-|---|---|---|---|
-| INP, INN | inputs, at VOCM in every phase (a rise on INP raises OUTP) | same | |
-| OUTP, OUTN | outputs, VOCM +- 0.37 V in the S/H | same | |
-| CMFB_TP | the CMFB node, which drives the tail gate | same | |
-| VOCM | output common mode, drives one gate in `bias_ws` and draws no current | CMFB reference of Cs in phi1 | replica gate |
-| PHI1, PHI1B, PHI2, PHI2B | CMFB phases and their complements | same | |
-| IREF | bias current in, 20 uA | | same, into an NMOS diode |
-| VBP, VBN | | PMOS and NMOS current-source gates (VBN is also the reference of Cs in phi1) | out, 10 uA per 5 um by 1 um finger |
-| VCNB, VCPB | | booster cascode gates | out |
-| VXREF, VYREF | | sources of the NMOS and PMOS cascodes, which the boosters hold | out |
-| VDD, VSS | 3.0 to 3.6 V | same | same |
+`schematics/ota.spice`, and this page gives their figures at the schematic level. The ports
+and the figures of the extracted layout are in the datasheet, `docs/ota.md`.
 
 ## Circuit
 
@@ -178,21 +165,12 @@ Supply current, with IREF counted in `bias_ws` (run tests):
 
 The reference's OTA is a gain-boosted telescopic amplifier in 0.35 um CMOS at 2.5 V ("A
 Programmable Switched-Capacitor A-DQS Frequency Downconverter for Two-Step Channel Selection
-Wireless Receiver", Table 1). Its column below was copied from the reference text by
-`sed -n 40,50p programmable-sc-adqs-downconverter.txt` in the references folder and a short
-script that turns its tab-separated lines into rows. This OTA's column is the worst of the six
-corners at 3.0 to 3.6 V.
-
-| figure | reference, Table 1 | this OTA, worst corner |
-|---|---|---|
-| Open loop DC gain | 88.6dB | 111.13 dB |
-| Unity gain frequency | 207MHz | 141.48 MHz, CMFB in phi2 |
-| Phase margin | 63.4° | 82.11 deg, CMFB in phi1 |
-| Slew rate | 113V/ μs | 54.34 V/us into 2.3 pF |
-| Settling time | 16.19ns | 13.6 ns to 0.01 % of a 20 mV step, unity gain |
-| Sample/load capacitances | 1pF | 1 pF |
-| Differential output swing | 1.46V | 2.285 V |
-| Supply voltage | 2.5V | 3.0 to 3.6 V |
+Wireless Receiver", Table 1). The datasheet, `docs/ota.md`, sets Table 1 beside every row at
+each corner, on the extracted layout and on the schematic. It reads the table from
+`docs/data/ota_table1.tsv`, which `sed -n 43,50p programmable-sc-adqs-downconverter.txt` in
+the references folder wrote. Table 1 also gives a settling time, which has no row here. The
+20 mV step of the unity-gain buffer settles to 0.01 % within 13.6 ns at ss_hot (run step's
+records, read with `ota_figures.settling_ns`).
 
 The UGF is lower than the reference's, and the phase margin higher: the 3.3 V devices are
 slower, and the design keeps its margin at ss_hot instead of at a typical corner.
@@ -239,6 +217,13 @@ alone would give, because Cs reaches the output through the on-resistance of its
 
 The overshoot estimate itself is checked against a second-order step of damping 0.5, which by
 hand overshoots 16.30 % and has 51.83 deg of margin.
+
+`test_supply_current_by_hand` compares the offset bench's idd at tt with the mirror ratios of
+`bias_ws` and the loads, each mirror taken at the current density of its diode. By hand the
+loads take 300.2 uA, the boosters 78.5 uA and `bias_ws` 80.0 uA with IREF, 0.459 mA in all,
+against 0.502 mA from the bench, 9 % more (`python3 -m pytest -q -s tests/test_ota.py -k
+supply_current_by_hand` on commit e388c75). The test fails past 20 %, so a factor of 2 in either
+the bench or the hand value fails it.
 
 ## Boosters and settling
 
