@@ -34,18 +34,17 @@ class PlotError(datasheet.DatasheetError):
 
 # Run and corner
 
-def worst_margin_corner(values: list[dict[str, str]]) -> str:
-    """The corner of the least phase_margin on the extracted netlist."""
-    margins = [(float(row["value"]), row["where"]) for row in values
-               if row["row"] == PM_ROW and row["netlist"] == "layout"]
-    if not margins:
-        raise PlotError(f"the run has no {PM_ROW} value on the layout")
-    return min(margins)[1]
-
-
 def run_margins(values: list[dict[str, str]]) -> dict[str, float]:
     return {row["where"]: float(row["value"]) for row in values
             if row["row"] == PM_ROW and row["netlist"] == "layout"}
+
+
+def worst_margin_corner(values: list[dict[str, str]]) -> str:
+    """The corner of the least phase_margin on the extracted netlist, the first of equals."""
+    margins = run_margins(values)
+    if not margins:
+        raise PlotError(f"the run has no {PM_ROW} value on the layout")
+    return min(margins, key=margins.get)
 
 
 # Open-loop response
