@@ -157,7 +157,7 @@ def figure_lines(rows, status, run_values, schematic_values, table1, corners):
                     value = found.get(netlist, {}).get(corner)
                     text = f"{float(value['value']):.4g}" if value else "-"
                     cells.append(f"**{text}**" if value and worst_of[name, netlist] == (condition, corner) else text)
-                reference = table1.get(next((label for label, line in TABLE1_ROWS.items() if line == name), ""), "")
+                reference = table1.get(next((entry for entry, line in TABLE1_ROWS.items() if line == name), ""), "")
                 first = netlist == "layout"
                 lines.append([label if first else "", row.limit if first else "", row.unit if first else "",
                               status[name] if first else "", shown, *cells, reference if first else ""])
