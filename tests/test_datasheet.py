@@ -165,7 +165,7 @@ def test_ota_sheet_names_its_runs(ota_case):
     assert table_line(text, "gain_cm_offset, dvin=-0.1")[5:7] == ["117.5", "114.6"]
     assert table_line(text, "offset")[1:7] == ["<= 3 (stretch), sigma of 30 samples", "mV", "stretch", "extracted",
                                                "**2.6**", "-"]
-    assert "It is 0.502 mA at tt and 0.502 mA at\ntt, against the row's limit (<= 0.55 mA)." in text
+    assert "It is 0.502 mA at tt and\n0.502 mA at tt, against the row's limit (<= 0.55 mA)." in text
     assert "`ota` is 10.00 um wide and 12.00 um high" in text
     assert "| ota | 120 | 9.5 |" in text
     assert f"| Settling time | {table1['Settling time']} |" in text

@@ -35,8 +35,9 @@ run.
 The table gives every row of `signoff/ota.toml` at each corner, on the extracted netlist of the
 run above and on the schematic. The extracted netlist holds the capacitance of the wiring but
 not its resistance (see the comment in `signoff/ota.toml`), so a figure at DC, such as idd,
-differs between the two only through the geometry of the drawn devices. The worst value of each row on each netlist, the one nearest its limit, is in
-bold. The status is the run's own, and a stretch row gates nothing.
+differs between the two only through the geometry of the drawn devices. The worst value of each
+row on each netlist, the one nearest its limit, is in bold. The status is the run's own, and a
+stretch row gates nothing.
 
 | row | limit | unit | status | netlist | {{ corners | join(" | ") }} | reference, Table 1 |
 |---|---|---|---|---{% for corner in corners %}|---{% endfor %}|---|
@@ -44,8 +45,8 @@ bold. The status is the run's own, and a stretch row gates nothing.
 | {{ line | join(" | ") }} |
 {% endfor %}
 {%- if failing %}
-Rows that the run does not meet: {{ failing | join(", ") }}. `signoff/pending` lists each of
-them, which is why the verdict is OPEN.
+Rows that the run does not meet: {{ failing | join(", ") }}. `signoff/pending` lists each
+of them, which is why the verdict is OPEN.
 {%- endif %}
 
 The schematic figures were made by these runs and are kept in `docs/data` by
@@ -68,16 +69,17 @@ Each row measures this:
 ![Open-loop gain and phase at {{ corners_shown | join(" and ") }}](img/ota_bode.png)
 
 The plot shows the open-loop differential gain of the ac bench at
-{{ bode_text }}, with the CMFB's switches held in phi1 and in phi2. The phase is taken against its value at DC, as the
-ac bench takes it, and the legend gives each state's unity-gain frequency and phase margin. It
-is drawn from `build/signoff/ota/spec/ac/CORNER/ac.txt` of the run above by
+{{ bode_text }}, with the CMFB's switches held in phi1 and in phi2.
+The phase is taken against its value at DC, as the ac bench takes it, and the legend gives each
+state's unity-gain frequency and phase margin. It is drawn from
+`build/signoff/ota/spec/ac/CORNER/ac.txt` of the run above by
 `python3 -m withhold.ota_plots docs/img` (`make ota-pictures`).
 
 ## Supply current
 
 The row idd is the DC current into VDD of the OTA as a unity-gain buffer, with the 20 uA of
-IREF fed from VDD and counted. It is {{ supply.typical }} mA at tt and {{ supply.worst }} mA at
-{{ supply.corner }}, against the row's limit ({{ supply.limit }}).
+IREF fed from VDD and counted. It is {{ supply.typical }} mA at tt and
+{{ supply.worst }} mA at {{ supply.corner }}, against the row's limit ({{ supply.limit }}).
 
 ## Layout
 
