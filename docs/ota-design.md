@@ -5,8 +5,10 @@ a switched-capacitor CMFB and a wide-swing bias, all on sg13_hv devices at 3.3 V
 holds the amplifier, its four boosters and its CMFB. `bias_ws` makes every bias voltage from one
 20 uA reference current. `ota` is the two together, with the CMFB node brought out as CMFB_TP for
 the benches. The schematics are `schematics/ota_core.spice`, `schematics/bias_ws.spice` and
-`schematics/ota.spice`, and this page gives their figures at the schematic level. The ports
-and the figures of the extracted layout are in the datasheet, `docs/ota.md`.
+`schematics/ota.spice`. This page records how the schematic was sized and what it gave, on the
+commits that its runs name, before the layout. The layout then changed some devices, which
+`docs/ota-layout.md` lists under "Device groups", and the datasheet, `docs/ota.md`, gives the
+ports and the figures of the design as it is now, on its schematic and its extracted layout.
 
 ## Circuit
 
@@ -33,6 +35,8 @@ current density with its gate at VOCM, and 5 uA through rppd above it. The pair'
 follows its own VGS at every corner, and only the 0.3 V step depends on the resistor. VYREF is
 VDD less 10 uA through rppd, about 0.55 V. rppd moves 1.7 % from -40 to 85 C against 29 % for
 rhigh.
+
+The devices as first sized:
 
 | device | role | W / L (um) | fingers | current at tt |
 |---|---|---|---|---|
@@ -381,7 +385,7 @@ new run of the sample if you change the circuit.
 ## Runs
 
 Each run was made from the project's root on commit 0e0aac9, except the runs that name a later
-commit. The schematics are unchanged since 0e0aac9. By 2bc9c30 the cmfb bench had gained
+commit. The schematics were unchanged from 0e0aac9 until the layout. By 2bc9c30 the cmfb bench had gained
 cm_pp_mv and the reltol and step_ps parameters, and its other figures read the same there. The
 runs tolerance and cmfb tolerance are kept for you to repeat the studies.
 
