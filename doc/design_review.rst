@@ -51,7 +51,8 @@ putting a row at risk.
      - None yet. At step 7 ``held`` and ``spectrum`` drive the inputs at VOCM, and an own
        figure shows the held values with the input common mode off by +-100 mV. Open as
        sh_pair:spec:held_error_i, sh_pair:spec:spectrum_match, sh_pair:spec:image_cancel,
-       plan/sh_pair:held_cm and ota:spec:gain_cm_offset. At tt, the dp_n and dp_p gm moves
+       plan/sh_pair:held_cm; the OTA's own row gain_cm_offset is
+       met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``). At tt, the dp_n and dp_p gm moves
        under 1 % with the gates at 1.65 V in place of 1.25 V (run E of ``docs/dp-hand-calc.md``).
    * - 2. Identical I and Q stimuli hide an I/Q swap or a wrong decode
      - With xI = xQ, a decoder in which each S/H samples only its own input, or one with I and Q
@@ -77,8 +78,8 @@ putting a row at risk.
      - ``benches/ac.sp.j2`` closes the loop as planned, and its own row vocm_err holds the
        output common mode within 5 mV (-0.11 mV worst on the schematic). The ``cmfb`` transient
        lets the SC CMFB alone settle the common mode from 100 mV off: its own rows read
-       1.07 mV and -0.01 mV at worst (``docs/ota-design.md``). Open on the layout as
-       ota:spec:vocm_err, ota:spec:cmfb_cm and ota:spec:cmfb_tp (step 5).
+       1.07 mV and -0.01 mV at worst (``docs/ota-design.md``). The three rows are
+       met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 4. Full-delay Q stage undefined (no Ch reset, no read instant, not ratio-free)
      - Without a Ch reset the stage integrates, y(n) = y(n-1) + (Cs/Ch) x(n), and 500 mV DC
        rails in two samples. Reading y_Q(n+1) as y_Q(n) raises the cancelled lines to about
@@ -122,7 +123,7 @@ putting a row at risk.
      - ``tests/test_ota_figures.py``: -190 deg at the UGF reads -10 deg, an inverted output
        reads the same margin, two crossings and no crossing fail. At tt the margin with the
        CMFB in phi2 agrees with the small step's overshoot estimate within 20 %
-       (``tests/test_ota.py``, 12 %). Open on the layout as ota:spec:phase_margin (step 5).
+       (``tests/test_ota.py``, 12 %). The row is met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 8. KLayout's LVS deck, named by the specification, never gated
      - signoff does LVS with Magic and netgen only, so a GDS that the kit's KLayout deck rejects
        (hv MOS or cap_cmim recognition) would be signed off.
@@ -144,9 +145,9 @@ putting a row at risk.
        stores Vin - Vos and the offset cancels within 1/(A beta). Q holds Vos Cin (1/Ch - 1/Cs),
        zero to first order with Cs = Ch. The own rows held_error_i_mismatch and
        held_error_q_mismatch hold both outputs to 3 mV over 30 fixed-seed samples.
-     - The whole OTA now has an offset sigma of 3.25 mV over 30 samples at tt on the schematic
-       (``docs/ota-design.md``), about 10 mV at 3 sigma, recorded as the stretch row offset
-       and listed as stretch/ota:spec:offset. The two held rows are in
+     - The whole OTA had an offset sigma of 3.25 mV over 30 samples at tt on its first
+       schematic (``docs/ota-design.md``), and has 2.49 mV on its extracted netlist, the stretch
+       row offset (run sign-off of ``docs/ota.md``). The two held rows are in
        ``signoff/sh_pair.toml`` and run with the ``held`` bench of step 7. Open as
        sh_pair:spec:held_error_i_mismatch and sh_pair:spec:held_error_q_mismatch.
    * - Case 2. FRAME marks I sample 0 but the previous frame's Q value
@@ -189,8 +190,7 @@ putting a row at risk.
        budget now has 7-10 ns of slewing and about 17 tau.
      - The own row slew holds the ``step`` bench's figure: 54.3 V/us at ss_hot on the
        schematic, with a tail of 0.321 mA there, and the slew rate at tt agrees with
-       I_tail / (2 C) within 10 % (``tests/test_ota.py``). Open on the layout as ota:spec:slew
-       (step 5).
+       I_tail / (2 C) within 10 % (``tests/test_ota.py``). The row is met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 12. Phase margin taken against the phase at 10 Hz, not against DC
      - The dominant pole sits at 310-410 Hz, so the phase at 10 Hz is already 1.4-1.9 deg behind
        DC. At ss_hot the plan's first definition gave 85.7 deg where 180 deg plus the phase at
@@ -202,8 +202,8 @@ putting a row at risk.
      - ``test_ac_margin_is_taken_against_dc`` and ``test_ac_first_point_must_sit_at_the_dc_phase``
        in ``tests/test_ota_figures.py`` (a 400 Hz pole: a sweep from 0.69 Hz passes and one from
        0.71 Hz fails). The ac bench at every corner, run ac of ``docs/ota-design.md``: 84.28 deg
-       at ss_hot with the CMFB in phi2, as the review found. Open on the layout as
-       ota:spec:phase_margin (step 5).
+       at ss_hot with the CMFB in phi2, as the review found. The row is
+       met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 13. The ac bench held the CMFB's capacitors in phi2 only
      - With them in phi1, the I OTA's state while it buffers, the UGF rises 3-5 % and the margin
        falls about 2 deg, to 82.1 deg at ss_hot.
@@ -214,8 +214,7 @@ putting a row at risk.
        either state) and ``test_ngspice_ac_files_against_formulas`` (a behavioural deck, either
        state slower). ``test_ugf_of_each_switch_state`` in ``tests/test_ota.py`` holds the
        sense of the states. Run ac: phi1 gives the lower margin and phi2 the lower UGF at every
-       corner and crossing. Open on the layout as ota:spec:ugf and ota:spec:phase_margin
-       (step 5).
+       corner and crossing. Both rows are met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 14. The common mode was only held to its mean
      - At ss_hot, with CMFB_TP on its capacitors alone, the output common mode wandered by up to
        61 mV in 150 ns, and by +-40 mV after a 10 fC kick. The cmfb bench reports the mean of
@@ -226,8 +225,7 @@ putting a row at risk.
        corner.
      - The ``cmloop`` bench and the ``cmfb`` bench's cm_pp_mv, at every corner: on the
        schematic the margin is 77.8 deg at worst and the ripple 6.61 mV (``docs/ota-design.md``).
-       The cause is in case 16. Open on the layout as ota:spec:cm_loop_pm and
-       ota:spec:cm_ripple (step 5).
+       The cause is in case 16. Both rows are met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - 15. Q's hold connection was ambiguous
      - Read as Ch+ from INN to OUTQN, the hold is positive feedback. At tt the stage latches at
        +3.19 V differential, the wrong sign, an error of 2.69 V.
@@ -334,8 +332,7 @@ putting a row at risk.
      - low
      - The OTA's NMOS cascodes are gain-boosted as planned. For the tail, whose output
        resistance sets only the common-mode gain, 0.55 MOhm is enough.
-     - The rout_n row in ``signoff/primitives.toml``. The OTA's ``ac`` bench at step 4, open as
-       ota:spec:dc_gain.
+     - The rout_n row in ``signoff/primitives.toml``. The OTA's dc_gain row, met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - Case 8. Capacitor array larger than planned
      - cap_array_sh covers 19,345 um2 against the plan's estimate of about 10,000 um2 for the
        capacitors, which takes more of the 0.05 mm2 goal of sh_pair.
@@ -379,8 +376,8 @@ putting a row at risk.
        charge moved the output common mode by about 7.8 mV in the ``cmfb`` transient, over the
        5 mV own row. No cell of that size is drawn yet.
      - low
-     - The tgate generator draws it when ``ota_core`` is laid out (step 5).
-     - Open as cell/ota_core:build.
+     - The tgate generator draws it as ``tg_cmfb``, four of them in each ``ota_cmfb_sw``.
+     - LVS of ``tg_cmfb`` and ``ota_cmfb_sw`` in ``signoff/ota.toml``.
    * - Case 13. The input pair's headroom rested on an absolute IR drop
      - VXREF was VOCM less 10 uA through rppd, whose sheet resistance moves about +-10 % between
        res_bcs and res_wcs, a corner that the table never runs. With res_wcs at ff_hot_low the
@@ -432,8 +429,7 @@ putting a row at risk.
        the extracted netlist fails them. The ``cmloop`` bench measures the loop through the
        ports that it crosses, because no cut inside the OTA survives extraction.
      - ``test_common_mode_rests_on_its_capacitors``, ``test_cmfb_tp_leakage_at_85c`` and
-       ``test_cm_loop_margin_against_a_kick`` in ``tests/test_ota.py``; ota:spec:cm_loop_pm and
-       ota:spec:cm_ripple (step 5).
+       ``test_cm_loop_margin_against_a_kick`` in ``tests/test_ota.py``; the two rows, met on the extracted netlist at every corner (run sign-off of ``docs/ota.md``).
    * - Case 17. An offset outlier in a second mismatch draw
      - A draw of the step bench on the schematic with seed 60413 (30 samples at tt) gave an
        offset sigma of 3.01 mV, over the 3.0 mV stretch row, with sample 7 at 10.96 mV and the

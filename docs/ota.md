@@ -13,7 +13,7 @@ run.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/ota.toml` (signoff 1.6c) on commit e791268c3e97, 2026-12-23 | OPEN | build/signoff/ota/report.json (sha256 540ab1d956a7) | build/logs/signoff-ota.log |
+| `signoff run signoff/ota.toml` (signoff 1.6c) on commit 5728605e64d6, 2026-12-23 | PASS | build/signoff/ota/report.json (sha256 eba8bf84b28c) | build/logs/signoff-ota.log |
 
 ## Ports
 
@@ -41,49 +41,47 @@ stretch row gates nothing.
 
 | row | limit | unit | status | netlist | tt | ss_hot | ss_cold | ff_cold | sf | fs | reference, Table 1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dc_gain | >= 70 | dB | met | extracted | 114.9 | **111** | 115.7 | 117.4 | 114.8 | 114.9 | 88.6dB |
-|  |  |  |  | schematic | 114.9 | **111** | 115.7 | 117.4 | 114.8 | 114.9 |  |
-| ugf | >= 100 | MHz | met | extracted | 171 | **139.3** | 191.6 | 212.2 | 168.9 | 173.1 | 207MHz |
-|  |  |  |  | schematic | 173.6 | **140.9** | 194.1 | 216.5 | 171.6 | 175.7 |  |
-| phase_margin | >= 55 | deg | met | extracted | 80 | 80.31 | 79.61 | **79.38** | 79.88 | 80.11 | 63.4° |
-|  |  |  |  | schematic | 80.85 | 80.86 | 80.54 | **80.52** | 80.7 | 81 |  |
-| swing | >= 1.46 (stretch) | V | stretch | extracted | 2.548 | 2.751 | 2.831 | **2.283** | 2.667 | 2.427 | 1.46V |
-|  |  |  |  | schematic | 2.548 | 2.751 | 2.831 | **2.283** | 2.667 | 2.427 |  |
-| slew | >= 50 | V/us | met | extracted | 56.18 | **53.24** | 54.02 | 60.14 | 56.1 | 56.25 | 113V/ μs |
-|  |  |  |  | schematic | 57.25 | **54.05** | 55.07 | 61.1 | 57.14 | 57.35 |  |
-| vocm_err | >= -5 and <= 5 | mV | met | extracted | -0.08528 | -0.06945 | -0.007976 | -0.1047 | -0.06078 | **-0.112** |  |
-|  |  |  |  | schematic | -0.08528 | -0.06945 | -0.007976 | -0.1047 | -0.06078 | **-0.112** |  |
-| gain_cm_offset, dvin=-0.1 | >= 70 | dB | met | extracted | 117.5 | 114.6 | 117.8 | 119 | 117.6 | 117.4 |  |
-|  |  |  |  | schematic | 117.5 | 114.6 | 117.8 | 119 | 117.6 | 117.4 |  |
-| gain_cm_offset, dvin=0.1 | >= 70 | dB | met | extracted | 109.5 | **104.4** | 111.1 | 113.8 | 109.3 | 109.6 |  |
-|  |  |  |  | schematic | 109.5 | **104.4** | 111.1 | 113.8 | 109.3 | 109.6 |  |
-| cmfb_cm | >= -5 and <= 5 | mV | not met, pending | extracted | 3.831 | 0.7962 | 5.98 | **8.752** | 3.993 | 3.72 |  |
-|  |  |  |  | schematic | -0.06889 | -1.837 | **2.426** | 2.387 | -0.02491 | -0.1864 |  |
-| cmfb_tp | >= -5 and <= 5 | mV | met | extracted | -0.04697 | 0.009323 | -0.04816 | **-0.07071** | -0.0241 | -0.02063 |  |
-|  |  |  |  | schematic | -0.025 | 0.01791 | -0.02464 | -0.02341 | -0.0003353 | **-0.178** |  |
-| cm_ripple | <= 10 | mV | met | extracted | 4.723 | 4.066 | 4.186 | **6.877** | 4.765 | 4.989 |  |
-|  |  |  |  | schematic | 3.38 | 1.389 | 1.395 | **6.67** | 2.593 | 4.217 |  |
-| cm_loop_pm | >= 45 | deg | met | extracted | 77.98 | **76.89** | 77.01 | 79.4 | 77.94 | 78.04 |  |
-|  |  |  |  | schematic | 78.22 | **77.09** | 77.22 | 79.6 | 78.17 | 78.28 |  |
-| idd | <= 0.55 | mA | met | extracted | 0.5016 | 0.4854 | 0.4887 | **0.5233** | 0.5007 | 0.5025 |  |
-|  |  |  |  | schematic | 0.5016 | 0.4854 | 0.4887 | **0.5233** | 0.5007 | 0.5025 |  |
-| offset | <= 3 (stretch), sigma of 30 samples | mV | stretch | extracted | **2.595** | - | - | - | - | - |  |
-|  |  |  |  | schematic | **2.925** | - | - | - | - | - |  |
+| dc_gain | >= 70 | dB | met | extracted | 114.6 | **110.8** | 115.5 | 117.2 | 114.6 | 114.6 | 88.6dB |
+|  |  |  |  | schematic | 114.6 | **110.8** | 115.5 | 117.2 | 114.6 | 114.6 |  |
+| ugf | >= 100 | MHz | met | extracted | 174.3 | **141.5** | 194.9 | 216.4 | 172.1 | 176.5 | 207MHz |
+|  |  |  |  | schematic | 176.7 | **143.1** | 197.3 | 220.2 | 174.6 | 178.9 |  |
+| phase_margin | >= 55 | deg | met | extracted | 79.97 | 80.28 | 79.6 | **79.36** | 79.86 | 80.08 | 63.4° |
+|  |  |  |  | schematic | 80.83 | 80.84 | 80.52 | **80.49** | 80.68 | 80.98 |  |
+| swing | >= 1.46 (stretch) | V | stretch | extracted | 2.547 | 2.749 | 2.83 | **2.282** | 2.666 | 2.425 | 1.46V |
+|  |  |  |  | schematic | 2.547 | 2.749 | 2.83 | **2.282** | 2.666 | 2.425 |  |
+| slew | >= 50 | V/us | met | extracted | 56.38 | **53.6** | 54.2 | 60.24 | 56.32 | 56.43 | 113V/ μs |
+|  |  |  |  | schematic | 57.38 | **54.32** | 55.16 | 61.2 | 57.3 | 57.47 |  |
+| vocm_err | >= -5 and <= 5 | mV | met | extracted | -0.08528 | -0.06945 | -0.007977 | -0.1047 | -0.06078 | **-0.112** |  |
+|  |  |  |  | schematic | -0.08528 | -0.06945 | -0.007977 | -0.1047 | -0.06078 | **-0.112** |  |
+| gain_cm_offset, dvin=-0.1 | >= 70 | dB | met | extracted | 117.3 | 114.4 | 117.6 | 118.8 | 117.4 | 117.2 |  |
+|  |  |  |  | schematic | 117.3 | 114.4 | 117.6 | 118.8 | 117.4 | 117.2 |  |
+| gain_cm_offset, dvin=0.1 | >= 70 | dB | met | extracted | 109.2 | **104.2** | 110.9 | 113.6 | 109.1 | 109.3 |  |
+|  |  |  |  | schematic | 109.2 | **104.2** | 110.9 | 113.6 | 109.1 | 109.3 |  |
+| cmfb_cm | >= -5 and <= 5 | mV | met | extracted | -0.2545 | -2.767 | 3.009 | **3.594** | 0.1277 | -0.4987 |  |
+|  |  |  |  | schematic | -3.154 | **-4.965** | 0.1426 | -1.015 | -2.95 | -3.363 |  |
+| cmfb_tp | >= -5 and <= 5 | mV | met | extracted | -0.008772 | 0.04376 | -0.0192 | -0.02315 | 0.01223 | **-0.1605** |  |
+|  |  |  |  | schematic | 0.0293 | **0.04973** | -0.001475 | 0.008319 | 0.0285 | 0.03021 |  |
+| cm_ripple | <= 10 | mV | met | extracted | 5.098 | 4.556 | 4.595 | **5.726** | 5.132 | 4.996 |  |
+|  |  |  |  | schematic | 1.661 | 0.5068 | 0.5623 | **3.708** | 1.185 | 2.181 |  |
+| cm_loop_pm | >= 45 | deg | met | extracted | 77.05 | 76.81 | **76.61** | 78.17 | 77.04 | 77.07 |  |
+|  |  |  |  | schematic | 77.22 | 76.83 | **76.66** | 78.41 | 77.19 | 77.26 |  |
+| idd | <= 0.55 | mA | met | extracted | 0.5023 | 0.4862 | 0.4894 | **0.524** | 0.5014 | 0.5033 |  |
+|  |  |  |  | schematic | 0.5023 | 0.4862 | 0.4894 | **0.524** | 0.5014 | 0.5033 |  |
+| offset | <= 3 (stretch), sigma of 30 samples | mV | stretch | extracted | **2.485** | - | - | - | - | - |  |
+|  |  |  |  | schematic | **2.926** | - | - | - | - | - |  |
 
-Rows that the run does not meet: cmfb_cm. `signoff/pending` lists each
-of them, which is why the verdict is OPEN.
 
 The schematic figures were made by these runs and are kept in `docs/data` by
 `make ota-schematic`:
 
 | bench | run | values |
 |---|---|---|
-| ac | `signoff sim signoff/ota.toml ac --schematic` on commit a17d82aea387 | docs/data/ota_schematic_ac.csv |
-| swing | `signoff sim signoff/ota.toml swing --schematic` on commit a17d82aea387 | docs/data/ota_schematic_swing.csv |
-| step | `signoff sim signoff/ota.toml step --schematic` on commit a17d82aea387 | docs/data/ota_schematic_step.csv |
-| cmfb | `signoff sim signoff/ota.toml cmfb --schematic` on commit a17d82aea387 | docs/data/ota_schematic_cmfb.csv |
-| cmloop | `signoff sim signoff/ota.toml cmloop --schematic` on commit a17d82aea387 | docs/data/ota_schematic_cmloop.csv |
-| offset | `signoff sim signoff/ota.toml offset --schematic` on commit a17d82aea387 | docs/data/ota_schematic_offset.csv |
+| ac | `signoff sim signoff/ota.toml ac --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_ac.csv |
+| swing | `signoff sim signoff/ota.toml swing --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_swing.csv |
+| step | `signoff sim signoff/ota.toml step --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_step.csv |
+| cmfb | `signoff sim signoff/ota.toml cmfb --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_cmfb.csv |
+| cmloop | `signoff sim signoff/ota.toml cmloop --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_cmloop.csv |
+| offset | `signoff sim signoff/ota.toml offset --schematic` on commit 41a07c4cda08 | docs/data/ota_schematic_offset.csv |
 
 Each row measures this:
 
@@ -108,7 +106,7 @@ Each row measures this:
 ![Open-loop gain and phase at tt and ff_cold](img/ota_bode.png)
 
 The plot shows the open-loop differential gain of the ac bench at
-tt and at ff_cold, where the phase margin is least (79.38 deg), with the CMFB's switches held in phi1 and in phi2.
+tt and at ff_cold, where the phase margin is least (79.36 deg), with the CMFB's switches held in phi1 and in phi2.
 The phase is taken against its value at DC, as the ac bench takes it, and the legend gives each
 state's unity-gain frequency and phase margin. It is drawn from
 `build/signoff/ota/spec/ac/CORNER/ac.txt` of the run above by
@@ -118,31 +116,31 @@ state's unity-gain frequency and phase margin. It is drawn from
 
 The row idd is the DC current into VDD of the OTA as a unity-gain buffer, with the 20 uA of
 IREF fed from VDD and counted. It is 0.502 mA at tt and
-0.523 mA at ff_cold, against the row's limit (<= 0.55 mA).
+0.524 mA at ff_cold, against the row's limit (<= 0.55 mA).
 
 ## Layout
 
 ![Layout of ota](img/ota_layout.png)
 
-`ota` is 109.44 um wide and 120.84 um high, as the picture's axes show.
-KLayout drew it from `build/gds/ota.gds` (sha256 05e1b54926dc), the GDS that the run
+`ota` is 98.12 um wide and 119.84 um high, as the picture's axes show.
+KLayout drew it from `build/gds/ota.gds` (sha256 2575cc9e123e), the GDS that the run
 above read, with the kit's layer colours and the labels hidden (`make ota-pictures`). The
 areas and the wiring capacitance of every cell are given below (from the run's lvs and pex).
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
-| ota | 13225 | 1021.9 |
-| ota_core | 9681.7 | 857.34 |
-| bias_ws | 1675.1 | 148.64 |
+| ota | 11759 | 1027 |
+| ota_core | 9086.3 | 862.36 |
+| bias_ws | 1729.9 | 151.84 |
 | ota_ncas | 387.2 | 51.479 |
 | ota_pcas | 523.97 | 54.611 |
 | ota_pload | 578.01 | 44.468 |
 | ota_tail | 424.84 | 41.517 |
 | booster_n | 579.6 | 60.803 |
 | booster_p | 579.6 | 60.606 |
-| tg_cmfb | 91.532 | 4.4209 |
-| ota_cmfb_sw | 345.74 | 29.16 |
-| bias_devices | 971.07 | 111.55 |
+| tg_cmfb | 86.937 | 4.2016 |
+| ota_cmfb_sw | 327.9 | 28.279 |
+| bias_devices | 1115.1 | 110 |
 
 ## Against the reference
 

@@ -5,7 +5,7 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit c2482f8c57a4, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 bffcbe7fc7bb) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 5728605e64d6, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 1794e7e8478f) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
@@ -15,6 +15,7 @@ is that run's. Limits are the configuration's, shown as the run read them.
 | cm_p | 844.35 | 92.518 |
 | dp_n | 222.87 | 29.82 |
 | dp_p | 330.84 | 32.217 |
+| res_bias | 333.41 | 28.703 |
 | tg | 116.35 | 5.6347 |
 
 | row | limit | unit | netlist | tt | ss_hot | ss_cold | ff_cold | sf | fs | tt, sigma of 30 samples |
@@ -44,3 +45,5 @@ is that run's. Limits are the configuration's, shown as the run read them.
 | ron_max | <= 5 | kOhm | layout | 1.899 | 2.976 | 2.573 | 1.209 | 1.804 | 2.005 | - |
 | qoff_b | >= -1.5 and <= 1.5 | fC | layout | 0.026 | 0.58 | 0.478 | -0.578 | 0.236 | -0.182 | - |
 | qoff_a | >= -1.5 and <= 1.5 | fC | layout | 0.004 | 0.561 | 0.458 | -0.602 | 0.214 | -0.204 | - |
+| r_x | >= 43.7 and <= 45.9 | kOhm | layout | 44.8 | 45.29 | 44.38 | 44.38 | 44.8 | 44.8 | - |
+| r_y | >= 46.2 and <= 48.5 | kOhm | layout | 47.36 | 47.88 | 46.92 | 46.92 | 47.36 | 47.36 | - |
