@@ -449,8 +449,8 @@ putting a row at risk.
        netlist, whose fingers draw their mismatch one by one, the 30-sample sigma is 2.40 mV and
        the stretch row is met (run sign-off of ``docs/ota.md``).
    * - Case 18. The extracted layout's offset rails the open-loop benches
-     - The first run of the ac bench on the extracted ota (with its wire resistance) gave 68.1 dB
-       at tt, under the 70 dB row, at 169 MHz. With both inputs at VOCM the outputs sat at 2.28
+     - The first run of the ac bench on the extracted ota (with its wire resistance, in a
+       sign-off run that was not kept) gave 68.1 dB at tt, under the 70 dB row, at 169 MHz. With both inputs at VOCM the outputs sat at 2.28
        and 1.02 V, because a systematic input offset of 16.5 uV times the OTA's gain of some
        300,000 put them past VOCM +- 0.37 V. A DC sweep of the input put the balance between -20
        and -10 uV. The schematic, being symmetric, has no such offset.
@@ -459,7 +459,8 @@ putting a row at risk.
        the input that balances its outputs. The ac bench applies it to its open-loop OTAs
        (sys_offset_uv) and the cmloop bench takes the buffer as its reference. The cmfb bench
        runs its OTA as a buffer from the operating point on. With it the same netlist gave
-       114.6 dB, 169.9 MHz and 80.6 deg at tt.
+       114.6 dB, 169.9 MHz and 80.6 deg at tt (a run by hand of the ac bench on that netlist,
+       not kept; run rc-ac of ``docs/ota-layout.md`` repeats it on the final layout).
      - The ac bench's sys_offset_uv at every corner; every OTA row on the extracted netlist
        (run sign-off of ``docs/ota.md``).
    * - Case 19. The resistance extraction of ota does not fit the sign-off
@@ -471,9 +472,10 @@ putting a row at risk.
      - medium
      - signoff/ota.toml simulates ota with its wiring's capacitance. signoff/ota_rc.toml
        extracts it with resistance for the supply bench alone, which holds the largest drop
-       along VDD and rise along VSS to 5 mV at every corner (3.04 and 1.97 mV worst, ff_cold),
+       along VDD and rise along VSS to 5 mV at every corner (2.89 and 1.96 mV worst, ff_cold),
        and the ac bench on the resistance netlist at three corners is recorded beside the
-       capacitance figures. Nodesets on every piece of a port's net let Newton's method
+       capacitance figures: at ss_hot and ff_cold within 1 %; at tt, on the final layout, its
+       operating point failed gmin and source stepping and the bench gave no figure. Nodesets on every piece of a port's net let Newton's method
        converge on that netlist (65 iterations for one buffer against 1,180).
      - signoff/ota_rc.toml (rows vdd_drop and vss_rise); ``docs/ota-layout.md`` (run rc-ac). Open as
        review/ota:parasitics_rc in signoff/pending, a 'tool:' row.

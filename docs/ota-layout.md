@@ -43,20 +43,27 @@ netlist holds 1331 resistors, and VDD and VSS are split into some 200 pieces tha
 taps join to the rest through up to 1e15 Ohm. Its operating points need thousands of iterations
 of gmin stepping, so the benches take minutes each and some fail to find their point
 (`signoff/pending`, review/ota:parasitics_rc). The ac bench was run on it at three corners (run
-rc-ac). The resistance moves each figure by under 1 %:
+rc-ac). At ss_hot and ff_cold the resistance moves each figure by under 1 %:
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | systematic offset (uV) | against the sign-off run |
 |---|---|---|---|---|---|
-| tt | 114.43 | 173.25 | 80.54 | 16.53 | -0.21 dB, -1.04 MHz, +0.57 deg |
-| ss_hot | 110.50 | 140.38 | 80.88 | 14.25 | -0.26 dB, -1.09 MHz, +0.60 deg |
-| ff_cold | 116.97 | 215.42 | 79.85 | 18.68 | -0.18 dB, -1.00 MHz, +0.49 deg |
+| tt | no figure | | | 27.14 | operating point not found |
+| ss_hot | 110.50 | 140.21 | 80.89 | 14.21 | -0.26 dB, -1.26 MHz, +0.60 deg |
+| ff_cold | 116.97 | 215.07 | 79.85 | 18.62 | -0.19 dB, -1.35 MHz, +0.49 deg |
 
 The systematic offset comes from the straps' drop, so the capacitance netlist has none.
 
+At tt the bench's second operating point, with the null input applied, failed gmin stepping and
+source stepping. ngspice's transient operating point then left the outputs 1.24 V apart, on a
+rail, and the ac sweep from there gave 75.2 dB; the bench rejects a run that warns of a failed
+stepping, so tt has no figure (922 s). On the layout of commit d612a19, whose `bias_ws` was wider,
+the same bench found tt's point and gave 114.43 dB, 173.25 MHz and 80.54 deg. The capacitance
+netlist finds its point at every corner.
+
 The supply bench (`signoff/ota_rc.toml`, run supply) takes the OTA as a unity-gain buffer with
 the resistance and gives the largest drop from the VDD port to any piece of VDD and the largest
-rise from the VSS port to any piece of VSS. Both stay under 5 mV at every corner: 2.80 to
-3.04 mV along VDD and 1.84 to 1.97 mV along VSS, ff_cold the worst.
+rise from the VSS port to any piece of VSS. Both stay under 5 mV at every corner: 2.65 to
+2.89 mV along VDD and 1.82 to 1.96 mV along VSS, ff_cold the worst.
 
 ## Crossings
 
@@ -83,6 +90,6 @@ renumbered. The saturation margins of `docs/ota-design.md` are the schematic's.
 
 | run | command |
 |---|---|
-| rc-ac | for CORNER in tt, ss_hot and ff_cold: `SIGNOFF_DIR=DIR SIGNOFF_HEADER=build/signoff/ota_rc/spec/supply/CORNER/header.spice SIGNOFF_NETLIST=build/signoff/ota_rc/spec/supply/CORNER/cells.spice SIGNOFF_CORNER=CORNER SIGNOFF_VDD=V SIGNOFF_TEMP=T python3 -m withhold.bench ac`, after run supply, on commit d612a19 |
-| supply | `signoff run signoff/ota_rc.toml` on commit d612a19 |
-| crossings | `signoff sim signoff/ota_crossings.toml ac --samples 0` on commit d612a19 |
+| rc-ac | for CORNER in tt, ss_hot and ff_cold: `SIGNOFF_DIR=DIR SIGNOFF_HEADER=build/signoff/ota_rc/spec/supply/CORNER/header.spice SIGNOFF_NETLIST=build/signoff/ota_rc/spec/supply/CORNER/cells.spice SIGNOFF_CORNER=CORNER SIGNOFF_VDD=V SIGNOFF_TEMP=T python3 -m withhold.bench ac`, after run supply, on commit 5728605 |
+| supply | `signoff run signoff/ota_rc.toml` (in `make signoff`) on commit 5728605 |
+| crossings | `signoff sim signoff/ota_crossings.toml ac --samples 0` on commit 5728605 |
