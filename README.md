@@ -36,7 +36,8 @@ while every failing item is listed in `signoff/pending`, the one list of what is
 not built yet. **Only a last line `SIGNOFF PASS` is signed off.**
 
 `.ci/run` is what CI runs. It installs what it can, checks for the tools below and runs
-`make test` with an empty HOME.
+`make test` with an empty HOME. On two cores it takes about 18 minutes today, step by step in
+`docs/budget.md`.
 
 You need these on the machine, outside this repository: `signoff` (the sign-off tool, which
 runs the KLayout DRC deck, Magic and netgen LVS, extraction and the benches), Magic, ngspice,
@@ -512,6 +513,6 @@ from `build/gds/ota.gds`, and it refuses a GDS other than the one that the run r
 | `benches/` | ngspice decks (Jinja2) with control scripts |
 | `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted-fault patches). Files taken from elsewhere go in `fixtures/` once there are some |
-| `docs/` | datasheets and hand calculations |
+| `docs/` | datasheets, hand calculations, design and layout notes, and CI's time (`budget.md`) |
 | `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
 | `build/` | everything built (.mag, .gds, sign-off runs, logs), never committed |
