@@ -490,12 +490,13 @@ putting a row at risk.
        on its top plate).
      - high
      - The CMFB's switches are 0.3 um (NMOS) and 0.8 um (PMOS) wide, against 0.5 and 1.3 um, and
-       the VBN diode is 5.1 um wide, against 5.2 um. The extracted common mode now lies within
-       -2.76 and 3.43 mV, the ripple within 5.74 mV and the common-mode loop's margin at or
-       above 76.6 deg. The schematic with these sizes reads -5.4 to 0.3 mV by the scan below,
-       so only the extracted netlist meets the row, and it is the one that signoff holds to it.
-       Scans on scratch copies, not kept: the VBN diode at 4.95, 5.0, 5.05 um with the old
-       switches gave spreads of 9 mV; the small switches with a 5.0 um diode gave -5.65 to
+       the VBN diode is 5.1 um wide, against 5.2 um. The extracted common mode, its ripple and
+       the common-mode loop's margin now meet their rows at every corner (run sign-off of
+       ``docs/ota.md``). The schematic with these sizes meets cmfb_cm too, but at ss_hot only
+       35 uV inside the row (``docs/ota.md``, schematic figures of ``make ota-schematic``),
+       where a scan on a scratch copy had read -5.4 mV. Only the extracted netlist is held to
+       the row by signoff. Scans on scratch copies, not kept: the VBN diode at 4.95, 5.0 and
+       5.05 um with the old switches gave spreads of 9 mV; the small switches with a 5.0 um diode gave -5.65 to
        1.57 mV extracted and -7.42 to -1.67 mV on the schematic.
      - cmfb_cm, cmfb_tp and cm_ripple at every corner on the extracted netlist (run sign-off of
        ``docs/ota.md``).
