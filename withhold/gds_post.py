@@ -78,6 +78,23 @@ def missing_extblock(path: Path) -> dict[str, list[list[tuple[int, int]]]]:
     return found
 
 
+def records(data: bytes, path: Path, error: type[Exception] = GdsPostError):
+    """Each record of a GDS file as (offset, length, kind), up to and with ENDLIB.
+
+    The zeros that Magic pads the file with after ENDLIB are not read."""
+    offset = 0
+    while offset < len(data):
+        if len(data) - offset < 4:
+            raise error(f"{path}: record header cut short at byte {offset}")
+        length, kind = struct.unpack_from(">HH", data, offset)
+        if length < 4 or offset + length > len(data):
+            raise error(f"{path}: record of {length} bytes at byte {offset} does not fit the file")
+        yield offset, length, kind
+        if kind == ENDLIB:
+            return
+        offset += length
+
+
 def _record(kind: int, payload: bytes = b"") -> bytes:
     return struct.pack(">HH", 4 + len(payload), kind) + payload
 
@@ -99,15 +116,9 @@ def add_extblock(path: Path) -> int:
         return 0
     data = path.read_bytes()
     out = bytearray()
-    offset = 0
     name = None
     done = set()
-    while offset < len(data):
-        if len(data) - offset < 4:
-            raise GdsPostError(f"{path}: record header cut short at byte {offset}")
-        length, kind = struct.unpack_from(">HH", data, offset)
-        if length < 4 or offset + length > len(data):
-            raise GdsPostError(f"{path}: record of {length} bytes at byte {offset} does not fit the file")
+    for offset, length, kind in records(data, path):
         if kind == STRNAME:
             name = data[offset + 4:offset + length].rstrip(b"\0").decode("ascii", "replace")
         if kind == ENDSTR and name in wanted:
@@ -115,10 +126,8 @@ def add_extblock(path: Path) -> int:
                 out += _boundary(points)
             done.add(name)
         out += data[offset:offset + length]
-        offset += length
         if kind == ENDLIB:
-            out += data[offset:]
-            break
+            out += data[offset + length:]
     if done != set(wanted):
         raise GdsPostError(f"{path}: no structure named {', '.join(sorted(set(wanted) - done))}")
     path.write_bytes(bytes(out))

@@ -7,13 +7,12 @@ import os
 import re
 import shutil
 import signal
-import struct
 import subprocess
 import sys
 from pathlib import Path
 
 from withhold.blocks import bias_ws, booster, cap_cmfb, ota, ota_core
-from withhold.gds_post import add_extblock
+from withhold.gds_post import ENDLIB, add_extblock, records
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
@@ -135,24 +134,17 @@ def fix_gds_dates(path: Path) -> int:
 
     Magic's `gds datestamp` sets only the first date and always writes the time of writing as
     the second, so two builds of one cell would differ in those bytes alone."""
-    data = bytearray(path.read_bytes())
-    offset = fixed = 0
+    original = path.read_bytes()
+    data = bytearray(original)
+    fixed = 0
     ended = False
-    while offset < len(data):
-        if len(data) - offset < 4:
-            raise GdsError(f"{path}: record header cut short at byte {offset}")
-        length, kind = struct.unpack_from(">HH", data, offset)
-        if length < 4 or offset + length > len(data):
-            raise GdsError(f"{path}: record of {length} bytes at byte {offset} does not fit the file")
+    for offset, length, kind in records(original, path, GdsError):
         if kind in GDS_DATED:
             if length != 28:
                 raise GdsError(f"{path}: {GDS_DATED[kind]} at byte {offset} has {length} bytes, not 28")
             data[offset + 16:offset + 28] = data[offset + 4:offset + 16]
             fixed += 1
-        offset += length
-        if kind == 0x0400:  # ENDLIB; Magic pads the file with zeros after it
-            ended = True
-            break
+        ended = kind == ENDLIB
     if not ended:
         raise GdsError(f"{path}: no ENDLIB record")
     if not fixed:
