@@ -245,6 +245,16 @@ def _is_number(value):
         return False
 
 
+def write_page(text, output, program):
+    """Write the page to the file output, or to standard output without one."""
+    if not output:
+        sys.stdout.write(text)
+        return
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text, encoding="utf-8")
+    print(f"{program}: wrote {output}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m withhold.datasheet", description=__doc__.split("\n")[0])
     parser.add_argument("run", help="the run's folder, build/signoff/NAME")
@@ -263,13 +273,7 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    # Write the file or stdout
-    if args.output:
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(text, encoding="utf-8")
-        print(f"datasheet: wrote {args.output}", file=sys.stderr)
-    else:
-        sys.stdout.write(text)
+    write_page(text, args.output, "datasheet")
     return 0
 
 

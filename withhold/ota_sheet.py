@@ -269,13 +269,7 @@ def main(argv=None):
         print(f"ota_sheet: {error}", file=sys.stderr)
         return 1
 
-    # Write the file or stdout
-    if args.output:
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(text, encoding="utf-8")
-        print(f"ota_sheet: wrote {args.output}", file=sys.stderr)
-    else:
-        sys.stdout.write(text)
+    datasheet.write_page(text, args.output, "ota_sheet")
     return 0
 
 
