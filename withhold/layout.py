@@ -11,13 +11,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from withhold.blocks import bias_ws, booster, cap_cmfb, ota, ota_core
+from withhold.blocks import bias_ws, booster, cap_cmfb, logic, ota, ota_core
 from withhold.gds_post import ENDLIB, add_extblock, records
 from withhold.magic import Placed
 from withhold.primitives.cascode_mirror import cascode_mirror
 from withhold.primitives.cap_array import cap_array, unit_for
 from withhold.primitives.common import ParameterError
 from withhold.primitives.diff_pair import diff_pair
+from withhold.primitives.logic import inverter, nand2, nor2, transmission
 from withhold.primitives.resistor import Rppd, rppd_resistors
 from withhold.primitives.tgate import tgate
 
@@ -62,6 +63,16 @@ CELLS = {
     # bias_ws's XRX and XRY, each folded into 8 segments (docs/res-hand-calc.md)
     "res_bias": lambda: rppd_resistors({"X": Rppd(w=0.5, l=10.095, segments=8),
                                         "Y": Rppd(w=0.5, l=10.725, segments=8)}, name="res_bias"),
+    # 3.3 V logic cells, sized in their schematics
+    "inv_1": lambda: inverter("inv_1", w_n=1.0, l_n=0.45, w_p=2.5, l_p=0.4),
+    "inv_4": lambda: inverter("inv_4", w_n=2.0, l_n=0.45, w_p=5.0, l_p=0.4, fingers=2),
+    "inv_delay": lambda: inverter("inv_delay", w_n=0.5, l_n=2.9, w_p=0.8, l_p=2.9),
+    "nand2": lambda: nand2("nand2", w_n=2.0, l_n=0.45, w_p=2.5, l_p=0.4),
+    "nor2": lambda: nor2("nor2", w_n=1.0, l_n=0.45, w_p=5.0, l_p=0.4),
+    "tg_logic": lambda: transmission("tg_logic", w_n=1.0, l_n=0.45, w_p=2.5, l_p=0.4),
+    "dff": logic.dff,
+    # Every logic cell as drawn and mirrored, abutted in one row
+    "logic_row": logic.row,
 }
 
 # .mag timestamp and GDS date stamp, in seconds since 1970

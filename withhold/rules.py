@@ -28,6 +28,7 @@ RULES = {
     "Act.a": Rule(0.15, "Min. Activ width"),
     "Act.b": Rule(0.21, "Min. Activ space or notch"),
     # 5.7 ThickGateOx
+    "TGO.a": Rule(0.27, "Min. ThickGateOx extension over Activ"),
     "TGO.e": Rule(0.86, "Min. ThickGateOx space (merge if less than this value)"),
     # 5.8 GatPoly
     "Gat.a3": Rule(0.45, "Min. GatPoly width for channel length of 3.3 V NFET"),
