@@ -255,6 +255,18 @@ def write_page(text, output, program):
     print(f"{program}: wrote {output}", file=sys.stderr)
 
 
+def with_intro(text, intro):
+    """The page under a hand-written design text: its title first, the run's tables under a Figures heading."""
+    try:
+        words = Path(intro).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{intro}: can't read the design text ({error.__class__.__name__})") from None
+    if not words.startswith("# "):
+        raise DatasheetError(f"{intro}: the design text must begin with its '# ' title")
+    _, _, tables = text.partition("\n")
+    return words.rstrip("\n") + "\n\n## Figures\n" + tables
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m withhold.datasheet", description=__doc__.split("\n")[0])
     parser.add_argument("run", help="the run's folder, build/signoff/NAME")
@@ -262,6 +274,7 @@ def main(argv=None):
     parser.add_argument("--title")
     parser.add_argument("--config", required=True, help="the run's configuration, for its rows, limits and cells (signoff/NAME.toml)")
     parser.add_argument("--tree", help="file in which `make signoff` recorded the run's commit")
+    parser.add_argument("--intro", help="hand-written design text to put above the tables")
     parser.add_argument("-o", "--output", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
 
@@ -269,6 +282,8 @@ def main(argv=None):
     print(f"datasheet: reading {args.run}", file=sys.stderr)
     try:
         text = render(args.run, args.config, args.title, args.log, read_tree(args.tree) if args.tree else None)
+        if args.intro:
+            text = with_intro(text, args.intro)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
