@@ -2,10 +2,11 @@
 
 PYTHON  ?= python3
 PRIMITIVES := dp_n dp_p cm_n cm_p cap_array_sh tg cap_cmfb res_bias
+LOGIC   := inv_1 inv_4 inv_delay nand2 nor2 tg_logic dff logic_row
 CELLS   := $(PRIMITIVES) \
            ota ota_core bias_ws ota_ncas ota_pcas ota_pload ota_tail booster_n booster_p tg_cmfb ota_cmfb_sw \
-           bias_devices
-CONFIGS := primitives ota ota_rc sh_pair
+           bias_devices $(LOGIC)
+CONFIGS := primitives logic ota ota_rc controller sh_pair
 OTA_BENCHES := ac step swing offset cmfb cmloop
 
 # signoff spreads each run over the cores itself
@@ -53,6 +54,12 @@ datasheet: ota-pictures
 	$(PYTHON) -m withhold.datasheet build/signoff/primitives --log build/logs/signoff-primitives.log \
 	  --title Primitives --config signoff/primitives.toml \
 	  --tree build/logs/tree.txt -o docs/primitives.md
+	$(PYTHON) -m withhold.datasheet build/signoff/logic --log build/logs/signoff-logic.log \
+	  --title "Logic cells" --config signoff/logic.toml \
+	  --tree build/logs/tree.txt -o docs/logic.md
+	$(PYTHON) -m withhold.datasheet build/signoff/controller --log build/logs/signoff-controller.log \
+	  --config signoff/controller.toml --intro withhold/controller_sheet.md \
+	  --tree build/logs/tree.txt -o docs/controller.md
 
 # The OTA's Bode plot and layout picture, from the last run of signoff/ota.toml
 ota-pictures:

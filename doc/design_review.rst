@@ -8,16 +8,19 @@ simulation", 15-17 from "The S/Hs simulated from the plan's words" and 18-21 fro
 section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the table gives each
 fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-21 were
 found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model,
-cases 10-15 with the OTA's schematic and cases 18-21 with its layout. Case 16 is the study of
+cases 10-15 with the OTA's schematic, cases 18-21 with its layout and cases 22-26 with the
+logic cells and the controller. Case 16 is the study of
 finding 14 on the OTA's schematic, and case 17 that of an offset outlier.
 
 No S/H circuit exists yet, so the numbers in the failing cases of findings 1-11 and 18-21 are
 the reviews' hand estimates, and those of findings 12-17 come from the review's own
-simulations. The numbers of cases 3-21 are simulated or computed by the model. The cells signed
+simulations. The numbers of cases 3-26 are simulated or computed by the model. The cells signed
 off so far are the primitives in ``signoff/primitives.toml`` (the input pairs dp_n and dp_p, the
 cascode mirrors cm_n and cm_p, the capacitor arrays cap_array_sh and cap_cmfb, the sampling
 switch tg and the resistors res_bias) and the OTA in ``signoff/ota.toml`` (ota, ota_core, bias_ws
-and their device groups, laid out and simulated on their extracted netlist).
+and their device groups, laid out and simulated on their extracted netlist), and the logic cells
+in ``signoff/logic.toml``. The controller meets its rows on its schematic in
+``signoff/controller.toml``, and its layout is still to come.
 
 The coverage column names the test or run that covers a finding today. Where there is none, it
 names the step of the architecture's order of work (section 8) that brings one and the rows of
@@ -274,8 +277,9 @@ putting a row at risk.
      - low
      - The row runs the two stages alone from bench phase sources with 1 ns edges, and the
        controller must keep every switch-gate edge within 1 ns.
-     - None yet. held_edges at step 7 and the controller's edge row at step 6, open as
-       plan/sh_pair:held_edges and cell/controller:build.
+     - The controller's edge row holds every phase, enable and FRAME edge within 1 ns into the
+       stated loads on the schematic at every corner (``docs/controller.md``), open on the
+       layout as controller:spec:edge. held_edges at step 7, open as plan/sh_pair:held_edges.
    * - 21. FRAME was promised and not defined
      - FRAME high through period 0 marks y_I(0) at the end of phi2, but y_Q(-1) at the end of
        phi1 of period 0, and it is low at y_Q(0)'s read instant, so a reader slips Q by one
@@ -283,8 +287,10 @@ putting a row at risk.
      - low
      - FRAME rises at the start of phi2 of period 0 and falls at the end of phi1 of period 1,
        and frame_slip checks both read instants.
-     - None yet. frame_slip in the spectrum bench (step 7) and the controller's sequence bench
-       (step 6), open as sh_pair:spec:frame_slip.
+     - The controller's frame row holds FRAME at every read instant of the forward and backward
+       frames on the schematic at every corner (``docs/controller.md``), open on the layout as
+       controller:spec:frame. frame_slip in the spectrum bench (step 7), open as
+       sh_pair:spec:frame_slip.
    * - Case 3. Coupling between the stages' capacitors in the array
      - In the extracted cap_array_sh, each top plate couples 2.5 to 3 fF to other capacitors'
        bottom plates, with a differential part of up to 0.75 fF from one stage's bottom-plate
@@ -511,6 +517,54 @@ putting a row at risk.
        takes the slew row with it.
      - None beyond the slew row at every corner. Listed here as a known weakness: an OTA with
        more margin at some corner would fail the step bench there.
+
+   * - Case 22. inv_delay into 50 fF outlasts the truth-table read
+     - The cells bench reads every output 5 ns after each input step. inv_delay alone into
+       50 fF reaches 90 % of its swing 6.2 to 12.2 ns after a step, so its reads were undecided
+       and counted as 2 to 4 mismatches a corner on the schematic.
+     - low
+     - inv_delay drives an inv_1, its load in the phase generator, and is read there. It is no
+       gate of the logic paths and takes no row of the delay into 50 fF. Two in series are
+       held by their own rows (delay_pair at most 4 ns, delay_pair_fast at least 1 ns).
+     - The function row of ``signoff/logic.toml`` at every corner on the extracted cells.
+   * - Case 23. The flip-flop's clock-to-QB delay sat at the 1 ns row after extraction
+     - With inv_1 throughout, the extracted dff took 0.988 ns from CLK to QB at ss_hot into
+       50 fF (0.761 ns on the schematic), against the 1 ns delay row.
+     - medium
+     - XCKB, which drives the four gates' clock lines, and XIM1, which drives the slave through
+       XTS1, are inv_4. A stronger output inverter did not help (0.88 ns on the schematic),
+       because its input loads the slave. The extracted worst is 0.809 ns.
+     - The delay row of ``signoff/logic.toml`` at every corner.
+   * - Case 24. The delay pair over its own 4 ns at ss_hot
+     - With 3 um gates, two inv_delay in series took 4.03 ns at ss_hot on the extracted cells,
+       over the 4 ns that bounds what the phase generator takes from each half period.
+     - low
+     - The gates are 2.9 um. The pair takes 1.37 ns (faster edge, ff_cold) to 3.79 ns (slower
+       edge, ss_hot) extracted, and the controller's lead and non-overlap rows still hold at
+       ff_cold.
+     - The delay_pair and delay_pair_fast rows of ``signoff/logic.toml``. The controller's
+       nonoverlap and lead rows on its schematic.
+   * - Case 25. The selector enables trail phi1
+     - Each enable is the NAND2 of its select line with a copy of phi1, buffered by an inv_4,
+       so it turns off a few hundred picoseconds after phi1 and a path stays on past the end
+       of its phase.
+     - low
+     - None in the circuit, because the input switches are the late, signal-side switches of
+       both stages and may open last. The overlaps rows count a path that is still on when
+       phi2 or phi2e turns on, and the non-overlap (at least 1.66 ns on the schematic) keeps
+       that from happening.
+     - The overlaps, modechange_overlaps and startup_overlaps rows of
+       ``signoff/controller.toml`` on the schematic at every corner. Open on the layout as
+       controller:spec:overlaps and its two companions.
+   * - Case 26. The controller's benches cost more CPU time than the plan's table has room for
+     - The four benches take about 9 CPU-minutes a corner on the schematic (sequence 2.5, startup
+       about 5), about 57 CPU-minutes for six corners. A larger time step hardly helps (1 ns to
+       3 ns saved 6 % in sequence), because the edges set the steps.
+     - medium
+     - None yet. ``docs/budget.md`` keeps the measured CI time. The startup bench simulates six
+       controllers in one deck, and separate runs or a shorter record after the first frame
+       are the next levers.
+     - ``docs/budget.md``.
 
 What the second review rests on
 -------------------------------

@@ -124,6 +124,95 @@ def pieces(netlist: Path, net: str) -> list[str]:
     return list(found)
 
 
+# Nodes of each element letter other than X, whose last plain word names its subcircuit
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "f": 2, "h": 2, "b": 2,
+                 "q": 3, "j": 3, "m": 4, "e": 4, "g": 4}
+
+
+def subcircuits(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Each subcircuit of a netlist by lower-case name: its ports and its element lines as words."""
+    # Join continuation lines and drop comments
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Gather the subcircuits
+    found: dict[str, tuple[list[str], list[list[str]]]] = {}
+    current: list[list[str]] | None = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = []
+            found[words[1]] = (ports, current)
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current.append(words)
+    return found
+
+
+def nets(netlist: Path, cell: str) -> list[tuple[str, ...]]:
+    """Every inner net of CELL with the netlist's own subcircuits flattened, each as its path of
+    instance names and the net's name, ("xc0", "s1") for xc0's net s1, in order of first use.
+
+    The cell's ports and ground are left out, and so are the nodes inside devices whose
+    subcircuit or model the netlist does not hold."""
+    try:
+        text = netlist.read_text()
+    except OSError as exc:
+        raise BenchError(f"can't read the netlist {netlist}: {exc}") from None
+    library = subcircuits(text)
+    if cell.lower() not in library:
+        raise BenchError(f"the netlist {netlist} holds no subcircuit {cell}")
+    found: dict[tuple[str, ...], None] = {}
+
+    def walk(name: str, prefix: tuple[str, ...], outer: dict[str, tuple[str, ...] | None],
+             depth: int) -> None:
+        if depth > 50:
+            raise BenchError(f"{netlist}: the subcircuit {name} nests too deep")
+        ports, elements = library[name]
+        for words in elements:
+            # Split each element into its nodes and the subcircuit it places
+            letter = words[0][0]
+            plain = [word for word in words[1:] if "=" not in word]
+            if letter == "x":
+                nodes, child = plain[:-1], plain[-1] if plain else ""
+            elif letter in ELEMENT_NODES:
+                nodes, child = plain[:ELEMENT_NODES[letter]], ""
+            else:
+                raise BenchError(f"{netlist}: can't read the element {words[0]} in {name}")
+
+            # Name each node from the top cell
+            mapped = []
+            for node in nodes:
+                if node in outer:
+                    mapped.append(outer[node])
+                elif node in ("0", "gnd"):
+                    mapped.append(None)
+                else:
+                    path = prefix + (node,)
+                    found.setdefault(path, None)
+                    mapped.append(path)
+
+            # Descend into a subcircuit of the netlist
+            if child in library:
+                child_ports = library[child][0]
+                if len(child_ports) != len(mapped):
+                    raise BenchError(f"{netlist}: {words[0]} in {name} gives {len(mapped)} nodes "
+                                     f"to {child}, which has {len(child_ports)} ports")
+                walk(child, prefix + (words[0],), dict(zip(child_ports, mapped)), depth + 1)
+
+    walk(cell.lower(), (), {port: None for port in library[cell.lower()][0]}, 0)
+    return list(found)
+
+
 def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
     """Render benches/BENCH.sp.j2 at a corner; the same bench and corner give the same text."""
     # Search the project's benches/ too, so that a test deck can extend dp.sp.j2.
@@ -141,7 +230,8 @@ def render(bench: str, corner: Corner, benches: Path = BENCHES) -> str:
                                process=corner.process, vdd=corner.vdd, temp=corner.temp,
                                seed=corner.seed, params=corner.params,
                                defines=lambda cell: defines(corner.netlist, cell),
-                               pieces=lambda net: pieces(corner.netlist, net))
+                               pieces=lambda net: pieces(corner.netlist, net),
+                               nets=lambda cell: nets(corner.netlist, cell))
     except jinja2.TemplateError as exc:
         raise BenchError(f"{bench}.sp.j2: {exc}") from None
 

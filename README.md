@@ -14,8 +14,9 @@ Today the interdigitated differential pairs `dp_n` and `dp_p`, the cascode mirro
 `cm_p`, the S/H capacitor array `cap_array_sh`, the OTA's CMFB capacitors `cap_cmfb`, the
 sampling switch `tg` and bias_ws's resistors `res_bias` are drawn and signed off. The OTA
 (`ota`, made of `ota_core` and `bias_ws`) is laid out from them and meets every one of its rows
-at every corner on its extracted netlist. Every other cell, row and fault of the specification
-is open in `signoff/pending`.
+at every corner on its extracted netlist. The 3.3 V logic cells are drawn and signed off, and
+the controller built from them meets its rows on its schematic at every corner. Every other
+cell, row and fault of the specification is open in `signoff/pending`.
 
 The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` and
 `signoff/sh_pair.limits.toml` are unchanged copies that the project's configurations include.
@@ -24,7 +25,7 @@ The specification is locked. `signoff/corners.toml`, `signoff/ota.limits.toml` a
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md` and `docs/ota.md` |
+| `make` | installs the Python packages of `requirements.txt`, draws the layouts, runs `signoff` on every configuration and writes `docs/primitives.md`, `docs/logic.md`, `docs/ota.md` and `docs/controller.md` |
 | `make test` | installs the same packages, runs pytest, draws the layouts, runs `signoff` on every configuration and then `make lvs-klayout` |
 | `make signoff` | draws the layouts and runs `signoff run -v signoff/NAME.toml` for each configuration |
 | `make lvs-klayout` | draws the layouts and runs the kit's KLayout LVS deck on every cell against its schematic |
@@ -472,6 +473,53 @@ schematic keeps ota_core, the extracted ota is flat and names its nets xcore_xn)
 like). The OTA benches start every operating point from the nodesets of `benches/ota.j2`, every
 piece of a port's net included, because from pieces left at 0 V Newton's method fails.
 
+## Logic cells
+
+The controller is built from the project's own 3.3 V cells, drawn by
+`withhold/primitives/logic.py` (inverters, `nand2`, `nor2`, `tg_logic`) and
+`withhold/blocks/logic.py` (`dff` and `logic_row`). Every cell is 10.08 um high, with a Metal1
+VDD rail along its top and a VSS rail along its bottom over tap strips that run from side to
+side, n-well over the PMOS half, and widths on a 0.48 um grid, so cells abut in rows as drawn or
+mirrored. Inputs and outputs are Metal1 pads on one line through the middle of the cell, and the
+leaf cells leave Metal2 and Metal3 free. `dff` is a row of its own `inv_1`, `inv_4` and
+`tg_logic` instances, placed in the order of `schematics/dff.spice` and routed on Metal3 tracks
+with Metal2 drops, so a change of that schematic redraws it. `logic_row` holds every cell once as
+drawn and once mirrored, abutted, to prove the junctions in DRC.
+
+| cell | function | devices (w/l in um) |
+|---|---|---|
+| `inv_1` | inverter | NMOS 1/0.45, PMOS 2.5/0.4 |
+| `inv_4` | inverter, four times inv_1 | two fingers each of NMOS 2/0.45 and PMOS 5/0.4 |
+| `inv_delay` | delay inverter of the phase generator | NMOS 0.5/2.9, PMOS 0.8/2.9 |
+| `nand2`, `nor2` | two-input gates | NAND: NMOS 2/0.45 in series, PMOS 2.5/0.4; NOR: NMOS 1/0.45, PMOS 5/0.4 in series |
+| `tg_logic` | transmission gate, CLK high closes it | NMOS 1/0.45, PMOS 2.5/0.4 |
+| `dff` | rising-edge master-slave D flip-flop with Q and QB | 2 + 4 inverters, 4 tg_logic |
+
+`signoff/logic.toml` signs the cells off with their layouts. The `cells` bench
+(`benches/cells.sp.j2`, figures by `withhold/cells_figures.py` on the timing helpers of
+`withhold/edges.py`) steps every input through its truth table and reads each output 5 ns after
+each step, the flip-flop also across the falling clock edge and with D moving while the clock is
+steady, and takes every delay into 50 fF. `docs/logic.md` is its datasheet.
+
+## Controller
+
+`controller` (`schematics/controller.spice`) makes the two non-overlapping phases with their
+early copies and complements, counts the frame, registers the mode word at n = 0, decodes the
+eight selector enables and makes FRAME. `docs/controller.md` describes it, with its ports,
+loads, timing diagram and figures. `signoff/controller.toml` holds its rows, which are met on
+the schematic until the layout exists (the `ROW/schematic` items) and are open in
+`signoff/pending` for the layout.
+
+| bench | what it does | figures |
+|---|---|---|
+| `phases` | one frame in forward mode into the stated loads, after a settling frame | nonoverlap_ns, lead_ns, edge_ns, idd_ma |
+| `sequence` | three frames in each mode and the reserved code, the word changed inside the last frame of each | mismatches, overlaps, frame_mismatches |
+| `modechange` | the mode word stepped at several points of a frame | mismatches, overlaps, latency_periods |
+| `startup` | from each power-up state of the counter and the mode register, and from every node at 0 V and at VDD | mismatches, overlaps |
+
+The expected sequence comes from `withhold.adqs.selector`, so the benches and the model share one
+table, and the figures are taken by `withhold/controller_figures.py`.
+
 ## A-DQS model
 
 `withhold/adqs.py` is the numpy model of eq. 7 that the S/H pair's spectrum is judged against.
@@ -511,7 +559,7 @@ from `build/gds/ota.gds`, and it refuses a GDS other than the one that the run r
 | `withhold/` | the Python package: Tcl writer, layout rules, primitives, layout runner and its GDS post step, bench runner and the OTA benches' figures, KLayout LVS runner, datasheet writer |
 | `schematics/` | hand-written SPICE subcircuits, one per cell, written apart from the layouts |
 | `benches/` | ngspice decks (Jinja2) with control scripts |
-| `signoff/` | configurations (`primitives.toml`, `ota.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
+| `signoff/` | configurations (`primitives.toml`, `logic.toml`, `ota.toml`, `ota_rc.toml`, `controller.toml`, `sh_pair.toml`, and `crossings.toml` and `ota_crossings.toml`, the corners outside the table for runs by hand), the locked `*.limits.toml` and `corners.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted-fault patches). Files taken from elsewhere go in `fixtures/` once there are some |
 | `docs/` | datasheets, hand calculations, design and layout notes, and CI's time (`budget.md`) |
 | `doc/design_review.rst` | the review table: every finding against the plan, its severity, fix and coverage |
