@@ -57,6 +57,7 @@ datasheet: ota-pictures
 	$(PYTHON) -m withhold.datasheet build/signoff/logic --log build/logs/signoff-logic.log \
 	  --title "Logic cells" --config signoff/logic.toml \
 	  --tree build/logs/tree.txt -o docs/logic.md
+	$(PYTHON) -m withhold.controller_plots build/signoff/controller/spec/phases/tt docs/img
 	$(PYTHON) -m withhold.datasheet build/signoff/controller --log build/logs/signoff-controller.log \
 	  --config signoff/controller.toml --intro withhold/controller_sheet.md \
 	  --tree build/logs/tree.txt -o docs/controller.md

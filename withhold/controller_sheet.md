@@ -105,11 +105,10 @@ of them.
 
 ## Timing
 
-The diagram shows one frame in forward mode at tt on the schematic, from a run of the `phases`
-bench (`signoff sim signoff/controller.toml phases --schematic --corner tt`) on the controller
-of commit ccb5788's cells, drawn by `python3 -m withhold.controller_plots RUN docs/img`. FRAME is
-high from the end of phi1 of n = 0 to the end of phi1 of n = 1, and in each phi1 exactly one
-path of each stage is on.
+The diagram shows one frame in forward mode at tt on the schematic, from the `phases` run at tt
+of the sign-off run named under Figures, drawn by `python3 -m withhold.controller_plots` in
+`make datasheet`. FRAME is high from the end of phi1 of n = 0 to the end of phi1 of n = 1, and
+in each phi1 exactly one path of each stage is on.
 
 ![One frame of the controller in forward mode](img/controller_timing.png)
 
