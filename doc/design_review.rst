@@ -551,8 +551,10 @@ putting a row at risk.
      - low
      - None in the circuit, because the input switches are the late, signal-side switches of
        both stages and may open last. The overlaps rows count a path that is still on when
-       phi2 or phi2e turns on, and the non-overlap (at least 1.66 ns on the schematic) keeps
-       that from happening.
+       phi2 or phi2e turns on. Phase 2 waits for PHI1 but not for the enables, so the margin
+       between a path turning off and phi2 or phi2e turning on depends on the enable load: 2.21 ns
+       at tt and 1.48 ns at ff_cold on the schematic with 40 fF, read from the bench's log and
+       not a figure of its own.
      - The overlaps, modechange_overlaps and startup_overlaps rows of
        ``signoff/controller.toml`` on the schematic at every corner. Open on the layout as
        controller:spec:overlaps and its two companions.

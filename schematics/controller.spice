@@ -9,8 +9,8 @@ XCKP CKN CKP VDD VSS inv_1
 
 * Phase 1: CLK high, once phi2 is low
 * Each phase runs through two delay pairs: the first sets the non-overlap, the second the lead
-* of the early copy. The other phase waits for the late output itself, so the non-overlap holds
-* at the switches' gates whatever their load.
+* of the early copy. The other phase waits for the late output itself, so the non-overlap of the
+* phases holds at the switches' gates whatever their load. The enables are not waited for.
 XN1 CKN PHI2 A1 VDD VSS nor2
 XD11 A1 D11 VDD VSS inv_delay
 XD12 D11 D12 VDD VSS inv_delay

@@ -13,7 +13,7 @@ run.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/ota.toml` (signoff 1.6c) on commit 5728605e64d6, 2026-12-23 | PASS | build/signoff/ota/report.json (sha256 eba8bf84b28c) | build/logs/signoff-ota.log |
+| `signoff run signoff/ota.toml` (signoff 1.6c) on commit 335dceb56eb6, 2026-12-23 | PASS | build/signoff/ota/report.json (sha256 4dba9aec0963) | build/logs/signoff-ota.log |
 
 ## Ports
 

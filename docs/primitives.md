@@ -5,7 +5,7 @@ is that run's. Limits are the configuration's, shown as the run read them.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 5728605e64d6, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 1794e7e8478f) | build/logs/signoff-primitives.log |
+| `signoff run signoff/primitives.toml` (signoff 1.6c) on commit 335dceb56eb6, 2026-12-23 | PASS | build/signoff/primitives/report.json (sha256 30ea8a6349f6) | build/logs/signoff-primitives.log |
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 `controller` turns the 10 MHz clock and the 2-bit mode word into the sampling phases of both
 S/Hs and the enables of their input selectors. It is static 3.3 V CMOS built from the
-project's logic cells (below) and sits on VDDD in the pair. Its schematic is
+project's logic cells (`docs/logic.md`) and sits on VDDD in the pair. Its schematic is
 `schematics/controller.spice`, its benches are in `signoff/controller.toml`, and its layout
 follows in the next step.
 
@@ -116,3 +116,16 @@ The rows below are met on the schematic (the `schematic` rows). The layout rows 
 `signoff/pending` until the controller is laid out. Every phase output is loaded as the table
 of loads states. The lead row and the non-overlap row are both worst at ff_cold, where the delay
 inverters are fastest.
+
+## Crossings
+
+The corner table pairs the slow process with low supply and the fast process with high supply.
+The two other pairings were run once outside CI with `signoff sim
+signoff/controller_crossings.toml phases --schematic --corner NAME` on commit 335dceb, with
+`signoff/controller_crossings.toml` as committed after it. Every row holds at both, inside the
+range of the six corners.
+
+| crossing | process, VDD, temperature | nonoverlap (ns) | lead (ns) | edge (ns) | supply current (mA) |
+|---|---|---|---|---|---|
+| ss_cold_high | ss, 3.6 V, -40 C | 1.909 | 2.322 | 0.317 | 0.118 |
+| ff_hot_low | ff, 3.0 V, 85 C | 3.061 | 3.724 | 0.387 | 0.103 |
