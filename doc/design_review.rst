@@ -482,7 +482,11 @@ putting a row at risk.
        and the ac bench on the resistance netlist at three corners is recorded beside the
        capacitance figures: at ss_hot and ff_cold within 1 %; at tt, on the final layout, its
        operating point failed gmin and source stepping and the bench gave no figure. Nodesets on every piece of a port's net let Newton's method
-       converge on that netlist (65 iterations for one buffer against 1,180).
+       converge on that netlist (65 iterations for one buffer against 1,180). Magic numbers
+       the pieces differently from one extraction to the next, and on one clean clone the
+       supply bench's operating point at sf failed every stepping method. With a 1 TOhm shunt
+       on every node (``.option rshunt=1e12``) the same netlist converges in dynamic gmin
+       stepping and gives the figures of the other runs (2.76 mV drop and 1.88 mV rise at sf).
      - signoff/ota_rc.toml (rows vdd_drop and vss_rise); ``docs/ota-layout.md`` (run rc-ac). Open as
        review/ota:parasitics_rc in signoff/pending, a 'tool:' row.
    * - Case 20. The CMFB's output common mode moved after extraction
