@@ -8,8 +8,8 @@ simulation", 15-17 from "The S/Hs simulated from the plan's words" and 18-21 fro
 section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the table gives each
 fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-21 were
 found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model,
-cases 10-15 with the OTA's schematic, cases 18-21 with its layout and cases 22-26 with the
-logic cells and the controller. Case 16 is the study of
+cases 10-15 with the OTA's schematic, cases 18-21 with its layout, cases 22-26 with the
+logic cells and the controller, and case 27 with the OTA clocked by the controller. Case 16 is the study of
 finding 14 on the OTA's schematic, and case 17 that of an offset outlier.
 
 No S/H circuit exists yet, so the numbers in the failing cases of findings 1-11 and 18-21 are
@@ -571,6 +571,11 @@ putting a row at risk.
        controllers in one deck, and separate runs or a shorter record after the first frame
        are the next levers.
      - ``docs/budget.md``.
+   * - Case 27. cmfb_cm holds only with ideal phases
+     - With the controller's phases, cmfb_cm misses +-5 mV at ff_cold and 3.6 V, -40 C.
+     - low
+     - None: no requirement bounds it; the rows' abouts say so.
+     - None yet: the sh_pair benches (pending).
 
 What the second review rests on
 -------------------------------

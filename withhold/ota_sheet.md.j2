@@ -22,7 +22,7 @@ run.
 | INP, INN | inputs, at VOCM in every phase (a rise on INP raises OUTP) | same | |
 | OUTP, OUTN | outputs, VOCM +- 0.37 V in the S/H | same | |
 | CMFB_TP | the CMFB node, which drives the tail gate | same | |
-| VOCM | output common mode, drives one gate in `bias_ws` and draws no current | CMFB reference of Cs in phi1 | replica gate |
+| VOCM | output common mode reference, drives one gate in `bias_ws` and both Cs of the CMFB in phi1, so it draws switched-capacitor current and needs a low-impedance source | CMFB reference of Cs in phi1 | replica gate |
 | PHI1, PHI1B, PHI2, PHI2B | CMFB phases and their complements | same | |
 | IREF | bias current in, 20 uA | | same, into an NMOS diode |
 | VBP, VBN | | PMOS and NMOS current-source gates (VBN is also the reference of Cs in phi1) | out, 10 uA per 5 um by 1 um finger |
@@ -38,6 +38,7 @@ not its resistance (see the comment in `signoff/ota.toml`), so a figure at DC, s
 differs between the two only through the geometry of the drawn devices. The worst value of each
 row on each netlist, the one nearest its limit, is in bold. The status is the run's own, and a
 stretch row gates nothing.
+Clocked by the controller's phases, cmfb_cm misses its ±5 mV limit at ff_cold and at 3.6 V, -40 C.
 
 | row | limit | unit | status | netlist | {{ corners | join(" | ") }} | reference, Table 1 |
 |---|---|---|---|---{% for corner in corners %}|---{% endfor %}|---|

@@ -136,11 +136,12 @@ The design aimed at 80 dB of gain, 130 MHz and 62 deg, against the limits of 70 
 55 deg.
 
 The step bench's small step overshoots by 0.001 to 0.17 % (run step), which a two-pole loop
-would read as 73.4 to 75.4 deg of margin. The `cmfb` transient starts from the ac bench's
-operating point, holds CMFB_TP at 0.72 V from 1 to 20 ns and then lets the SC CMFB alone settle
-the common mode over 60 periods. cmfb_cm and cmfb_tp are means over the last period, and
-cm_ripple is the peak-to-peak output common mode over the same period. The common-mode loop has
-its own section below.
+would read as 73.4 to 75.4 deg of margin. The `cmfb` transient, clocked by ideal phase
+sources (0.2 ns edges, complements without skew), starts from the ac bench's operating point,
+holds CMFB_TP at 0.72 V from 1 to 20 ns and then lets the SC CMFB alone settle the common mode
+over 60 periods. cmfb_cm and cmfb_tp are means over the last period, and cm_ripple is the
+peak-to-peak output common mode over the same period. The common-mode loop has its own section
+below.
 
 The step bench's slew rate does not depend on the simulator's tolerances. At ss_hot it reads
 54.336 to 54.338 V/us from reltol 1e-3 to 1e-5 (vntol and abstol scaled with it), at time steps
