@@ -574,8 +574,8 @@ putting a row at risk.
    * - Case 27. cmfb_cm holds only with ideal phases
      - With the controller's phases, cmfb_cm misses +-5 mV at ff_cold and 3.6 V, -40 C.
      - low
-     - None: no requirement bounds it; the rows' abouts say so.
-     - None yet: the sh_pair benches (pending).
+     - Documents only, because no requirement bounds it.
+     - None yet (the sh_pair benches).
 
 What the second review rests on
 -------------------------------

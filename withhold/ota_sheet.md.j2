@@ -38,7 +38,7 @@ not its resistance (see the comment in `signoff/ota.toml`), so a figure at DC, s
 differs between the two only through the geometry of the drawn devices. The worst value of each
 row on each netlist, the one nearest its limit, is in bold. The status is the run's own, and a
 stretch row gates nothing.
-Clocked by the controller's phases, cmfb_cm misses its ±5 mV limit at ff_cold and at 3.6 V, -40 C.
+Clocked by the controller's phases, cmfb_cm misses its +-5 mV limit at ff_cold and at 3.6 V, -40 C.
 
 | row | limit | unit | status | netlist | {{ corners | join(" | ") }} | reference, Table 1 |
 |---|---|---|---|---{% for corner in corners %}|---{% endfor %}|---|

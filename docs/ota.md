@@ -13,7 +13,7 @@ run.
 
 | run | verdict | report | log |
 |---|---|---|---|
-| `signoff run signoff/ota.toml` (signoff 1.6c) on commit 335dceb56eb6, 2026-12-23 | PASS | build/signoff/ota/report.json (sha256 4dba9aec0963) | build/logs/signoff-ota.log |
+| `signoff run signoff/ota.toml` (signoff 1.6c) on commit ecf5aedaefe2, 2026-12-23 | PASS | build/signoff/ota/report.json (sha256 79900aa867d2) | build/logs/signoff-ota.log |
 
 ## Ports
 
@@ -22,7 +22,7 @@ run.
 | INP, INN | inputs, at VOCM in every phase (a rise on INP raises OUTP) | same | |
 | OUTP, OUTN | outputs, VOCM +- 0.37 V in the S/H | same | |
 | CMFB_TP | the CMFB node, which drives the tail gate | same | |
-| VOCM | output common mode, drives one gate in `bias_ws` and draws no current | CMFB reference of Cs in phi1 | replica gate |
+| VOCM | output common mode reference, drives one gate in `bias_ws` and both Cs of the CMFB in phi1, so it draws switched-capacitor current and needs a low-impedance source | CMFB reference of Cs in phi1 | replica gate |
 | PHI1, PHI1B, PHI2, PHI2B | CMFB phases and their complements | same | |
 | IREF | bias current in, 20 uA | | same, into an NMOS diode |
 | VBP, VBN | | PMOS and NMOS current-source gates (VBN is also the reference of Cs in phi1) | out, 10 uA per 5 um by 1 um finger |
@@ -38,6 +38,7 @@ not its resistance (see the comment in `signoff/ota.toml`), so a figure at DC, s
 differs between the two only through the geometry of the drawn devices. The worst value of each
 row on each netlist, the one nearest its limit, is in bold. The status is the run's own, and a
 stretch row gates nothing.
+Clocked by the controller's phases, cmfb_cm misses its +-5 mV limit at ff_cold and at 3.6 V, -40 C.
 
 | row | limit | unit | status | netlist | tt | ss_hot | ss_cold | ff_cold | sf | fs | reference, Table 1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -94,9 +95,9 @@ Each row measures this:
 | slew | step.slew_v_per_us | slew rate of each output of the OTA as a unity-gain buffer, 1 V differential step into 2.3 pF a side, the slower edge |
 | vocm_err | ac.vocm_err_mv | output common mode against VOCM at the ac bench's operating point, the CM loop closed by the ideal replica |
 | gain_cm_offset | ac.gain_db | open-loop differential gain at 10 Hz with the input common mode 100 mV above and below VOCM |
-| cmfb_cm | cmfb.cm_err_mv | output common mode against VOCM, the mean over the last of 30 periods of a clocked transient in which the SC CMFB alone holds it |
-| cmfb_tp | cmfb.tp_err_mv | CMFB_TP over the last of the 30 periods against its value at the ac bench's operating point |
-| cm_ripple | cmfb.cm_pp_mv | peak-to-peak output common mode, (V(OUTP) + V(OUTN))/2, over the last of the 30 periods of the cmfb bench, every time point that ngspice took in that period |
+| cmfb_cm | cmfb.cm_err_mv | output common mode against VOCM, the mean over the last of 30 periods of a clocked transient in which the SC CMFB alone holds it, with ideal phase sources (0.2 ns edges, complements without skew) |
+| cmfb_tp | cmfb.tp_err_mv | CMFB_TP over the last of the 30 periods against its value at the ac bench's operating point, with ideal phase sources (0.2 ns edges, complements without skew) |
+| cm_ripple | cmfb.cm_pp_mv | peak-to-peak output common mode, (V(OUTP) + V(OUTN))/2, over the last of the 30 periods of the cmfb bench, every time point that ngspice took in that period, with ideal phase sources (0.2 ns edges, complements without skew) |
 | cm_loop_pm | cmloop.cm_pm_deg | phase margin of the common-mode loop (CMFB_TP through the tail to the output common mode and back through the CMFB's capacitors), 180 deg plus the phase of its return ratio at 0 dB, the phase taken where the loop gain is largest, 1 pF a side, inputs at VOCM, the CMFB's switches held in phi1 and in phi2, the worse state |
 | idd | offset.idd_ma | DC current into VDD of ota (ota_core and bias_ws) as the offset bench's unity-gain buffer, inputs and outputs at VOCM, the CMFB's switches held in phi2, with the 20 uA into IREF fed from VDD and counted |
 | offset | offset.offset_mv | sigma over 30 mismatch samples of the differential input at which the OTA settles as a unity-gain buffer |
