@@ -9,8 +9,8 @@ section 2.3". The S/H change reworked the fixes of findings 1 and 4, and the tab
 fix as the plan now stands. Cases 1 and 2 come from a later review of the plan. Cases 3-21 were
 found while the cells were built: cases 3-8 with the primitives, case 9 with the A-DQS model,
 cases 10-15 with the OTA's schematic, cases 18-21 with its layout, cases 22-26 with the
-logic cells and the controller, and case 27 with the OTA clocked by the controller. Case 16 is the study of
-finding 14 on the OTA's schematic, and case 17 that of an offset outlier.
+logic cells and the controller, and case 27 with the OTA clocked by the controller. Case 16 is
+the study of finding 14 on the OTA's schematic, and case 17 that of an offset outlier.
 
 No S/H circuit exists yet, so the numbers in the failing cases of findings 1-11 and 18-21 are
 the reviews' hand estimates, and those of findings 12-17 come from the review's own

@@ -421,9 +421,9 @@ prints at every corner.
 
 `schematics/ota.spice` is the OTA of both S/Hs: `ota_core`, a gain-boosted telescopic fully
 differential amplifier with a switched-capacitor CMFB, and `bias_ws`, its wide-swing bias from a
-20 uA reference. Its inputs sit at VOCM, and the VOCM pin drives one gate in `bias_ws` and the CMFB's Cs in phi1.
-`docs/ota-design.md` gives the circuit, the sizes, VOCM, the operating points and the figures
-per corner beside the reference's Table 1. `docs/gmid.md` gives the sg13_hv gm/Id curves that
+20 uA reference. Its inputs sit at VOCM, and the VOCM pin drives one gate in `bias_ws` and the
+CMFB's Cs in phi1. `docs/ota-design.md` gives the circuit, the sizes, VOCM, the operating points
+and the figures per corner beside the reference's Table 1. `docs/gmid.md` gives the sg13_hv gm/Id curves that
 the OTA was sized from. The benches take VOCM, the supplies, the common-mode loop and the
 start-up node voltages from `benches/ota.j2`.
 
